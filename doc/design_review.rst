@@ -1,0 +1,216 @@
+Design review
+=============
+
+The plan was examined once, before any design work, for three kinds of
+failure: ordinary operation, limits and errors, and budgets. This gave
+seventeen findings, R1 to R17, and each was fixed in the plan. The figures
+quoted below come from small pre-layout ngspice decks on the kit's models with
+stand-in circuits, not from the project's own cells.
+
+Every row names the test or run that covers its fix. A row whose part is not
+built yet says so in its status, and that part stands on the pending list
+(``signoff/pending``) under the key given in the row. Later work that changes
+the architecture goes through the same review, and its findings are added to
+this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1. No Liberty model for column8
+     - column8 has 97 input to output paths. On the 7 by 7 grid at two
+       corners that is about 35,000 transients of an 8-bit netlist and a
+       side-state search per arc, and the Liberty stage would never finish
+       inside the CI budget.
+     - high
+     - column8 has no Liberty. signoff accepts a block without Liberty and
+       notes it. The column is held to DRC, LVS, LEF, the sampled logic check
+       and the column bench.
+     - ``signoff run`` with column8 in the configuration
+     - Not built yet. Pending as ``fastcarry-plan:column8``.
+   * - R2. Kit reference column does not propagate
+     - With g and p from sg13g2_and2_1 and sg13g2_or2_1 on every bit, the
+       sg13g2_o21ai_1 of an odd bit cannot form the true carry from the
+       inverted one. The reference CO never switches and the column bench
+       fails.
+     - high
+     - Odd bits take !g from sg13g2_nand2_1 and !p from sg13g2_nor2_1, wired
+       as A1 = inverted carry, A2 = !p, B1 = !g. Both stages give the carry
+       in all eight (A, B, CI) states.
+     - Reference delay of the column bench at tt and ss
+     - Not built yet. Pending as ``fastcarry-plan:reference_column``.
+   * - R3. Routed block planned too late
+     - The block was scheduled after fa_slice_m and column8, although the
+       routed block of the row cells belongs with the central cells. A row
+       cell that fails to place or route beside kit cells would be found
+       only after the slices.
+     - medium
+     - The routed block is built with the first row cells in the second issue
+       and grows as row cells are added.
+     - signoff's routed check
+     - Not built yet. Pending as ``fastcarry-plan:routed_block``.
+   * - R4. Specify delay names a missing table entry
+     - The CI pin load of fa_slice (5 to 14 fF estimated) falls between the
+       grid's 1 fF and 23.4 fF points, so no entry matches it and the Verilog
+       writer has nothing to read.
+     - moderate
+     - Specify delays are the values at the first slew index and at the load
+       index nearest that pin capacitance.
+     - Unit test naming the table entry of each specify delay
+     - Not built yet. Pending as ``fastcarry-plan:characteriser``.
+   * - R5. Module I never switched in a bench
+     - Every pattern step keeps A ^ B, so H never moves and slice_h_swing sees
+       only static levels. A strong restorer in module I (A New Structural
+       Carry-out Circuit in Full Adder, section IV) then holds H. With 0.15 um
+       pass devices, a 0.5 um restorer gave a 4.0 ns H fall at ss, and 0.6 to
+       0.7 um restorers kept H high.
+     - high
+     - The benches step A alone and B alone, both edges, through
+       sg13g2_inv_1 at tt and ss. A candidate fails when H, HN or S misses
+       90% or 10% of VDD or does not settle. The restorer is bounded to twice
+       the pass width, and slice_sum_delay limits the sum delay to 500 ps.
+     - slice_sum_delay and slice_h_swing, and a loop test in which an
+       oversized restorer must be rejected
+     - Not built yet. Pending as ``fastcarry-plan:fa_slice``,
+       ``fastcarry-plan:benches`` and ``fastcarry-plan:loop``.
+   * - R6. Carry measured at the wrong slew
+     - CI was driven by a 329 ps ramp, but a slice's CO has about 60 ps slew
+       at tt and 90 ps at ss. On a stand-in carry gate the skew moved from
+       -7.2% to -16.0% at the chain's own slew, so the mismatch would read
+       too small.
+     - high
+     - A driver slice and a load slice from the same extracted netlist
+       surround the slice under test, and CI comes from the driver's CO.
+     - slice_mismatch on that bench
+     - Not built yet. Pending as ``fastcarry-plan:benches``.
+   * - R7. Finger widths that hold no contact
+     - Below 0.30 um, a finger whose width is an odd multiple of 5 nm is drawn
+       with a 0.295 um contact window and gets no contact. Half of the 5 nm
+       values from 0.155 to 0.295 um are affected, and splitting a total width
+       (0.50 um in three fingers) lands on them. Such a device is drawn without
+       a contact.
+     - high
+     - The optimiser's variables are the width per finger on a 10 nm grid and
+       the finger count. The CDL and the layout are written from the same
+       snapped numbers.
+     - ``tests/test_widths.py`` (snapping, every finger under 0.30 um on the
+       10 nm grid, no split below the kit's minimum) and the lvs item of
+       aoi21_x1 and oai21_x1
+     - Covered for the row cells. The gate's LVS is not built yet and is
+       pending as ``fastcarry-plan:gate``.
+   * - R8. Gate DRC misses the mirrored edges
+     - A slice faces its own mirror image at both rails. NWell ending 0.05 to
+       0.30 um short of the VDD edge, or pSD within 0.155 um or Activ within
+       0.105 um of the VSS edge, passes DRC on one slice and fails in the
+       column.
+     - high
+     - The gate runs DRC on a stack of slice_end, fa_slice, fa_slice_m and
+       fa_slice drawn from the candidate's sizing. The slice template sets
+       NWell, pSD and Activ at the edges.
+     - The gate's DRC on the stack, and the drc item of column8
+     - Not built yet. Pending as ``fastcarry-plan:gate`` and
+       ``fastcarry-plan:column8``.
+   * - R9. ngspice runs unconfigured and failed measures pass
+     - The machine's PDK variable names another kit, so the kit's .spiceinit
+       finds neither model files nor OSDI models. A failed ``meas`` prints an
+       error and ngspice still exits 0, so a missing figure goes unnoticed.
+     - high
+     - Every ngspice process gets PDK=ihp-sg13g2. Figures are printed as
+       "name = value", and a missing or failed figure fails the run.
+     - Unit test with a deck whose measurement fails, which must fail
+     - Not built yet. Pending as ``fastcarry-plan:benches`` and
+       ``fastcarry-plan:characteriser``.
+   * - R10. Swapped rise and fall leave J unchanged
+     - J uses the magnitude of the skew, so the optimiser cannot see rise and
+       fall swapped in the mismatch term.
+     - low
+     - The skew is reported signed, and its sense is compared with cell_rise
+       and cell_fall of the same arc in the Liberty. The swap is a planted
+       fault.
+     - Test of the objective with unequal rise and fall in both orders, and
+       the planted fault
+     - Not built yet. Pending as ``fastcarry-plan:loop``.
+   * - R11. Lock would freeze the pending list
+     - Locking a file in ``signoff/`` would lock the pending list beside it
+       while still empty, and parts not yet built could not be listed.
+     - low
+     - The limits file is locked under ``spec/`` (``spec/fastcarry.limits.toml``).
+       ``signoff/pending`` is the project's own and is not locked.
+     - ``signoff lock``, and the lock check of ``signoff run`` in CI
+     - Done.
+   * - R12. Gate trusts an incomplete or stale report
+     - A gate that only reads the verdicts in report.json could accept a
+       candidate whose drc, lvs or pex section is missing, or a report made
+       from another GDS.
+     - low
+     - The gate requires the drc, lvs and pex sections with every item
+       passed, and the GDS input hash must equal the hash recorded in the run
+       folder.
+     - Tests of the gate, written with it
+     - Not built yet. Pending as ``fastcarry-plan:gate``.
+   * - R13. Carry gate needs both AN and BN
+     - Module III of A New Structural Carry-out Circuit in Full Adder
+       (section IV) takes AN and BN. With one input inverter the gate lacks an
+       input, and with two, CO waits for AN or BN in four of the eight
+       patterns, which shows as pattern spread.
+     - low
+     - The slice has two input inverters, and the sizing balances the four
+       patterns that wait on them.
+     - LVS of fa_slice and carry_direct_x1, slice_spread and
+       carry_cell_spread
+     - Not built yet. Pending as ``fastcarry-plan:fa_slice``.
+       carry_direct_x1 comes with the next issue.
+   * - R14. CI does not close on two cores
+     - The 8-core stages summed to 42 minutes, and the Liberty stage alone
+       reached 24 minutes on two cores (about 400 side-state sweeps of 49
+       points at 2 to 12 s each). CI would run past 60 minutes on a 2-core
+       machine.
+     - high
+     - Each arc's side states are compared at the two extreme grid points and
+       only the slowest is swept. Stop time and step of every transient scale
+       with its slew and load. The budget has a 2-core column, and a whole CI
+       run is timed under ``taskset -c 0,1``.
+     - The timed CI run, recorded in the README
+     - Not built yet. Pending as ``fastcarry-plan:characteriser`` and
+       ``fastcarry-plan:ci_time_2core``.
+   * - R15. Loop budget ignored the generations
+     - differential_evolution evaluates the population size times the number
+       of variables in every generation (300 at the defaults for 20
+       variables). A modest run was 6,200 candidates of 18 to 26 s, about
+       4 hours on 8 workers against the 10 minutes planned.
+     - high
+     - Symmetric devices are tied (about ten variables for fa_slice). The
+       population, generation count and the evaluation count they imply are
+       set in ``templates/slice.toml``, polish is off, and ``make size``
+       resumes from its cache. CI runs one initial population of 8 with no
+       generation.
+     - The loop test in CI, and the evaluation count printed by
+       ``make size``
+     - Not built yet. Pending as ``fastcarry-plan:loop``.
+   * - R16. ngspice takes two threads a run
+     - With the kit's .spiceinit, ngspice 45 starts two threads (187% CPU on
+       one sweep) whatever OMP_NUM_THREADS says. Every parallel stage then
+       loads the cores twice over.
+     - high
+     - ``set num_threads=1`` in the project's spiceinit lines and in the
+       [spice] init of signoff.
+     - The locked ``spec/fastcarry.limits.toml`` carries the setting in
+       [spice] init. A unit test that reads it from the project's own decks
+       comes with the first bench.
+     - In part. The deck test is not built yet and is pending as
+       ``fastcarry-plan:benches``.
+   * - R17. Sampled abutment pairs go unread
+     - Ten own row cells and three kit cells in four flips give more than 500
+       junctions, so signoff samples the abutment pairs. Reading only the
+       verdict hides which pairs were judged.
+     - low
+     - The sampled pairs are read in signoff's report, and the README names
+       the pairs the run judged.
+     - The abutment item of ``signoff run`` in CI
+     - Done.

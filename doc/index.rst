@@ -1,0 +1,25 @@
+fastcarrysizer
+==============
+
+fastcarrysizer is a cell library for the IHP SG13G2 kit (ihp-sg13g2) and the
+Python loop that sizes its ripple-carry adder slices. The loop applies a
+sizing vector to a topology template, draws the layout, passes it through the
+kit's DRC and LVS with signoff and extracts it. Only the extracted netlist is
+simulated in ngspice and scored, on matched carry delay over the eight input
+patterns, area and energy per operation.
+
+The chosen sizings become the library. One-bit slices (fa_slice and its mirror
+image fa_slice_m) stack by abutment into an 8-bit column (column8), and row
+cells sit on the kit's CoreSite, where they abut sg13g2_stdcell cells in the
+same row. Every cell is measured beside the nearest kit cell.
+
+The row cells aoi21_x1 and oai21_x1 are built and pass the drc, lvs, pex,
+lef, original and abutment items of ``signoff run``. Every other part of the
+plan stands on the pending list (``signoff/pending``).
+
+.. toctree::
+   :maxdepth: 2
+
+   template
+   cells
+   design_review

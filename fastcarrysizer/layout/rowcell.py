@@ -1,0 +1,456 @@
+"""Row cells on the kit's CoreSite: one nmos row over VSS, one pmos row under VDD."""
+
+import math
+import random
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from fastcarrysizer.layout import placement
+from fastcarrysizer.layout.router import M1, M2, POLY, Box, RouteError, Router, Rules, Terminal
+
+DBU = 0.001
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+@dataclass
+class Rows:
+    """Vertical numbers of a row cell, from the template and the kit's rules."""
+    height: float
+    rail_half: float
+    tap_half: float
+    nmos_bottom: float
+    nmos_top_limit: float
+    pmos_top: float
+    pmos_bottom_limit: float
+    psd_bottom: float
+    psd_top: float
+    tap_psd_half: float
+    nwell_bottom: float
+    nwell_top: float
+
+
+def rows(template):
+    rules, row = template.rules, template.row
+    tap_half = row.tap_height / 2
+    tap_psd_half = tap_half + rules["pSD_c1"]
+    psd_top = row.height - tap_half - rules["pSD_d1"]
+    result = Rows(
+        height=row.height,
+        rail_half=row.rail_width / 2,
+        tap_half=tap_half,
+        nmos_bottom=snap(max(tap_psd_half + rules["pSD_j"], tap_half + rules["Act_b"])),
+        nmos_top_limit=snap(row.nwell_bottom - rules["NW_d"]),
+        pmos_top=snap(min(psd_top - rules["pSD_i"], row.height - tap_half - rules["Act_b"])),
+        pmos_bottom_limit=snap(max(row.nwell_bottom + rules["NW_c"], row.psd_bottom + rules["pSD_c"])),
+        psd_bottom=row.psd_bottom,
+        psd_top=snap(psd_top),
+        tap_psd_half=snap(tap_psd_half),
+        nwell_bottom=row.nwell_bottom,
+        nwell_top=snap(row.height + tap_half + rules["NW_e"]),
+    )
+    if result.psd_bottom < result.nmos_top_limit + rules["pSD_j"] - 1e-6:
+        raise LayoutError("pSD band starts too close to the nmos gates")
+    return result
+
+
+class Plan:
+    """Columns of one ordering placed on x, with the Activ of every gap and finger."""
+
+    def __init__(self, cell, columns, template):
+        rules = template.rules
+        self.cell = cell
+        self.columns = columns
+        self.template = template
+        self.rows = rows(template)
+        self.cont = rules["Cnt_a"]
+        self.cont_space = rules["Cnt_b"]
+        self.activ_enclosure = rules["Cnt_c"]
+        self.gate_length = rules["Gat_a"]
+        self.pitch = snap(self.gate_length + 2 * rules["Cnt_f"] + self.cont)
+        self.reach = self.activ_enclosure + self.cont / 2
+        if self.pitch - 2 * self.reach < rules["Act_b"] - 1e-6:
+            raise LayoutError("gate pitch leaves less than the Activ spacing at a break")
+        if abs(template.sizing.length - self.gate_length) > 1e-6:
+            raise LayoutError(f"channel length {template.sizing.length} differs from the kit's "
+                              f"GatPoly width {self.gate_length}")
+
+        site = template.row.site_width
+        span = len(columns) * self.pitch + 2 * self.reach + 2 * template.row.edge_margin_activ
+        self.width = snap(math.ceil(span / site - 1e-9) * site)
+        self.x0 = snap((self.width - len(columns) * self.pitch) / 2)
+        self.ys = [snap(k * template.row.route_pitch_y)
+                   for k in range(int(self.rows.height / template.row.route_pitch_y) + 1)]
+        self.contacts = {kind: [placement.needs_contact(columns, kind, index, cell)
+                                for index in range(len(columns) + 1)] for kind in "np"}
+        self.nets = {kind: placement.gap_nets(columns, kind) for kind in "np"}
+        self.gap_height = {kind: [self._gap_height(kind, index) for index in range(len(columns) + 1)]
+                           for kind in "np"}
+
+        nmos_top = self.rows.nmos_bottom + max(max(self.gap_height["n"]), self._widest("n"))
+        pmos_bottom = self.rows.pmos_top - max(max(self.gap_height["p"]), self._widest("p"))
+        if nmos_top > self.rows.nmos_top_limit + 1e-6 or pmos_bottom < self.rows.pmos_bottom_limit - 1e-6:
+            raise LayoutError(f"{cell.name}: fingers too wide for one row "
+                              f"(nmos to {nmos_top:.3f}, pmos from {pmos_bottom:.3f} um)")
+        self.band = (snap(nmos_top + rules["Cnt_e"] + self.cont / 2),
+                     snap(pmos_bottom - rules["Cnt_e"] - self.cont / 2))
+        self.nmos_top = nmos_top
+        self.pmos_bottom = pmos_bottom
+
+    def gap_x(self, index):
+        return snap(self.x0 + index * self.pitch)
+
+    def gate_x(self, index):
+        return snap(self.x0 + (index + 0.5) * self.pitch)
+
+    def _widest(self, kind):
+        widths = [column.slot(kind).finger.width for column in self.columns if column.slot(kind)]
+        return max(widths, default=0.0)
+
+    def _gap_height(self, kind, index):
+        """Activ height at a gap: the wider neighbour, grown where a contact needs a routing node."""
+        neighbours = [self.columns[position].slot(kind) for position in (index - 1, index)
+                      if 0 <= position < len(self.columns)]
+        widths = [slot.finger.width for slot in neighbours if slot]
+        if not widths:
+            return 0.0
+        height = max(widths)
+        if not self.contacts[kind][index]:
+            return height
+        height = max(height, self.cont + 2 * self.activ_enclosure)
+        while not self._contact_nodes(kind, height):
+            height = snap(height + 0.005)
+        return height
+
+    def _contact_nodes(self, kind, height):
+        low, high = self.activ_span(kind, height)
+        return [y for y in self.ys if low + self.reach - 1e-6 <= y <= high - self.reach + 1e-6]
+
+    def activ_span(self, kind, height):
+        if kind == "n":
+            return self.rows.nmos_bottom, snap(self.rows.nmos_bottom + height)
+        return snap(self.rows.pmos_top - height), self.rows.pmos_top
+
+
+def _router_rules(template):
+    rules = template.rules
+    m1_pad = (rules["V1_a"] / 2 + rules["V1_c"], rules["V1_a"] / 2 + rules["V1_c1"])
+    m2_pad = (rules["V1_a"] / 2 + rules["Mn_c"], rules["V1_a"] / 2 + rules["Vn_c1"])
+    return Rules(width={M1: rules["M1_a"], M2: rules["Mn_a"], POLY: rules["Gat_a"]},
+                 space={M1: rules["M1_b"], M2: rules["Mn_b"], POLY: rules["Gat_b"]},
+                 via_size=rules["V1_a"], via_space=rules["V1_b"],
+                 via_pad={M1: m1_pad, M2: m2_pad})
+
+
+class Wiring:
+    """One routing attempt over a plan."""
+
+    def __init__(self, plan):
+        self.plan = plan
+        template, rules = plan.template, plan.template.rules
+        self.rules = rules
+        width, height = plan.width, plan.rows.height
+        self.offset = snap(plan.pitch - rules["Gat_a"] / 2 - rules["Gat_b"] - self.poly_pad)
+        xs = set()
+        for index in range(len(plan.columns) + 1):
+            xs.add(plan.gap_x(index))
+        for index, column in enumerate(plan.columns):
+            if column.gate:
+                for shift in (-self.offset, 0.0, self.offset):
+                    xs.add(snap(plan.gate_x(index) + shift))
+        self.xs = sorted(xs)
+        margin = template.row.edge_margin_metal1
+        rail = plan.rows.rail_half
+        bounds = {M1: Box(margin, -rail, width - margin, height + rail),
+                  M2: Box(rules["Mn_b"] / 2, -rail, width - rules["Mn_b"] / 2, height + rail),
+                  POLY: Box(-1.0, -1.0, width + 1.0, height + 1.0)}
+        self.router = Router(self.xs, plan.ys, _router_rules(template), bounds)
+        self.rails = {"VSS": Box(0.0, -rail, width, rail), "VDD": Box(0.0, height - rail, width, height + rail)}
+        for net, box in self.rails.items():
+            self.router.add_fixed(net, M1, box)
+        self.gate_lines = self._gate_lines()
+        for net, box in self.gate_lines:
+            self.router.add(net, POLY, box)
+        self.terminals = self._terminals()
+
+    @property
+    def poly_pad(self):
+        return self.rules["Cnt_a"] / 2 + self.rules["Cnt_d"]
+
+    def _gate_lines(self):
+        plan, rules = self.plan, self.rules
+        endcap, half = rules["Gat_c"], rules["Gat_a"] / 2
+        lines = []
+        for index, column in enumerate(plan.columns):
+            if not column.gate:
+                continue
+            x = plan.gate_x(index)
+            bottom = top = None
+            if column.nmos:
+                bottom = plan.rows.nmos_bottom - endcap
+                top = plan.rows.nmos_bottom + column.nmos.finger.width + endcap
+            if column.pmos:
+                top = plan.rows.pmos_top + endcap
+                bottom = bottom if bottom is not None else plan.rows.pmos_top - column.pmos.finger.width - endcap
+            low_pad, high_pad = plan.band[0] - self.poly_pad, plan.band[1] + self.poly_pad
+            bottom, top = min(bottom, low_pad), max(top, high_pad)
+            lines.append((column.gate, Box(snap(x - half), snap(bottom), snap(x + half), snap(top))))
+        return lines
+
+    def _terminals(self):
+        plan, router = self.plan, self.router
+        cont_half = self.rules["Cnt_a"] / 2
+        pad_half = cont_half + self.rules["M1_c1"]
+        m1_half = self.rules["M1_a"] / 2
+        xs = {x: index for index, x in enumerate(self.xs)}
+        terminals = []
+        for kind in "np":
+            for index, net in enumerate(plan.nets[kind]):
+                if net is None or not plan.contacts[kind][index]:
+                    continue
+                x = plan.gap_x(index)
+                nodes, pads = [], {}
+                for y in plan._contact_nodes(kind, plan.gap_height[kind][index]):
+                    node = (M1, xs[x], plan.ys.index(y))
+                    nodes.append(node)
+                    pads[node] = [(M1, Box.around(x, y, m1_half, pad_half))]
+                terminals.append(Terminal(net, "diffusion", nodes, pads))
+        low, high = plan.band
+        for index, column in enumerate(plan.columns):
+            if not column.gate:
+                continue
+            nodes, pads = [], {}
+            for shift in (0.0, -self.offset, self.offset):
+                x = snap(plan.gate_x(index) + shift)
+                for iy, y in enumerate(plan.ys):
+                    if low - 1e-6 <= y <= high + 1e-6:
+                        node = (M1, xs[x], iy)
+                        nodes.append(node)
+                        pads[node] = [(M1, Box.around(x, y, m1_half, pad_half)),
+                                      (POLY, Box.around(x, y, self.poly_pad, self.poly_pad))]
+            terminals.append(Terminal(column.gate, "gate", nodes, pads))
+        return terminals
+
+    def route(self, order, pin_length):
+        by_net = {}
+        for terminal in self.terminals:
+            by_net.setdefault(terminal.net, []).append(terminal)
+        for terminal in self.terminals:
+            for node in terminal.nodes:
+                self.router.reserved.setdefault(node[1:], set()).add(terminal.net)
+        for net in order:
+            tree = [node for node, owner in self.router.nodes.items() if owner == net]
+            self.router.route_net(net, by_net.get(net, []), tree)
+            if net in self.plan.cell.inputs:
+                gate = next(terminal for terminal in by_net[net] if terminal.kind == "gate")
+                if not self.router.grow(net, gate.chosen, pin_length):
+                    raise RouteError(f"{net}: no room to lengthen its pin")
+
+
+def net_orders(cell, terminals, tries, seed):
+    nets = {terminal.net for terminal in terminals} | {"VDD", "VSS"}
+    count = {net: sum(terminal.net == net for terminal in terminals) for net in nets}
+    signal = sorted(nets - {"VDD", "VSS"}, key=lambda net: (-count[net], net))
+    orders = [["VSS", "VDD"] + signal,
+              ["VSS", "VDD"] + sorted(signal, key=lambda net: (count[net], net)),
+              signal + ["VSS", "VDD"]]
+    shuffler = random.Random(seed)
+    while len(orders) < tries:
+        shuffled = list(signal)
+        shuffler.shuffle(shuffled)
+        orders.append(["VSS", "VDD"] + shuffled)
+    return orders
+
+
+def route(cell, template, tries=12, seed=1):
+    failures = []
+    for columns in placement.orderings(cell):
+        try:
+            plan = Plan(cell, columns, template)
+        except LayoutError as error:
+            failures.append(str(error))
+            continue
+        base = Wiring(plan)
+        for order in net_orders(cell, base.terminals, tries, seed):
+            wiring = Wiring(plan)
+            try:
+                wiring.route(order, template.row.pin_min_length)
+            except RouteError as error:
+                failures.append(f"{[column.gate for column in columns]} {order}: {error}")
+                continue
+            return wiring
+    raise LayoutError(f"{cell.name}: no ordering routed; last reasons: {failures[-3:]}")
+
+
+def _box(box):
+    return db.DBox(box.left, box.bottom, box.right, box.top)
+
+
+def _region(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(_box(box).to_itype(DBU)))
+    region.merge()
+    return region
+
+
+def _close(region, space):
+    """Fill notches narrower than the spacing rule inside one net."""
+    half = int(round(space / 2 / DBU))
+    return region.sized(half).sized(-half)
+
+
+class Drawing:
+    def __init__(self, wiring):
+        self.wiring = wiring
+        self.plan = plan = wiring.plan
+        self.template = template = plan.template
+        self.rules = template.rules
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(plan.cell.name)
+        self.metal = {}
+        self.labels = {}
+
+    def layer(self, name):
+        number, datatype = self.template.layer(name)
+        return self.layout.layer(number, datatype)
+
+    def insert(self, name, region):
+        self.top.shapes(self.layer(name)).insert(region)
+
+    def contacts_on(self, x, low, high, metal):
+        """Contact centres along a column, each inside the net's Metal1 with its endcaps."""
+        cont = self.rules["Cnt_a"]
+        endcap = self.rules["M1_c1"]
+        pitch = cont + self.rules["Cnt_b"]
+        centres = []
+        y = low
+        while y <= high + 1e-6:
+            probe = _region([Box.around(x, y, cont / 2, cont / 2 + endcap)])
+            if (probe - metal).is_empty() and (not centres or y >= centres[-1] + pitch - 1e-6):
+                centres.append(snap(y))
+            y = snap(y + 0.005)
+        return centres
+
+    def draw(self):
+        plan, rules, rows = self.plan, self.rules, self.plan.rows
+        router = self.wiring.router
+        width, height = plan.width, rows.height
+        cont_half = rules["Cnt_a"] / 2
+
+        # wiring per net
+        nets = {}
+        for layer in (M1, M2, POLY):
+            for net, box in router.shapes[layer]:
+                nets.setdefault((layer, net), []).append(box)
+        for (layer, net), boxes in nets.items():
+            region = _region(boxes)
+            if layer == M1:
+                region = _close(region, rules["M1_b"])
+            elif layer == M2:
+                region = _close(region, rules["Mn_b"])
+            self.metal[(layer, net)] = region
+            self.insert(f"{layer}.drawing", region)
+
+        # diffusion
+        activ = db.Region()
+        for kind in "np":
+            for index, column in enumerate(plan.columns):
+                slot = column.slot(kind)
+                if slot:
+                    low, high = plan.activ_span(kind, slot.finger.width)
+                    activ.insert(db.DBox(plan.gap_x(index) - plan.reach, low,
+                                         plan.gap_x(index + 1) + plan.reach, high).to_itype(DBU))
+            for index, gap in enumerate(plan.gap_height[kind]):
+                if gap:
+                    low, high = plan.activ_span(kind, gap)
+                    activ.insert(db.DBox(plan.gap_x(index) - plan.reach, low,
+                                         plan.gap_x(index) + plan.reach, high).to_itype(DBU))
+        tap = rows.tap_half
+        activ.insert(db.DBox(0, -tap, width, tap).to_itype(DBU))
+        activ.insert(db.DBox(0, height - tap, width, height + tap).to_itype(DBU))
+        self.insert("Activ.drawing", activ.merged())
+
+        # implants and well
+        overhang = self.template.row.psd_overhang
+        psd = db.Region()
+        psd.insert(db.DBox(-overhang, -rows.tap_psd_half, width + overhang, rows.tap_psd_half).to_itype(DBU))
+        psd.insert(db.DBox(-overhang, rows.psd_bottom, width + overhang, rows.psd_top).to_itype(DBU))
+        self.insert("pSD.drawing", psd)
+        well = self.template.row.nwell_overhang
+        self.insert("NWell.drawing", db.Region(db.DBox(-well, rows.nwell_bottom, width + well,
+                                                       rows.nwell_top).to_itype(DBU)))
+
+        # contacts
+        contacts = db.Region()
+        pitch = self.template.row.tap_contact_pitch
+        x = pitch / 2
+        while x + cont_half <= width - rules["Cnt_c"] + 1e-6:
+            for y in (0.0, height):
+                contacts.insert(db.DBox(x - cont_half, y - cont_half, x + cont_half, y + cont_half).to_itype(DBU))
+            x += pitch
+        gaps = {plan.gap_x(index): index for index in range(len(plan.columns) + 1)}
+        for terminal in self.wiring.terminals:
+            x, y = router.point(terminal.chosen)
+            if terminal.kind == "gate":
+                contacts.insert(db.DBox(x - cont_half, y - cont_half, x + cont_half, y + cont_half).to_itype(DBU))
+                continue
+            kind = "n" if y < height / 2 else "p"
+            index = gaps[x]
+            low, high = plan.activ_span(kind, plan.gap_height[kind][index])
+            metal = self.metal[(M1, terminal.net)]
+            for centre in self.contacts_on(x, low + plan.reach, high - plan.reach, metal):
+                contacts.insert(db.DBox(x - cont_half, centre - cont_half,
+                                        x + cont_half, centre + cont_half).to_itype(DBU))
+        self.insert("Cont.drawing", contacts)
+
+        # vias
+        via_half = rules["V1_a"] / 2
+        vias = db.Region()
+        for _, x, y in router.vias:
+            vias.insert(db.DBox(x - via_half, y - via_half, x + via_half, y + via_half).to_itype(DBU))
+        self.insert("Via1.drawing", vias)
+
+        # rails, pins and labels
+        self.labels["VSS"] = (M1, (snap(width / 2), 0.0))
+        self.labels["VDD"] = (M1, (snap(width / 2), height))
+        for terminal in self.wiring.terminals:
+            if terminal.net in plan.cell.ports and terminal.net not in self.labels and terminal.kind == "gate":
+                self.labels[terminal.net] = (M1, router.point(terminal.chosen))
+        for terminal in self.wiring.terminals:
+            if terminal.net in plan.cell.ports and terminal.net not in self.labels:
+                self.labels[terminal.net] = (M1, router.point(terminal.chosen))
+        for net, (layer, (x, y)) in self.labels.items():
+            region = self.metal.get((layer, net), db.Region())
+            self.insert(f"{layer}.pin", region)
+            self.top.shapes(self.layer(f"{layer}.text")).insert(db.DText(net, db.DTrans(x, y)))
+
+        self.top.shapes(self.layer("prBoundary.boundary")).insert(db.DBox(0, 0, width, height))
+        self.check_areas()
+        return self.layout
+
+    def check_areas(self):
+        limits = {M1: self.rules["M1_d"], M2: self.rules["Mn_d"]}
+        for (layer, net), region in self.metal.items():
+            if layer not in limits:
+                continue
+            for polygon in region.each():
+                area = polygon.area() * DBU * DBU
+                if area < limits[layer] - 1e-9:
+                    raise LayoutError(f"{self.plan.cell.name}: a piece of {net} on {layer} has "
+                                      f"{area:.4f} um2, under the kit's {limits[layer]} um2")
+
+
+def draw(cell, template):
+    wiring = route(cell, template)
+    drawing = Drawing(wiring)
+    layout = drawing.draw()
+    return layout, drawing

@@ -1,0 +1,209 @@
+"""LEF macro abstracts for row cells, taken from the drawn GDS."""
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from fastcarrysizer import kit
+
+KIT = "ihp-sg13g2"
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "POWER", "GROUND")
+ROUTING = ("Metal1", "Metal2")
+OBSTRUCTION = ("Metal1", "Via1", "Metal2")
+NAME = re.compile(r'^[^\s;#"]+$')
+
+
+class LefError(ValueError):
+    pass
+
+
+def _layer(layers, name):
+    if name not in layers:
+        raise LefError(f"layer table has no {name}")
+    return layers[name]
+
+
+def _check_name(kind, name):
+    if not isinstance(name, str) or not NAME.match(name):
+        raise LefError(f"{kind} name {name!r} cannot be written to LEF")
+
+
+def _check_pins(pins):
+    if not pins:
+        raise LefError("no pins given")
+    for name, spec in pins.items():
+        _check_name("pin", name)
+        direction = spec.get("direction")
+        use = spec.get("use", "SIGNAL")
+        if direction not in DIRECTIONS:
+            raise LefError(f"pin {name} has direction {direction!r}, expected one of {', '.join(DIRECTIONS)}")
+        if use not in USES:
+            raise LefError(f"pin {name} has use {use!r}, expected one of {', '.join(USES)}")
+
+
+def _read(gds_path):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise LefError(f"layout file not found: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"layout file {path} cannot be read: {error}") from None
+    return layout
+
+
+def _micron(value, dbu):
+    microns = value * dbu
+    rounded = round(microns, 3)
+    if abs(microns - rounded) > 1e-9:
+        raise LefError(f"coordinate {microns} um is off the 0.001 um grid")
+    text = f"{rounded:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def _boundary(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    box = db.Box()
+    if index is not None:
+        for shape in cell.shapes(index).each(db.Shapes.SBoxes | db.Shapes.SPolygons | db.Shapes.SPaths):
+            box += shape.bbox()
+    if box.empty():
+        raise LefError(f"cell {cell.name} has no prBoundary on {spec[0]}/{spec[1]}")
+
+    # the abstract is written with ORIGIN 0 0, so a shifted boundary would misplace every pin
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"prBoundary of {cell.name} starts at ({box.left}, {box.bottom}) dbu, not at 0 0")
+    return box
+
+
+def _pieces(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return []
+
+    # kissing corners are kept apart because they are no electrical connection
+    region = db.Region(cell.begin_shapes_rec(index)).merged(True, 0)
+    return list(region.each())
+
+
+def _labels(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return []
+    return [
+        (shape.text_string, db.Point(shape.text_pos.x, shape.text_pos.y))
+        for shape in cell.shapes(index).each(db.Shapes.STexts)
+    ]
+
+
+def _geometry(pieces, dbu, indent):
+    boxes = []
+    polygons = []
+    for piece in pieces:
+        for part in piece.decompose_convex(db.Polygon.PO_any):
+            if part.is_box():
+                box = part.bbox()
+                boxes.append((box.left, box.bottom, box.right, box.top))
+            else:
+                polygons.append(tuple((point.x, point.y) for point in part.each_point()))
+
+    lines = []
+    for box in sorted(set(boxes)):
+        lines.append(f"{indent}RECT {' '.join(_micron(value, dbu) for value in box)} ;")
+    for points in sorted(set(polygons)):
+        coordinates = " ".join(f"{_micron(x, dbu)} {_micron(y, dbu)}" for x, y in points)
+        lines.append(f"{indent}POLYGON {coordinates} ;")
+    return lines
+
+
+def _assign(layout, cell, layers, pins):
+    ports = {name: {} for name in pins}
+    obstructions = {}
+
+    for metal in ROUTING:
+        pieces = _pieces(layout, cell, _layer(layers, f"{metal}.drawing"))
+        owners = [None] * len(pieces)
+        for name, point in _labels(layout, cell, _layer(layers, f"{metal}.text")):
+            if name not in pins:
+                continue
+            hits = [number for number, piece in enumerate(pieces) if piece.inside(point)]
+            if not hits:
+                where = f"({_micron(point.x, layout.dbu)}, {_micron(point.y, layout.dbu)})"
+                raise LefError(f"label {name} at {where} in {cell.name} touches no {metal}")
+            for number in hits:
+                if owners[number] not in (None, name):
+                    raise LefError(f"pins {owners[number]} and {name} of {cell.name} share one {metal} piece")
+                owners[number] = name
+        for piece, owner in zip(pieces, owners):
+            if owner is None:
+                obstructions.setdefault(metal, []).append(piece)
+            else:
+                ports[owner].setdefault(metal, []).append(piece)
+
+    vias = _pieces(layout, cell, _layer(layers, "Via1.drawing"))
+    if vias:
+        obstructions["Via1"] = vias
+
+    missing = [name for name in pins if not ports[name]]
+    if missing:
+        raise LefError(f"cell {cell.name} has no labelled metal for pin {', '.join(missing)}")
+    return ports, obstructions
+
+
+def write_lef(gds_path, cell_name, pins, site="CoreSite", layers=None):
+    _check_name("cell", cell_name)
+    _check_name("site", site)
+    _check_pins(pins)
+    if layers is None:
+        layers = kit.load_layers(KIT)
+
+    layout = _read(gds_path)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"cell {cell_name} is not in {gds_path}")
+    dbu = layout.dbu
+    boundary = _boundary(layout, cell, _layer(layers, "prBoundary.boundary"))
+    ports, obstructions = _assign(layout, cell, layers, pins)
+
+    # macro header
+    lines = [
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell_name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell_name} 0 0 ;",
+        f"  SIZE {_micron(boundary.width(), dbu)} BY {_micron(boundary.height(), dbu)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {site} ;",
+    ]
+
+    # pins
+    for name, spec in pins.items():
+        use = spec.get("use", "SIGNAL")
+        lines += [f"  PIN {name}", f"    DIRECTION {spec['direction']} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal in ROUTING:
+            if metal in ports[name]:
+                lines.append(f"      LAYER {metal} ;")
+                lines += _geometry(ports[name][metal], dbu, "        ")
+        lines += ["    END", f"  END {name}"]
+
+    # obstructions
+    if obstructions:
+        lines.append("  OBS")
+        for layer in OBSTRUCTION:
+            if layer in obstructions:
+                lines.append(f"    LAYER {layer} ;")
+                lines += _geometry(obstructions[layer], dbu, "      ")
+        lines.append("  END")
+
+    lines += [f"END {cell_name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)

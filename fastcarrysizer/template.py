@@ -1,0 +1,199 @@
+"""Reader of templates/slice.toml, together with the kit's rule values and layers."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from fastcarrysizer import kit as kitmod
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "templates" / "slice.toml"
+GRID = 0.005
+
+
+class TemplateError(ValueError):
+    pass
+
+
+def on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise TemplateError(f"{where}.{key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TemplateError(f"{where}.{key} is not a number: {value!r}")
+    return float(value)
+
+
+def _section(table, key, where="template"):
+    value = table.get(key)
+    if not isinstance(value, dict):
+        raise TemplateError(f"{where} has no [{key}] section")
+    return value
+
+
+@dataclass(frozen=True)
+class Row:
+    site: str
+    site_width: float
+    height: float
+    rail_width: float
+    nwell_bottom: float
+    nwell_overhang: float
+    psd_bottom: float
+    psd_overhang: float
+    tap_height: float
+    tap_contact_pitch: float
+    edge_margin_activ: float
+    edge_margin_metal1: float
+    route_pitch_y: float
+    pin_min_length: float
+
+
+@dataclass(frozen=True)
+class Slice:
+    pitch: float
+    pitch_grid: float
+    pitch_min: float
+    pitch_max: float
+    width_grid: float
+    rail_width: float
+    pin_min_height: float
+    track_pitch: float
+    edge_clearance: float
+
+
+@dataclass(frozen=True)
+class Sizing:
+    width_grid: float
+    length: float
+    max_fingers: int
+
+
+@dataclass(frozen=True)
+class Template:
+    path: Path
+    kit: str
+    slice: Slice
+    row: Row
+    sizing: Sizing
+    loop: dict
+    targets: dict
+    rules: kitmod.Rules
+    layers: dict
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise TemplateError(f"layer {name} is not in the kit's layer table")
+        return self.layers[name]
+
+
+def _slice(table):
+    where = "slice"
+    values = {key: _number(table, key + "_um", where) for key in
+              ("pitch", "pitch_grid", "pitch_min", "pitch_max", "width_grid", "rail_width")}
+    pins = _section(table, "pins", where)
+    result = Slice(**values,
+                   pin_min_height=_number(pins, "min_height_um", "slice.pins"),
+                   track_pitch=_number(pins, "track_pitch_um", "slice.pins"),
+                   edge_clearance=_number(pins, "edge_clearance_um", "slice.pins"))
+    if not result.pitch_min <= result.pitch <= result.pitch_max:
+        raise TemplateError(f"bit pitch {result.pitch} um lies outside "
+                            f"{result.pitch_min} to {result.pitch_max} um")
+    if not on_grid(result.pitch, result.pitch_grid):
+        raise TemplateError(f"bit pitch {result.pitch} um is off the {result.pitch_grid} um grid")
+    if result.pin_min_height < 3 * result.track_pitch:
+        raise TemplateError(f"operand pins of {result.pin_min_height} um cannot offer two "
+                            f"tracks of {result.track_pitch} um pitch at every offset")
+    return result
+
+
+def _row(table):
+    names = ("site_width", "height", "rail_width", "nwell_bottom", "nwell_overhang", "psd_bottom",
+             "psd_overhang", "tap_height", "tap_contact_pitch", "edge_margin_activ",
+             "edge_margin_metal1", "route_pitch_y", "pin_min_length")
+    values = {key: _number(table, key + "_um", "row") for key in names}
+    site = table.get("site")
+    if not isinstance(site, str) or not site:
+        raise TemplateError("row.site is missing")
+    row = Row(site=site, **values)
+    for key in names:
+        if not on_grid(getattr(row, key), GRID) or getattr(row, key) <= 0:
+            raise TemplateError(f"row.{key}_um = {getattr(row, key)} is not a positive "
+                                f"multiple of {GRID} um")
+    return row
+
+
+def _sizing(table):
+    grid = _number(table, "width_grid_um", "sizing")
+    if not on_grid(grid, GRID) or grid <= 0:
+        raise TemplateError(f"sizing.width_grid_um = {grid} is off the {GRID} um grid")
+    fingers = table.get("max_fingers")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise TemplateError(f"sizing.max_fingers is not a positive whole number: {fingers!r}")
+    return Sizing(width_grid=grid, length=_number(table, "length_um", "sizing"), max_fingers=fingers)
+
+
+def _loop(table):
+    counts = {}
+    for key in ("seed", "population", "generations", "evaluations", "ci_population", "ci_generations"):
+        value = table.get(key)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise TemplateError(f"loop.{key} is not a whole number: {value!r}")
+        counts[key] = value
+    implied = counts["population"] * (counts["generations"] + 1)
+    if counts["evaluations"] != implied:
+        raise TemplateError(f"loop.evaluations = {counts['evaluations']}, but a population of "
+                            f"{counts['population']} over {counts['generations']} generations "
+                            f"makes {implied}")
+    return counts
+
+
+def load(path=DEFAULT, pdk_root=None):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TemplateError(f"template file missing: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"template file {path} cannot be read: {error}") from None
+
+    kit = table.get("kit")
+    if not isinstance(kit, str):
+        raise TemplateError(f"{path} names no kit")
+    try:
+        rules = kitmod.load_rules(kit, pdk_root)
+        layers = kitmod.load_layers(kit, pdk_root)
+    except kitmod.KitError as error:
+        raise TemplateError(str(error)) from None
+
+    targets = _section(table, "targets")
+    return Template(path=path, kit=kit,
+                    slice=_slice(_section(table, "slice")),
+                    row=_row(_section(table, "row")),
+                    sizing=_sizing(_section(table, "sizing")),
+                    loop=_loop(_section(table, "loop")),
+                    targets={key: _number(targets, key, "targets") for key in targets},
+                    rules=rules, layers=layers)
+
+
+def snap_width(width, grid):
+    """Width per finger on the sizing grid (review finding R7)."""
+    return round(round(width / grid) * grid, 6)
+
+
+def split_width(total, fingers, grid, minimum):
+    """Width per finger of a total split over fingers, on the grid, never under the kit's minimum."""
+    if fingers < 1:
+        raise TemplateError(f"finger count {fingers} is not positive")
+    per_finger = math.floor(total / fingers / grid + 1e-9) * grid
+    per_finger = round(per_finger, 6)
+    if per_finger < minimum - 1e-9:
+        raise TemplateError(f"{total} um in {fingers} fingers gives {per_finger} um a finger, "
+                            f"under the kit's minimum of {minimum} um")
+    return per_finger
