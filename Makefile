@@ -1,4 +1,5 @@
-PYTHON312 ?= $(or $(PYENV_ROOT),$(HOME)/.pyenv)/versions/3.12.1/bin/python
+PYENV_ROOT ?= $(abspath $(dir $(shell command -v pyenv))/..)
+PYTHON312 ?= $(PYENV_ROOT)/versions/3.12.1/bin/python
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := aoi21_x1 oai21_x1

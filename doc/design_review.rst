@@ -29,9 +29,10 @@ this table.
        side-state search per arc, and the Liberty stage would never finish
        inside the CI budget.
      - high
-     - column8 has no Liberty. signoff accepts a block without Liberty and
-       notes it. The column is held to DRC, LVS, LEF, the sampled logic check
-       and the column bench.
+     - column8 has no full Liberty. signoff accepts a block without Liberty
+       and notes it. The column is held to DRC, LVS, LEF, the sampled logic
+       check and the column bench. Case C5 below adds a conservative composed
+       model for macro placement.
      - ``signoff run`` with column8 in the configuration
      - Not built yet. Pending as ``fastcarry-plan:column8``.
    * - R2. Kit reference column does not propagate
@@ -98,7 +99,8 @@ this table.
      - high
      - The optimiser's variables are the width per finger on a 10 nm grid and
        the finger count. The CDL and the layout are written from the same
-       snapped numbers.
+       snapped numbers. The row cell generator also gives every contacted gap
+       at least 0.30 um of Activ, so a narrower finger keeps its contacts.
      - ``tests/test_widths.py`` (snapping, every finger under 0.30 um on the
        10 nm grid, no split below the kit's minimum) and the lvs item of
        aoi21_x1 and oai21_x1
@@ -214,3 +216,80 @@ this table.
        the pairs the run judged.
      - The abutment item of ``signoff run`` in CI
      - Done.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave five more cases. None
+could be simulated yet, because every part they concern is still unbuilt. Each
+case held on reading the plan. The rule that fixes it is written into the
+part's pending row, and the case stays pending until the part is built and the
+case is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1. Module I passes an operand from its pin
+     - Module I has only AN and BN inside the slice, so a pass device must
+       also pass A or B straight from the pin. When H falls, its charge and
+       the restorer current sink into whatever drives that pin. A weak or
+       shared driver slows B to S and disturbs net A, and Liberty's B to S arc
+       has no term for it, so block timing is optimistic.
+     - medium
+     - Every pass source of module I is driven inside the slice, by a second
+       inverter for the passed operand (and for CI if module II passes it),
+       so operand pins reach gates only.
+     - The slice bench with a weak operand driver, when fa_slice is built
+     - Not built yet. Pending as ``fastcarry-plan:operand_pass_sources``.
+   * - C2. Pattern delays start from skewed inputs
+     - A and B reach the slice through one inverter but CI through a whole
+       driver slice, so stepping the sources together lets CI arrive a carry
+       delay late. The wait for AN or BN is then hidden in some patterns and
+       the spread depends on which input's crossing is the reference.
+     - high
+     - For pattern delays, the 50% crossings of A, B and CI are aligned at the
+       slice pins for each edge and corner, delays are measured from that
+       common crossing, and the run fails when the crossings differ by more
+       than 1 ps.
+     - The slice and carry_cell benches, when built
+     - Not built yet. Pending as ``fastcarry-plan:pattern_crossings``.
+   * - C3. fa_slice_m is never held to the matching limits
+     - Bits 1, 3, 5 and 7 are fa_slice_m, whose carry wiring is redrawn, but
+       only fa_slice is extracted and benched. A mirror slice with worse
+       spread or mismatch would pass every row and fill half of each column.
+     - high
+     - fa_slice_m is extracted too, the slice benches run on both, each with
+       the other as its neighbours, and the worse value is reported in the
+       slice figures and in J.
+     - The slice benches, when built
+     - Not built yet. Pending as ``fastcarry-plan:mirror_slice_benches``.
+   * - C4. The loop's cache outlives the layout
+     - The cache is keyed by the snapped vector alone. After a change to the
+       pitch, the generator, a bench or a topology with the same vector
+       length, old scores come back with no new layout, DRC, LVS or
+       extraction, and the gate's GDS hash is never reached.
+     - high
+     - The cache key is the snapped vector with a hash of the topology,
+       template, generator, benches, corners, kit and tool versions. The
+       cache keeps raw figures and J is computed again from them.
+     - A loop test that changes the template between two runs, when the loop
+       is built
+     - Not built yet. Pending as ``fastcarry-plan:cache_key``.
+   * - C5. column8 placed as a macro has no timing model
+     - With no Liberty, a path from a register through A0, eight carries and
+       S7 to a register is not timed, and operand drivers see no load. A
+       clock shorter than the ripple delay passes every check.
+     - high
+     - column8 gets a conservative Liberty composed from the slice and
+       slice_end arcs and pin capacitances, checked against the extracted
+       column at both corners, and required before column8 is placed as a
+       macro. This changes finding R1, which left column8 without Liberty.
+     - The column bench against the composed arcs, when column8 is built
+     - Not built yet. Pending as ``fastcarry-plan:column8_liberty``.

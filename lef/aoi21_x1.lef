@@ -38,12 +38,12 @@ MACRO aoi21_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 0.72 0.515 0.93 ;
-        RECT 0.355 0.93 0.515 0.98 ;
+        RECT 0.355 0.6 0.515 0.93 ;
+        RECT 0.355 0.93 0.515 1.1 ;
         RECT 0.515 0.77 1.005 0.93 ;
         RECT 1.005 0.77 1.165 1.11 ;
         RECT 1.005 1.11 1.885 1.27 ;
-        RECT 1.885 0.89 2.045 2.51 ;
+        RECT 1.885 0.6 2.045 3.14 ;
     END
   END Y
   PIN VDD
@@ -53,7 +53,7 @@ MACRO aoi21_x1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 2.4 4 ;
-        RECT 0.865 2.93 1.025 3.56 ;
+        RECT 0.865 2.81 1.025 3.56 ;
     END
   END VDD
   PIN VSS
@@ -63,16 +63,15 @@ MACRO aoi21_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
-        RECT 1.375 0.22 1.535 0.81 ;
+        RECT 1.375 0.22 1.535 0.93 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.355 2.76 0.515 3.02 ;
-      RECT 0.495 2.47 1.375 2.63 ;
-      RECT 0.495 2.63 0.655 2.76 ;
-      RECT 0.515 2.76 0.655 2.97 ;
-      RECT 1.375 2.47 1.535 2.85 ;
+      RECT 0.355 2.47 1.375 2.63 ;
+      RECT 0.355 2.63 0.515 3.14 ;
+      RECT 0.515 2.63 0.655 2.97 ;
+      RECT 1.375 2.47 1.535 3.14 ;
   END
 END aoi21_x1
 

@@ -38,11 +38,10 @@ MACRO oai21_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 2.59 0.515 2.85 ;
-        RECT 0.515 2.59 0.61 2.8 ;
-        RECT 0.61 2.47 0.77 2.8 ;
-        RECT 0.77 2.47 2.045 2.63 ;
-        RECT 1.885 0.72 2.045 2.47 ;
+        RECT 0.355 2.47 1.885 2.63 ;
+        RECT 0.355 2.63 0.77 2.8 ;
+        RECT 0.355 2.8 0.515 3.14 ;
+        RECT 1.885 0.6 2.045 3.14 ;
     END
   END Y
   PIN VDD
@@ -52,7 +51,7 @@ MACRO oai21_x1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 2.4 4 ;
-        RECT 1.375 2.93 1.535 3.56 ;
+        RECT 1.375 2.81 1.535 3.56 ;
     END
   END VDD
   PIN VSS
@@ -62,16 +61,16 @@ MACRO oai21_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 2.4 0.22 ;
-        RECT 0.865 0.22 1.025 0.81 ;
+        RECT 0.865 0.22 1.025 0.93 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.355 0.72 0.515 0.98 ;
-      RECT 0.495 0.98 0.655 1.11 ;
+      RECT 0.355 0.6 0.495 1.1 ;
+      RECT 0.495 0.6 0.515 1.11 ;
       RECT 0.495 1.11 1.375 1.27 ;
-      RECT 0.515 0.77 0.655 0.98 ;
-      RECT 1.375 0.89 1.535 1.27 ;
+      RECT 0.515 0.77 0.655 1.11 ;
+      RECT 1.375 0.6 1.535 1.27 ;
   END
 END oai21_x1
 

@@ -199,3 +199,33 @@ def test_errors(tmp_path, case, match):
         path = _garbled(tmp_path)
     with pytest.raises(LefError, match=match):
         write_lef(path, cell, PINS)
+
+
+def test_aoi21_x1_against_template(template, built):
+    """LEF of a drawn cell against numbers worked out from the template."""
+    cell, drawing, gds = built["aoi21_x1"]
+    text = write_lef(gds, "aoi21_x1", {port: PINS.get(port, dict(direction="INPUT", use="SIGNAL"))
+                                       for port in cell.ports})
+    size, pins, _ = _parse(text)
+
+    # three gate columns of 0.51 um, 0.15 um of Activ beyond the outer contacts and
+    # 0.11 um to each edge make 2.05 um, five 0.48 um sites
+    assert size == pytest.approx((2.4, 3.78))
+    half = template.row.rail_width / 2
+    assert (0, -half, 2.4, half) in pins["VSS"]["rects"]["Metal1"]
+    assert (0, round(3.78 - half, 3), 2.4, round(3.78 + half, 3)) in pins["VDD"]["rects"]["Metal1"]
+
+    # input pins are the drawn Metal1 under each label, at least the template's pin length
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("aoi21_x1")
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal1.drawing"]))).merged()
+    for name in cell.inputs:
+        rects = pins[name]["rects"]["Metal1"]
+        drawn = db.Region()
+        for rect in rects:
+            drawn.insert(db.DBox(*rect).to_itype(layout.dbu))
+        assert (drawn - metal).is_empty()
+        tallest = max(rect[3] - rect[1] for rect in rects)
+        assert tallest >= template.row.pin_min_length
+        assert min(rect[2] - rect[0] for rect in rects) >= template.rules["M1_a"] - 1e-9

@@ -9,7 +9,10 @@ import heapq
 import math
 from dataclasses import dataclass, field
 
-M1, M2, POLY, VIA = "Metal1", "Metal2", "GatPoly", "Via1"
+M1, M2, POLY, VIA, CONT = "Metal1", "Metal2", "GatPoly", "Via1", "Cont"
+
+# cuts keep their spacing within one net too
+CUTS = (CONT,)
 
 
 class RouteError(RuntimeError):
@@ -62,7 +65,7 @@ class Router:
         self.ys = list(ys)
         self.rules = rules
         self.bounds = bounds                  # layer -> Box the layer's shapes must stay inside
-        self.shapes = {M1: [], M2: [], POLY: []}   # (net, Box)
+        self.shapes = {M1: [], M2: [], POLY: [], CONT: []}   # (net, Box)
         self.vias = []                        # (net, x, y)
         self.nodes = {}                       # (layer, ix, iy) -> net
         self.reserved = {}                    # node -> set of nets whose terminals may use it
@@ -93,7 +96,7 @@ class Router:
             return False
         space = self.rules.space[layer] - 1e-6
         for other, placed in self.shapes[layer]:
-            if other != net and placed.distance(box) < space:
+            if (other != net or layer in CUTS) and placed.distance(box) < space:
                 return False
         return True
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from fastcarrysizer.layout import placement
-from fastcarrysizer.layout.router import M1, M2, POLY, Box, RouteError, Router, Rules, Terminal
+from fastcarrysizer.layout.router import CONT, M1, M2, POLY, Box, RouteError, Router, Rules, Terminal
 
 DBU = 0.001
 
@@ -144,7 +144,7 @@ def _router_rules(template):
     m1_pad = (rules["V1_a"] / 2 + rules["V1_c"], rules["V1_a"] / 2 + rules["V1_c1"])
     m2_pad = (rules["V1_a"] / 2 + rules["Mn_c"], rules["V1_a"] / 2 + rules["Vn_c1"])
     return Rules(width={M1: rules["M1_a"], M2: rules["Mn_a"], POLY: rules["Gat_a"]},
-                 space={M1: rules["M1_b"], M2: rules["Mn_b"], POLY: rules["Gat_b"]},
+                 space={M1: rules["M1_b"], M2: rules["Mn_b"], POLY: rules["Gat_b"], CONT: rules["Cnt_b"]},
                  via_size=rules["V1_a"], via_space=rules["V1_b"],
                  via_pad={M1: m1_pad, M2: m2_pad})
 
@@ -220,7 +220,8 @@ class Wiring:
                 for y in plan._contact_nodes(kind, plan.gap_height[kind][index]):
                     node = (M1, xs[x], plan.ys.index(y))
                     nodes.append(node)
-                    pads[node] = [(M1, Box.around(x, y, m1_half, pad_half))]
+                    pads[node] = [(M1, Box.around(x, y, m1_half, pad_half)),
+                                  (CONT, Box.around(x, y, cont_half, cont_half))]
                 terminals.append(Terminal(net, "diffusion", nodes, pads))
         low, high = plan.band
         for index, column in enumerate(plan.columns):
@@ -234,7 +235,8 @@ class Wiring:
                         node = (M1, xs[x], iy)
                         nodes.append(node)
                         pads[node] = [(M1, Box.around(x, y, m1_half, pad_half)),
-                                      (POLY, Box.around(x, y, self.poly_pad, self.poly_pad))]
+                                      (POLY, Box.around(x, y, self.poly_pad, self.poly_pad)),
+                                      (CONT, Box.around(x, y, cont_half, cont_half))]
             terminals.append(Terminal(column.gate, "gate", nodes, pads))
         return terminals
 
@@ -252,6 +254,22 @@ class Wiring:
                 gate = next(terminal for terminal in by_net[net] if terminal.kind == "gate")
                 if not self.router.grow(net, gate.chosen, pin_length):
                     raise RouteError(f"{net}: no room to lengthen its pin")
+        for terminal in self.terminals:
+            if terminal.kind == "diffusion":
+                self.widen_strap(terminal)
+
+    def widen_strap(self, terminal):
+        """Run the strap over every contact node of its gap that is still free, for more contacts."""
+        layer, ix, iy = terminal.chosen
+        usable = {node[2] for node in terminal.nodes}
+        for direction in (1, -1):
+            edge = iy
+            while edge + direction in usable:
+                here, nxt = (layer, ix, edge), (layer, ix, edge + direction)
+                if not self.router.legal(terminal.net, here, nxt, False):
+                    break
+                self.router.commit(terminal.net, [here, nxt], set())
+                edge += direction
 
 
 def net_orders(cell, terminals, tries, seed):

@@ -1,0 +1,123 @@
+import json
+import shutil
+
+import klayout.db as db
+import pytest
+
+from fastcarrysizer import topology, verilog
+from fastcarrysizer.layout import placement, rowcell
+from fastcarrysizer.layout.router import M1, Box, Router, Rules
+
+from conftest import ROOT
+
+
+def test_aoi21_needs_no_diffusion_break(template):
+    cell = topology.load("aoi21_x1", template)
+    columns = placement.orderings(cell)[0]
+    assert len(columns) == 3
+    assert all(column.nmos and column.pmos for column in columns)
+
+
+def test_two_fingers_share_diffusion(template, tmp_path):
+    shutil.copytree(ROOT / "cells" / "aoi21_x1", tmp_path / "cells" / "aoi21_x1")
+    sizing = tmp_path / "cells" / "aoi21_x1" / "sizing.json"
+    sizing.write_text(json.dumps({"wn": 0.74, "fn": 2, "wp": 1.12, "fp": 2}))
+    cell = topology.load("aoi21_x1", template, tmp_path)
+    columns = placement.orderings(cell)[0]
+    assert sum(column.nmos is not None for column in columns) == 6
+    assert len(columns) == 6
+
+
+def test_too_wide_for_one_row(template, tmp_path):
+    shutil.copytree(ROOT / "cells" / "aoi21_x1", tmp_path / "cells" / "aoi21_x1")
+    sizing = tmp_path / "cells" / "aoi21_x1" / "sizing.json"
+    sizing.write_text(json.dumps({"wn": 1.0, "fn": 1, "wp": 1.12, "fp": 1}))
+    cell = topology.load("aoi21_x1", template, tmp_path)
+    with pytest.raises(rowcell.LayoutError, match="too wide"):
+        rowcell.Plan(cell, placement.orderings(cell)[0], template)
+
+
+def test_widest_nmos_that_fits(template, tmp_path):
+    rows = rowcell.rows(template)
+    width = round(rows.nmos_top_limit - rows.nmos_bottom, 2)
+    shutil.copytree(ROOT / "cells" / "aoi21_x1", tmp_path / "cells" / "aoi21_x1")
+    sizing = tmp_path / "cells" / "aoi21_x1" / "sizing.json"
+    sizing.write_text(json.dumps({"wn": width, "fn": 1, "wp": 1.12, "fp": 1}))
+    cell = topology.load("aoi21_x1", template, tmp_path)
+    rowcell.Plan(cell, placement.orderings(cell)[0], template)
+
+
+def test_rows_from_kit_rules(template):
+    rows = rowcell.rows(template)
+    # tap pSD edge plus the pSD to nmos gate rule, and the pSD edge under the ntap less its rule
+    assert rows.nmos_bottom == pytest.approx(0.15 + 0.03 + 0.30)
+    assert rows.pmos_top == pytest.approx(3.78 - 0.15 - 0.03 - 0.30)
+    assert rows.nmos_top_limit == pytest.approx(1.75 - 0.31)
+    assert rows.pmos_bottom_limit == pytest.approx(1.75 + 0.31)
+
+
+def _router():
+    rules = Rules(width={M1: 0.16}, space={M1: 0.18}, via_size=0.19, via_space=0.22,
+                  via_pad={M1: (0.105, 0.145)})
+    return Router([0.0, 1.0], [0.0, 1.0], rules, {})
+
+
+@pytest.mark.parametrize("gap, fits", [(0.175, False), (0.18, True), (0.185, True)])
+def test_spacing_just_past_the_limit(gap, fits):
+    router = _router()
+    router.add("A", M1, Box(0.0, 0.0, 0.16, 1.0))
+    assert router.fits("B", M1, Box(0.16 + gap, 0.0, 0.32 + gap, 1.0)) is fits
+    assert router.fits("A", M1, Box(0.16 + gap, 0.0, 0.32 + gap, 1.0))
+
+
+def test_corner_spacing_is_euclidean():
+    router = _router()
+    router.add("A", M1, Box(0.0, 0.0, 0.16, 0.16))
+    # 0.13 um apart in x and y is 0.184 um corner to corner
+    assert router.fits("B", M1, Box(0.29, 0.29, 0.45, 0.45))
+    assert not router.fits("B", M1, Box(0.27, 0.27, 0.43, 0.43))
+
+
+def test_small_metal_refused(template, built):
+    _, drawing, _ = built["aoi21_x1"]
+    region = db.Region(db.Box(0, 0, 160, 260))
+    drawing.metal[(M1, "probe")] = region
+    try:
+        with pytest.raises(rowcell.LayoutError, match="under the kit's"):
+            drawing.check_areas()
+    finally:
+        del drawing.metal[(M1, "probe")]
+
+
+def test_verilog_function():
+    assert verilog.expression("!((A1 & A2) | B1)", ("A1", "A2", "B1")) == "~((A1 & A2) | B1)"
+
+
+@pytest.mark.parametrize("text", ["!(A1 & C)", "A1 + A2", "A1 && A2 ?"])
+def test_verilog_refuses(text):
+    with pytest.raises(verilog.VerilogError):
+        verilog.expression(text, ("A1", "A2"))
+
+
+def test_cdl_matches_topology(template):
+    cell = topology.load("aoi21_x1", template)
+    text = topology.cdl(cell)
+    assert ".SUBCKT aoi21_x1 A1 A2 B1 Y VDD VSS" in text
+    assert "MN_A1 Y A1 n1 VSS sg13_lv_nmos w=0.74u l=0.13u m=1" in text
+    assert (ROOT / "cdl" / "aoi21_x1.cdl").read_text() == text
+
+
+def test_contacts_keep_spacing_across_fingers(template, tmp_path):
+    """Poly contacts of one net on neighbouring fingers keep the contact spacing."""
+    from fastcarrysizer import build
+
+    shutil.copytree(ROOT / "cells" / "aoi21_x1", tmp_path / "cells" / "aoi21_x1")
+    (tmp_path / "cells" / "aoi21_x1" / "sizing.json").write_text(
+        json.dumps({"wn": 0.74, "fn": 2, "wp": 1.12, "fp": 2}))
+    _, drawing, gds = build.build("aoi21_x1", template, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    cut = layout.layer(*template.layer("Cont.drawing"))
+    contacts = db.Region(layout.cell("aoi21_x1").begin_shapes_rec(cut))
+    space = int(round(template.rules["Cnt_b"] / layout.dbu))
+    assert contacts.space_check(space).is_empty()

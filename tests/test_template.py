@@ -1,0 +1,109 @@
+import json
+
+import pytest
+
+from fastcarrysizer import kit
+from fastcarrysizer import template as templatemod
+from fastcarrysizer.template import TemplateError
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_default_template(template):
+    assert template.kit == "ihp-sg13g2"
+    assert template.slice.pitch == pytest.approx(4.32)
+    assert template.row.height == pytest.approx(3.78)
+    assert template.row.site_width == pytest.approx(0.48)
+    assert template.rules["M1_b"] == pytest.approx(0.18)
+    assert template.layer("Metal1.pin") == (8, 2)
+
+
+@pytest.mark.parametrize("pitch", ["3.84", "4.8"])
+def test_other_pitches_on_grid(template_copy, pitch):
+    edit(template_copy, "pitch_um = 4.32", f"pitch_um = {pitch}")
+    assert templatemod.load(template_copy).slice.pitch == pytest.approx(float(pitch))
+
+
+@pytest.mark.parametrize("pitch, words", [("3.77", "outside"), ("5.05", "outside"),
+                                          ("3.36", "outside"), ("5.28", "outside"),
+                                          ("4.33", "off the"), ("4.56", "off the")])
+def test_pitch_refused(template_copy, pitch, words):
+    edit(template_copy, "pitch_um = 4.32", f"pitch_um = {pitch}")
+    with pytest.raises(TemplateError, match=words):
+        templatemod.load(template_copy)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(TemplateError, match="missing"):
+        templatemod.load(tmp_path / "none.toml")
+
+
+def test_garbled_value(template_copy):
+    edit(template_copy, "pitch_um = 4.32", 'pitch_um = "wide"')
+    with pytest.raises(TemplateError, match="slice.pitch_um is not a number"):
+        templatemod.load(template_copy)
+
+
+def test_garbled_syntax(template_copy):
+    edit(template_copy, "pitch_um = 4.32", "pitch_um = 4.32.1")
+    with pytest.raises(TemplateError, match="cannot be read"):
+        templatemod.load(template_copy)
+
+
+def test_missing_value(template_copy):
+    edit(template_copy, "height_um = 3.78\n", "")
+    with pytest.raises(TemplateError, match="row.height_um is missing"):
+        templatemod.load(template_copy)
+
+
+def test_row_value_off_grid(template_copy):
+    edit(template_copy, "nwell_bottom_um = 1.75", "nwell_bottom_um = 1.752")
+    with pytest.raises(TemplateError, match="nwell_bottom_um"):
+        templatemod.load(template_copy)
+
+
+def test_wrong_kit_refused(template_copy):
+    edit(template_copy, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
+    with pytest.raises(TemplateError, match="nokit"):
+        templatemod.load(template_copy)
+
+
+def test_evaluation_count_must_follow(template_copy):
+    edit(template_copy, "evaluations = 960", "evaluations = 900")
+    with pytest.raises(TemplateError, match="makes 960"):
+        templatemod.load(template_copy)
+
+
+def test_rule_table_missing(tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(kit.KitError, match="rule table missing"):
+        kit.load_rules("ihp-sg13g2", tmp_path)
+
+
+def test_rule_table_garbled(tmp_path):
+    table = tmp_path / "ihp-sg13g2" / kit.RULE_TABLE
+    table.parent.mkdir(parents=True)
+    table.write_text('{"drc_rules": {"M1_b": 0.18,')
+    with pytest.raises(kit.KitError, match="not JSON"):
+        kit.load_rules("ihp-sg13g2", tmp_path)
+
+
+def test_rule_without_number(tmp_path):
+    table = tmp_path / "ihp-sg13g2" / kit.RULE_TABLE
+    table.parent.mkdir(parents=True)
+    table.write_text('{"drc_rules": {"M1_b": "No value"}}')
+    rules = kit.load_rules("ihp-sg13g2", tmp_path)
+    with pytest.raises(kit.KitError, match="no number"):
+        rules["M1_b"]
+    with pytest.raises(kit.KitError, match="not in"):
+        rules["M1_a"]
+
+
+def test_rules_are_the_kits(template):
+    table = json.loads((kit.kit_root("ihp-sg13g2") / kit.RULE_TABLE).read_text())["drc_rules"]
+    assert template.rules.source.endswith("sg13g2_tech_default.json")
+    assert template.rules.values == table
