@@ -121,3 +121,32 @@ def test_contacts_keep_spacing_across_fingers(template, tmp_path):
     contacts = db.Region(layout.cell("aoi21_x1").begin_shapes_rec(cut))
     space = int(round(template.rules["Cnt_b"] / layout.dbu))
     assert contacts.space_check(space).is_empty()
+
+
+UNEQUAL = """.subckt mixed A B Y VDD VSS
+mn_a Y A n1 VSS sg13_lv_nmos w={{w{first}}} nf={{f}}
+mn_b n1 B VSS VSS sg13_lv_nmos w={{w{second}}} nf={{f}}
+mp_a Y A VDD VDD sg13_lv_pmos w={{wp}} nf={{f}}
+mp_b Y B VDD VDD sg13_lv_pmos w={{wp}} nf={{f}}
+.ends
+"""
+
+
+@pytest.mark.parametrize("first, second", [("narrow", "wide"), ("wide", "narrow")])
+def test_unequal_fingers_take_the_wider(template, tmp_path, first, second):
+    folder = tmp_path / "cells" / "mixed"
+    folder.mkdir(parents=True)
+    (folder / "topology.sp").write_text(UNEQUAL.format(first=first, second=second))
+    (folder / "sizing.json").write_text(json.dumps({"wnarrow": 0.40, "wwide": 0.90, "wp": 1.0, "f": 1}))
+    (folder / "cell.toml").write_text('inputs = ["A", "B"]\n[function]\nY = "!(A & B)"\n')
+    cell = topology.load("mixed", template, tmp_path)
+    plan = rowcell.Plan(cell, placement.orderings(cell)[0], template)
+    rows = rowcell.rows(template)
+    assert plan.nmos_top == pytest.approx(rows.nmos_bottom + 0.90)
+    # the shared, uncontacted gap between the two fingers takes the wider one
+    assert plan.gap_height["n"][1] == pytest.approx(0.90)
+    assert not plan.contacts["n"][1]
+    # the outer gaps are contacted, at least 0.30 um tall and at least their own finger
+    widths = [column.nmos.finger.width for column in plan.columns]
+    assert plan.gap_height["n"][0] >= max(widths[0], 0.30)
+    assert plan.gap_height["n"][2] >= max(widths[1], 0.30)

@@ -46,11 +46,11 @@ The generator draws with klayout.db (the KLayout module of the venv) and takes t
 
 ## Row cells
 
-The areas come from the figures line of `signoff run signoff/fastcarry.toml` (signoff 1.6c), run on 2026-12-19 on this machine on commit 1d2f3c0; the kit's areas are from its typical Liberty file.
+The areas and wiring capacitances are signoff's figures (signoff 1.6c) from the CI run of commit cc96692 on a clean clone, 2026-12-19 (`bash .ci/run`, build/signoff/fastcarry/report.json). The kit's areas are from its typical Liberty file.
 
-| Cell | Size (um) | Area (um2) | Kit cell | Kit area (um2) |
-|---|---|---|---|---|
-| aoi21_x1 | 2.40 x 3.78 | 9.072 | sg13g2_a21oi_1 | 9.072 |
-| oai21_x1 | 2.40 x 3.78 | 9.072 | sg13g2_o21ai_1 | 9.072 |
+| Cell | Size (um) | Area (um2) | Wiring (fF) | Kit cell | Kit area (um2) |
+|---|---|---|---|---|---|
+| aoi21_x1 | 2.40 x 3.78 | 9.072 | 1.99 | sg13g2_a21oi_1 | 9.072 |
+| oai21_x1 | 2.40 x 3.78 | 9.072 | 1.98 | sg13g2_o21ai_1 | 9.072 |
 
 Abutment: the same run judged 42 side-by-side junctions in 7 rows, fewer than the 500 at which signoff samples pairs, so every pair of aoi21_x1, oai21_x1, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_dfrbp_1 and sg13g2_fill_1 was judged in every flip (the kit cells are the ones named by `abuts` in signoff/fastcarry.toml). Above and below, signoff places each cell against itself and a sample of the others.
