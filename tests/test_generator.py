@@ -6,7 +6,7 @@ import pytest
 
 from fastcarrysizer import topology, verilog
 from fastcarrysizer.layout import placement, rowcell
-from fastcarrysizer.layout.router import M1, Box, Router, Rules
+from fastcarrysizer.layout.router import M1, M2, Box, RouteError, Router, Rules
 
 from conftest import ROOT
 
@@ -57,8 +57,8 @@ def test_rows_from_kit_rules(template):
 
 
 def _router():
-    rules = Rules(width={M1: 0.16}, space={M1: 0.18}, via_size=0.19, via_space=0.22,
-                  via_pad={M1: (0.105, 0.145)})
+    rules = Rules(width={M1: 0.16, M2: 0.2}, space={M1: 0.18, M2: 0.21}, via_size=0.19,
+                  via_space=0.22, via_pad={M1: (0.105, 0.145), M2: (0.1, 0.145)})
     return Router([0.0, 1.0], [0.0, 1.0], rules, {})
 
 
@@ -150,3 +150,11 @@ def test_unequal_fingers_take_the_wider(template, tmp_path, first, second):
     widths = [column.nmos.finger.width for column in plan.columns]
     assert plan.gap_height["n"][0] >= max(widths[0], 0.30)
     assert plan.gap_height["n"][2] >= max(widths[1], 0.30)
+
+
+def test_vias_of_one_path_keep_spacing():
+    router = _router()
+    router.xs, router.ys = [0.0, 0.17, 0.34, 0.51], [0.0]
+    with pytest.raises(RouteError, match="too close"):
+        router.commit("A", [(M1, 0, 0)], {(0, 0), (2, 0)})
+    router.commit("A", [(M1, 0, 0)], {(0, 0), (3, 0)})

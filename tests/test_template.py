@@ -42,39 +42,17 @@ def test_missing_file(tmp_path):
         templatemod.load(tmp_path / "none.toml")
 
 
-def test_garbled_value(template_copy):
-    edit(template_copy, "pitch_um = 4.32", 'pitch_um = "wide"')
-    with pytest.raises(TemplateError, match="slice.pitch_um is not a number"):
-        templatemod.load(template_copy)
-
-
-def test_garbled_syntax(template_copy):
-    edit(template_copy, "pitch_um = 4.32", "pitch_um = 4.32.1")
-    with pytest.raises(TemplateError, match="cannot be read"):
-        templatemod.load(template_copy)
-
-
-def test_missing_value(template_copy):
-    edit(template_copy, "height_um = 3.78\n", "")
-    with pytest.raises(TemplateError, match="row.height_um is missing"):
-        templatemod.load(template_copy)
-
-
-def test_row_value_off_grid(template_copy):
-    edit(template_copy, "nwell_bottom_um = 1.75", "nwell_bottom_um = 1.752")
-    with pytest.raises(TemplateError, match="nwell_bottom_um"):
-        templatemod.load(template_copy)
-
-
-def test_wrong_kit_refused(template_copy):
-    edit(template_copy, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
-    with pytest.raises(TemplateError, match="nokit"):
-        templatemod.load(template_copy)
-
-
-def test_evaluation_count_must_follow(template_copy):
-    edit(template_copy, "evaluations = 960", "evaluations = 900")
-    with pytest.raises(TemplateError, match="makes 960"):
+@pytest.mark.parametrize("old, new, words", [
+    ("pitch_um = 4.32", 'pitch_um = "wide"', "slice.pitch_um is not a number"),
+    ("pitch_um = 4.32", "pitch_um = 4.32.1", "cannot be read"),
+    ("height_um = 3.78\n", "", "row.height_um is missing"),
+    ("nwell_bottom_um = 1.75", "nwell_bottom_um = 1.752", "nwell_bottom_um"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
+    ("evaluations = 960", "evaluations = 900", "makes 960"),
+])
+def test_edited_template_refused(template_copy, old, new, words):
+    edit(template_copy, old, new)
+    with pytest.raises(TemplateError, match=words):
         templatemod.load(template_copy)
 
 
@@ -84,18 +62,20 @@ def test_rule_table_missing(tmp_path):
         kit.load_rules("ihp-sg13g2", tmp_path)
 
 
-def test_rule_table_garbled(tmp_path):
-    table = tmp_path / "ihp-sg13g2" / kit.RULE_TABLE
+def fake_rules(root, text):
+    table = root / "ihp-sg13g2" / kit.RULE_TABLE
     table.parent.mkdir(parents=True)
-    table.write_text('{"drc_rules": {"M1_b": 0.18,')
+    table.write_text(text)
+
+
+def test_rule_table_garbled(tmp_path):
+    fake_rules(tmp_path, '{"drc_rules": {"M1_b": 0.18,')
     with pytest.raises(kit.KitError, match="not JSON"):
         kit.load_rules("ihp-sg13g2", tmp_path)
 
 
 def test_rule_without_number(tmp_path):
-    table = tmp_path / "ihp-sg13g2" / kit.RULE_TABLE
-    table.parent.mkdir(parents=True)
-    table.write_text('{"drc_rules": {"M1_b": "No value"}}')
+    fake_rules(tmp_path, '{"drc_rules": {"M1_b": "No value"}}')
     rules = kit.load_rules("ihp-sg13g2", tmp_path)
     with pytest.raises(kit.KitError, match="no number"):
         rules["M1_b"]

@@ -193,6 +193,12 @@ class Router:
         return None
 
     def commit(self, net, path, vias):
+        points = [self.point((M1,) + spot) for spot in vias]
+        limit = self.rules.via_size + self.rules.via_space - 1e-6
+        for index, (xa, ya) in enumerate(points):
+            for xb, yb in points[index + 1:]:
+                if abs(xa - xb) < limit and abs(ya - yb) < limit:
+                    raise RouteError(f"{net}: two vias of one path too close at ({xa}, {ya})")
         for a, b in zip(path, path[1:]):
             if a[0] == b[0]:
                 self.add(net, a[0], self.wire_box(a[0], a, b))
