@@ -6,7 +6,6 @@ import pytest
 from fastcarrysizer import template as templatemod
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(scope="session")

@@ -257,16 +257,19 @@ class Router:
             pending.remove(terminal)
         return tree
 
-    def grow(self, net, start, length, layer=M1):
-        """Extend a net's wire along its column from start until it spans length."""
-        ix, iy = start[1], start[2]
+    def grow(self, net, start, length=math.inf, rows=None):
+        """Extend a net's wire along its column from start until it spans length.
+
+        With rows, only those grid rows may be taken, and the wire grows as far as it can.
+        """
+        layer, ix, iy = start
         low = high = iy
         while self.ys[high] - self.ys[low] < length - 1e-6:
             moved = False
             for direction in (1, -1):
                 edge = high if direction > 0 else low
                 nxt = (layer, ix, edge + direction)
-                if not 0 <= nxt[2] < len(self.ys):
+                if not 0 <= nxt[2] < len(self.ys) or (rows is not None and nxt[2] not in rows):
                     continue
                 if self.legal(net, (layer, ix, edge), nxt, False):
                     self.commit(net, [(layer, ix, edge), nxt], set())

@@ -254,22 +254,10 @@ class Wiring:
                 gate = next(terminal for terminal in by_net[net] if terminal.kind == "gate")
                 if not self.router.grow(net, gate.chosen, pin_length):
                     raise RouteError(f"{net}: no room to lengthen its pin")
+        # straps run over every free contact node of their gap, for more contacts
         for terminal in self.terminals:
             if terminal.kind == "diffusion":
-                self.widen_strap(terminal)
-
-    def widen_strap(self, terminal):
-        """Run the strap over every contact node of its gap that is still free, for more contacts."""
-        layer, ix, iy = terminal.chosen
-        usable = {node[2] for node in terminal.nodes}
-        for direction in (1, -1):
-            edge = iy
-            while edge + direction in usable:
-                here, nxt = (layer, ix, edge), (layer, ix, edge + direction)
-                if not self.router.legal(terminal.net, here, nxt, False):
-                    break
-                self.router.commit(terminal.net, [here, nxt], set())
-                edge += direction
+                self.router.grow(terminal.net, terminal.chosen, rows={node[2] for node in terminal.nodes})
 
 
 def net_orders(cell, terminals, tries, seed):
