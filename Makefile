@@ -2,7 +2,7 @@ PYENV_ROOT ?= $(abspath $(dir $(shell command -v pyenv))/..)
 PYTHON312 ?= $(PYENV_ROOT)/versions/3.12.1/bin/python
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := aoi21_x1 oai21_x1
+CELLS := aoi21_x1 oai21_x1 carry_direct_x1
 CONFIG := signoff/fastcarry.toml
 
 export PDK := ihp-sg13g2

@@ -32,6 +32,10 @@ files, and the views are written from them.
      - Y = !((A1 | A2) & B1)
      - 0.74 / 1.12
      - 2.40 x 3.78
+   * - carry_direct_x1
+     - CO = maj(A, B, CI)
+     - inverters 0.42 / 0.64, carry gate 0.74 / 1.12, output 0.74 / 1.12
+     - 6.72 x 3.78
 
 Views
 -----
@@ -77,27 +81,77 @@ and is no port.
 
 Wiring is found by a grid router on Metal1 and Metal2. The grid has a column at
 every gap, at every gate and at 0.115 um on either side of every gate, where a
-poly contact may sit beside its gate, and a row every 0.17 um. Every wire, pad
-and via is kept as a box of its net, and a step is taken only when its boxes
-keep the kit's spacing from the boxes of every other net (Euclidean, corner to
-corner). Contacts keep their spacing within one net too. A diffusion terminal
-may be joined at any routing node over its gap, a gate at any node in the band
-between the rows, where a poly contact keeps Cnt.e from the Activ. Nets are
-routed one at a time with A* in a few fixed orders, from a fixed seed. Every
-input pin is then lengthened along its column to at least 0.5 um, and every
-diffusion strap is run over the free contact nodes of its gap before its
-contacts are placed. Notches inside a net are closed, and every piece of metal
-must meet the kit's least area, or the attempt fails and the next order is
-tried.
+poly contact may sit beside its gate. It has a row every 0.17 um and one more at
+each edge of the band between the diffusion rows, where a poly contact keeps
+Cnt.e from the Activ. The two band rows are a poly pad and its spacing apart, so
+the gate contacts of neighbouring columns can be staggered. Every wire, pad and
+via is kept as a box of its net, and spacing is judged between boxes
+(Euclidean, corner to corner). Contacts keep their spacing within one net too,
+and so do the vias of one path.
+
+A diffusion terminal may be joined at any routing node over its gap, a gate at
+any node in the band. One gate column of each input carries the input pin, a
+Metal1 bar of at least 0.5 um across the band, and that bar is part of the
+terminal, so the router keeps room for it. Metal1 prefers vertical steps and
+Metal2 horizontal ones (a step against the preferred direction costs three
+times as much).
+
+Nets are routed with A* by negotiation. In each pass every net is ripped up and
+routed again, and it may cross another net's routed shapes at a price. The price
+grows by half each pass, and every node under a crossing keeps a history cost
+for the passes that follow, so the nets settle where they do not meet. Rails and
+gate lines are fixed and are never crossed. Routing stops when no two nets come
+too close, or fails after 30 passes, and then the next net order and then the
+next column order are tried. After routing, every diffusion strap is run over
+the free contact nodes of its gap before its contacts are placed, and every
+piece of metal under the kit's least area (a lone via landing, say) is
+lengthened. Notches inside a net are closed, and a piece that still misses the
+least area fails the attempt.
 
 Pins are labelled on Metal1 in the top cell (``Metal1.text``) and drawn on
 ``Metal1.pin``. The cell outline is ``prBoundary`` (189/4).
 
-Planted fault
--------------
+carry_direct_x1
+---------------
 
-``tests/faults/aoi21_a1_b1_swapped.patch`` exchanges A1 and B1 on every device of
-the aoi21_x1 topology. The CDL and the layout are then written from the same
-wrong topology and still match, so LVS passes, and signoff's logic check finds
-the transistors at odds with the cell's Verilog function. It is the
-``aoi21_a1_b1_swapped`` entry of ``signoff/fastcarry.toml``.
+carry_direct_x1 is module III of the full adder of A New Structural Carry-out
+Circuit in Full Adder (section IV) as a row cell. Two input inverters give AN
+and BN, a complex gate gives CON, and an output inverter drives CO.
+
+    CON = !(A & B | A & BN & CI | AN & B & CI)
+
+The pull-down has three parallel branches, one for each block of the document:
+A and B in series (block 3), CI, BN and A in series (block 2) and CI, B and AN in
+series (block 1). The pull-up holds the same three branches in pmos, which is
+the complement of the pull-down because the majority function is self-dual.
+CI is the device next to CON in both three-high stacks of each network, because
+it arrives last in a ripple chain and its stack nodes are then already charged.
+
+The column search puts the two input inverters side by side on a shared VSS
+and VDD gap, and the carry gate and the output inverter in one run of diffusion
+with a single break, 12 columns in all. The cell is 6.72 um (14 sites) wide.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``aoi21_a1_b1_swapped``
+     - ``tests/faults/aoi21_a1_b1_swapped.patch`` exchanges A1 and B1 on every
+       device of the aoi21_x1 topology. The CDL and the layout are then written
+       from the same wrong topology and still match, so LVS passes.
+     - logic, against the Verilog function
+   * - ``carry_direct_p2_cut``
+     - ``tests/faults/carry_direct_p2_cut.patch`` gives the drain of MN_P2_BN a
+       net of its own, which cuts the series node between the CI and BN devices
+       of the pull-down's A, BN, CI branch. The fault's build (``make cells``)
+       draws the layout again and leaves the committed CDL whole.
+     - lvs of carry_direct_x1
+
+``tests/test_faults.py`` applies the second patch to a copy and checks that the
+drain of MN_P2_BN is the only device terminal that changes, and that no other
+device reaches its new net.

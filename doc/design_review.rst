@@ -31,8 +31,8 @@ this table.
      - high
      - column8 has no full Liberty. signoff accepts a block without Liberty
        and notes it. The column is held to DRC, LVS, LEF, the sampled logic
-       check and the column bench. Case C5 below adds a conservative composed
-       model for macro placement.
+       check and the column bench. Case C5 below keeps column8 from ever being
+       placed as one macro.
      - ``signoff run`` with column8 in the configuration
      - Not built yet. Pending as ``fastcarry-plan:column8``.
    * - R2. Kit reference column does not propagate
@@ -87,9 +87,15 @@ this table.
        too small.
      - high
      - A driver slice and a load slice from the same extracted netlist
-       surround the slice under test, and CI comes from the driver's CO.
-     - slice_mismatch on that bench
-     - Not built yet. Pending as ``fastcarry-plan:benches``.
+       surround the slice under test, and CI comes from the driver's CO. The
+       carry_cell bench does the same for carry_direct_x1, with a driver and a
+       load carry_direct_x1.
+     - carry_cell_mismatch on the carry_cell bench, and slice_mismatch on the
+       slice bench
+     - carry_cell bench built and run in CI at tt and ss. Its mismatch misses
+       the limit (figures in the README), pending as
+       ``fastcarry:spec:carry_cell_mismatch``. The slice bench is pending as
+       ``fastcarry-plan:benches``.
    * - R7. Finger widths that hold no contact
      - Below 0.30 um, a finger whose width is an odd multiple of 5 nm is drawn
        with a 0.295 um contact window and gets no contact. Half of the 5 nm
@@ -166,8 +172,11 @@ this table.
        patterns that wait on them.
      - LVS of fa_slice and carry_direct_x1, slice_spread and
        carry_cell_spread
-     - Not built yet. Pending as ``fastcarry-plan:fa_slice``.
-       carry_direct_x1 comes with the next issue.
+     - carry_direct_x1 built with both inverters, and its LVS passes. The
+       patterns that wait on AN or BN are the slowest four, and the spread
+       misses the limit (figures in the README), pending as
+       ``fastcarry:spec:carry_cell_spread`` until the sizing loop balances
+       them. fa_slice is pending as ``fastcarry-plan:fa_slice``.
    * - R14. CI does not close on two cores
      - The 8-core stages summed to 42 minutes, and the Liberty stage alone
        reached 24 minutes on two cores (about 400 side-state sweeps of 49
@@ -258,8 +267,10 @@ case is run.
        slice pins for each edge and corner, delays are measured from that
        common crossing, and the run fails when the crossings differ by more
        than 1 ps.
-     - The slice and carry_cell benches, when built
-     - Not built yet. Pending as ``fastcarry-plan:pattern_crossings``.
+     - The carry_cell bench, whose tests feed it a source skewed past 1 ps
+       that never aligns and must fail, and the slice bench, when built
+     - carry_cell bench built. It aligns every pattern in two or three passes.
+       The slice bench is pending as ``fastcarry-plan:pattern_crossings``.
    * - C3. fa_slice_m is never held to the matching limits
      - Bits 1, 3, 5 and 7 are fa_slice_m, whose carry wiring is redrawn, but
        only fa_slice is extracted and benched. A mirror slice with worse
@@ -287,9 +298,75 @@ case is run.
        S7 to a register is not timed, and operand drivers see no load. A
        clock shorter than the ripple delay passes every check.
      - high
-     - column8 gets a conservative Liberty composed from the slice and
-       slice_end arcs and pin capacitances, checked against the extracted
-       column at both corners, and required before column8 is placed as a
-       macro. This changes finding R1, which left column8 without Liberty.
-     - The column bench against the composed arcs, when column8 is built
-     - Not built yet. Pending as ``fastcarry-plan:column8_liberty``.
+     - column8 is never placed as one macro. A block places slice_end and the
+       eight slices as abutted instances, each timed by its own Liberty, and
+       OpenSTA's CI to CO7 and A0 to S7 delays through them are compared with
+       the column bench at tt and ss. A difference above 5% stands on the
+       pending list.
+     - That comparison, in the block step
+     - Not built yet. Pending as ``fastcarry-plan:column_block_timing``.
+
+Review of the changed plan
+--------------------------
+
+The plan with C1 to C5 folded in was read once more and worked through a
+pre-layout stand-in slice at ss. This gave four more cases, D1 to D4, each
+fixed in the plan. The stand-in figures are the reviewer's, not the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1. fa_slice_m is benched but never drawn by the loop
+     - The loop drew and extracted fa_slice alone, yet the benches use
+       fa_slice_m as the neighbours of fa_slice. With no LVS-matched netlist
+       of fa_slice_m every candidate would fail or be scored on an unchecked
+       netlist.
+     - high
+     - The loop draws fa_slice_m as its own top cell. The gate requires drc,
+       lvs and pex of both cells and of the stack, with every GDS hash
+       recorded, and both netlists are extracted.
+     - The loop's gate test with a candidate whose fa_slice_m fails LVS
+     - Not built yet. Pending as ``fastcarry-plan:gate``.
+   * - D2. One alignment pass cannot meet 1 ps
+     - CI's arrival moves by up to 14 ps once the sources are delayed,
+       because CON then switches with CI and changes the Miller charge on the
+       CI gates. After one calibration the crossings were 2.4 to 13.2 ps
+       apart, so every run would fail.
+     - high
+     - Each pattern is aligned again from the aligned run, for up to four
+       passes, and only a run that has not converged fails. The bench prints
+       the pass count of each pattern.
+     - The carry_cell bench's tests (a source skewed past 1 ps that never
+       aligns, and one that needs a fifth pass, must fail), and the slice
+       bench when built
+     - carry_cell bench built. It aligns every pattern in two or three passes
+       at tt and ss. The slice bench is pending as
+       ``fastcarry-plan:pattern_crossings``.
+   * - D3. No margin in the 2-core budget
+     - The 2-core column summed to exactly 60 minutes, and benching both
+       slices with aligned crossings raises a candidate's events from 44 to
+       68 a slice and corner.
+     - high
+     - The CI loop test benches at tt only, the budget keeps 10% to spare on
+       two cores, and each issue that adds a bench or a cell times CI under
+       ``taskset -c 0,1``.
+     - The timed CI runs in the README
+     - Not timed yet. Pending as ``fastcarry-plan:ci_time_2core``.
+   * - D4. The cache key was too broad and too narrow
+     - Hashing the whole template made a new weight or a longer run miss
+       every cached evaluation, and leaving out the measurement code let a
+       fixed measurement return old figures.
+     - medium
+     - The key holds the geometry and rule part of the template and the
+       source of every module that makes raw figures, but not the targets,
+       weights or counts.
+     - A loop test that changes a weight (all hits) and then the measurement
+       source (all misses)
+     - Not built yet. Pending as ``fastcarry-plan:cache_key``.

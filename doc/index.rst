@@ -13,13 +13,15 @@ image fa_slice_m) stack by abutment into an 8-bit column (column8), and row
 cells sit on the kit's CoreSite, where they abut sg13g2_stdcell cells in the
 same row. Every cell is measured beside the nearest kit cell.
 
-The row cells aoi21_x1 and oai21_x1 are built and pass the drc, lvs, pex,
-lef, original and abutment items of ``signoff run``. Every other part of the
-plan stands on the pending list (``signoff/pending``).
+The row cells aoi21_x1, oai21_x1 and carry_direct_x1 are built and pass the
+drc, lvs, pex, lef, original, abutment and logic items of ``signoff run``, and
+the carry_cell bench measures carry_direct_x1 in a ripple chain. Every other
+part of the plan stands on the pending list (``signoff/pending``).
 
 .. toctree::
    :maxdepth: 2
 
    template
    cells
+   benches
    design_review

@@ -14,7 +14,7 @@ MACRO oai21_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.005 1.57 1.165 2.29 ;
+        RECT 1.005 1.45 1.165 2.12 ;
     END
   END A1
   PIN A2
@@ -22,7 +22,7 @@ MACRO oai21_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.495 1.57 0.655 2.29 ;
+        RECT 0.495 1.45 0.655 2.04 ;
     END
   END A2
   PIN B1
@@ -30,7 +30,7 @@ MACRO oai21_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.515 1.57 1.675 2.29 ;
+        RECT 1.515 1.45 1.675 2.12 ;
     END
   END B1
   PIN Y
@@ -38,10 +38,9 @@ MACRO oai21_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 2.47 1.885 2.63 ;
-        RECT 0.355 2.63 0.77 2.8 ;
-        RECT 0.355 2.8 0.515 3.14 ;
-        RECT 1.885 0.6 2.045 3.14 ;
+        RECT 1.86 2.575 2.07 2.865 ;
+        RECT 1.885 0.6 2.045 2.575 ;
+        RECT 1.885 2.865 2.045 3.14 ;
     END
   END Y
   PIN VDD
@@ -51,7 +50,7 @@ MACRO oai21_x1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 2.4 4 ;
-        RECT 1.375 2.81 1.535 3.56 ;
+        RECT 1.375 2.3 1.535 3.56 ;
     END
   END VDD
   PIN VSS
@@ -66,11 +65,24 @@ MACRO oai21_x1
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.33 2.575 0.54 2.865 ;
       RECT 0.355 0.6 0.495 1.1 ;
+      RECT 0.355 2.3 0.515 2.575 ;
+      RECT 0.355 2.865 0.515 3.14 ;
       RECT 0.495 0.6 0.515 1.11 ;
-      RECT 0.495 1.11 1.375 1.27 ;
-      RECT 0.515 0.77 0.655 1.11 ;
-      RECT 1.375 0.6 1.535 1.27 ;
+      RECT 0.495 1.11 1.235 1.27 ;
+      RECT 0.515 0.94 0.655 1.11 ;
+      RECT 1.235 0.94 1.395 1.27 ;
+      RECT 1.375 0.6 1.535 0.94 ;
+      RECT 1.395 0.94 1.535 1.15 ;
+    LAYER Via1 ;
+      RECT 0.34 2.625 0.53 2.815 ;
+      RECT 1.87 2.625 2.06 2.815 ;
+    LAYER Metal2 ;
+      RECT 0.335 2.575 0.535 2.62 ;
+      RECT 0.335 2.62 1.865 2.82 ;
+      RECT 0.335 2.82 0.535 2.865 ;
+      RECT 1.865 2.575 2.065 2.865 ;
   END
 END oai21_x1
 

@@ -6,7 +6,7 @@ import pytest
 
 from fastcarrysizer import topology, verilog
 from fastcarrysizer.layout import placement, rowcell
-from fastcarrysizer.layout.router import M1, M2, Box, RouteError, Router, Rules
+from fastcarrysizer.layout.router import M1, M2, Box, RouteError, Router, Rules, Terminal
 
 from conftest import ROOT
 
@@ -158,3 +158,54 @@ def test_vias_of_one_path_keep_spacing():
     with pytest.raises(RouteError, match="too close"):
         router.commit("A", [(M1, 0, 0)], {(0, 0), (2, 0)})
     router.commit("A", [(M1, 0, 0)], {(0, 0), (3, 0)})
+
+
+def test_search_keeps_vias_of_one_path_apart():
+    router = _router()
+    router.xs, router.ys = [0.0, 0.17, 0.34, 0.51], [0.0]
+    came = {(M1, 0, 0): None, (M2, 0, 0): ((M1, 0, 0), True)}
+    for ix in range(1, 4):
+        came[(M2, ix, 0)] = ((M2, ix - 1, 0), False)
+    # 0.17 um from the first via is closer than one via and its spacing, 0.51 um is not
+    assert router.via_behind((M2, 1, 0), came)
+    assert not router.via_behind((M2, 3, 0), came)
+    assert not router.legal("A", (M2, 1, 0), (M1, 1, 0), True, came)
+
+
+def _crossing():
+    """A runs left to right through the node where B has its only terminal."""
+    router = _router()
+    router.xs, router.ys = [0.0, 0.5, 1.0], [0.0, 0.5, 1.0]
+
+    def terminal(net, ix, iy):
+        node = (M1, ix, iy)
+        x, y = router.xs[ix], router.ys[iy]
+        return Terminal(net, "gate", [node], {node: [(M1, Box.around(x, y, 0.08, 0.08))]})
+
+    terminals = {"A": [terminal("A", 0, 1), terminal("A", 2, 1)], "B": [terminal("B", 1, 1), terminal("B", 1, 2)]}
+    return router, terminals
+
+
+def test_negotiation_moves_a_net_off_another_nets_terminal():
+    router, terminals = _crossing()
+    router.route_net("A", terminals["A"], ())
+    with pytest.raises(RouteError, match="B: "):
+        router.route_net("B", terminals["B"], ())
+
+    router, terminals = _crossing()
+    passes = router.negotiate(["A", "B"], terminals, {})
+    assert passes >= 2
+    assert router.conflicts() == set()
+    assert router.nodes[(M1, 1, 1)] == "B"
+
+
+def test_lone_via_landing_is_lengthened(template):
+    cell = topology.load("aoi21_x1", template)
+    wiring = rowcell.Wiring(rowcell.Plan(cell, placement.orderings(cell)[0], template))
+    router = wiring.router
+    node = (M1, len(router.xs) // 2, router.ys.index(wiring.plan.band[0]))
+    router.commit("probe", [node, (M2,) + node[1:]], {node[1:]})
+    limit = template.rules["M1_d"]
+    assert rowcell._small_pieces(router, M1, "probe", limit, template.rules["M1_b"])
+    wiring.fill_small_pieces()
+    assert not rowcell._small_pieces(router, M1, "probe", limit, template.rules["M1_b"])

@@ -1,8 +1,10 @@
 """Grid router for the wiring inside one cell, on Metal1 and Metal2.
 
-Every wire, pad and via is a box of its net. A move is legal only when its boxes keep the
-kit's spacing from every box of another net on the same layer, so the result needs no repair
-beyond closing notches inside a net.
+Every wire, pad and via is a box of its net, and spacing is judged between boxes. Nets are
+routed by negotiation: a net may cross another net's routed shapes at a price that grows with
+every pass, and the nets still in conflict are ripped up and routed again until none is left.
+Rails, gate lines and same-net cuts are hard limits. The result keeps the kit's spacing and
+needs no repair beyond closing notches inside a net.
 """
 
 import heapq
@@ -10,13 +12,18 @@ import math
 from dataclasses import dataclass, field
 
 M1, M2, POLY, VIA, CONT = "Metal1", "Metal2", "GatPoly", "Via1", "Cont"
+LAYERS = (M1, M2, POLY, CONT)
 
 # cuts keep their spacing within one net too
 CUTS = (CONT,)
 
+BUCKET = 0.3
+
 
 class RouteError(RuntimeError):
-    pass
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 @dataclass(frozen=True)
@@ -44,7 +51,7 @@ class Box:
 class Terminal:
     """Nodes where a net may be joined, and the pads that joining there adds."""
     net: str
-    kind: str                     # "diffusion", "gate" or "rail"
+    kind: str                     # "diffusion", "gate", "pin" or "rail"
     nodes: list
     pads: dict = field(default_factory=dict)   # node -> [(layer, Box)]
     chosen: tuple | None = None
@@ -59,16 +66,51 @@ class Rules:
     via_pad: dict        # layer -> (half width, half height) of the via's landing pad
 
 
+@dataclass(frozen=True)
+class Shape:
+    net: str
+    layer: str
+    box: Box
+    fixed: bool
+
+
+def _runs(path):
+    """Straight runs of a path on one layer, each as its list of nodes."""
+    runs = []
+    for a, b in zip(path, path[1:]):
+        if a[0] != b[0]:
+            continue
+        direction = (b[1] - a[1], b[2] - a[2])
+        if runs and runs[-1][-1] == a and runs[-1][0][0] == a[0] and \
+                (runs[-1][1][1] - runs[-1][0][1], runs[-1][1][2] - runs[-1][0][2]) == direction:
+            runs[-1].append(b)
+        else:
+            runs.append([a, b])
+    return runs
+
+
 class Router:
     def __init__(self, xs, ys, rules, bounds):
         self.xs = list(xs)
         self.ys = list(ys)
         self.rules = rules
         self.bounds = bounds                  # layer -> Box the layer's shapes must stay inside
-        self.shapes = {M1: [], M2: [], POLY: [], CONT: []}   # (net, Box)
+        self.placed = []                      # Shape, in the order added
+        self.index = {layer: {} for layer in LAYERS}
         self.vias = []                        # (net, x, y)
         self.nodes = {}                       # (layer, ix, iy) -> net
-        self.reserved = {}                    # node -> set of nets whose terminals may use it
+        self.fixed_nodes = set()
+        self.reserved = {}                    # (ix, iy) -> nets whose terminals may use it
+        self.history = {}                     # node -> cost left by earlier conflicts
+        self.present = None                   # price of crossing a routed net; None forbids it
+        self.against = 3.0                    # cost factor of Metal1 along x and Metal2 along y
+
+    @property
+    def shapes(self):
+        result = {layer: [] for layer in LAYERS}
+        for shape in self.placed:
+            result[shape.layer].append((shape.net, shape.box))
+        return result
 
     # geometry
     def point(self, node):
@@ -89,38 +131,104 @@ class Router:
             boxes.append((layer, Box.around(x, y, half_width, half_height)))
         return boxes
 
-    def fits(self, net, layer, box):
-        bound = self.bounds.get(layer)
-        if bound and (box.left < bound.left - 1e-6 or box.right > bound.right + 1e-6 or
-                      box.bottom < bound.bottom - 1e-6 or box.top > bound.top + 1e-6):
-            return False
-        space = self.rules.space[layer] - 1e-6
-        for other, placed in self.shapes[layer]:
-            if (other != net or layer in CUTS) and placed.distance(box) < space:
-                return False
-        return True
+    def _keys(self, box, margin):
+        for bx in range(math.floor((box.left - margin) / BUCKET), math.floor((box.right + margin) / BUCKET) + 1):
+            for by in range(math.floor((box.bottom - margin) / BUCKET),
+                            math.floor((box.top + margin) / BUCKET) + 1):
+                yield bx, by
 
-    def via_fits(self, net, node):
+    def _inside(self, layer, box):
+        bound = self.bounds.get(layer)
+        return not bound or (box.left >= bound.left - 1e-6 and box.right <= bound.right + 1e-6 and
+                             box.bottom >= bound.bottom - 1e-6 and box.top <= bound.top + 1e-6)
+
+    def clashes(self, net, layer, box, skip=None):
+        """None where the box breaks a hard limit, else the routed nets it comes too close to."""
+        if not self._inside(layer, box):
+            return None
+        space = self.rules.space[layer] - 1e-6
+        cut = layer in CUTS
+        left, bottom, right, top = box.left, box.bottom, box.right, box.top
+        others = set()
+        seen = set()
+        buckets = self.index[layer]
+        for key in self._keys(box, space):
+            for shape in buckets.get(key, ()):
+                if shape is skip or (shape.net == net and not cut):
+                    continue
+                other = shape.box
+                dx = max(0.0, other.left - right, left - other.right)
+                dy = max(0.0, other.bottom - top, bottom - other.top)
+                if dx >= space or dy >= space or dx * dx + dy * dy >= space * space:
+                    continue
+                if shape.fixed or shape.net == net:
+                    return None
+                if id(shape) not in seen:
+                    seen.add(id(shape))
+                    others.add(shape.net)
+        return others
+
+    def fits(self, net, layer, box):
+        return self.clashes(net, layer, box) == set()
+
+    def via_clashes(self, net, node):
         x, y = self.point(node)
         limit = self.rules.via_size + self.rules.via_space - 1e-6
-        for _, vx, vy in self.vias:
+        others = set()
+        for owner, vx, vy in self.vias:
             if abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
-                return False
-        return all(self.fits(net, layer, box) for layer, box in self.via_boxes(node))
+                if owner == net:
+                    return None
+                others.add(owner)
+        for layer, box in self.via_boxes(node):
+            found = self.clashes(net, layer, box)
+            if found is None:
+                return None
+            others |= found
+        return others
 
-    def add(self, net, layer, box):
-        self.shapes[layer].append((net, box))
+    def via_fits(self, net, node):
+        return self.via_clashes(net, node) == set()
+
+    def add(self, net, layer, box, fixed=False):
+        shape = Shape(net, layer, box, fixed)
+        self.placed.append(shape)
+        buckets = self.index[layer]
+        for key in self._keys(box, 0.0):
+            buckets.setdefault(key, []).append(shape)
 
     def add_fixed(self, net, layer, box):
-        self.add(net, layer, box)
+        self.add(net, layer, box, fixed=True)
         if layer in (M1, M2):
             for ix, x in enumerate(self.xs):
                 for iy, y in enumerate(self.ys):
                     if box.left <= x <= box.right and box.bottom <= y <= box.top:
                         self.nodes[(layer, ix, iy)] = net
+                        self.fixed_nodes.add((layer, ix, iy))
+
+    def rip(self, net):
+        """Remove every routed shape, via and node of a net; fixed shapes stay."""
+        self.placed = [shape for shape in self.placed if shape.net != net or shape.fixed]
+        self.index = {layer: {} for layer in LAYERS}
+        for shape in self.placed:
+            for key in self._keys(shape.box, 0.0):
+                self.index[shape.layer].setdefault(key, []).append(shape)
+        self.vias = [via for via in self.vias if via[0] != net]
+        for node in [node for node, owner in self.nodes.items() if owner == net]:
+            if node not in self.fixed_nodes:
+                del self.nodes[node]
+
+    def pad_clashes(self, terminal, node):
+        others = set()
+        for layer, box in terminal.pads.get(node, []):
+            found = self.clashes(terminal.net, layer, box)
+            if found is None:
+                return None
+            others |= found
+        return others
 
     def pads_fit(self, terminal, node):
-        return all(self.fits(terminal.net, layer, box) for layer, box in terminal.pads.get(node, []))
+        return self.pad_clashes(terminal, node) == set()
 
     # search
     def neighbours(self, node):
@@ -131,27 +239,56 @@ class Router:
                 yield (layer, jx, jy), False
         yield ((M2 if layer == M1 else M1), ix, iy), True
 
+    def price(self, others, node):
+        """Cost of taking a node in negotiation: its history, and the nets it would cross."""
+        if self.present is None:
+            return 0.0
+        return self.present * len(others) + self.history.get(node, 0.0)
+
     def step_cost(self, net, node, nxt, via):
         if via:
             return 1.2
         (xa, ya), (xb, yb) = self.point(node), self.point(nxt)
-        cost = abs(xa - xb) + abs(ya - yb)
-        if nxt[0] == M2:
-            cost *= 3.0
+        preferred, crossing = (abs(ya - yb), abs(xa - xb)) if nxt[0] == M1 else (abs(xa - xb), abs(ya - yb))
+        cost = preferred + crossing * self.against
         others = self.reserved.get(nxt[1:], set()) - {net}
         if others:
             cost += 0.6
         return cost
 
-    def legal(self, net, node, nxt, via):
+    def move(self, net, node, nxt, via, came=None):
+        """The nets a move crosses, or None where it is not allowed at all."""
         owner = self.nodes.get(nxt)
-        if owner is not None and owner != net:
-            return False
+        if owner is not None and owner != net and (nxt in self.fixed_nodes or self.present is None):
+            return None
         if via:
-            return self.via_fits(net, node)
-        return self.fits(net, nxt[0], self.wire_box(nxt[0], node, nxt))
+            if came and self.via_behind(node, came):
+                return None
+            found = self.via_clashes(net, node)
+        else:
+            found = self.clashes(net, nxt[0], self.wire_box(nxt[0], node, nxt))
+        if found is None or (found and self.present is None):
+            return None
+        return found
+
+    def legal(self, net, node, nxt, via, came=None):
+        return self.move(net, node, nxt, via, came) is not None
+
+    def via_behind(self, node, came):
+        """True when the path that reaches node has a via closer than the via spacing."""
+        x, y = self.point(node)
+        limit = self.rules.via_size + self.rules.via_space - 1e-6
+        walk = node
+        while came.get(walk) is not None:
+            previous, via = came[walk]
+            px, py = self.point(previous)
+            if via and abs(px - x) < limit and abs(py - y) < limit and previous[1:] != node[1:]:
+                return True
+            walk = previous
+        return False
 
     def search(self, net, sources, goals):
+        """Cheapest path from the tree to a goal node; goals maps each goal to the price of its pads."""
         goal_points = [self.point(node) for node in goals]
 
         def estimate(node):
@@ -164,32 +301,32 @@ class Router:
         for node in sources:
             cost[node] = 0.0
             came[node] = None
-            heapq.heappush(frontier, (estimate(node), 0.0, node))
+            heapq.heappush(frontier, (estimate(node), 0.0, node, False))
         while frontier:
-            _, spent, node = heapq.heappop(frontier)
+            _, spent, node, done = heapq.heappop(frontier)
+            if done:
+                path = [node]
+                vias = set()
+                while came[path[-1]] is not None:
+                    previous, via = came[path[-1]]
+                    if via:
+                        vias.add(previous[1:])
+                    path.append(previous)
+                path.reverse()
+                return path, vias
             if spent > cost.get(node, math.inf) + 1e-9:
                 continue
             if node in goals:
-                path = [node]
-                while came[path[-1]] is not None:
-                    path.append(came[path[-1]][0])
-                path.reverse()
-                vias = set()
-                walk = node
-                while came[walk] is not None:
-                    previous, via = came[walk]
-                    if via:
-                        vias.add(previous[1:])
-                    walk = previous
-                return path, vias
+                heapq.heappush(frontier, (spent + goals[node], spent + goals[node], node, True))
             for nxt, via in self.neighbours(node):
-                if not self.legal(net, node, nxt, via):
+                found = self.move(net, node, nxt, via, came)
+                if found is None:
                     continue
-                total = spent + self.step_cost(net, node, nxt, via)
+                total = spent + self.step_cost(net, node, nxt, via) + self.price(found, nxt)
                 if total < cost.get(nxt, math.inf) - 1e-9:
                     cost[nxt] = total
                     came[nxt] = (node, via)
-                    heapq.heappush(frontier, (total + estimate(nxt), total, nxt))
+                    heapq.heappush(frontier, (total + estimate(nxt), total, nxt, False))
         return None
 
     def commit(self, net, path, vias):
@@ -198,15 +335,18 @@ class Router:
         for index, (xa, ya) in enumerate(points):
             for xb, yb in points[index + 1:]:
                 if abs(xa - xb) < limit and abs(ya - yb) < limit:
-                    raise RouteError(f"{net}: two vias of one path too close at ({xa}, {ya})")
-        for a, b in zip(path, path[1:]):
-            if a[0] == b[0]:
-                self.add(net, a[0], self.wire_box(a[0], a, b))
+                    raise RouteError(f"{net}: two vias of one path too close at ({xa}, {ya})", net)
+        covered = set()
+        for run in _runs(path):
+            self.add(net, run[0][0], self.wire_box(run[0][0], run[0], run[-1]))
+            covered.update(run)
         for node in path:
-            self.nodes[node] = net
-            half = self.rules.width[node[0]] / 2
-            x, y = self.point(node)
-            self.add(net, node[0], Box.around(x, y, half, half))
+            if node not in self.fixed_nodes:
+                self.nodes[node] = net
+            if node not in covered:
+                half = self.rules.width[node[0]] / 2
+                x, y = self.point(node)
+                self.add(net, node[0], Box.around(x, y, half, half))
         for spot in vias:
             node = (M1,) + spot
             x, y = self.point(node)
@@ -218,14 +358,27 @@ class Router:
         terminal.chosen = node
         for layer, box in terminal.pads.get(node, []):
             self.add(terminal.net, layer, box)
+            if layer in (M1, M2):
+                for inside in self._nodes_in(box):
+                    if inside[0] == layer and inside not in self.fixed_nodes:
+                        self.nodes[inside] = terminal.net
         self.nodes[node] = terminal.net
         half = self.rules.width[node[0]] / 2
         x, y = self.point(node)
         self.add(terminal.net, node[0], Box.around(x, y, half, half))
 
     def usable(self, terminal):
-        return [node for node in terminal.nodes
-                if self.nodes.get(node) in (None, terminal.net) and self.pads_fit(terminal, node)]
+        """Nodes of a terminal with the price of joining there."""
+        result = {}
+        for node in terminal.nodes:
+            owner = self.nodes.get(node)
+            if owner not in (None, terminal.net) and (node in self.fixed_nodes or self.present is None):
+                continue
+            found = self.pad_clashes(terminal, node)
+            if found is None or (found and self.present is None):
+                continue
+            result[node] = self.price(found, node)
+        return result
 
     def route_net(self, net, terminals, tree):
         """Join every terminal of a net to its tree; tree holds the nodes already joined."""
@@ -235,44 +388,105 @@ class Router:
             first = min(pending, key=lambda terminal: len(terminal.nodes))
             options = self.usable(first)
             if not options:
-                raise RouteError(f"{net}: no free node for its {first.kind} terminal")
-            self.attach(first, options[len(options) // 2])
+                raise RouteError(f"{net}: no free node for its {first.kind} terminal", net)
+            cheapest = min(options.values())
+            nodes = [node for node in first.nodes if options.get(node) == cheapest]
+            self.attach(first, nodes[len(nodes) // 2])
             tree.add(first.chosen)
             pending.remove(first)
         while pending:
-            goals = {}
+            goals, owners = {}, {}
             for terminal in pending:
-                for node in self.usable(terminal):
-                    goals.setdefault(node, terminal)
+                for node, price in self.usable(terminal).items():
+                    if node not in goals or price < goals[node]:
+                        goals[node], owners[node] = price, terminal
             if not goals:
-                raise RouteError(f"{net}: a terminal has no free node left")
-            found = self.search(net, tree, set(goals))
+                raise RouteError(f"{net}: a terminal has no free node left", net)
+            found = self.search(net, tree, goals)
             if found is None:
-                raise RouteError(f"{net}: no path")
+                raise RouteError(f"{net}: no path", net)
             path, vias = found
-            terminal = goals[path[-1]]
+            terminal = owners[path[-1]]
             self.commit(net, path, vias)
             self.attach(terminal, path[-1])
             tree.update(path)
             pending.remove(terminal)
         return tree
 
-    def grow(self, net, start, length=math.inf, rows=None):
-        """Extend a net's wire along its column from start until it spans length.
+    def conflicts(self):
+        """Routed nets whose shapes or vias come too close to another net's."""
+        found = set()
+        for shape in self.placed:
+            if shape.fixed:
+                continue
+            others = self.clashes(shape.net, shape.layer, shape.box, shape)
+            if others is None or others:
+                found.add(shape.net)
+                found |= others or set()
+                for node in self._nodes_in(shape.box):
+                    self.history[node] = self.history.get(node, 0.0) + 1.0
+        limit = self.rules.via_size + self.rules.via_space - 1e-6
+        for index, (net, x, y) in enumerate(self.vias):
+            for other, vx, vy in self.vias[index + 1:]:
+                if abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
+                    found |= {net, other}
+        return found
+
+    def _nodes_in(self, box):
+        for ix, x in enumerate(self.xs):
+            if box.left - 1e-6 <= x <= box.right + 1e-6:
+                for iy, y in enumerate(self.ys):
+                    if box.bottom - 1e-6 <= y <= box.top + 1e-6:
+                        yield (M1, ix, iy)
+                        yield (M2, ix, iy)
+
+    def negotiate(self, order, terminals, trees, passes=12, start=0.5, growth=1.5):
+        """Route every net, then rip up and route every net again while any are in conflict.
+
+        terminals maps a net to its terminals and trees a net to its fixed nodes. Conflicted nets
+        go first in the next pass. Returns the number of passes taken.
+        """
+        self.present = start
+        todo = list(order)
+        for number in range(1, passes + 1):
+            for net in todo:
+                self.rip(net)
+                for terminal in terminals.get(net, []):
+                    terminal.chosen = None
+                self.route_net(net, terminals.get(net, []), trees.get(net, ()))
+            left = self.conflicts()
+            if not left:
+                self.present = None
+                return number
+            todo = [net for net in order if net in left] + [net for net in order if net not in left]
+            self.present *= growth
+        self.present = None
+        raise RouteError(f"nets still in conflict after {passes} passes: {sorted(left)}", todo[0])
+
+    def grow(self, net, start, length=math.inf, rows=None, axis="y"):
+        """Extend a net's wire from start along y (or x) until it spans length.
 
         With rows, only those grid rows may be taken, and the wire grows as far as it can.
         """
         layer, ix, iy = start
-        low = high = iy
-        while self.ys[high] - self.ys[low] < length - 1e-6:
+        along = 2 if axis == "y" else 1
+        points = self.ys if axis == "y" else self.xs
+        low = high = start[along]
+
+        def step(index, offset):
+            node = list(start)
+            node[along] = index + offset
+            return tuple(node)
+
+        while points[high] - points[low] < length - 1e-6:
             moved = False
             for direction in (1, -1):
                 edge = high if direction > 0 else low
-                nxt = (layer, ix, edge + direction)
-                if not 0 <= nxt[2] < len(self.ys) or (rows is not None and nxt[2] not in rows):
+                nxt = step(edge, direction)
+                if not 0 <= nxt[along] < len(points) or (rows is not None and nxt[along] not in rows):
                     continue
-                if self.legal(net, (layer, ix, edge), nxt, False):
-                    self.commit(net, [(layer, ix, edge), nxt], set())
+                if self.legal(net, step(edge, 0), nxt, False):
+                    self.commit(net, [step(edge, 0), nxt], set())
                     if direction > 0:
                         high += 1
                     else:

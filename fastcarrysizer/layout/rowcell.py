@@ -103,6 +103,9 @@ class Plan:
                      snap(pmos_bottom - rules["Cnt_e"] - self.cont / 2))
         self.nmos_top = nmos_top
         self.pmos_bottom = pmos_bottom
+        # the band's own edges join the grid, so that gate contacts of neighbouring columns
+        # can sit a contact pad apart in y
+        self.ys = sorted(set(self.ys) | set(self.band))
 
     def gap_x(self, index):
         return snap(self.x0 + index * self.pitch)
@@ -177,7 +180,7 @@ class Wiring:
             self.router.add_fixed(net, M1, box)
         self.gate_lines = self._gate_lines()
         for net, box in self.gate_lines:
-            self.router.add(net, POLY, box)
+            self.router.add(net, POLY, box, fixed=True)
         self.terminals = self._terminals()
 
     @property
@@ -224,6 +227,8 @@ class Wiring:
                                   (CONT, Box.around(x, y, cont_half, cont_half))]
                 terminals.append(Terminal(net, "diffusion", nodes, pads))
         low, high = plan.band
+        pins = self._pin_columns()
+        steps = math.ceil(plan.template.row.pin_min_length / plan.template.row.route_pitch_y - 1e-6)
         for index, column in enumerate(plan.columns):
             if not column.gate:
                 continue
@@ -231,33 +236,82 @@ class Wiring:
             for shift in (0.0, -self.offset, self.offset):
                 x = snap(plan.gate_x(index) + shift)
                 for iy, y in enumerate(plan.ys):
-                    if low - 1e-6 <= y <= high + 1e-6:
-                        node = (M1, xs[x], iy)
-                        nodes.append(node)
-                        pads[node] = [(M1, Box.around(x, y, m1_half, pad_half)),
-                                      (POLY, Box.around(x, y, self.poly_pad, self.poly_pad)),
-                                      (CONT, Box.around(x, y, cont_half, cont_half))]
-            terminals.append(Terminal(column.gate, "gate", nodes, pads))
+                    if not low - 1e-6 <= y <= high + 1e-6:
+                        continue
+                    node = (M1, xs[x], iy)
+                    metal = Box.around(x, y, m1_half, pad_half)
+                    if index in pins:
+                        # the input pin is a bar of its own length across the gate's band
+                        first = iy - steps // 2
+                        if first < 0 or first + steps >= len(plan.ys):
+                            continue
+                        metal = Box(snap(x - m1_half), snap(min(plan.ys[first] - m1_half, y - pad_half)),
+                                    snap(x + m1_half), snap(max(plan.ys[first + steps] + m1_half, y + pad_half)))
+                    nodes.append(node)
+                    pads[node] = [(M1, metal),
+                                  (POLY, Box.around(x, y, self.poly_pad, self.poly_pad)),
+                                  (CONT, Box.around(x, y, cont_half, cont_half))]
+            terminals.append(Terminal(column.gate, "pin" if index in pins else "gate", nodes, pads))
         return terminals
 
+    def _pin_columns(self):
+        """The column of each input that carries its pin, the middle one of its gates."""
+        columns = {}
+        for index, column in enumerate(self.plan.columns):
+            if column.gate in self.plan.cell.inputs:
+                columns.setdefault(column.gate, []).append(index)
+        return {indices[(len(indices) - 1) // 2] for indices in columns.values()}
+
     def route(self, order, pin_length):
+        router = self.router
         by_net = {}
         for terminal in self.terminals:
             by_net.setdefault(terminal.net, []).append(terminal)
-        for terminal in self.terminals:
             for node in terminal.nodes:
-                self.router.reserved.setdefault(node[1:], set()).add(terminal.net)
-        for net in order:
-            tree = [node for node, owner in self.router.nodes.items() if owner == net]
-            self.router.route_net(net, by_net.get(net, []), tree)
-            if net in self.plan.cell.inputs:
-                gate = next(terminal for terminal in by_net[net] if terminal.kind == "gate")
-                if not self.router.grow(net, gate.chosen, pin_length):
-                    raise RouteError(f"{net}: no room to lengthen its pin")
+                router.reserved.setdefault(node[1:], set()).add(terminal.net)
+        trees = {net: [node for node in router.fixed_nodes if router.nodes[node] == net] for net in order}
+        router.negotiate(order, by_net, trees)
         # straps run over every free contact node of their gap, for more contacts
         for terminal in self.terminals:
             if terminal.kind == "diffusion":
-                self.router.grow(terminal.net, terminal.chosen, rows={node[2] for node in terminal.nodes})
+                router.grow(terminal.net, terminal.chosen, rows={node[2] for node in terminal.nodes})
+        self.fill_small_pieces()
+
+    def fill_small_pieces(self):
+        """Lengthen pieces of metal under the kit's minimum area, such as a lone via landing."""
+        router = self.router
+        limits = {M1: (self.rules["M1_d"], self.rules["M1_b"], 2),
+                  M2: (self.rules["Mn_d"], self.rules["Mn_b"], 1)}
+        for layer, (limit, space, axis) in limits.items():
+            for net in sorted({net for net, _ in router.shapes[layer]}):
+                for _ in range(8):
+                    small = _small_pieces(router, layer, net, limit, space)
+                    if not small:
+                        break
+                    if not self._lengthen(net, layer, small, axis):
+                        raise RouteError(f"{net}: a piece on {layer} is under the kit's minimum area "
+                                         "and has no room to grow", net)
+
+    def _lengthen(self, net, layer, pieces, axis):
+        router = self.router
+        for node, owner in sorted(router.nodes.items()):
+            if owner != net or node[0] != layer:
+                continue
+            x, y = router.point(node)
+            point = db.Point(round(x / DBU), round(y / DBU))
+            if not any(piece.inside(point) for piece in pieces):
+                continue
+            for along in (axis, 3 - axis):
+                for direction in (1, -1):
+                    nxt = list(node)
+                    nxt[along] += direction
+                    nxt = tuple(nxt)
+                    size = len(router.ys) if along == 2 else len(router.xs)
+                    if 0 <= nxt[along] < size and router.nodes.get(nxt) != net and \
+                            router.legal(net, node, nxt, False):
+                        router.commit(net, [node, nxt], set())
+                        return True
+        return False
 
 
 def net_orders(cell, terminals, tries, seed):
@@ -284,12 +338,21 @@ def route(cell, template, tries=12, seed=1):
             failures.append(str(error))
             continue
         base = Wiring(plan)
-        for order in net_orders(cell, base.terminals, tries, seed):
+        queue = net_orders(cell, base.terminals, tries, seed)
+        tried = set()
+        while queue and len(tried) < tries:
+            order = queue.pop(0)
+            if tuple(order) in tried:
+                continue
+            tried.add(tuple(order))
             wiring = Wiring(plan)
             try:
                 wiring.route(order, template.row.pin_min_length)
             except RouteError as error:
                 failures.append(f"{[column.gate for column in columns]} {order}: {error}")
+                # the net that failed goes first in the next try
+                if error.net in order:
+                    queue.insert(0, [error.net] + [net for net in order if net != error.net])
                 continue
             return wiring
     raise LayoutError(f"{cell.name}: no ordering routed; last reasons: {failures[-3:]}")
@@ -297,6 +360,11 @@ def route(cell, template, tries=12, seed=1):
 
 def _box(box):
     return db.DBox(box.left, box.bottom, box.right, box.top)
+
+
+def _small_pieces(router, layer, net, limit, space):
+    region = _close(_region([box for owner, box in router.shapes[layer] if owner == net]), space)
+    return [polygon for polygon in region.each() if polygon.area() * DBU * DBU < limit - 1e-9]
 
 
 def _region(boxes):
@@ -406,7 +474,7 @@ class Drawing:
         gaps = {plan.gap_x(index): index for index in range(len(plan.columns) + 1)}
         for terminal in self.wiring.terminals:
             x, y = router.point(terminal.chosen)
-            if terminal.kind == "gate":
+            if terminal.kind in ("gate", "pin"):
                 contacts.insert(db.DBox(x - cont_half, y - cont_half, x + cont_half, y + cont_half).to_itype(DBU))
                 continue
             kind = "n" if y < height / 2 else "p"
@@ -429,7 +497,7 @@ class Drawing:
         self.labels["VSS"] = (M1, (snap(width / 2), 0.0))
         self.labels["VDD"] = (M1, (snap(width / 2), height))
         for terminal in self.wiring.terminals:
-            if terminal.net in plan.cell.ports and terminal.net not in self.labels and terminal.kind == "gate":
+            if terminal.net in plan.cell.ports and terminal.net not in self.labels and terminal.kind == "pin":
                 self.labels[terminal.net] = (M1, router.point(terminal.chosen))
         for terminal in self.wiring.terminals:
             if terminal.net in plan.cell.ports and terminal.net not in self.labels:

@@ -2,7 +2,7 @@
 
 A cell library for the IHP SG13G2 kit (ihp-sg13g2) and the Python loop that sizes its ripple-carry adder slices. Every cell is drawn by the project's own generator from a topology netlist and a sizing, passes the kit's DRC and LVS, is extracted, and is measured beside the nearest cell of sg13g2_stdcell. The design is described in the reference manual under doc/ (reStructuredText).
 
-The first row cells, aoi21_x1 and oai21_x1, are built. Everything else of the plan stands on the pending list, signoff/pending.
+The row cells aoi21_x1, oai21_x1 and carry_direct_x1 (module III of the full adder, CO = maj(A, B, CI)) are built, and the carry_cell bench measures carry_direct_x1 in a ripple chain. Everything else of the plan stands on the pending list, signoff/pending.
 
 ## Set-up
 
@@ -25,7 +25,7 @@ This builds the views of the row cells and runs `signoff run signoff/fastcarry.t
 
     make test
 
-This runs the pytest tests, the whole sign-off run and prints the pending list. .ci/run runs the two set-up commands and then this one.
+This runs the pytest tests, the whole sign-off run and prints the pending list. .ci/run runs the two set-up commands and then this one. The benches are run by signoff itself (`signoff sim signoff/fastcarry.toml carry_cell` runs one alone).
 
 ## Make targets
 
