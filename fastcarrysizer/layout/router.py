@@ -180,7 +180,13 @@ class Router:
                 if owner == net:
                     return None
                 others.add(owner)
-        for layer, box in self.via_boxes(node):
+        found = self.clashes_of(net, self.via_boxes(node))
+        return None if found is None else others | found
+
+    def clashes_of(self, net, shapes):
+        """The routed nets that any of (layer, box) comes too close to, or None past a hard limit."""
+        others = set()
+        for layer, box in shapes:
             found = self.clashes(net, layer, box)
             if found is None:
                 return None
@@ -200,11 +206,10 @@ class Router:
     def add_fixed(self, net, layer, box):
         self.add(net, layer, box, fixed=True)
         if layer in (M1, M2):
-            for ix, x in enumerate(self.xs):
-                for iy, y in enumerate(self.ys):
-                    if box.left <= x <= box.right and box.bottom <= y <= box.top:
-                        self.nodes[(layer, ix, iy)] = net
-                        self.fixed_nodes.add((layer, ix, iy))
+            for node in self._nodes_in(box):
+                if node[0] == layer:
+                    self.nodes[node] = net
+                    self.fixed_nodes.add(node)
 
     def rip(self, net):
         """Remove every routed shape, via and node of a net; fixed shapes stay."""
@@ -219,13 +224,7 @@ class Router:
                 del self.nodes[node]
 
     def pad_clashes(self, terminal, node):
-        others = set()
-        for layer, box in terminal.pads.get(node, []):
-            found = self.clashes(terminal.net, layer, box)
-            if found is None:
-                return None
-            others |= found
-        return others
+        return self.clashes_of(terminal.net, terminal.pads.get(node, []))
 
     def pads_fit(self, terminal, node):
         return self.pad_clashes(terminal, node) == set()

@@ -46,11 +46,25 @@ The generator draws with klayout.db (the KLayout module of the venv) and takes t
 
 ## Row cells
 
-The areas and wiring capacitances are signoff's figures (signoff 1.6c) from the CI run of commit cc96692 on a clean clone, 2026-12-19 (`bash .ci/run`, build/signoff/fastcarry/report.json). The kit's areas are from its typical Liberty file.
+The areas and wiring capacitances are signoff's figures (signoff 1.6c) from the CI run of commit d57542a on a clean clone, 2026-12-20 (`bash .ci/run` with an empty HOME, build/signoff/fastcarry/report.json). The kit's areas are from its typical Liberty file.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|
-| aoi21_x1 | 2.40 x 3.78 | 9.072 | 1.99 | sg13g2_a21oi_1 | 9.072 |
-| oai21_x1 | 2.40 x 3.78 | 9.072 | 1.98 | sg13g2_o21ai_1 | 9.072 |
+| aoi21_x1 | 2.40 x 3.78 | 9.072 | 1.94 | sg13g2_a21oi_1 | 9.072 |
+| oai21_x1 | 2.40 x 3.78 | 9.072 | 2.00 | sg13g2_o21ai_1 | 9.072 |
+| carry_direct_x1 | 6.72 x 3.78 | 25.402 | 8.55 | none (the kit-cell reference carry comes with the column bench) | |
 
-Abutment: the same run judged 42 side-by-side junctions in 7 rows, fewer than the 500 at which signoff samples pairs, so every pair of aoi21_x1, oai21_x1, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_dfrbp_1 and sg13g2_fill_1 was judged in every flip (the kit cells are the ones named by `abuts` in signoff/fastcarry.toml). Above and below, signoff places each cell against itself and a sample of the others.
+Abutment: the same run judged every side-by-side pair of the built row cells, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, without sampling (the kit cells are the ones named by `abuts` in signoff/fastcarry.toml). Above and below, signoff places each cell against itself and a sample of the others.
+
+## Carry of carry_direct_x1
+
+The carry_cell bench (doc/benches.rst) measures carry_direct_x1 between a driver and a load carry_direct_x1 on the extracted netlists. The figures are from the same CI run of commit d57542a (build/signoff/fastcarry/spec/carry_cell/CORNER/command.log). Pattern P is (A, B, CI), entered from its complement, and its delay runs from the common 50% crossing of the three inputs to CO's.
+
+| Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 115.9 | 123.6 | 220.8 | 183.6 | 213.5 | 187.2 | 117.3 | 108.9 | 70.4% | 151.7 | 186.7 | -20.7% |
+| ss, 1.08 V, 125 C | 184.7 | 201.2 | 354.0 | 298.0 | 341.6 | 304.7 | 190.2 | 171.5 | 71.4% | 248.7 | 298.0 | -18.1% |
+
+Delays are in ps. The mismatch is the magnitude of the skew, 20.7% at tt and 18.1% at ss. Both the spread (at most 15%) and the mismatch (at most 10%) miss the specification at both corners and stand on the pending list. The four patterns that wait on the input inverters (AN or BN) are the slowest, and CO falls through the three-high pmos stacks, so both figures are left to the sizing loop. Every pattern aligned in two or three passes.
+
+The hand check (tests/test_carry_hand.py) simulates the same extracted netlists in a plain ngspice deck and must agree with the bench's CI to CO rise and fall at tt within 2 ps.
