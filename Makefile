@@ -4,10 +4,11 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := aoi21_x1 oai21_x1 carry_direct_x1
 CONFIG := signoff/fastcarry.toml
+WORKERS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells views signoff test pytest pending clean
+.PHONY: all venv cells views liberty lib block signoff test pytest pending clean
 
 all: signoff
 
@@ -25,18 +26,37 @@ $(VENV)/.done: pyproject.toml
 cells: venv
 	$(PY) -m fastcarrysizer.build $(CELLS)
 
-# copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two
+# copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two.
+# The Verilog takes its delays from the committed Liberty, so run it after lib.
 views: cells
 	for folder in cdl lef verilog; do cp build/views/$$folder/* $$folder/; done
 
-signoff: cells
+# build/lib is characterised from the extracted netlists; lib copies it over the committed Liberty,
+# and signoff's rebuilt check compares the two
+liberty: cells
+	signoff extract $(CONFIG) $(CELLS)
+	$(PY) -m fastcarrysizer.characterise --workers $(WORKERS) $(CELLS)
+
+lib: liberty
+	cp build/lib/*.lib lib/
+
+# the routed block; ORFS runs where it lies and writes only under build/block
+ORFS_BLOCK := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(WORKERS)
+LIBERTY := lib/fastcarry_tt_1p20V_25C.lib lib/fastcarry_ss_1p08V_125C.lib
+
+block: cells $(LIBERTY)
+	rm -rf build/block
+	$(ORFS_BLOCK) finish
+	$(ORFS_BLOCK) run RUN_SCRIPT=$(CURDIR)/block/slack.tcl RUN_LOG_NAME_STEM=slack
+
+signoff: cells liberty block
 	signoff run $(CONFIG)
 
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-pytest: venv
+pytest: venv liberty
 	$(PY) -m pytest -q tests
 
 test: pytest signoff pending

@@ -99,10 +99,42 @@ def _labels(layout, cell, spec):
     ]
 
 
+def _widest(box, shape, vertical):
+    """The box stretched along one axis as far as the whole of its width stays inside shape."""
+    outline = shape.bbox()
+    if vertical:
+        strip = db.Box(box.left, outline.bottom, box.right, outline.top)
+    else:
+        strip = db.Box(outline.left, box.bottom, outline.right, box.top)
+    gaps = [part.bbox() for gap in (db.Region(strip) - shape).each()
+            for part in gap.decompose_convex(db.Polygon.PO_horizontal if vertical else db.Polygon.PO_vertical)]
+    if vertical:
+        bottom = max((gap.top for gap in gaps if gap.top <= box.bottom), default=strip.bottom)
+        top = min((gap.bottom for gap in gaps if gap.bottom >= box.top), default=strip.top)
+        return db.Box(box.left, bottom, box.right, top)
+    left = max((gap.right for gap in gaps if gap.right <= box.left), default=strip.left)
+    right = min((gap.left for gap in gaps if gap.left >= box.right), default=strip.right)
+    return db.Box(left, box.bottom, right, box.top)
+
+
 def _geometry(pieces, dbu, indent):
     boxes = []
     polygons = []
     for piece in pieces:
+        if not piece.is_box() and all(part.is_box() for part in piece.decompose_convex(db.Polygon.PO_any)):
+            # overlapping rectangles, each as long as it can be, so that no slice of the shape
+            # comes out narrower than the metal itself
+            shape = db.Region(piece)
+            found = set()
+            for orientation, vertical in ((db.Polygon.PO_horizontal, True), (db.Polygon.PO_vertical, False)):
+                for part in piece.decompose_convex(orientation):
+                    found.add(_widest(part.bbox(), shape, vertical))
+            kept = [box for box in found if not any(other != box and other.contains(box.p1) and
+                                                    other.contains(box.p2) for other in found)]
+            if not (db.Region(kept).merged() ^ shape).is_empty():
+                raise LefError(f"the rectangles of a shape at {piece.bbox()} do not cover it exactly")
+            boxes += [(box.left, box.bottom, box.right, box.top) for box in kept]
+            continue
         for part in piece.decompose_convex(db.Polygon.PO_any):
             if part.is_box():
                 box = part.bbox()

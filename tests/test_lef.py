@@ -229,3 +229,20 @@ def test_aoi21_x1_against_template(template, built):
         tallest = max(rect[3] - rect[1] for rect in rects)
         assert tallest >= template.row.pin_min_length
         assert min(rect[2] - rect[0] for rect in rects) >= template.rules["M1_a"] - 1e-9
+
+
+def test_pin_shape_as_overlapping_rectangles():
+    """A pin bar beside a wider pad, as aoi21_x1's A1 was drawn, gives no slice narrower than the metal."""
+    from fastcarrysizer import lef
+
+    shape = db.Region()
+    for box in (db.Box(725, 430, 1165, 1570), db.Box(880, 430, 1040, 1950), db.Box(880, 430, 1165, 1610)):
+        shape.insert(box)
+    shape.merge()
+    lines = lef._geometry(list(shape.each()), 0.001, "")
+    rects = [tuple(float(value) for value in line.split()[1:5]) for line in lines]
+    assert min(min(right - left, top - bottom) for left, bottom, right, top in rects) >= 0.16
+    covered = db.Region()
+    for left, bottom, right, top in rects:
+        covered.insert(db.DBox(left, bottom, right, top).to_itype(0.001))
+    assert (covered.merged() ^ shape).is_empty()

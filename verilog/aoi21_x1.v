@@ -1,4 +1,4 @@
-// aoi21_x1: written by fastcarrysizer.verilog from cells/aoi21_x1/cell.toml
+// aoi21_x1: written by fastcarrysizer.verilog from cells/aoi21_x1/cell.toml and lib/fastcarry_tt_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module aoi21_x1 (Y, A1, A2, B1);
@@ -6,5 +6,11 @@ module aoi21_x1 (Y, A1, A2, B1);
   input A1, A2, B1;
 
   assign Y = ~((A1 & A2) | B1);
+
+  specify
+    (A1 -=> Y) = (0.0498777, 0.039363);
+    (A2 -=> Y) = (0.0538174, 0.0414431);
+    (B1 -=> Y) = (0.0447711, 0.0214521);
+  endspecify
 endmodule
 `endcelldefine

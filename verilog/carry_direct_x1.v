@@ -1,4 +1,4 @@
-// carry_direct_x1: written by fastcarrysizer.verilog from cells/carry_direct_x1/cell.toml
+// carry_direct_x1: written by fastcarrysizer.verilog from cells/carry_direct_x1/cell.toml and lib/fastcarry_tt_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module carry_direct_x1 (CO, A, B, CI);
@@ -6,5 +6,11 @@ module carry_direct_x1 (CO, A, B, CI);
   input A, B, CI;
 
   assign CO = (A & B) | (A & CI) | (B & CI);
+
+  specify
+    (A +=> CO) = (0.113155, 0.146963);
+    (B +=> CO) = (0.119139, 0.156231);
+    (CI +=> CO) = (0.125501, 0.164913);
+  endspecify
 endmodule
 `endcelldefine

@@ -17,6 +17,11 @@ LAYERS = (M1, M2, POLY, CONT)
 # cuts keep their spacing within one net too
 CUTS = (CONT,)
 
+# a pad of this layer keeps every net's Metal2 away, its own too, so that a block's router
+# can land a via on the pin
+KEEPOUT = "Metal2.keepout"
+KEPT = "#keepout"
+
 BUCKET = 0.3
 
 
@@ -53,7 +58,7 @@ class Terminal:
     net: str
     kind: str                     # "diffusion", "gate", "pin" or "rail"
     nodes: list
-    pads: dict = field(default_factory=dict)   # node -> [(layer, Box)]
+    pads: dict = field(default_factory=dict)   # node -> [(layer, Box)], layer M1, M2, POLY, CONT or KEEPOUT
     chosen: tuple | None = None
 
 
@@ -109,7 +114,8 @@ class Router:
     def shapes(self):
         result = {layer: [] for layer in LAYERS}
         for shape in self.placed:
-            result[shape.layer].append((shape.net, shape.box))
+            if not shape.net.endswith(KEPT):
+                result[shape.layer].append((shape.net, shape.box))
         return result
 
     # geometry
@@ -213,7 +219,8 @@ class Router:
 
     def rip(self, net):
         """Remove every routed shape, via and node of a net; fixed shapes stay."""
-        self.placed = [shape for shape in self.placed if shape.net != net or shape.fixed]
+        self.placed = [shape for shape in self.placed
+                       if shape.net not in (net, net + KEPT) or shape.fixed]
         self.index = {layer: {} for layer in LAYERS}
         for shape in self.placed:
             for key in self._keys(shape.box, 0.0):
@@ -224,7 +231,10 @@ class Router:
                 del self.nodes[node]
 
     def pad_clashes(self, terminal, node):
-        return self.clashes_of(terminal.net, terminal.pads.get(node, []))
+        pads = terminal.pads.get(node, [])
+        others = self.clashes_of(terminal.net, [(layer, box) for layer, box in pads if layer != KEEPOUT])
+        keepout = self.clashes_of(terminal.net + KEPT, [(M2, box) for layer, box in pads if layer == KEEPOUT])
+        return None if others is None or keepout is None else others | keepout
 
     def pads_fit(self, terminal, node):
         return self.pad_clashes(terminal, node) == set()
@@ -356,6 +366,9 @@ class Router:
     def attach(self, terminal, node):
         terminal.chosen = node
         for layer, box in terminal.pads.get(node, []):
+            if layer == KEEPOUT:
+                self.add(terminal.net + KEPT, M2, box)
+                continue
             self.add(terminal.net, layer, box)
             if layer in (M1, M2):
                 for inside in self._nodes_in(box):

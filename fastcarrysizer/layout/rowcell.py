@@ -7,9 +7,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from fastcarrysizer.layout import placement
-from fastcarrysizer.layout.router import CONT, M1, M2, POLY, Box, RouteError, Router, Rules, Terminal
+from fastcarrysizer.layout.router import CONT, KEEPOUT, M1, M2, POLY, Box, RouteError, Router, Rules, Terminal
 
 DBU = 0.001
+POWER = placement.POWER
 
 
 class LayoutError(RuntimeError):
@@ -168,11 +169,14 @@ class Wiring:
             if column.gate:
                 for shift in (-self.offset, 0.0, self.offset):
                     xs.add(snap(plan.gate_x(index) + shift))
+        site = template.row.site_width
+        self.tracks = [snap(number * site) for number in range(1, round(width / site))]
+        xs.update(self.tracks)
         self.xs = sorted(xs)
         margin = template.row.edge_margin_metal1
         rail = plan.rows.rail_half
         bounds = {M1: Box(margin, -rail, width - margin, height + rail),
-                  M2: Box(rules["Mn_b"] / 2, -rail, width - rules["Mn_b"] / 2, height + rail),
+                  M2: Box(rules["Mn_b"] / 2, rules["Mn_b"] / 2, width - rules["Mn_b"] / 2, height - rules["Mn_b"] / 2),
                   POLY: Box(-1.0, -1.0, width + 1.0, height + 1.0)}
         self.router = Router(self.xs, plan.ys, _router_rules(template), bounds)
         self.rails = {"VSS": Box(0.0, -rail, width, rail), "VDD": Box(0.0, height - rail, width, height + rail)}
@@ -227,8 +231,6 @@ class Wiring:
                                   (CONT, Box.around(x, y, cont_half, cont_half))]
                 terminals.append(Terminal(net, "diffusion", nodes, pads))
         low, high = plan.band
-        pins = self._pin_columns()
-        steps = math.ceil(plan.template.row.pin_min_length / plan.template.row.route_pitch_y - 1e-6)
         for index, column in enumerate(plan.columns):
             if not column.gate:
                 continue
@@ -236,31 +238,43 @@ class Wiring:
             for shift in (0.0, -self.offset, self.offset):
                 x = snap(plan.gate_x(index) + shift)
                 for iy, y in enumerate(plan.ys):
-                    if not low - 1e-6 <= y <= high + 1e-6:
-                        continue
-                    node = (M1, xs[x], iy)
-                    metal = Box.around(x, y, m1_half, pad_half)
-                    if index in pins:
-                        # the input pin is a bar of its own length across the gate's band
-                        first = iy - steps // 2
-                        if first < 0 or first + steps >= len(plan.ys):
-                            continue
-                        metal = Box(snap(x - m1_half), snap(min(plan.ys[first] - m1_half, y - pad_half)),
-                                    snap(x + m1_half), snap(max(plan.ys[first + steps] + m1_half, y + pad_half)))
-                    nodes.append(node)
-                    pads[node] = [(M1, metal),
-                                  (POLY, Box.around(x, y, self.poly_pad, self.poly_pad)),
-                                  (CONT, Box.around(x, y, cont_half, cont_half))]
-            terminals.append(Terminal(column.gate, "pin" if index in pins else "gate", nodes, pads))
+                    if low - 1e-6 <= y <= high + 1e-6:
+                        node = (M1, xs[x], iy)
+                        nodes.append(node)
+                        pads[node] = [(M1, Box.around(x, y, m1_half, pad_half)),
+                                      (POLY, Box.around(x, y, self.poly_pad, self.poly_pad)),
+                                      (CONT, Box.around(x, y, cont_half, cont_half))]
+            terminals.append(Terminal(column.gate, "gate", nodes, pads))
+        for net in plan.cell.ports:
+            if net not in POWER:
+                terminals.append(self._pin(net, xs))
         return terminals
 
-    def _pin_columns(self):
-        """The column of each input that carries its pin, the middle one of its gates."""
-        columns = {}
-        for index, column in enumerate(self.plan.columns):
-            if column.gate in self.plan.cell.inputs:
-                columns.setdefault(column.gate, []).append(index)
-        return {indices[(len(indices) - 1) // 2] for indices in columns.values()}
+    def _pin(self, net, xs):
+        """A port's pin: a Metal1 bar of the pin length on a routing track of the block.
+
+        The block's Metal2 tracks lie on the site pitch and its Metal1 tracks on a ninth of the
+        row height, so a bar on a site line that is longer than that ninth always offers an
+        access point in any placement and flip. No Metal2 comes near the bar, so that a via
+        can land on it.
+        """
+        plan, row = self.plan, self.plan.template.row
+        m1_half = self.rules["M1_a"] / 2
+        via_half = self.rules["V1_a"] / 2 + self.rules["Mn_c"]
+        steps = math.ceil(row.pin_min_length / row.route_pitch_y - 1e-6)
+        low, high = plan.band
+        nodes, pads = [], {}
+        for x in self.tracks:
+            for iy, y in enumerate(plan.ys):
+                first = iy - steps // 2
+                if not low - 1e-6 <= y <= high + 1e-6 or first < 0 or first + steps >= len(plan.ys):
+                    continue
+                bottom, top = snap(plan.ys[first] - m1_half), snap(plan.ys[first + steps] + m1_half)
+                node = (M1, xs[x], iy)
+                nodes.append(node)
+                pads[node] = [(M1, Box(snap(x - m1_half), bottom, snap(x + m1_half), top)),
+                              (KEEPOUT, Box(snap(x - via_half), bottom, snap(x + via_half), top))]
+        return Terminal(net, "pin", nodes, pads)
 
     def route(self, order, pin_length):
         router = self.router
@@ -474,7 +488,9 @@ class Drawing:
         gaps = {plan.gap_x(index): index for index in range(len(plan.columns) + 1)}
         for terminal in self.wiring.terminals:
             x, y = router.point(terminal.chosen)
-            if terminal.kind in ("gate", "pin"):
+            if terminal.kind == "pin":
+                continue
+            if terminal.kind == "gate":
                 contacts.insert(db.DBox(x - cont_half, y - cont_half, x + cont_half, y + cont_half).to_itype(DBU))
                 continue
             kind = "n" if y < height / 2 else "p"
@@ -497,10 +513,7 @@ class Drawing:
         self.labels["VSS"] = (M1, (snap(width / 2), 0.0))
         self.labels["VDD"] = (M1, (snap(width / 2), height))
         for terminal in self.wiring.terminals:
-            if terminal.net in plan.cell.ports and terminal.net not in self.labels and terminal.kind == "pin":
-                self.labels[terminal.net] = (M1, router.point(terminal.chosen))
-        for terminal in self.wiring.terminals:
-            if terminal.net in plan.cell.ports and terminal.net not in self.labels:
+            if terminal.kind == "pin":
                 self.labels[terminal.net] = (M1, router.point(terminal.chosen))
         for net, (layer, (x, y)) in self.labels.items():
             region = self.metal.get((layer, net), db.Region())

@@ -1,0 +1,728 @@
+"""Liberty of the row cells, characterised in ngspice on the netlists that signoff extract writes."""
+
+import argparse
+import itertools
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from fastcarrysizer.measure import KIT, MeasureError, failed_measures, read_figures, run_ngspice
+from fastcarrysizer.template import ROOT
+from fastcarrysizer.verilog import expression
+
+LIBRARY = "fastcarry"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{process}_{conditions}.lib"
+KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+PASSIVE_TEMPLATE = "passive_POWER_7x1ds1"
+SUPPLIES = ("VDD", "VSS")
+
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+LEAD = 10e-12
+SETTLE = 600e-12
+SETTLE_PER_FARAD = 40e-12 / 1e-15
+STEPS = 200
+SETTLED = 0.05
+WORKERS = 3
+
+# signoff's arcs check runs its transients with these tolerances, so the tables are made with the same ones
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# corners and grid
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def conditions(self):
+        return f"{self.vdd:.2f}".replace(".", "p") + f"V_{self.temp:g}C"
+
+    @property
+    def library(self):
+        return f"{LIBRARY}_{self.name}_{self.conditions}"
+
+    def kit_liberty(self, pdk_root):
+        return Path(pdk_root) / KIT / KIT_LIBERTY.format(process=KIT_PROCESS[self.process], conditions=self.conditions)
+
+
+def read_corners(path=ROOT / "spec" / "fastcarry.limits.toml"):
+    table = tomllib.loads(Path(path).read_text())
+    corners = {}
+    for entry in table.get("corner", []):
+        try:
+            corners[entry["name"]] = Corner(entry["name"], entry.get("process", entry["name"]),
+                                            float(entry["vdd"]), float(entry["temp"]))
+        except KeyError as error:
+            raise CharacteriseError(f"{path}: a [[corner]] has no {error.args[0]}") from None
+    if not corners:
+        raise CharacteriseError(f"{path} has no [[corner]]")
+    return corners
+
+
+def header_lines(corner, pdk_root):
+    """The model sections, seed, temperature and vdd that signoff's own decks load at this corner."""
+    folder = Path(pdk_root) / KIT / "libs.tech/ngspice/models"
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": "res_typ",
+                "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": f"dio_{diode}"}
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", ".option seed=1", f".temp {corner.temp:g}",
+              f".param vdd={corner.vdd:g}"]
+    return lines
+
+
+def liberty_group(text, kind, name):
+    """The body of the first group `kind (name) { ... }` of a Liberty text."""
+    start = re.search(rf"\b{re.escape(kind)}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{", text)
+    if not start:
+        raise CharacteriseError(f"no {kind} ({name}) in the kit's Liberty")
+    depth, position = 1, start.end()
+    while depth:
+        brace = re.compile(r"[{}]").search(text, position)
+        if not brace:
+            raise CharacteriseError(f"{kind} ({name}) is not closed in the kit's Liberty")
+        depth += 1 if brace[0] == "{" else -1
+        position = brace.end()
+    return text[start.end():position - 1]
+
+
+def index_values(body, number):
+    found = re.search(rf"index_{number}\s*\(\s*\"([^\"]*)\"\s*\)", body)
+    if not found:
+        raise CharacteriseError(f"a template of the kit's Liberty has no index_{number}")
+    try:
+        return [float(word) for word in found[1].split(",")]
+    except ValueError:
+        raise CharacteriseError(f"index_{number} of the kit's Liberty is not a list of numbers: {found[1]!r}") from None
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple   # ns, 20 to 80 %
+    loads: tuple   # pF
+
+    @property
+    def points(self):
+        return [(row, column) for row in range(len(self.slews)) for column in range(len(self.loads))]
+
+    @property
+    def extremes(self):
+        return [(0, 0), (len(self.slews) - 1, len(self.loads) - 1)]
+
+
+def kit_grid(path):
+    """The kit's 7 by 7 delay index, which its power tables share."""
+    text = Path(path).read_text()
+    delay = liberty_group(text, "lu_table_template", DELAY_TEMPLATE)
+    grid = Grid(tuple(index_values(delay, 1)), tuple(index_values(delay, 2)))
+    power = liberty_group(text, "power_lut_template", POWER_TEMPLATE)
+    passive = liberty_group(text, "power_lut_template", PASSIVE_TEMPLATE)
+    if (tuple(index_values(power, 1)), tuple(index_values(power, 2))) != (grid.slews, grid.loads) \
+            or tuple(index_values(passive, 1)) != grid.slews:
+        raise CharacteriseError(f"{path}: the power templates do not share the delay index")
+    return grid
+
+
+# cells
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    functions: dict
+    ports: tuple
+    area: float
+    netlist: Path
+
+    @property
+    def outputs(self):
+        return tuple(self.functions)
+
+    def value(self, output, levels):
+        names = {pin: int(level) for pin, level in levels.items()}
+        return eval(expression(self.functions[output], self.inputs), {"__builtins__": {}}, names) & 1
+
+
+def listed_cells(makefile=ROOT / "Makefile"):
+    """The cells of the Makefile's CELLS, or every cell folder that has a cell.toml."""
+    if Path(makefile).is_file():
+        found = re.search(r"(?m)^CELLS\s*:?=\s*(.*)$", Path(makefile).read_text())
+        if found and found[1].split():
+            return found[1].split()
+    return sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml"))
+
+
+def subckt_ports(path, name):
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*(?:\n\+.*)*)", Path(path).read_text())
+    if not found:
+        raise CharacteriseError(f"{path} has no .subckt {name}")
+    return tuple(found[1].replace("\n+", " ").split())
+
+
+def lef_area(path, name):
+    text = Path(path).read_text()
+    macro = re.search(rf"(?s)MACRO\s+{re.escape(name)}\b(.*?)END\s+{re.escape(name)}\b", text)
+    size = macro and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro[1])
+    if not size:
+        raise CharacteriseError(f"{path} gives no SIZE for {name}")
+    return float(size[1]) * float(size[2])
+
+
+def load_cell(name, netlists, root=ROOT):
+    toml = Path(root) / "cells" / name / "cell.toml"
+    netlist = Path(netlists) / f"{name}.spice"
+    for path in (toml, netlist):
+        if not path.is_file():
+            raise CharacteriseError(f"{name}: {path} does not exist")
+    table = tomllib.loads(toml.read_text())
+    inputs, functions = tuple(table.get("inputs", ())), dict(table.get("function", {}))
+    if not inputs or not functions:
+        raise CharacteriseError(f"{toml} needs inputs and a [function] table")
+    ports = subckt_ports(netlist, name)
+    if missing := [pin for pin in (*inputs, *functions, *SUPPLIES) if pin not in ports]:
+        raise CharacteriseError(f"{netlist}: .subckt {name} has no port {', '.join(missing)}")
+    return Cell(name, inputs, functions, ports, lef_area(Path(root) / "lef" / f"{name}.lef", name), netlist.resolve())
+
+
+# arcs and side states
+
+@dataclass(frozen=True)
+class Case:
+    """One input edge with the other inputs held: its pin, the side state, and the levels it moves between."""
+
+    pin: str
+    side: tuple           # ((input, level), ...)
+    rising: bool          # the input's edge
+    output: str
+    before: int
+    after: int
+
+    @property
+    def label(self):
+        held = "".join(f"{name.lower()}{level}" for name, level in self.side)
+        return f"{self.pin.lower()}_{'r' if self.rising else 'f'}_{held or 'none'}"
+
+    @property
+    def output_edge(self):
+        return "rise" if self.after > self.before else "fall"
+
+    @property
+    def switches(self):
+        return self.before != self.after
+
+    def when(self):
+        return "&".join(name if level else f"!{name}" for name, level in self.side)
+
+
+def cases(cell, pin, output):
+    """Every side state with both input edges, switching or not."""
+    others = [name for name in cell.inputs if name != pin]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = tuple(zip(others, levels))
+        for rising in (True, False):
+            start = dict(side) | {pin: int(not rising)}
+            end = dict(side) | {pin: int(rising)}
+            found.append(Case(pin, side, rising, output, cell.value(output, start), cell.value(output, end)))
+    return found
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    sense: str
+    cases: tuple  # the switching ones
+
+    def by_edge(self, edge):
+        return [case for case in self.cases if case.output_edge == edge]
+
+
+def arcs(cell):
+    found = []
+    for output, pin in itertools.product(cell.outputs, cell.inputs):
+        switching = tuple(case for case in cases(cell, pin, output) if case.switches)
+        if not switching:
+            continue
+        senses = {"positive_unate" if case.rising == (case.output_edge == "rise") else "negative_unate" for case in switching}
+        found.append(Arc(pin, output, senses.pop() if len(senses) == 1 else "non_unate", switching))
+    return found
+
+
+def chosen_states(small, large):
+    """The side states to sweep: the slowest at the smallest and at the largest grid point, once if they agree."""
+    if not small or set(small) != set(large):
+        raise CharacteriseError("the extreme grid points were not simulated for the same side states")
+    return list(dict.fromkeys([max(small, key=small.get), max(large, key=large.get)]))
+
+
+def slowest(tables):
+    """The greatest value of each entry over the tables."""
+    tables = list(tables)
+    if not tables:
+        raise CharacteriseError("no table to take the slowest of")
+    return [[max(table[row][column] for table in tables) for column in range(len(tables[0][0]))]
+            for row in range(len(tables[0]))]
+
+
+# transients
+
+def span(slew, load):
+    """(stop time, largest step) in seconds of a transient at this slew and load."""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    stop = LEAD + ramp + SETTLE + SETTLE_PER_FARAD * load
+    return stop, stop / STEPS
+
+
+def node(port, number):
+    return "0" if port == "VSS" else f"{port.lower()}_{number}"
+
+
+def ramp_points(rising, slew, vdd):
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return f"0 {low:g} {LEAD:.6g} {low:g} {LEAD + ramp:.6g} {high:g}"
+
+
+def transient_deck(cell, corner, cases, settings, pdk_root, title):
+    """One deck of one instance a case, and one transient a setting of (slew, load) in seconds and farads."""
+    vdd = corner.vdd
+    lines = [title, *header_lines(corner, pdk_root), f'.include "{cell.netlist}"']
+    for number, case in enumerate(cases):
+        lines.append(f"x{number} {' '.join(node(port, number) for port in cell.ports)} {cell.name}")
+        lines.append(f"vvdd_{number} {node('VDD', number)} 0 {vdd:g}")
+        for name, level in case.side:
+            lines.append(f"v{name.lower()}_{number} {node(name, number)} 0 {level * vdd:g}")
+        first_slew, first_load = settings[0]
+        lines.append(f"vin_{number} {node(case.pin, number)} 0 pwl({ramp_points(case.rising, first_slew, vdd)})")
+        for output in cell.outputs:
+            lines.append(f"cload_{output.lower()}_{number} {node(output, number)} 0 {first_load:.6g}")
+    lines += ["vmark mark 0 pwl(0 0 1 0)", "rmark mark 0 1", OPTIONS, ".control"]
+
+    half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    names = []
+    for at, (slew, load) in enumerate(settings):
+        stop, step = span(slew, load)
+        for number, case in enumerate(cases):
+            lines.append(f"alter @vin_{number}[pwl] = [ {ramp_points(case.rising, slew, vdd)} ]")
+            lines += [f"alter cload_{output.lower()}_{number} = {load:.6g}" for output in cell.outputs]
+        # ngspice 45 with the kit's OSDI models can land a hair short of the stop time and then fail on the
+        # tiny last step, so a breakpoint half a step before the stop sets the last step
+        lines.append(f"alter @vmark[pwl] = [ 0 0 {stop - step / 2:.6g} 0 {stop:.6g} 0 ]")
+        lines.append(f"tran {step:.4g} {stop:.6g} 0 {step:.4g}")
+        end = stop - step / 2
+        for number, case in enumerate(cases):
+            tag = f"{number}_{at}"
+            out = f"v({node(case.output, number)})"
+            lines.append(f"meas tran vend_{tag} find {out} at={end:.6g}")
+            lines.append(f"meas tran qdd_{tag} integ i(vvdd_{number}) from={LEAD:.6g} to={end:.6g}")
+            lines.append(f"meas tran idd_{tag} find i(vvdd_{number}) at={end:.6g}")
+            lines.append(f"meas tran qin_{tag} integ i(vin_{number}) from={LEAD:.6g} to={end:.6g}")
+            lines.append(f"meas tran iin_{tag} find i(vin_{number}) at={end:.6g}")
+            names += [f"vend_{tag}", f"qdd_{tag}", f"idd_{tag}", f"qin_{tag}", f"iin_{tag}"]
+            if case.switches:
+                edge = case.output_edge
+                for name, level in (("t50", half), ("t20", low), ("t80", high)):
+                    lines.append(f"meas tran {name}_{tag} when {out}={level:.6g} {edge}=last")
+                    names.append(f"{name}_{tag}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+@dataclass(frozen=True)
+class Result:
+    delay: float    # s, from the input's 50 % crossing
+    slew: float     # s, 20 to 80 %
+    energy: float   # J from the supply, less leakage and, for a rising output, the load's C V^2
+    charge: float   # C into the switching input, less its standing current
+
+
+def results(text, names, cell, corner, cases, settings, where):
+    """{(case number, setting number): Result}. A failed, missing or garbled figure or an unsettled output raises."""
+    def place(name):
+        number, at = map(int, name.rsplit("_", 2)[1:])
+        slew, load = settings[at]
+        return f"{name} ({cases[number].label} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF)"
+
+    if failed := [name for name in failed_measures(text) if name in {name.lower() for name in names}]:
+        raise CharacteriseError(f"{where}: measure {', '.join(map(place, failed[:3]))}"
+                                f"{f' and {len(failed) - 3} more' if len(failed) > 3 else ''} failed")
+    try:
+        figures = read_figures(text, names)
+    except MeasureError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+    vdd = corner.vdd
+    found = {}
+    for (at, (slew, load)), (number, case) in itertools.product(enumerate(settings), enumerate(cases)):
+        tag = f"{number}_{at}"
+        stop, step = span(slew, load)
+        window = stop - step / 2 - LEAD
+        wanted = case.after * vdd
+        if abs(figures[f"vend_{tag}"] - wanted) > SETTLED * vdd:
+            raise CharacteriseError(f"{where}: {case.output} of case {case.label} is {figures[f'vend_{tag}']:.3f} V at the end "
+                                    f"of the run at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, "
+                                    f"not within {SETTLED:.0%} of VDD from {wanted:g} V, so it has not settled")
+        supplied = -(figures[f"qdd_{tag}"] - figures[f"idd_{tag}"] * window)
+        energy = vdd * supplied - (load * vdd ** 2 if case.switches and case.after else 0.0)
+        charge = -(figures[f"qin_{tag}"] - figures[f"iin_{tag}"] * window)
+        delay = slew_time = None
+        if case.switches:
+            delay = figures[f"t50_{tag}"] - (LEAD + slew / (SLEW_HIGH - SLEW_LOW) / 2)
+            slew_time = abs(figures[f"t80_{tag}"] - figures[f"t20_{tag}"])
+        found[number, at] = Result(delay, slew_time, energy, charge)
+    return found
+
+
+def simulate(cell, corner, cases, settings, folder, pdk_root):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    text, names = transient_deck(cell, corner, cases, settings, pdk_root,
+                                 f"{cell.name} at {corner.name}: {len(cases)} cases, {len(settings)} points")
+    deck.write_text(text)
+    try:
+        log = run_ngspice(deck, folder)
+    except MeasureError as error:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+    return results(log, names, cell, corner, cases, settings, f"{cell.name} at {corner.name} ({deck.with_suffix('.log')})")
+
+
+# measurements of a cell
+
+def seconds(grid, row, column):
+    return grid.slews[row] * 1e-9, grid.loads[column] * 1e-12
+
+
+@dataclass
+class ArcTables:
+    arc: Arc
+    delay: dict      # edge: 7 by 7, s
+    slew: dict
+    energy: dict     # edge: 7 by 7, J
+    swept: dict      # edge: [case labels]
+
+
+def characterise_arc(cell, corner, arc, grid, folder, pdk_root, run=simulate):
+    extremes = [seconds(grid, *point) for point in grid.extremes]
+    first = run(cell, corner, list(arc.cases), extremes, Path(folder) / "extremes", pdk_root)
+
+    chosen = {}
+    for edge in ("rise", "fall"):
+        numbers = [number for number, case in enumerate(arc.cases) if case.output_edge == edge]
+        if not numbers:
+            continue
+        small = {number: first[number, 0].delay for number in numbers}
+        large = {number: first[number, 1].delay for number in numbers}
+        chosen[edge] = chosen_states(small, large)
+
+    swept = [arc.cases[number] for number in dict.fromkeys(sum(chosen.values(), []))]
+    settings = [seconds(grid, *point) for point in grid.points]
+    sweep = run(cell, corner, swept, settings, Path(folder) / "sweep", pdk_root)
+
+    tables = ArcTables(arc, {}, {}, {}, {})
+    columns = len(grid.loads)
+    for edge, numbers in chosen.items():
+        places = [swept.index(arc.cases[number]) for number in numbers]
+
+        def table(field, place):
+            return [[getattr(sweep[place, row * columns + column], field) for column in range(columns)]
+                    for row in range(len(grid.slews))]
+
+        tables.delay[edge] = slowest(table("delay", place) for place in places)
+        tables.slew[edge] = slowest(table("slew", place) for place in places)
+        tables.energy[edge] = slowest(table("energy", place) for place in places)
+        tables.swept[edge] = [swept[place].label for place in places]
+    return tables
+
+
+@dataclass
+class PinTables:
+    capacitance: dict   # pin: {"rise": F, "fall": F}
+    hidden: dict        # pin: [(when, {"rise": [J per slew], "fall": [...]})]
+
+
+def characterise_pins(cell, corner, grid, folder, pdk_root):
+    """Charge over swing of every input edge in every side state, and the energy of the edges that switch no output."""
+    every = [case for pin in cell.inputs for output in cell.outputs for case in cases(cell, pin, output)]
+    light = grid.loads[0] * 1e-12
+    charges = simulate(cell, corner, every, [(grid.slews[0] * 1e-9, light)], Path(folder) / "capacitance", pdk_root)
+
+    sides = {(case.pin, case.side) for case in every if case.switches}
+    quiet = [case for case in every if (case.pin, case.side) not in sides]
+    settings = [(slew * 1e-9, light) for slew in grid.slews]
+    energies = simulate(cell, corner, quiet, settings, Path(folder) / "energy", pdk_root) if quiet else {}
+
+    capacitance, hidden = {}, {}
+    for pin in cell.inputs:
+        capacitance[pin] = {}
+        for edge, rising in (("rise", True), ("fall", False)):
+            found = [abs(charges[number, 0].charge) for number, case in enumerate(every) if (case.pin, case.rising) == (pin, rising)]
+            capacitance[pin][edge] = sum(found) / len(found) / corner.vdd
+        groups = {}
+        for number, case in enumerate(quiet):
+            if case.pin == pin:
+                groups.setdefault(case.when(), {})["rise" if case.rising else "fall"] = \
+                    [energies[number, at].energy for at in range(len(settings))]
+        hidden[pin] = sorted(groups.items())
+    return PinTables(capacitance, hidden)
+
+
+def leakage_deck(cell, corner, states, pdk_root):
+    lines = [f"{cell.name} leakage at {corner.name}", *header_lines(corner, pdk_root), f'.include "{cell.netlist}"']
+    for number, levels in enumerate(states):
+        lines.append(f"x{number} {' '.join(node(port, number) for port in cell.ports)} {cell.name}")
+        lines.append(f"vvdd_{number} {node('VDD', number)} 0 {corner.vdd:g}")
+        lines += [f"v{pin.lower()}_{number} {node(pin, number)} 0 {level * corner.vdd:g}" for pin, level in levels.items()]
+    lines += [".control", "op"]
+    for number, levels in enumerate(states):
+        # gate leakage drawn through the inputs is dissipated in the cell too, so every source is summed
+        drawn = [f"{-corner.vdd:g} * i(vvdd_{number})"]
+        drawn += [f"{-corner.vdd:g} * i(v{pin.lower()}_{number})" for pin, level in levels.items() if level]
+        lines += [f"let leak_{number} = {' + '.join(drawn)}", f"print leak_{number}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def characterise_leakage(cell, corner, folder, pdk_root):
+    """{when: W} for every input state at the DC operating point."""
+    states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "leakage.sp"
+    deck.write_text(leakage_deck(cell, corner, states, pdk_root))
+    where = f"{cell.name} at {corner.name} ({deck.with_suffix('.log')})"
+    try:
+        figures = read_figures(run_ngspice(deck, folder), [f"leak_{number}" for number in range(len(states))])
+    except MeasureError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+    return {"&".join(pin if level else f"!{pin}" for pin, level in levels.items()): figures[f"leak_{number}"]
+            for number, levels in enumerate(states)}
+
+
+# Liberty
+
+def number_text(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def values_lines(rows, indent):
+    pad = " " * indent
+    body = ", \\\n".join(f'{pad}  "{", ".join(number_text(value) for value in row)}"' for row in rows)
+    return [f"{pad}values ( \\", body + " \\", f"{pad});"]
+
+
+def table_lines(kind, template, rows, grid, indent, scale):
+    """rows: slew by load, or a single row along the slew for a table of one variable."""
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{", ".join(map(number_text, grid.slews))}");']
+    if len(rows) > 1:
+        lines.append(f'{pad}  index_2 ("{", ".join(map(number_text, grid.loads))}");')
+    lines += values_lines([[value * scale for value in row] for row in rows], indent + 2)
+    return lines + [f"{pad}}}"]
+
+
+def liberty_function(text):
+    return re.sub(r"\s+", "", text)
+
+
+def cell_lines(cell, timing, pins, leakage, grid):
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number_text(cell.area)};",
+             f"    cell_leakage_power : {number_text(sum(leakage.values()) / len(leakage) * 1e12)};"]
+    for when, watts in leakage.items():
+        lines += ["    leakage_power () {", f"      value : {number_text(watts * 1e12)};", f'      when : "{when}";', "    }"]
+    for output in cell.outputs:
+        lines += [f"    pin ({output}) {{", '      direction : "output";',
+                  f'      function : "{liberty_function(cell.functions[output])}";',
+                  f"      min_capacitance : {number_text(grid.loads[0])};",
+                  f"      max_capacitance : {number_text(grid.loads[-1])};"]
+        own = [tables for tables in timing if tables.arc.output == output]
+        for tables in own:
+            lines += ["      timing () {", f'        related_pin : "{tables.arc.pin}";',
+                      f"        timing_sense : {tables.arc.sense};", "        timing_type : combinational;"]
+            for edge in ("rise", "fall"):
+                if edge in tables.delay:
+                    lines += table_lines(f"cell_{edge}", DELAY_TEMPLATE, tables.delay[edge], grid, 8, 1e9)
+                    lines += table_lines(f"{edge}_transition", DELAY_TEMPLATE, tables.slew[edge], grid, 8, 1e9)
+            lines.append("      }")
+        for tables in own:
+            lines += ["      internal_power () {", f'        related_pin : "{tables.arc.pin}";']
+            for edge in ("rise", "fall"):
+                if edge in tables.energy:
+                    lines += table_lines(f"{edge}_power", POWER_TEMPLATE, tables.energy[edge], grid, 8, 1e12)
+            lines.append("      }")
+        lines.append("    }")
+    for pin in cell.inputs:
+        capacitance = pins.capacitance[pin]
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      max_transition : {number_text(grid.slews[-1])};",
+                  f"      capacitance : {number_text((capacitance['rise'] + capacitance['fall']) / 2 * 1e12)};",
+                  f"      rise_capacitance : {number_text(capacitance['rise'] * 1e12)};",
+                  f"      fall_capacitance : {number_text(capacitance['fall'] * 1e12)};"]
+        for when, energies in pins.hidden[pin]:
+            lines += ["      internal_power () {", f'        when : "{when}";']
+            for edge in ("rise", "fall"):
+                lines += table_lines(f"{edge}_power", PASSIVE_TEMPLATE, [energies[edge]], grid, 8, 1e12)
+            lines.append("      }")
+        lines.append("    }")
+    return lines + ["  }"]
+
+
+def library_text(corner, grid, cells):
+    """cells: [(Cell, [ArcTables], PinTables, leakage)]."""
+    slews = ", ".join(map(number_text, grid.slews))
+    loads = ", ".join(map(number_text, grid.loads))
+    threshold = [f"  {kind}_threshold_pct_{edge} : {value};" for kind, value in
+                 (("input", 50), ("output", 50), ("slew_lower", 20), ("slew_upper", 80)) for edge in ("fall", "rise")]
+    lines = [f"/* {corner.library}: generated by fastcarrysizer.characterise with ngspice on the netlists of",
+             "   signoff extract, at the kit's corner models and index grid. */",
+             "",
+             f"library ({corner.library}) {{",
+             "  delay_model : table_lookup;",
+             "  capacitive_load_unit (1,pf);",
+             '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";',
+             '  pulling_resistance_unit : "1kohm";',
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             "  default_cell_leakage_power : 0;",
+             "  default_fanout_load : 1;",
+             "  default_inout_pin_cap : 0.006;",
+             "  default_input_pin_cap : 0.006;",
+             "  default_leakage_power_density : 0;",
+             f"  default_max_capacitance : {number_text(grid.loads[-1])};",
+             f"  default_max_transition : {number_text(grid.slews[-1])};",
+             "  default_output_pin_cap : 0;",
+             *threshold,
+             "  nom_process : 1;",
+             f"  nom_temperature : {corner.temp:g};",
+             f"  nom_voltage : {corner.vdd:g};",
+             "  slew_derate_from_library : 1;",
+             f"  operating_conditions ({corner.library}) {{",
+             "    process : 1;",
+             f"    temperature : {corner.temp:g};",
+             f"    voltage : {corner.vdd:g};",
+             "  }",
+             f"  default_operating_conditions : {corner.library};",
+             f"  lu_table_template ({DELAY_TEMPLATE}) {{",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{slews}");',
+             f'    index_2 ("{loads}");',
+             "  }",
+             f"  power_lut_template ({POWER_TEMPLATE}) {{",
+             "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{slews}");',
+             f'    index_2 ("{loads}");',
+             "  }",
+             f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+             "    variable_1 : input_transition_time;",
+             f'    index_1 ("{slews}");',
+             "  }"]
+    for cell, timing, pins, leakage in cells:
+        lines += cell_lines(cell, timing, pins, leakage, grid)
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+# the whole run
+
+def characterise(cell_names, corner_names, output, workers=WORKERS, netlists=ROOT / "build" / "extracted",
+                 work=ROOT / "build" / "characterise", root=ROOT, log=print):
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    known = read_corners(Path(root) / "spec" / "fastcarry.limits.toml")
+    if unknown := [name for name in corner_names if name not in known]:
+        raise CharacteriseError(f"no corner {', '.join(unknown)} in spec/fastcarry.limits.toml")
+    corners = [known[name] for name in corner_names]
+    grids = {corner.name: kit_grid(corner.kit_liberty(pdk_root)) for corner in corners}
+    cells = [load_cell(name, netlists, root) for name in cell_names]
+
+    jobs, failed = {}, {}
+
+    def guarded(key, function, *arguments):
+        if key[:2] in failed:
+            return None
+        try:
+            return function(*arguments)
+        except CharacteriseError as error:
+            failed.setdefault(key[:2], str(error))
+            return None
+
+    # the largest netlists go first, so that their long sweeps do not trail at the end
+    costly = sorted(cells, key=lambda cell: -cell.netlist.stat().st_size)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for cell, corner in itertools.product(costly, corners):
+            folder = Path(work) / corner.name / cell.name
+            grid = grids[corner.name]
+            for arc in arcs(cell):
+                key = (corner.name, cell.name, "arc", arc.pin, arc.output)
+                jobs[key] = pool.submit(guarded, key, characterise_arc, cell, corner, arc, grid,
+                                        folder / f"{arc.pin}_{arc.output}", pdk_root)
+            key = (corner.name, cell.name, "pins")
+            jobs[key] = pool.submit(guarded, key, characterise_pins, cell, corner, grid, folder / "pins", pdk_root)
+            key = (corner.name, cell.name, "leakage")
+            jobs[key] = pool.submit(guarded, key, characterise_leakage, cell, corner, folder / "leakage", pdk_root)
+    done = {key: job.result() for key, job in jobs.items()}
+
+    if failed:
+        raise CharacteriseError("\n".join(failed.values()))
+
+    written = []
+    Path(output).mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        entries = []
+        for cell in cells:
+            timing = [done[(corner.name, cell.name, "arc", arc.pin, arc.output)] for arc in arcs(cell)]
+            for tables in timing:
+                for edge, labels in tables.swept.items():
+                    log(f"{corner.name} {cell.name} {tables.arc.pin} to {tables.arc.output} {edge}: swept {', '.join(labels)}")
+            entries.append((cell, timing, done[(corner.name, cell.name, "pins")], done[(corner.name, cell.name, "leakage")]))
+        path = Path(output) / f"{corner.library}.lib"
+        path.write_text(library_text(corner, grids[corner.name], entries))
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fastcarrysizer.characterise")
+    parser.add_argument("cells", nargs="*", help="default: CELLS of the Makefile")
+    parser.add_argument("--corner", action="append", help="tt, ss (default: both)")
+    parser.add_argument("--output", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "characterise"))
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    arguments = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        written = characterise(arguments.cells or listed_cells(), arguments.corner or ["tt", "ss"], arguments.output,
+                               max(1, arguments.workers), arguments.netlists, arguments.work)
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    print(f"characterised in {time.monotonic() - started:.0f} s with {max(1, arguments.workers)} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

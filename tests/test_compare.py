@@ -1,0 +1,36 @@
+import pytest
+
+from fastcarrysizer import compare, liberty
+
+from conftest import ROOT
+
+CASE = ROOT / "tests" / "cases" / "compare" / "two_arcs.lib"
+
+
+@pytest.mark.parametrize("cell", ["a_slow", "b_slow"])
+def test_worst_arc_and_largest_pin_in_both_orders(cell):
+    values = compare.figures(liberty.read(CASE), cell)
+    assert values["delay"] == pytest.approx(250.0)
+    assert values["slew"] == pytest.approx(250.0)
+    assert values["capacitance"] == pytest.approx(3.0)
+    # rise plus fall energy of the costlier input, 4 fJ each way
+    assert values["energy"] == pytest.approx(8.0)
+    assert values["leakage"] == pytest.approx(50.0)
+    assert values["point"] == pytest.approx((96.6, 23.4))
+
+
+def test_input_without_capacitance_fails():
+    with pytest.raises(compare.CompareError, match="no capacitance"):
+        compare.figures(liberty.read(CASE), "no_cap")
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(compare.CompareError, match="PDK_ROOT"):
+        compare.kit_library("sg13g2_stdcell_typ_1p20V_25C")
+
+
+def test_committed_table_is_current(tmp_path):
+    output = tmp_path / "kit_comparison.rst"
+    compare.write(output)
+    assert output.read_text() == (ROOT / "doc" / "kit_comparison.rst").read_text()
