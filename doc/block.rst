@@ -155,10 +155,11 @@ Running
    make block
    signoff run signoff/fastcarry.toml --only routed
 
-``make block`` builds the row cells, runs ORFS from ``$FLOW_HOME`` on three
-threads with ``WORK_HOME=build/block``, and then ``block/slack.tcl``, which
-prints the worst setup and hold slack at each corner from the final database
-and its SPEF. ORFS writes nothing outside ``build/block``.
+``make block`` builds the row cells, runs ORFS from ``$FLOW_HOME`` with
+``WORK_HOME=build/block`` on as many threads as the machine has cores
+(``WORKERS``), and then ``block/slack.tcl``, which prints the worst setup and
+hold slack at each corner from the final database and its SPEF. ORFS writes
+nothing outside ``build/block``.
 
 .. list-table:: Results
    :header-rows: 1
@@ -181,10 +182,15 @@ for LVS, against a netlist built from the database and the cells' CDL.
 Pin access
 ----------
 
-The flow stops in global routing, because the router finds no access point on
-aoi21_x1's A1 or on carry_direct_x1's A (DRT-0073). Both pins are Metal1 with
-the cell's own Metal2 above them. The LEF puts every Metal2 shape under OBS,
-including those of the pin's own net (A in carry_direct_x1, Y in aoi21_x1).
-In aoi21_x1, Y's Metal2 also runs along the whole height of A1, 0.04 um over
-its left edge, so no Via1 can land on A1 whatever the LEF says. The same stop
-occurs with the platform's own tracks and with Metal1 allowed for routing.
+The block's Metal2 tracks lie on the 0.48 um site lines and its Metal1 tracks
+0.42 um apart. Every signal pin of a row cell is therefore a Metal1 bar of at
+least 0.5 um on a site line, so that a Metal2 track crosses it in any placement
+and flip, and the cell keeps every Metal2 shape, of any net, a spacing away from
+the via that would land on the bar. The router of the cell chooses the bar's
+place with the rest of the wiring (Row cells, Layout).
+
+The first pins were drawn at the gate contacts, off the site lines, and the
+flow stopped in global routing with no access point on aoi21_x1's A1 and Y and
+on carry_direct_x1's A and CI (DRT-0073). With the bars on site lines every
+stage runs to the final GDS, and signoff's ``routed`` check finds the block
+clean in DRC and LVS.

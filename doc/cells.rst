@@ -56,12 +56,22 @@ Views
      - ``fastcarrysizer.lef`` from the GDS: CLASS CORE, SITE CoreSite, pins on
        their own Metal1, all other metal under OBS
      - ``lef/CELL.lef``
+   * - Liberty
+     - ``fastcarrysizer.characterise`` from the extracted netlist (see
+       Characterisation)
+     - ``lib/fastcarry_tt_1p20V_25C.lib``, ``lib/fastcarry_ss_1p08V_125C.lib``
    * - Verilog
-     - ``fastcarrysizer.verilog`` from ``cell.toml``, function only
+     - ``fastcarrysizer.verilog`` from ``cell.toml`` and the typical Liberty
      - ``verilog/CELL.v``
 
-The Verilog holds no specify block yet, because its delays are read from
-Liberty, which does not exist yet. This stands on the pending list.
+Each Verilog module holds the cell's function and a specify block. Every arc's
+rise and fall delay is the typical Liberty's cell_rise and cell_fall at the
+first slew index and at the load index nearest the input capacitance of
+carry_direct_x1's CI pin, which is the 1 fF column while that capacitance is
+under 12.2 fF. fa_slice's CI takes that place once fa_slice exists. A test
+names the table entry of every specify delay, and ``tests/test_icarus.py``
+runs every row cell's Verilog through Icarus Verilog with the specify delays
+(``-gspecify``) over every single-input change, against the cell's function.
 
 Layout
 ------
@@ -90,11 +100,15 @@ via is kept as a box of its net, and spacing is judged between boxes
 and so do the vias of one path.
 
 A diffusion terminal may be joined at any routing node over its gap, a gate at
-any node in the band. One gate column of each input carries the input pin, a
-Metal1 bar of at least 0.5 um across the band, and that bar is part of the
-terminal, so the router keeps room for it. Metal1 prefers vertical steps and
+any node in the band. Every signal port has a pin terminal of its own: a
+Metal1 bar of at least 0.5 um across the band on one of the cell's inner site
+lines (multiples of 0.48 um), where a block's Metal2 tracks lie. Its Metal1
+tracks are 0.42 um apart, so the bar holds an access point in every placement
+and flip. The bar's terminal also keeps every net's Metal2, its own too, a
+spacing away from a via landing on the bar. Metal1 prefers vertical steps and
 Metal2 horizontal ones (a step against the preferred direction costs three
-times as much).
+times as much). Metal2 keeps half its spacing from the cell edges, so that
+cells in flipped rows meet cleanly.
 
 Nets are routed with A* by negotiation. In each pass every net is ripped up and
 routed again, and it may cross another net's routed shapes at a price. The price

@@ -55,7 +55,11 @@ this table.
      - The routed block is built with the first row cells in the second issue
        and grows as row cells are added.
      - signoff's routed check
-     - Not built yet. Pending as ``fastcarry-plan:routed_block``.
+     - Built. block/adder_rows places and routes aoi21_x1, oai21_x1 and
+       carry_direct_x1 with kit flip-flops, and signoff's routed check finds
+       it clean in DRC and LVS. The first routing found no pin access on the
+       row cells, which led to pins on the block's tracks (Routed block, Pin
+       access). Cells not built yet stand as ``fastcarry:routed:CELL``.
    * - R4. Specify delay names a missing table entry
      - The CI pin load of fa_slice (5 to 14 fF estimated) falls between the
        grid's 1 fF and 23.4 fF points, so no entry matches it and the Verilog
@@ -64,7 +68,11 @@ this table.
      - Specify delays are the values at the first slew index and at the load
        index nearest that pin capacitance.
      - Unit test naming the table entry of each specify delay
-     - Not built yet. Pending as ``fastcarry-plan:characteriser``.
+       (``tests/test_verilog.py``), and signoff's liberty check that every
+       specify delay lies within its table
+     - Built, with carry_direct_x1's CI standing in for fa_slice's. Its 4.9 fF
+       picks the 1 fF column. fa_slice's CI takes its place once fa_slice
+       exists.
    * - R5. Module I never switched in a bench
      - Every pattern step keeps A ^ B, so H never moves and slice_h_swing sees
        only static levels. A strong restorer in module I (A New Structural
@@ -131,9 +139,11 @@ this table.
      - high
      - Every ngspice process gets PDK=ihp-sg13g2. Figures are printed as
        "name = value", and a missing or failed figure fails the run.
-     - Unit test with a deck whose measurement fails, which must fail
-     - Not built yet. Pending as ``fastcarry-plan:benches`` and
-       ``fastcarry-plan:characteriser``.
+     - Unit tests with a deck whose measurement fails, which must fail, for the
+       carry_cell bench (``tests/test_measure.py``) and the characteriser
+       (``tests/test_characterise.py``)
+     - Built for the carry_cell bench and the characteriser. The slice and
+       column benches are pending as ``fastcarry-plan:benches``.
    * - R10. Swapped rise and fall leave J unchanged
      - J uses the magnitude of the skew, so the optimiser cannot see rise and
        fall swapped in the mismatch term.
@@ -187,9 +197,9 @@ this table.
        only the slowest is swept. Stop time and step of every transient scale
        with its slew and load. The budget has a 2-core column, and a whole CI
        run is timed under ``taskset -c 0,1``.
-     - The timed CI run, recorded in the README
-     - Not built yet. Pending as ``fastcarry-plan:characteriser`` and
-       ``fastcarry-plan:ci_time_2core``.
+     - The timed CI runs, recorded in the README
+     - Built for the three row cells, and CI timed on 8 and on 2 cores (figures
+       in the README). The budget for 13 cells is not measured yet.
    * - R15. Loop budget ignored the generations
      - differential_evolution evaluates the population size times the number
        of variables in every generation (300 at the defaults for 20
@@ -212,10 +222,10 @@ this table.
      - ``set num_threads=1`` in the project's spiceinit lines and in the
        [spice] init of signoff.
      - The locked ``spec/fastcarry.limits.toml`` carries the setting in
-       [spice] init. A unit test that reads it from the project's own decks
-       comes with the first bench.
-     - In part. The deck test is not built yet and is pending as
-       ``fastcarry-plan:benches``.
+       [spice] init. The carry_cell bench and the characteriser start ngspice
+       through one function that writes the setting last into every start
+       file, and a unit test checks it there (``tests/test_measure.py``).
+     - Built for the carry_cell bench and the characteriser.
    * - R17. Sampled abutment pairs go unread
      - Ten own row cells and three kit cells in four flips give more than 500
        junctions, so signoff samples the abutment pairs. Reading only the
@@ -358,7 +368,9 @@ fixed in the plan. The stand-in figures are the reviewer's, not the project's.
        two cores, and each issue that adds a bench or a cell times CI under
        ``taskset -c 0,1``.
      - The timed CI runs in the README
-     - Not timed yet. Pending as ``fastcarry-plan:ci_time_2core``.
+     - CI timed on 8 and on 2 cores with the three row cells, the carry_cell
+       bench and the routed block (figures in the README). The slice benches
+       and the loop test are not built yet, and are timed when they are.
    * - D4. The cache key was too broad and too narrow
      - Hashing the whole template made a new weight or a longer run miss
        every cached evaluation, and leaving out the measurement code let a

@@ -1,0 +1,85 @@
+Characterisation
+================
+
+Every row cell is characterised by the project's own ngspice runs on the
+netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``), with
+the model sections, seed, temperature and supply of signoff's own decks.
+``fastcarrysizer.characterise`` writes one Liberty file a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conditions
+     - Liberty
+   * - tt
+     - 1.20 V, 25 C
+     - ``lib/fastcarry_tt_1p20V_25C.lib``
+   * - ss
+     - 1.08 V, 125 C
+     - ``lib/fastcarry_ss_1p08V_125C.lib``
+
+The files follow the kit's sg13g2_stdcell Liberty in units, thresholds and
+index grid, which is read from the kit's file at run time: 7 input slews from
+18.6 ps to 2.51 ns by 7 loads from 1 fF to 300 fF, 50% delay thresholds and
+20 to 80% slews. The input is a straight ramp whose full swing lasts the slew
+over 0.6.
+
+``make lib`` extracts the cells, characterises them into ``build/lib`` and
+copies the result over ``lib/``. signoff's rebuilt check compares the two within
+1% or 0.5 ps, so the committed files must be rebuilt after any change to a
+layout. The Verilog takes its specify delays from ``lib/``, so ``make views``
+follows ``make lib``.
+
+Arcs
+----
+
+Every input to output pair is one combinational arc with no ``when``, and its
+timing_sense comes from the cell's function. With no ``when``, every side state
+that lets the input switch the output is allowed, and the table must hold the
+slowest. Every side state is first simulated at the smallest and the largest
+grid point. The slowest state at each is then swept over all 49 points, and
+where the two points disagree both states are swept and the larger value is
+kept point by point.
+
+Each transient stops after 10 ps, the ramp, 600 ps and 40 ps for every fF of
+load, with a largest step of a two-hundredth of that. The output must end within
+5% of its rail.
+
+Other figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Pin capacitance
+     - charge drawn through the pin over the swing, for a rising and a falling
+       input, averaged over the side states
+   * - Leakage
+     - supply power at the operating point of every input state, as
+       ``leakage_power`` groups with their ``when``, and their mean as
+       ``cell_leakage_power``
+   * - Internal energy of an arc
+     - supply energy of the edge, less leakage over the run, and less the
+       load's C V\ :sup:`2` where the output rises
+   * - Internal energy of an input
+     - the same for an edge that switches no output, one group for each such
+       side state
+
+Failures
+--------
+
+Every ngspice process runs on one thread with ``PDK=ihp-sg13g2`` in its own
+folder under ``build/characterise``, from a pool of ``WORKERS`` processes (the
+machine's core count in the Makefile). An ngspice error, a failed or missing
+``meas``, a figure that cannot be read or an output that does not settle stops
+the cell with an error that names the case and the grid point, and no Liberty
+file is written.
+
+The test ``test_carry_delay_against_a_plain_deck`` simulates carry_direct_x1's
+CI to CO arc at tt, 18.6 ps and 64.8 fF, in a plain ngspice deck written apart
+from the characteriser, and requires the table to agree within 1% on both
+edges. It also requires rise and fall to differ by more than four times that
+tolerance, so a swapped edge fails it.

@@ -2,7 +2,7 @@
 
 A cell library for the IHP SG13G2 kit (ihp-sg13g2) and the Python loop that sizes its ripple-carry adder slices. Every cell is drawn by the project's own generator from a topology netlist and a sizing, passes the kit's DRC and LVS, is extracted, and is measured beside the nearest cell of sg13g2_stdcell. The design is described in the reference manual under doc/ (reStructuredText).
 
-The row cells aoi21_x1, oai21_x1 and carry_direct_x1 (module III of the full adder, CO = maj(A, B, CI)) are built, and the carry_cell bench measures carry_direct_x1 in a ripple chain. Everything else of the plan stands on the pending list, signoff/pending.
+The row cells aoi21_x1, oai21_x1 and carry_direct_x1 (module III of the full adder, CO = maj(A, B, CI)) are built, with Liberty at tt and ss from the project's own characteriser, Verilog whose specify delays come from that Liberty, and a routed block (block/adder_rows) that uses all three. The carry_cell bench measures carry_direct_x1 in a ripple chain. Everything else of the plan stands on the pending list, signoff/pending.
 
 ## Set-up
 
@@ -19,7 +19,7 @@ These tools come with the machine image and are used where they lie: `signoff`, 
 
     make signoff
 
-This builds the views of the row cells and runs `signoff run signoff/fastcarry.toml`. `signoff` is the project's sign-off tool, and the project needs it. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on signoff/pending. `make pending` prints that list.
+This builds the views of the row cells, characterises them into build/lib, places and routes the block, and runs `signoff run signoff/fastcarry.toml`. `signoff` is the project's sign-off tool, and the project needs it. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on signoff/pending. `make pending` prints that list.
 
 ## Tests
 
@@ -34,11 +34,14 @@ This runs the pytest tests, the whole sign-off run and prints the pending list. 
 | venv | .venv |
 | cells | build/gds/CELL.gds and build/views/{cdl,lef,verilog} for every built cell |
 | views | cells, then copies build/views over the committed cdl/, lef/ and verilog/ |
-| signoff | cells, then `signoff run signoff/fastcarry.toml` |
-| pytest | the tests under tests/ |
+| liberty | cells, `signoff extract` of each cell and the characterisation into build/lib |
+| lib | liberty, then copies build/lib over the committed lib/ |
+| block | cells, then block/adder_rows placed and routed by OpenROAD-flow-scripts into build/block |
+| signoff | cells, liberty and block, then `signoff run signoff/fastcarry.toml` |
+| pytest | liberty, then the tests under tests/ |
 | test | pytest, signoff and the pending list |
 
-The committed CDL, LEF and Verilog must equal the rebuilt ones (signoff's rebuilt check), so `make views` is run and its result committed after any change to a topology, a sizing, the template or the generator. The CDL is written from the topology and the sizing, never from the layout.
+The committed CDL, LEF, Liberty and Verilog must equal the rebuilt ones (signoff's rebuilt check). After any change to a topology, a sizing, the template or the generator, `make lib` and then `make views` are run and their results committed, because the Verilog takes its delays from the committed Liberty. The CDL is written from the topology and the sizing, never from the layout. `WORKERS` (default: the machine's core count) sets the characteriser's ngspice processes and the block's threads. `python -m fastcarrysizer.compare` writes doc/kit_comparison.rst from lib/ and the kit's Liberty, and a test requires the committed page to be current.
 
 ## Drawing
 
@@ -46,25 +49,47 @@ The generator draws with klayout.db (the KLayout module of the venv) and takes t
 
 ## Row cells
 
-The areas and wiring capacitances are signoff's figures (signoff 1.6c) from the CI run of commit d57542a on a clean clone, 2026-12-20 (`bash .ci/run` with an empty HOME, build/signoff/fastcarry/report.json). The kit's areas are from its typical Liberty file.
+The figures below are from the CI run of commit f9ce5aa on a clean clone, 2026-12-20 (`bash .ci/run` with an empty HOME on 8 cores): areas and wiring capacitances from signoff 1.6c (build/signoff/fastcarry/report.json). The kit's areas are from its typical Liberty file.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|
-| aoi21_x1 | 2.40 x 3.78 | 9.072 | 1.94 | sg13g2_a21oi_1 | 9.072 |
-| oai21_x1 | 2.40 x 3.78 | 9.072 | 2.00 | sg13g2_o21ai_1 | 9.072 |
-| carry_direct_x1 | 6.72 x 3.78 | 25.402 | 8.55 | none (the kit-cell reference carry comes with the column bench) | |
+| aoi21_x1 | 2.40 x 3.78 | 9.072 | 2.85 | sg13g2_a21oi_1 | 9.072 |
+| oai21_x1 | 2.40 x 3.78 | 9.072 | 2.34 | sg13g2_o21ai_1 | 9.072 |
+| carry_direct_x1 | 6.72 x 3.78 | 25.402 | 9.25 | none (the kit-cell reference carry comes with the column bench) | |
 
-Abutment: the same run judged every side-by-side pair of the built row cells, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, without sampling (the kit cells are the ones named by `abuts` in signoff/fastcarry.toml). Above and below, signoff places each cell against itself and a sample of the others.
+Abutment: the same run judged 69 side-by-side junctions in 11 rows, every pair of the built row cells, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, without sampling (the kit cells are the ones named by `abuts` in signoff/fastcarry.toml). Above and below, signoff places each cell against itself and a sample of the others.
+
+The Kit comparison page of the reference manual sets each cell beside its kit cell from both Liberty files at tt and ss. At an input slew of 96.6 ps and a load of 23.4 fF, the worst delay at tt is 211.9 ps for aoi21_x1 against 219.6 ps for sg13g2_a21oi_1, and 210.5 ps for oai21_x1 against 256.0 ps for sg13g2_o21ai_1. Our cells spend 10.5 and 10.2 fJ of internal energy against the kit's 9.2 and 9.7 fJ, with about the same input capacitance.
 
 ## Carry of carry_direct_x1
 
-The carry_cell bench (doc/benches.rst) measures carry_direct_x1 between a driver and a load carry_direct_x1 on the extracted netlists. The figures are from the same CI run of commit d57542a (build/signoff/fastcarry/spec/carry_cell/CORNER/command.log). Pattern P is (A, B, CI), entered from its complement, and its delay runs from the common 50% crossing of the three inputs to CO's.
+The carry_cell bench (Benches, in the reference manual) measures carry_direct_x1 between a driver and a load carry_direct_x1 on the extracted netlists. The figures are from the same CI run (build/signoff/fastcarry/spec/carry_cell/CORNER/command.log). Pattern P is (A, B, CI), entered from its complement, and its delay runs from the common 50% crossing of the three inputs to CO's.
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | 115.9 | 123.6 | 220.8 | 183.6 | 213.5 | 187.2 | 117.3 | 108.9 | 70.4% | 151.7 | 186.7 | -20.7% |
-| ss, 1.08 V, 125 C | 184.7 | 201.2 | 354.0 | 298.0 | 341.6 | 304.7 | 190.2 | 171.5 | 71.4% | 248.7 | 298.0 | -18.1% |
+| tt, 1.20 V, 25 C | 109.5 | 114.9 | 210.3 | 201.5 | 233.3 | 178.0 | 109.7 | 104.0 | 82.0% | 154.4 | 190.3 | -20.8% |
+| ss, 1.08 V, 125 C | 174.2 | 187.3 | 336.8 | 327.4 | 373.9 | 289.8 | 177.7 | 163.3 | 83.0% | 253.5 | 303.9 | -18.1% |
 
-Delays are in ps. The mismatch is the magnitude of the skew, 20.7% at tt and 18.1% at ss. Both the spread (at most 15%) and the mismatch (at most 10%) miss the specification at both corners and stand on the pending list. The four patterns that wait on the input inverters (AN or BN) are the slowest, and CO falls through the three-high pmos stacks, so both figures are left to the sizing loop. Every pattern aligned in two or three passes.
+Delays are in ps. The mismatch is the magnitude of the skew, 20.8% at tt and 18.1% at ss. Both the spread (at most 15%) and the mismatch (at most 10%) miss the specification at both corners and stand on the pending list. The four patterns that wait on the input inverters (AN or BN) are the slowest, and CO falls through the three-high pmos stacks, so both figures are left to the sizing loop. Every pattern aligned in two or three passes.
 
 The hand check (tests/test_carry_hand.py) simulates the same extracted netlists in a plain ngspice deck and must agree with the bench's CI to CO rise and fall at tt within 2 ps.
+
+## Routed block
+
+block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places four stages of carry_direct_x1, aoi21_x1 and oai21_x1 between them (Routed block, in the reference manual). OpenROAD-flow-scripts routes it on the ihp-sg13g2 platform with our LEF, Liberty and GDS. In the same CI run signoff's routed check found it clean in the kit's DRC and LVS (856 devices match, 648 instances with fillers), and the flow's final timing at a 3.0 ns clock left a worst setup slack of 1.108 ns and hold slack of 0.416 ns at the slow corner, and 1.824 and 0.302 ns at tt (build/block/logs/ihp-sg13g2/adder_rows/base/slack.log).
+
+## CI time
+
+.ci/run prints the time on every line of `make test`, from which these stages are taken.
+
+| Stage | 8 cores | 2 cores |
+|---|---|---|
+| packages and venv | 29 s | 28 s |
+| cells (draw and views) | 59 s | 67 s |
+| extraction and characterisation | 75 s | 234 s |
+| pytest | 94 s | 100 s |
+| routed block | 99 s | 111 s |
+| signoff run (faults and spec the largest) | 146 s | 219 s |
+| whole run | 8 min 23 s | 12 min 41 s |
+
+The 8-core figures are from the CI run of commit f9ce5aa, the 2-core ones from a second clean clone of the same commit run under `taskset -c 0,1` (`WORKERS` is then 2). Both end well within 60 minutes, and the 2-core run keeps more than the 10% to spare that the budget asks. Characterisation is the stage that grows most on two cores (72 s of ngspice on 8 workers, 231 s on 2). In the signoff run, the faults took 76 s on 8 cores and 93 s on 2, and the spec benches 68 s and 87 s.
