@@ -199,15 +199,14 @@ class Router:
             others |= found
         return others
 
-    def via_fits(self, net, node):
-        return self.via_clashes(net, node) == set()
-
     def add(self, net, layer, box, fixed=False):
         shape = Shape(net, layer, box, fixed)
         self.placed.append(shape)
-        buckets = self.index[layer]
-        for key in self._keys(box, 0.0):
-            buckets.setdefault(key, []).append(shape)
+        self._file(shape)
+
+    def _file(self, shape):
+        for key in self._keys(shape.box, 0.0):
+            self.index[shape.layer].setdefault(key, []).append(shape)
 
     def add_fixed(self, net, layer, box):
         self.add(net, layer, box, fixed=True)
@@ -223,8 +222,7 @@ class Router:
                        if shape.net not in (net, net + KEPT) or shape.fixed]
         self.index = {layer: {} for layer in LAYERS}
         for shape in self.placed:
-            for key in self._keys(shape.box, 0.0):
-                self.index[shape.layer].setdefault(key, []).append(shape)
+            self._file(shape)
         self.vias = [via for via in self.vias if via[0] != net]
         for node in [node for node, owner in self.nodes.items() if owner == net]:
             if node not in self.fixed_nodes:
@@ -235,9 +233,6 @@ class Router:
         others = self.clashes_of(terminal.net, [(layer, box) for layer, box in pads if layer != KEEPOUT])
         keepout = self.clashes_of(terminal.net + KEPT, [(M2, box) for layer, box in pads if layer == KEEPOUT])
         return None if others is None or keepout is None else others | keepout
-
-    def pads_fit(self, terminal, node):
-        return self.pad_clashes(terminal, node) == set()
 
     # search
     def neighbours(self, node):
@@ -475,36 +470,21 @@ class Router:
         self.present = None
         raise RouteError(f"nets still in conflict after {passes} passes: {sorted(left)}", todo[0])
 
-    def grow(self, net, start, length=math.inf, rows=None, axis="y"):
-        """Extend a net's wire from start along y (or x) until it spans length.
-
-        With rows, only those grid rows may be taken, and the wire grows as far as it can.
-        """
+    def grow(self, net, start, rows):
+        """Extend a net's wire along its column from start over the given grid rows, as far as it can."""
         layer, ix, iy = start
-        along = 2 if axis == "y" else 1
-        points = self.ys if axis == "y" else self.xs
-        low = high = start[along]
-
-        def step(index, offset):
-            node = list(start)
-            node[along] = index + offset
-            return tuple(node)
-
-        while points[high] - points[low] < length - 1e-6:
-            moved = False
+        low = high = iy
+        while True:
             for direction in (1, -1):
                 edge = high if direction > 0 else low
-                nxt = step(edge, direction)
-                if not 0 <= nxt[along] < len(points) or (rows is not None and nxt[along] not in rows):
-                    continue
-                if self.legal(net, step(edge, 0), nxt, False):
-                    self.commit(net, [step(edge, 0), nxt], set())
+                nxt = (layer, ix, edge + direction)
+                if nxt[2] in rows and 0 <= nxt[2] < len(self.ys) and \
+                        self.legal(net, (layer, ix, edge), nxt, False):
+                    self.commit(net, [(layer, ix, edge), nxt], set())
                     if direction > 0:
                         high += 1
                     else:
                         low -= 1
-                    moved = True
                     break
-            if not moved:
-                return False
-        return True
+            else:
+                return

@@ -276,7 +276,7 @@ class Wiring:
                               (KEEPOUT, Box(snap(x - via_half), bottom, snap(x + via_half), top))]
         return Terminal(net, "pin", nodes, pads)
 
-    def route(self, order, pin_length):
+    def route(self, order):
         router = self.router
         by_net = {}
         for terminal in self.terminals:
@@ -361,7 +361,7 @@ def route(cell, template, tries=12, seed=1):
             tried.add(tuple(order))
             wiring = Wiring(plan)
             try:
-                wiring.route(order, template.row.pin_min_length)
+                wiring.route(order)
             except RouteError as error:
                 failures.append(f"{[column.gate for column in columns]} {order}: {error}")
                 # the net that failed goes first in the next try
