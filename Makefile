@@ -2,13 +2,15 @@ PYENV_ROOT ?= $(abspath $(dir $(shell command -v pyenv))/..)
 PYTHON312 ?= $(PYENV_ROOT)/versions/3.12.1/bin/python
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := aoi21_x1 oai21_x1 carry_direct_x1
+CELLS := aoi21_x1 oai21_x1 carry_direct_x1 fa_slice
+# bit pitches other than the template's at which fa_slice must also pass DRC and LVS
+PITCHES := 4.80
 CONFIG := signoff/fastcarry.toml
 WORKERS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells views liberty lib block signoff test pytest pending clean
+.PHONY: all venv cells views liberty lib block pitches signoff test pytest pending clean
 
 all: signoff
 
@@ -24,7 +26,19 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 cells: venv
-	$(PY) -m fastcarrysizer.build $(CELLS)
+	$(MAKE) -j $(WORKERS) $(addprefix cell-,$(CELLS))
+
+cell-%: venv
+	$(PY) -m fastcarrysizer.build $*
+
+# fa_slice drawn at each other pitch, beside the row cells, and checked by DRC and LVS alone
+pitches: cells
+	for pitch in $(PITCHES); do \
+		folder=build/pitch_$$pitch; rm -rf $$folder; mkdir -p $$folder/gds; \
+		cp build/gds/*.gds $$folder/gds/; \
+		$(PY) -m fastcarrysizer.build fa_slice --pitch $$pitch --output $$folder || exit 1; \
+		signoff run $(CONFIG) --only drc,lvs -D gds=$$folder/gds || exit 1; \
+	done
 
 # copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two.
 # The Verilog takes its delays from the committed Liberty, so run it after lib.
@@ -49,7 +63,7 @@ block: cells $(LIBERTY)
 	$(ORFS_BLOCK) finish
 	$(ORFS_BLOCK) run RUN_SCRIPT=$(CURDIR)/block/slack.tcl RUN_LOG_NAME_STEM=slack
 
-signoff: cells liberty block
+signoff: cells liberty block pitches
 	signoff run $(CONFIG)
 
 pending:

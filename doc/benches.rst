@@ -73,3 +73,58 @@ the kit's model library and the extracted netlists and measures the CI to CO
 rise and fall at tt with ``.meas`` trig and targ. The test requires both
 delays to agree with the bench within 2 ps, and the rise and fall to differ by
 more than twice that, so a factor of 2 or an exchanged rise and fall fails it.
+
+slice
+-----
+
+The slice bench measures fa_slice in its column. The slice under test sits
+between a driver and a load slice, all three fa_slice until fa_slice_m exists.
+The driver has A = 1 and B = 0, so its CO follows its CI, and its CI comes from
+a ramp through sg13g2_inv_1. The load has A = 0 and B = 1, and its CI is the
+only load on the CO under test. A and B of the slice under test come through
+sg13g2_inv_1 from ramps of 96.6 ps from 20 to 80%, as in the carry_cell bench,
+and S drives sg13g2_inv_1. The figures take the same names and definitions as
+in the carry_cell bench, with these added.
+
+.. list-table:: Figures of the slice bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``sum_ps``
+     - slowest 50% to 50% delay from A or B to S, with A alone and B alone
+       stepping on both edges and the other two inputs at each of their values
+   * - ``h_swing_pct``
+     - 100 (lowest settled high level - highest settled low level) / VDD over
+       H, HN, S and CO, read at the end of every CI, A and B step and every
+       pattern
+   * - ``h_glitch_pct``
+     - peak of module I's glitch on H and HN while B and BN overlap, as a share
+       of VDD; it is no settled level and does not enter ``h_swing_pct``
+   * - ``energy_fj``
+     - supply energy of the slice under test over 16 input vectors drawn from
+       seed 1, less leakage, divided by 16
+
+Each corner takes four ngspice runs, or five or six where a pattern needs more
+alignment passes. The first runs one copy of the slice for each sequence of
+steps: each starts with a CI step from the operating point and then steps A
+and B alone around a Gray cycle, so the sequences cover the four CI steps and
+all 16 A and B steps. The CI arrivals of these steps serve as the first,
+undelayed pass of the pattern alignment, so ``passes_P`` counts from 1. The
+pattern passes follow, then the energy run. The slice under test has a supply
+of its own in the energy run. Leakage is each vector's mean supply current over
+its last 161 ps times the vector period. The run is a closed cycle, so the
+slice ends where it started.
+
+A slice whose H or HN has not settled at the end of a step, or whose S never
+crosses after an A or B step, fails the run. With the restorers of module I at
+16 times the pass width (``tests/cases/slice/strong_restorer``), H and HN stay
+between the rails and the bench fails. At 8 times, it prints a ``sum_ps`` over
+the 500 ps of the specification.
+
+The second simulations in ``tests/test_slice_hand.py`` are plain ngspice decks
+on the schematic netlist at tt, written apart from ``fastcarrysizer.measure``.
+They compare the CI to CO rise and fall and the skew sign, two aligned pattern
+delays, the sum delay and the settled levels with the bench within 2 ps (0.5%
+for levels), and the energy arithmetic with a stand-in cell of known current
+within 1%. The glitch figure has no second check.

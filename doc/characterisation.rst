@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-Every row cell is characterised by the project's own ngspice runs on the
+Every cell is characterised by the project's own ngspice runs on the
 netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``), with
 the model sections, seed, temperature and supply of signoff's own decks.
 ``fastcarrysizer.characterise`` writes one Liberty file a corner.
@@ -34,17 +34,30 @@ follows ``make lib``.
 Arcs
 ----
 
-Every input to output pair is one combinational arc with no ``when``, and its
-timing_sense comes from the cell's function. With no ``when``, every side state
-that lets the input switch the output is allowed, and the table must hold the
-slowest. Every side state is first simulated at the smallest and the largest
-grid point. The slowest state at each is then swept over all 49 points, and
-where the two points disagree both states are swept and the larger value is
-kept point by point.
+Where an output is unate in an input, the pair is one combinational arc with no
+``when``, and its timing_sense comes from the cell's function. With no
+``when``, every side state that lets the input switch the output is allowed,
+and the table must hold the slowest. This covers every arc of the row cells and
+the arcs of fa_slice to CO.
+
+An output that is not unate in an input (A, B and CI to S of fa_slice) has two
+arcs, one positive_unate and one negative_unate. Each carries a ``when`` that
+lists exactly the side states of its sense (for A to S, ``!B&!CI|B&CI`` and
+``!B&CI|B&!CI``) and holds the slowest of them. One arc a sense rather than one
+a side state gives fewer timing groups, and OpenSTA and Yosys read the pair
+without warning.
+
+Every side state is first simulated at the smallest and the largest grid point.
+The slowest state at each is then swept over all 49 points, and where the two
+points disagree both states are swept and the larger value is kept point by
+point. One transient times every output that an input edge switches, so the S
+and CO arcs of fa_slice share their runs.
 
 Each transient stops after 10 ps, the ramp, 600 ps and 40 ps for every fF of
-load, with a largest step of a two-hundredth of that. The output must end within
-5% of its rail.
+load, with a largest step of a two-hundredth of that. Every output must end
+within 5% of its rail. A run whose outputs have not settled is run again with
+twice the 600 ps, up to three runs (600, 1200 and 2400 ps), because the A to S
+path of fa_slice takes about 625 ps at ss even at 1 fF.
 
 Other figures
 -------------
@@ -63,7 +76,8 @@ Other figures
        ``cell_leakage_power``
    * - Internal energy of an arc
      - supply energy of the edge, less leakage over the run, and less the
-       load's C V\ :sup:`2` where the output rises
+       C V\ :sup:`2` of every rising output's load; an edge that switches
+       both outputs of fa_slice shares its energy between their arcs
    * - Internal energy of an input
      - the same for an edge that switches no output, one group for each such
        side state

@@ -26,6 +26,7 @@ chain. Every other part of the plan stands on the pending list
 
    template
    cells
+   slice
    characterisation
    kit_comparison
    block

@@ -1,6 +1,7 @@
-"""Liberty of the row cells, characterised in ngspice on the netlists that signoff extract writes."""
+"""Liberty of the cells, characterised in ngspice on the netlists that signoff extract writes."""
 
 import argparse
+import functools
 import itertools
 import os
 import re
@@ -27,6 +28,8 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 LEAD = 10e-12
 SETTLE = 600e-12
 SETTLE_PER_FARAD = 40e-12 / 1e-15
+# a deck whose outputs have not settled runs again with twice the settling time, up to this many runs
+SETTLE_RUNS = 3
 STEPS = 200
 SETTLED = 0.05
 WORKERS = 3
@@ -37,6 +40,10 @@ OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 ab
 
 class CharacteriseError(RuntimeError):
     pass
+
+
+class Unsettled(CharacteriseError):
+    """An output that had not crossed a threshold or reached its rail by the end of the run."""
 
 
 # corners and grid
@@ -167,6 +174,10 @@ def listed_cells(makefile=ROOT / "Makefile"):
     return sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml"))
 
 
+def devices(path):
+    return sum(1 for line in Path(path).read_text().splitlines() if line[:1].lower() in ("m", "x"))
+
+
 def subckt_ports(path, name):
     found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*(?:\n\+.*)*)", Path(path).read_text())
     if not found:
@@ -225,6 +236,19 @@ class Case:
     def switches(self):
         return self.before != self.after
 
+    @property
+    def event(self):
+        """The input edge and side state, which one transient serves for every output."""
+        return (self.pin, self.side, self.rising)
+
+    @property
+    def sense(self):
+        return "positive_unate" if self.rising == (self.output_edge == "rise") else "negative_unate"
+
+    def levels(self, after):
+        """Every input's level before or after the edge."""
+        return dict(self.side) | {self.pin: int(self.rising == after)}
+
     def when(self):
         return "&".join(name if level else f"!{name}" for name, level in self.side)
 
@@ -248,20 +272,47 @@ class Arc:
     output: str
     sense: str
     cases: tuple  # the switching ones
+    when: str = ""
+
+    @property
+    def key(self):
+        return (self.pin, self.output, self.sense)
 
     def by_edge(self, edge):
         return [case for case in self.cases if case.output_edge == edge]
 
 
 def arcs(cell):
+    """One arc an input and output. A non-unate pair becomes one arc a sense, under a when that lists its side states.
+
+    An arc a sense rather than one a side state keeps the timing groups few and sweeps only the slowest
+    states that each when allows. OpenSTA reads these whens without a warning, and signoff's arcs check
+    times each arc over exactly the side states of its when.
+    """
     found = []
     for output, pin in itertools.product(cell.outputs, cell.inputs):
         switching = tuple(case for case in cases(cell, pin, output) if case.switches)
         if not switching:
             continue
-        senses = {"positive_unate" if case.rising == (case.output_edge == "rise") else "negative_unate" for case in switching}
-        found.append(Arc(pin, output, senses.pop() if len(senses) == 1 else "non_unate", switching))
+        senses = sorted({case.sense for case in switching}, key=lambda sense: sense != "positive_unate")
+        if len(senses) == 1:
+            found.append(Arc(pin, output, senses[0], switching))
+            continue
+        for sense in senses:
+            own = tuple(case for case in switching if case.sense == sense)
+            when = "|".join(dict.fromkeys(case.when() for case in own))
+            found.append(Arc(pin, output, sense, own, when))
     return found
+
+
+def input_edges(cell):
+    """Every input edge in every side state once, as a case of the first output that it switches, if any."""
+    found = {}
+    for pin, output in itertools.product(cell.inputs, cell.outputs):
+        for case in cases(cell, pin, output):
+            if case.event not in found or case.switches and not found[case.event].switches:
+                found[case.event] = case
+    return list(found.values())
 
 
 def chosen_states(small, large):
@@ -282,10 +333,10 @@ def slowest(tables):
 
 # transients
 
-def span(slew, load):
+def span(slew, load, settle=SETTLE):
     """(stop time, largest step) in seconds of a transient at this slew and load."""
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
-    stop = LEAD + ramp + SETTLE + SETTLE_PER_FARAD * load
+    stop = LEAD + ramp + settle + SETTLE_PER_FARAD * load
     return stop, stop / STEPS
 
 
@@ -299,7 +350,18 @@ def ramp_points(rising, slew, vdd):
     return f"0 {low:g} {LEAD:.6g} {low:g} {LEAD + ramp:.6g} {high:g}"
 
 
-def transient_deck(cell, corner, cases, settings, pdk_root, title):
+def case_outputs(cell, case):
+    """{output: (level before, level after)} of every output, the case's own first."""
+    start, end = case.levels(False), case.levels(True)
+    ordered = [case.output, *(output for output in cell.outputs if output != case.output)]
+    return {output: (cell.value(output, start), cell.value(output, end)) for output in ordered}
+
+
+def measure_tag(case, output, tag):
+    return tag if output == case.output else f"{output.lower()}_{tag}"
+
+
+def transient_deck(cell, corner, cases, settings, pdk_root, title, settle=SETTLE):
     """One deck of one instance a case, and one transient a setting of (slew, load) in seconds and farads."""
     vdd = corner.vdd
     lines = [title, *header_lines(corner, pdk_root), f'.include "{cell.netlist}"']
@@ -317,7 +379,7 @@ def transient_deck(cell, corner, cases, settings, pdk_root, title):
     half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
     names = []
     for at, (slew, load) in enumerate(settings):
-        stop, step = span(slew, load)
+        stop, step = span(slew, load, settle)
         for number, case in enumerate(cases):
             lines.append(f"alter @vin_{number}[pwl] = [ {ramp_points(case.rising, slew, vdd)} ]")
             lines += [f"alter cload_{output.lower()}_{number} = {load:.6g}" for output in cell.outputs]
@@ -328,18 +390,20 @@ def transient_deck(cell, corner, cases, settings, pdk_root, title):
         end = stop - step / 2
         for number, case in enumerate(cases):
             tag = f"{number}_{at}"
-            out = f"v({node(case.output, number)})"
-            lines.append(f"meas tran vend_{tag} find {out} at={end:.6g}")
+            for output, (before, after) in case_outputs(cell, case).items():
+                out, mark = f"v({node(output, number)})", measure_tag(case, output, tag)
+                lines.append(f"meas tran vend_{mark} find {out} at={end:.6g}")
+                names.append(f"vend_{mark}")
+                if before != after:
+                    edge = "rise" if after else "fall"
+                    for name, level in (("t50", half), ("t20", low), ("t80", high)):
+                        lines.append(f"meas tran {name}_{mark} when {out}={level:.6g} {edge}=last")
+                        names.append(f"{name}_{mark}")
             lines.append(f"meas tran qdd_{tag} integ i(vvdd_{number}) from={LEAD:.6g} to={end:.6g}")
             lines.append(f"meas tran idd_{tag} find i(vvdd_{number}) at={end:.6g}")
             lines.append(f"meas tran qin_{tag} integ i(vin_{number}) from={LEAD:.6g} to={end:.6g}")
             lines.append(f"meas tran iin_{tag} find i(vin_{number}) at={end:.6g}")
-            names += [f"vend_{tag}", f"qdd_{tag}", f"idd_{tag}", f"qin_{tag}", f"iin_{tag}"]
-            if case.switches:
-                edge = case.output_edge
-                for name, level in (("t50", half), ("t20", low), ("t80", high)):
-                    lines.append(f"meas tran {name}_{tag} when {out}={level:.6g} {edge}=last")
-                    names.append(f"{name}_{tag}")
+            names += [f"qdd_{tag}", f"idd_{tag}", f"qin_{tag}", f"iin_{tag}"]
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -347,13 +411,13 @@ def transient_deck(cell, corner, cases, settings, pdk_root, title):
 
 @dataclass(frozen=True)
 class Result:
-    delay: float    # s, from the input's 50 % crossing
-    slew: float     # s, 20 to 80 %
-    energy: float   # J from the supply, less leakage and, for a rising output, the load's C V^2
+    delay: dict     # output: s from the input's 50 % crossing, for each output that switches
+    slew: dict      # output: s, 20 to 80 %
+    energy: float   # J from the supply, less leakage and the C V^2 of each rising output's load, shared by the switching outputs
     charge: float   # C into the switching input, less its standing current
 
 
-def results(text, names, cell, corner, cases, settings, where):
+def results(text, names, cell, corner, cases, settings, where, settle=SETTLE):
     """{(case number, setting number): Result}. A failed, missing or garbled figure or an unsettled output raises."""
     def place(name):
         number, at = map(int, name.rsplit("_", 2)[1:])
@@ -361,8 +425,8 @@ def results(text, names, cell, corner, cases, settings, where):
         return f"{name} ({cases[number].label} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF)"
 
     if failed := [name for name in failed_measures(text) if name in {name.lower() for name in names}]:
-        raise CharacteriseError(f"{where}: measure {', '.join(map(place, failed[:3]))}"
-                                f"{f' and {len(failed) - 3} more' if len(failed) > 3 else ''} failed")
+        raise Unsettled(f"{where}: measure {', '.join(map(place, failed[:3]))}"
+                        f"{f' and {len(failed) - 3} more' if len(failed) > 3 else ''} failed")
     try:
         figures = read_figures(text, names)
     except MeasureError as error:
@@ -371,36 +435,47 @@ def results(text, names, cell, corner, cases, settings, where):
     found = {}
     for (at, (slew, load)), (number, case) in itertools.product(enumerate(settings), enumerate(cases)):
         tag = f"{number}_{at}"
-        stop, step = span(slew, load)
+        stop, step = span(slew, load, settle)
         window = stop - step / 2 - LEAD
-        wanted = case.after * vdd
-        if abs(figures[f"vend_{tag}"] - wanted) > SETTLED * vdd:
-            raise CharacteriseError(f"{where}: {case.output} of case {case.label} is {figures[f'vend_{tag}']:.3f} V at the end "
-                                    f"of the run at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, "
-                                    f"not within {SETTLED:.0%} of VDD from {wanted:g} V, so it has not settled")
+        delays, slews, rising = {}, {}, 0
+        for output, (before, after) in case_outputs(cell, case).items():
+            mark = measure_tag(case, output, tag)
+            if abs(figures[f"vend_{mark}"] - after * vdd) > SETTLED * vdd:
+                raise Unsettled(f"{where}: {output} of case {case.label} is {figures[f'vend_{mark}']:.3f} V at the end "
+                                f"of the run at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, "
+                                f"not within {SETTLED:.0%} of VDD from {after * vdd:g} V, so it has not settled")
+            if before != after:
+                delays[output] = figures[f"t50_{mark}"] - (LEAD + slew / (SLEW_HIGH - SLEW_LOW) / 2)
+                slews[output] = abs(figures[f"t80_{mark}"] - figures[f"t20_{mark}"])
+                rising += after
         supplied = -(figures[f"qdd_{tag}"] - figures[f"idd_{tag}"] * window)
-        energy = vdd * supplied - (load * vdd ** 2 if case.switches and case.after else 0.0)
+        # an edge that switches two outputs shares its energy between them, so that a power tool that adds
+        # up the tables of both outputs counts it once
+        energy = (vdd * supplied - rising * load * vdd ** 2) / max(1, len(delays))
         charge = -(figures[f"qin_{tag}"] - figures[f"iin_{tag}"] * window)
-        delay = slew_time = None
-        if case.switches:
-            delay = figures[f"t50_{tag}"] - (LEAD + slew / (SLEW_HIGH - SLEW_LOW) / 2)
-            slew_time = abs(figures[f"t80_{tag}"] - figures[f"t20_{tag}"])
-        found[number, at] = Result(delay, slew_time, energy, charge)
+        found[number, at] = Result(delays, slews, energy, charge)
     return found
 
 
 def simulate(cell, corner, cases, settings, folder, pdk_root):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    text, names = transient_deck(cell, corner, cases, settings, pdk_root,
-                                 f"{cell.name} at {corner.name}: {len(cases)} cases, {len(settings)} points")
-    deck.write_text(text)
-    try:
-        log = run_ngspice(deck, folder)
-    except MeasureError as error:
-        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
-    return results(log, names, cell, corner, cases, settings, f"{cell.name} at {corner.name} ({deck.with_suffix('.log')})")
+    for run in range(1, SETTLE_RUNS + 1):
+        settle = SETTLE * 2 ** (run - 1)
+        deck = folder / ("run.sp" if run == 1 else f"run{run}.sp")
+        text, names = transient_deck(cell, corner, cases, settings, pdk_root,
+                                     f"{cell.name} at {corner.name}: {len(cases)} cases, {len(settings)} points", settle)
+        deck.write_text(text)
+        try:
+            log = run_ngspice(deck, folder)
+        except MeasureError as error:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+        where = f"{cell.name} at {corner.name} ({deck.with_suffix('.log')}, settling time {settle * 1e12:.4g} ps)"
+        try:
+            return results(log, names, cell, corner, cases, settings, where, settle)
+        except Unsettled:
+            if run == SETTLE_RUNS:
+                raise
 
 
 # measurements of a cell
@@ -418,37 +493,62 @@ class ArcTables:
     swept: dict      # edge: [case labels]
 
 
-def characterise_arc(cell, corner, arc, grid, folder, pdk_root, run=simulate):
+def sequential(calls):
+    return [call() for call in calls]
+
+
+def characterise_timing(cell, corner, grid, folder, pdk_root, run=simulate, each=sequential):
+    """The tables of every arc. Each input edge is one transient for all the outputs it switches.
+
+    Every switching edge of an input is first run at the two extreme grid points, one run an input.
+    The slowest side states of each arc at those points are then swept over the grid, one run an edge,
+    so an edge that two arcs choose (S and CO of a full adder) is simulated once. each runs a list of
+    calls, in parallel where the caller has a pool.
+    """
+    folder = Path(folder)
     extremes = [seconds(grid, *point) for point in grid.extremes]
-    first = run(cell, corner, list(arc.cases), extremes, Path(folder) / "extremes", pdk_root)
+    edges = {pin: [case for case in input_edges(cell) if case.pin == pin and case.switches] for pin in cell.inputs}
+    pins = [pin for pin in cell.inputs if edges[pin]]
+    runs = each([functools.partial(run, cell, corner, edges[pin], extremes, folder / pin / "extremes", pdk_root)
+                 for pin in pins])
+    first = {case.event: (found[number, 0], found[number, 1])
+             for pin, found in zip(pins, runs) for number, case in enumerate(edges[pin])}
+    by_event = {case.event: case for pin in pins for case in edges[pin]}
 
+    every = arcs(cell)
     chosen = {}
-    for edge in ("rise", "fall"):
-        numbers = [number for number, case in enumerate(arc.cases) if case.output_edge == edge]
-        if not numbers:
-            continue
-        small = {number: first[number, 0].delay for number in numbers}
-        large = {number: first[number, 1].delay for number in numbers}
-        chosen[edge] = chosen_states(small, large)
+    for arc in every:
+        for edge in ("rise", "fall"):
+            if own := arc.by_edge(edge):
+                small = {case.event: first[case.event][0].delay[arc.output] for case in own}
+                large = {case.event: first[case.event][1].delay[arc.output] for case in own}
+                chosen[arc.key, edge] = chosen_states(small, large)
 
-    swept = [arc.cases[number] for number in dict.fromkeys(sum(chosen.values(), []))]
+    swept = list(dict.fromkeys(event for events in chosen.values() for event in events))
     settings = [seconds(grid, *point) for point in grid.points]
-    sweep = run(cell, corner, swept, settings, Path(folder) / "sweep", pdk_root)
+    runs = each([functools.partial(run, cell, corner, [by_event[event]], settings, folder / "sweep" / by_event[event].label,
+                                   pdk_root) for event in swept])
+    sweep = {event: found for event, found in zip(swept, runs)}
 
-    tables = ArcTables(arc, {}, {}, {}, {})
     columns = len(grid.loads)
-    for edge, numbers in chosen.items():
-        places = [swept.index(arc.cases[number]) for number in numbers]
+    found = []
+    for arc in every:
+        tables = ArcTables(arc, {}, {}, {}, {})
+        for edge in ("rise", "fall"):
+            if (arc.key, edge) not in chosen:
+                continue
+            events = chosen[arc.key, edge]
 
-        def table(field, place):
-            return [[getattr(sweep[place, row * columns + column], field) for column in range(columns)]
-                    for row in range(len(grid.slews))]
+            def table(event, value):
+                return [[value(sweep[event][0, row * columns + column]) for column in range(columns)]
+                        for row in range(len(grid.slews))]
 
-        tables.delay[edge] = slowest(table("delay", place) for place in places)
-        tables.slew[edge] = slowest(table("slew", place) for place in places)
-        tables.energy[edge] = slowest(table("energy", place) for place in places)
-        tables.swept[edge] = [swept[place].label for place in places]
-    return tables
+            tables.delay[edge] = slowest(table(event, lambda result: result.delay[arc.output]) for event in events)
+            tables.slew[edge] = slowest(table(event, lambda result: result.slew[arc.output]) for event in events)
+            tables.energy[edge] = slowest(table(event, lambda result: result.energy) for event in events)
+            tables.swept[edge] = [by_event[event].label for event in events]
+        found.append(tables)
+    return found
 
 
 @dataclass
@@ -459,7 +559,7 @@ class PinTables:
 
 def characterise_pins(cell, corner, grid, folder, pdk_root):
     """Charge over swing of every input edge in every side state, and the energy of the edges that switch no output."""
-    every = [case for pin in cell.inputs for output in cell.outputs for case in cases(cell, pin, output)]
+    every = input_edges(cell)
     light = grid.loads[0] * 1e-12
     charges = simulate(cell, corner, every, [(grid.slews[0] * 1e-9, light)], Path(folder) / "capacitance", pdk_root)
 
@@ -556,6 +656,8 @@ def cell_lines(cell, timing, pins, leakage, grid):
         for tables in own:
             lines += ["      timing () {", f'        related_pin : "{tables.arc.pin}";',
                       f"        timing_sense : {tables.arc.sense};", "        timing_type : combinational;"]
+            if tables.arc.when:
+                lines.append(f'        when : "{tables.arc.when}";')
             for edge in ("rise", "fall"):
                 if edge in tables.delay:
                     lines += table_lines(f"cell_{edge}", DELAY_TEMPLATE, tables.delay[edge], grid, 8, 1e9)
@@ -563,6 +665,8 @@ def cell_lines(cell, timing, pins, leakage, grid):
             lines.append("      }")
         for tables in own:
             lines += ["      internal_power () {", f'        related_pin : "{tables.arc.pin}";']
+            if tables.arc.when:
+                lines.append(f'        when : "{tables.arc.when}";')
             for edge in ("rise", "fall"):
                 if edge in tables.energy:
                     lines += table_lines(f"{edge}_power", POWER_TEMPLATE, tables.energy[edge], grid, 8, 1e12)
@@ -658,29 +762,37 @@ def characterise(cell_names, corner_names, output, workers=WORKERS, netlists=ROO
     jobs, failed = {}, {}
 
     def guarded(key, function, *arguments):
-        if key[:2] in failed:
+        if key in failed:
             return None
         try:
             return function(*arguments)
         except CharacteriseError as error:
-            failed.setdefault(key[:2], str(error))
+            failed.setdefault(key, str(error))
             return None
 
-    # the largest netlists go first, so that their long sweeps do not trail at the end
-    costly = sorted(cells, key=lambda cell: -cell.netlist.stat().st_size)
+    # the largest cells go first, so that their long sweeps do not trail at the end
+    costly = sorted(cells, key=lambda cell: -devices(cell.netlist))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for cell, corner in itertools.product(costly, corners):
-            folder = Path(work) / corner.name / cell.name
-            grid = grids[corner.name]
-            for arc in arcs(cell):
-                key = (corner.name, cell.name, "arc", arc.pin, arc.output)
-                jobs[key] = pool.submit(guarded, key, characterise_arc, cell, corner, arc, grid,
-                                        folder / f"{arc.pin}_{arc.output}", pdk_root)
-            key = (corner.name, cell.name, "pins")
-            jobs[key] = pool.submit(guarded, key, characterise_pins, cell, corner, grid, folder / "pins", pdk_root)
-            key = (corner.name, cell.name, "leakage")
-            jobs[key] = pool.submit(guarded, key, characterise_leakage, cell, corner, folder / "leakage", pdk_root)
-    done = {key: job.result() for key, job in jobs.items()}
+        def pooled(key):
+            def each(calls):
+                found = [job.result() for job in [pool.submit(guarded, key, call) for call in calls]]
+                if key in failed:
+                    raise CharacteriseError(failed[key])
+                return found
+            return each
+
+        # the arcs of a cell wait on ngspice runs in the pool, so they wait in threads of their own
+        with ThreadPoolExecutor(max_workers=len(cells) * len(corners)) as waiting:
+            for cell, corner in itertools.product(costly, corners):
+                key, folder = (corner.name, cell.name), Path(work) / corner.name / cell.name
+                jobs[key, "arcs"] = waiting.submit(guarded, key, characterise_timing, cell, corner, grids[corner.name],
+                                                   folder, pdk_root, simulate, pooled(key))
+            for cell, corner in itertools.product(costly, corners):
+                key, folder = (corner.name, cell.name), Path(work) / corner.name / cell.name
+                jobs[key, "pins"] = pool.submit(guarded, key, characterise_pins, cell, corner, grids[corner.name],
+                                                folder / "pins", pdk_root)
+                jobs[key, "leakage"] = pool.submit(guarded, key, characterise_leakage, cell, corner, folder / "leakage", pdk_root)
+            done = {name: job.result() for name, job in jobs.items()}
 
     if failed:
         raise CharacteriseError("\n".join(failed.values()))
@@ -690,11 +802,14 @@ def characterise(cell_names, corner_names, output, workers=WORKERS, netlists=ROO
     for corner in corners:
         entries = []
         for cell in cells:
-            timing = [done[(corner.name, cell.name, "arc", arc.pin, arc.output)] for arc in arcs(cell)]
+            key = (corner.name, cell.name)
+            timing = done[key, "arcs"]
             for tables in timing:
+                arc = tables.arc
                 for edge, labels in tables.swept.items():
-                    log(f"{corner.name} {cell.name} {tables.arc.pin} to {tables.arc.output} {edge}: swept {', '.join(labels)}")
-            entries.append((cell, timing, done[(corner.name, cell.name, "pins")], done[(corner.name, cell.name, "leakage")]))
+                    log(f"{corner.name} {cell.name} {arc.pin} to {arc.output}{f' when {arc.when}' if arc.when else ''} "
+                        f"{edge}: swept {', '.join(labels)}")
+            entries.append((cell, timing, done[key, "pins"], done[key, "leakage"]))
         path = Path(output) / f"{corner.library}.lib"
         path.write_text(library_text(corner, grids[corner.name], entries))
         written.append(path)

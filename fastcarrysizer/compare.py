@@ -83,9 +83,17 @@ def _energy_at(table):
     return table.values[0][0]
 
 
+def blocks(root=ROOT):
+    """The cells that signoff's configuration sets row = false, such as fa_slice, which have no nearest kit cell."""
+    table = tomllib.loads((Path(root) / "signoff" / "fastcarry.toml").read_text())
+    return {entry["name"] for entry in table.get("cell", []) if entry.get("row") is False}
+
+
 def pairs(root=ROOT):
-    found = []
+    found, skipped = [], blocks(root)
     for folder in sorted((Path(root) / "cells").iterdir()):
+        if folder.name in skipped:
+            continue
         description = tomllib.loads((folder / "cell.toml").read_text())
         found.append((folder.name, description.get("kit_cell", "")))
     return found

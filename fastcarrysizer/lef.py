@@ -10,8 +10,8 @@ from fastcarrysizer import kit
 KIT = "ihp-sg13g2"
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = ("SIGNAL", "POWER", "GROUND")
-ROUTING = ("Metal1", "Metal2")
-OBSTRUCTION = ("Metal1", "Via1", "Metal2")
+ROUTING = ("Metal1", "Metal2", "Metal3")
+OBSTRUCTION = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 NAME = re.compile(r'^[^\s;#"]+$')
 
 
@@ -175,9 +175,9 @@ def _assign(layout, cell, layers, pins):
             else:
                 ports[owner].setdefault(metal, []).append(piece)
 
-    vias = _pieces(layout, cell, _layer(layers, "Via1.drawing"))
-    if vias:
-        obstructions["Via1"] = vias
+    for name in ("Via1", "Via2"):
+        if vias := _pieces(layout, cell, _layer(layers, f"{name}.drawing")):
+            obstructions[name] = vias
 
     missing = [name for name in pins if not ports[name]]
     if missing:
@@ -185,7 +185,8 @@ def _assign(layout, cell, layers, pins):
     return ports, obstructions
 
 
-def write_lef(gds_path, cell_name, pins, site="CoreSite", layers=None):
+def write_lef(gds_path, cell_name, pins, site="CoreSite", layers=None, block=False):
+    """The abstract of a row cell on site, or with block set, of a block, which has no site."""
     _check_name("cell", cell_name)
     _check_name("site", site)
     _check_pins(pins)
@@ -207,13 +208,14 @@ def write_lef(gds_path, cell_name, pins, site="CoreSite", layers=None):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {cell_name}",
-        "  CLASS CORE ;",
+        "  CLASS BLOCK ;" if block else "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell_name} 0 0 ;",
         f"  SIZE {_micron(boundary.width(), dbu)} BY {_micron(boundary.height(), dbu)} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {site} ;",
     ]
+    if not block:
+        lines.append(f"  SITE {site} ;")
 
     # pins
     for name, spec in pins.items():

@@ -66,6 +66,10 @@ class Slice:
     pin_min_height: float
     track_pitch: float
     edge_clearance: float
+    pin_x: dict
+    carry_x: float
+    carry_width: float
+    carry_length: float
 
 
 @dataclass(frozen=True)
@@ -98,10 +102,19 @@ def _slice(table):
     values = {key: _number(table, key + "_um", where) for key in
               ("pitch", "pitch_grid", "pitch_min", "pitch_max", "width_grid", "rail_width")}
     pins = _section(table, "pins", where)
+    carry = _section(table, "carry", where)
+    names, xs = pins.get("names"), pins.get("x_um")
+    if not isinstance(names, list) or not isinstance(xs, list) or len(names) != len(xs) or \
+            not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in xs):
+        raise TemplateError("slice.pins needs names and one x_um for each")
     result = Slice(**values,
                    pin_min_height=_number(pins, "min_height_um", "slice.pins"),
                    track_pitch=_number(pins, "track_pitch_um", "slice.pins"),
-                   edge_clearance=_number(pins, "edge_clearance_um", "slice.pins"))
+                   edge_clearance=_number(pins, "edge_clearance_um", "slice.pins"),
+                   pin_x={name: float(x) for name, x in zip(names, xs)},
+                   carry_x=_number(carry, "x_um", "slice.carry"),
+                   carry_width=_number(carry, "width_um", "slice.carry"),
+                   carry_length=_number(carry, "length_um", "slice.carry"))
     if not result.pitch_min <= result.pitch <= result.pitch_max:
         raise TemplateError(f"bit pitch {result.pitch} um lies outside "
                             f"{result.pitch_min} to {result.pitch_max} um")

@@ -9,8 +9,9 @@ from fastcarrysizer.template import ROOT
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|^()]))")
 TYPICAL = Path("lib/fastcarry_tt_1p20V_25C.lib")
-# carry_direct_x1's CI stands in for the CI pin of fa_slice until that cell has Liberty
-LOAD_CELL, LOAD_PIN = "carry_direct_x1", "CI"
+# the load of every specify delay is the CI pin of fa_slice; carry_direct_x1's CI stands in
+# while the library has no fa_slice
+LOAD_PINS = (("fa_slice", "CI"), ("carry_direct_x1", "CI"))
 POLARITY = {"positive_unate": "+", "negative_unate": "-"}
 
 
@@ -63,6 +64,7 @@ class TimedPath:
     polarity: str
     rise: Delay
     fall: Delay
+    condition: str = ""   # a Liberty when, for one of several arcs of either sense
 
 
 def nearest(points, value):
@@ -72,14 +74,22 @@ def nearest(points, value):
     return min(range(len(points)), key=lambda position: (abs(points[position] - value), position))
 
 
+def load_pin(library):
+    """(cell, pin) whose capacitance is the load of the specify delays: the first of LOAD_PINS whose cell is in the library."""
+    for cell, pin in LOAD_PINS:
+        if cell in library.cells:
+            return cell, pin
+    names = " or ".join(f"pin {pin} of {cell}" for cell, pin in LOAD_PINS)
+    raise VerilogError(f"{library.path}: no {names}, whose capacitance sets the load of the specify delays")
+
+
 def load_capacitance(library):
-    try:
-        pin = library.cell(LOAD_CELL).pins[LOAD_PIN]
-    except (libertymod.LibertyError, KeyError):
-        raise VerilogError(f"{library.path}: no pin {LOAD_PIN} of {LOAD_CELL}, whose capacitance sets "
-                           f"the load of the specify delays") from None
+    cell, name = load_pin(library)
+    pin = library.cells[cell].pins.get(name)
+    if pin is None:
+        raise VerilogError(f"{library.path}: no pin {name} of {cell}, whose capacitance sets the load of the specify delays")
     if pin.capacitance is None:
-        raise VerilogError(f"{library.path}: pin {LOAD_PIN} of {LOAD_CELL} has no capacitance")
+        raise VerilogError(f"{library.path}: pin {name} of {cell} has no capacitance")
     return pin.capacitance
 
 
@@ -97,7 +107,8 @@ def delay(arc, kind, load, where):
 def paths(cell, library):
     """Each input to output path with its rise and fall delay and the table entry that gives it.
 
-    Where several arcs join the same pins (side states under `when`), the slower entry of each edge is taken.
+    Where several arcs of one sense join the same pins (side states under `when`), the slower entry of each
+    edge is taken. Arcs of both senses, each under its own when, become one conditional path each.
     """
     where = library.path
     if cell.name not in library.cells:
@@ -123,6 +134,11 @@ def paths(cell, library):
             if not joined:
                 raise VerilogError(f"{where}: {cell.name} has no arc from {source} to {output}")
             senses = {arc.timing_sense for arc in joined}
+            if len(senses) > 1 and all(arc.when for arc in joined):
+                for arc in joined:
+                    rise, fall = (delay(arc, kind, load, where) for kind in ("cell_rise", "cell_fall"))
+                    result.append(TimedPath(source, output, POLARITY.get(arc.timing_sense, ""), rise, fall, arc.when))
+                continue
             polarity = POLARITY.get(senses.pop(), "") if len(senses) == 1 else ""
             rise, fall = (max((delay(arc, kind, load, where) for arc in joined), key=lambda found: found.value)
                           for kind in ("cell_rise", "cell_fall"))
@@ -170,7 +186,14 @@ def module(cell, liberty=None):
         lines.append(f"  assign {output} = {expression(function, cell.inputs)};")
     lines += ["", "  specify"]
     for path in delays:
-        lines.append(f"    ({path.source} {path.polarity}=> {path.output}) = "
+        condition = ""
+        if path.condition:
+            try:
+                condition = f"if ({expression(path.condition, cell.inputs)}) "
+            except VerilogError as error:
+                raise VerilogError(f"{library.path}: the when of {path.source} to {path.output} at line "
+                                   f"{path.rise.arc.line}: {error}") from None
+        lines.append(f"    {condition}({path.source} {path.polarity}=> {path.output}) = "
                      f"({nanoseconds(path.rise.value, library)}, {nanoseconds(path.fall.value, library)});")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from fastcarrysizer import characterise as char
+from fastcarrysizer import liberty
 from fastcarrysizer.characterise import CharacteriseError, Result
 from fastcarrysizer.measure import run_ngspice
 
@@ -34,6 +35,11 @@ def inverter(name, netlist=None):
 def aoi21():
     return char.Cell("aoi21_x1", ("A1", "A2", "B1"), {"Y": "!((A1 & A2) | B1)"},
                      ("A1", "A2", "B1", "Y", "VDD", "VSS"), 9.072, Path("aoi21_x1.spice"))
+
+
+def full_adder():
+    return char.Cell("fa_slice", ("A", "B", "CI"), {"S": "A ^ B ^ CI", "CO": "(A & B) | (A & CI) | (B & CI)"},
+                     ("A", "B", "CI", "S", "CO", "VDD", "VSS"), 80.8704, CASES / "fa_slice.spice")
 
 
 # corners, grid and cells
@@ -99,8 +105,42 @@ def test_arcs_of_aoi21():
 def test_senses_from_the_function():
     carry = char.Cell("carry", ("A", "B", "CI"), {"CO": "(A & B) | (A & CI) | (B & CI)"}, (), 1.0, Path("x"))
     assert {arc.sense for arc in char.arcs(carry)} == {"positive_unate"}
+    assert {arc.when for arc in char.arcs(carry)} == {""}
     xor = char.Cell("xor", ("A", "B"), {"Y": "(A & !B) | (!A & B)"}, (), 1.0, Path("x"))
-    assert {arc.sense for arc in char.arcs(xor)} == {"non_unate"}
+    assert [(arc.pin, arc.sense, arc.when) for arc in char.arcs(xor)] == [
+        ("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
+        ("B", "positive_unate", "!A"), ("B", "negative_unate", "A")]
+
+
+def test_arcs_of_the_full_adder():
+    found = char.arcs(full_adder())
+    assert [(arc.pin, arc.output, arc.sense, arc.when) for arc in found] == [
+        ("A", "S", "positive_unate", "!B&!CI|B&CI"), ("A", "S", "negative_unate", "!B&CI|B&!CI"),
+        ("B", "S", "positive_unate", "!A&!CI|A&CI"), ("B", "S", "negative_unate", "!A&CI|A&!CI"),
+        ("CI", "S", "positive_unate", "!A&!B|A&B"), ("CI", "S", "negative_unate", "!A&B|A&!B"),
+        ("A", "CO", "positive_unate", ""), ("B", "CO", "positive_unate", ""), ("CI", "CO", "positive_unate", "")]
+    by_key = {arc.key: arc for arc in found}
+    positive, negative = by_key["A", "S", "positive_unate"], by_key["A", "S", "negative_unate"]
+    assert [case.label for case in positive.by_edge("rise")] == ["a_r_b0ci0", "a_r_b1ci1"]
+    assert [case.label for case in negative.by_edge("rise")] == ["a_f_b0ci1", "a_f_b1ci0"]
+    assert [case.label for case in by_key["CI", "CO", "positive_unate"].by_edge("fall")] == ["ci_f_a0b1", "ci_f_a1b0"]
+    # the when of each arc allows exactly its own side states
+    for arc in found:
+        allowed = {case.side for case in arc.cases}
+        for levels in itertools.product((0, 1), repeat=2):
+            side = tuple(zip([name for name in ("A", "B", "CI") if name != arc.pin], levels))
+            text = arc.when.replace("!", " not ").replace("&", " and ").replace("|", " or ") or "True"
+            assert eval(text, {}, dict(side)) == (not arc.when or side in allowed), (arc.key, side)
+
+
+def test_every_input_edge_once():
+    adder = char.input_edges(full_adder())
+    assert len(adder) == len({case.event for case in adder}) == 24
+    # S switches on every edge, so every edge is a case of S
+    assert {case.output for case in adder} == {"S"} and all(case.switches for case in adder)
+    row = char.input_edges(aoi21())
+    assert len(row) == 24
+    assert sum(case.switches for case in row) == 10
 
 
 @pytest.mark.parametrize("small, large, chosen", [
@@ -124,7 +164,8 @@ def test_slowest_point_by_point(first, second):
 
 
 class Scripted:
-    """A stand-in for simulate: each case's delay is a * slew + b * load, with (a, b) from its own script."""
+    """A stand-in for simulate: each output's delay is a * slew + b * load, with (a, b) from the script
+    of (case label, output), else of the case label, else (1, 1); the energy is the delay in J per s."""
 
     def __init__(self, scripts):
         self.scripts = scripts
@@ -134,9 +175,21 @@ class Scripted:
         self.runs.append(([case.label for case in cases], len(settings)))
         found = {}
         for (number, case), (at, (slew, load)) in itertools.product(enumerate(cases), enumerate(settings)):
-            a, b = self.scripts[case.label]
-            found[number, at] = Result(a * slew + b * load, slew, 0.0, 0.0)
+            delays = {}
+            for output, (before, after) in char.case_outputs(cell, case).items():
+                if before != after:
+                    a, b = self.scripts.get((case.label, output), self.scripts.get(case.label, (1.0, 1.0)))
+                    delays[output] = a * slew + b * load
+            found[number, at] = Result(delays, dict(delays), delays.get(case.output, 0.0), 0.0)
         return found
+
+
+def sweeps(run):
+    return [labels for labels, settings in run.runs if settings == 49]
+
+
+def arc_tables(found, *key):
+    return next(tables for tables in found if tables.arc.key == key)
 
 
 def test_sweep_of_one_state_where_the_extremes_agree(grid, corners):
@@ -145,9 +198,11 @@ def test_sweep_of_one_state_where_the_extremes_agree(grid, corners):
     scripts["b1_f_a11a20"] = (2.0, 2.0)
     scripts["b1_r_a10a21"] = (1.5, 1.5)
     run = Scripted(scripts)
-    tables = char.characterise_arc(aoi21(), corners["tt"], arc, grid, "unused", PDK_ROOT, run)
-    assert run.runs[0] == ([case.label for case in arc.cases], 2)
-    assert run.runs[1] == (["b1_f_a11a20", "b1_r_a10a21"], 49)
+    tables = arc_tables(char.characterise_timing(aoi21(), corners["tt"], grid, "unused", PDK_ROOT, run), "B1", "Y", "negative_unate")
+    assert run.runs[:3] == [(["a1_r_a21b10", "a1_f_a21b10"], 2), (["a2_r_a11b10", "a2_f_a11b10"], 2),
+                            ([case.label for case in arc.cases], 2)]
+    assert ["b1_f_a11a20"] in sweeps(run) and ["b1_r_a10a21"] in sweeps(run)
+    assert all(len(labels) == 1 for labels in sweeps(run))
     assert tables.swept == {"rise": ["b1_f_a11a20"], "fall": ["b1_r_a10a21"]}
     assert tables.delay["rise"][6][6] == pytest.approx(2.0 * (2.5074e-9 + 0.3e-12))
     assert tables.delay["fall"][0][0] == pytest.approx(1.5 * (18.6e-12 + 1e-15))
@@ -161,15 +216,41 @@ def test_full_grid_sweep_of_both_where_the_extremes_disagree(grid, corners, ligh
     scripts[light] = (1.0, 0.0)
     scripts[heavy] = (0.0, 1.2e4)
     run = Scripted(scripts)
-    tables = char.characterise_arc(aoi21(), corners["tt"], arc, grid, "unused", PDK_ROOT, run)
+    tables = arc_tables(char.characterise_timing(aoi21(), corners["tt"], grid, "unused", PDK_ROOT, run), "B1", "Y", "negative_unate")
     assert tables.swept["rise"] == [light, heavy]
-    assert run.runs[1][0][:2] == [light, heavy]
-    assert run.runs[1][1] == 49
+    assert [light] in sweeps(run) and [heavy] in sweeps(run)
     for row, column in ((0, 0), (6, 6), (3, 4), (6, 0), (0, 6)):
         slew, load = grid.slews[row] * 1e-9, grid.loads[column] * 1e-12
         assert tables.delay["rise"][row][column] == pytest.approx(max(slew, 1.2e4 * load))
     assert tables.delay["rise"][0][0] == pytest.approx(18.6e-12)
     assert tables.delay["rise"][6][6] == pytest.approx(1.2e4 * 0.3e-12)
+
+
+@pytest.mark.parametrize("slow, fast", [("a_r_b0ci1", "a_r_b1ci0"), ("a_r_b1ci0", "a_r_b0ci1")])
+def test_slowest_side_state_of_each_sense(grid, corners, slow, fast):
+    """A to S falls in two side states (B ^ CI); the slower one makes the table of the negative arc alone."""
+    scripts = {(slow, "S"): (2.0, 2.0), (fast, "S"): (1.5, 1.5),
+               # slower still, but S rises there, under the other when
+               ("a_r_b0ci0", "S"): (3.0, 3.0), ("a_r_b1ci1", "S"): (3.0, 3.0),
+               # CO of the same edges, with the order turned round
+               (slow, "CO"): (0.5, 0.5), (fast, "CO"): (0.7, 0.7)}
+    run = Scripted(scripts)
+    found = char.characterise_timing(full_adder(), corners["tt"], grid, "unused", PDK_ROOT, run)
+    negative = arc_tables(found, "A", "S", "negative_unate")
+    assert negative.swept["fall"] == [slow]
+    assert negative.delay["fall"][6][6] == pytest.approx(2.0 * (2.5074e-9 + 0.3e-12))
+    positive = arc_tables(found, "A", "S", "positive_unate")
+    assert positive.delay["rise"][0][0] == pytest.approx(3.0 * (18.6e-12 + 1e-15))
+    assert positive.delay["fall"][0][0] == pytest.approx(18.6e-12 + 1e-15)
+    carry = arc_tables(found, "A", "CO", "positive_unate")
+    assert carry.swept["rise"] == [fast]
+    assert carry.delay["rise"][0][0] == pytest.approx(0.7 * (18.6e-12 + 1e-15))
+    # one transient serves both outputs of an edge that two arcs choose
+    assert negative.swept["rise"] == arc_tables(found, "A", "CO", "positive_unate").swept["fall"] == ["a_f_b0ci1"]
+    assert sum(labels == ["a_f_b0ci1"] for labels in sweeps(run)) == 1
+    assert len(sweeps(run)) == len({tuple(labels) for labels in sweeps(run)})
+    assert [settings for _, settings in run.runs[:3]] == [2, 2, 2]
+    assert all(len(labels) == 8 for labels, _ in run.runs[:3])
 
 
 # transients
@@ -212,8 +293,8 @@ def test_figures_from_a_run(corners):
               "qin": 3e-15, "iin": 0.0}
     found = char.results(log_for(names, values), names, cell, corner, [case], settings, "here")[0, 0]
     # ramp of 100 ps from 10 ps: its middle is at 60 ps
-    assert found.delay == pytest.approx(140e-12)
-    assert found.slew == pytest.approx(110e-12)
+    assert found.delay == pytest.approx({"Y": 140e-12})
+    assert found.slew == pytest.approx({"Y": 110e-12})
     window = stop - step / 2 - 10e-12
     assert found.energy == pytest.approx(1.2 * (20e-15 - 1e-9 * window) - 10e-15 * 1.44)
     assert found.charge == pytest.approx(-3e-15)
@@ -238,27 +319,100 @@ def test_missing_figure_fails(corners):
         char.results(text, names, cell, corner, [case], [(60e-12, 10e-15)], "here")
 
 
+def adder_case(label):
+    return next(case for case in char.input_edges(full_adder()) if case.label == label)
+
+
+def adder_figures(case, settings, values):
+    cell, corner = full_adder(), char.read_corners()["tt"]
+    _, names = char.transient_deck(cell, corner, [case], settings, "/kit", "t")
+    return char.results("\n".join(f"{name} = {values[name.rsplit('_', 2)[0]]}" for name in names), names, cell,
+                        corner, [case], settings, "here")[0, 0]
+
+
+def test_deck_measures_both_outputs(corners):
+    cell = full_adder()
+    text, names = char.transient_deck(cell, corners["tt"], [adder_case("a_r_b1ci0")], [(60e-12, 10e-15)], "/kit", "t")
+    assert "meas tran t50_0_0 when v(s_0)=0.6 fall=last" in text
+    assert "meas tran t50_co_0_0 when v(co_0)=0.6 rise=last" in text
+    assert "alter cload_co_0 = 1e-14" in text and "alter cload_s_0 = 1e-14" in text
+    # CO stays low when A rises with B and CI low: its level is read, its edge is not
+    _, quiet = char.transient_deck(cell, corners["tt"], [adder_case("a_r_b0ci0")], [(60e-12, 10e-15)], "/kit", "t")
+    assert "vend_co_0_0" in quiet and "t50_co_0_0" not in quiet
+
+
+ADDER_RUN = {"t50": 200e-12, "t20": 150e-12, "t80": 260e-12, "t50_co": 230e-12, "t20_co": 190e-12, "t80_co": 270e-12,
+             "qdd": -40e-15, "idd": 0.0, "qin": 3e-15, "iin": 0.0}
+
+
+def test_edge_that_switches_both_outputs():
+    """A rises with B high and CI low: S falls and CO rises, and the energy is shared between them."""
+    settings = [(60e-12, 10e-15)]
+    found = adder_figures(adder_case("a_r_b1ci0"), settings, ADDER_RUN | {"vend": 0.01, "vend_co": 1.19})
+    assert found.delay == pytest.approx({"S": 140e-12, "CO": 170e-12})
+    assert found.slew == pytest.approx({"S": 110e-12, "CO": 80e-12})
+    # 1.2 V * 40 fC from the supply, less the 10 fF * (1.2 V)^2 of CO's load, over two outputs
+    assert found.energy == pytest.approx((48e-15 - 14.4e-15) / 2)
+
+
+def test_edge_that_switches_one_output():
+    """A rises with B and CI low: S rises and CO stays low, so S has the whole energy less its own load."""
+    found = adder_figures(adder_case("a_r_b0ci0"), [(60e-12, 10e-15)], ADDER_RUN | {"vend": 1.19, "vend_co": 0.01})
+    assert set(found.delay) == {"S"}
+    assert found.energy == pytest.approx(48e-15 - 14.4e-15)
+
+
+@pytest.mark.parametrize("level, fails", [(0.061, True), (0.059, False)])
+def test_other_output_must_settle(level, fails):
+    """The limit is 5% of VDD (60 mV): CO, which the case does not time, ends just past it and just within it."""
+    values = ADDER_RUN | {"vend": 1.19, "vend_co": level}
+    if fails:
+        with pytest.raises(CharacteriseError, match=r"CO of case a_r_b0ci0 is 0\.061 V .* has not settled"):
+            adder_figures(adder_case("a_r_b0ci0"), [(60e-12, 10e-15)], values)
+    else:
+        assert adder_figures(adder_case("a_r_b0ci0"), [(60e-12, 10e-15)], values).delay
+
+
+def test_missing_edge_of_the_other_output_fails():
+    case = adder_case("a_r_b1ci0")
+    cell, corner = full_adder(), char.read_corners()["tt"]
+    _, names = char.transient_deck(cell, corner, [case], [(60e-12, 10e-15)], "/kit", "t")
+    values = ADDER_RUN | {"vend": 0.01, "vend_co": 1.19}
+    text = "\n".join(f"{name} = {values[name.rsplit('_', 2)[0]]}" for name in names if name != "t80_co_0_0")
+    with pytest.raises(CharacteriseError, match="no line 't80_co_0_0 = number'"):
+        char.results(text, names, cell, corner, [case], [(60e-12, 10e-15)], "here")
+
+
 # ngspice runs that must fail
 
 def test_output_that_never_switches_fails(tmp_path, corners, grid):
     cell = inverter("stuck_x1")
-    arc, = char.arcs(cell)
     with pytest.raises(CharacteriseError, match=r"measure t50_0_0 \(a_r_none at slew 18\.6 ps, load 1 fF\).* and 9 more failed"):
-        char.characterise_arc(cell, corners["tt"], arc, grid, tmp_path, PDK_ROOT)
+        char.characterise_timing(cell, corners["tt"], grid, tmp_path, PDK_ROOT)
+
+
+@pytest.mark.parametrize("name, runs", [("slow_x1", 2), ("late_x1", 3)])
+def test_slow_output_settles_in_a_longer_run(tmp_path, corners, grid, name, runs):
+    """The settling time doubles from 600 ps at each run; late_x1 needs the last of the three."""
+    cell = inverter(name)
+    extremes = [char.seconds(grid, *point) for point in grid.extremes]
+    found = char.simulate(cell, corners["tt"], char.input_edges(cell), extremes, tmp_path, PDK_ROOT)
+    assert found[0, 0].delay["Y"] > 0
+    assert sorted(path.name for path in tmp_path.glob("run*.sp")) == ["run.sp", "run2.sp", "run3.sp"][:runs]
+    assert f"tran {char.span(*extremes[0], 600e-12 * 2 ** (runs - 1))[1]:.4g} " in (tmp_path / ["run.sp", "run2.sp", "run3.sp"][runs - 1]).read_text()
 
 
 def test_output_that_does_not_settle_fails(tmp_path, corners, grid):
-    cell = inverter("slow_x1")
-    arc, = char.arcs(cell)
-    with pytest.raises(CharacteriseError, match=r"Y of case a_r_none is 0\.1\d\d V .* slew 18\.6 ps, load 1 fF.* not settled"):
-        char.characterise_arc(cell, corners["tt"], arc, grid, tmp_path, PDK_ROOT)
+    cell = inverter("sluggish_x1")
+    with pytest.raises(CharacteriseError, match=r"run3\.log, settling time 2400 ps\): Y of case a_r_none is 0\.0[78]\d V .* "
+                                                 r"slew 18\.6 ps, load 1 fF.* not settled"):
+        char.characterise_timing(cell, corners["tt"], grid, tmp_path, PDK_ROOT)
 
 
 def test_ngspice_error_fails(tmp_path, corners, grid):
     cell = inverter("broken_x1")
-    arc, = char.arcs(cell)
     with pytest.raises(CharacteriseError, match="broken_x1 at tt: ngspice: "):
-        char.characterise_arc(cell, corners["tt"], arc, grid, tmp_path, PDK_ROOT)
+        char.characterise_timing(cell, corners["tt"], grid, tmp_path, PDK_ROOT)
 
 
 def test_failed_cell_stops_the_library(tmp_path):
@@ -279,6 +433,13 @@ def test_unknown_corner_fails_on_the_command_line(capsys):
 
 # the written library
 
+def sta_read(path):
+    script = Path(path).with_suffix(".tcl")
+    script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
+    done = subprocess.run(["sta", "-no_splash", str(script)], capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
 def test_library_reads_in_opensta_without_warning(tmp_path, corners, grid):
     cell = aoi21()
     rows = [[1e-10 + row * 1e-11 + column * 1e-12 for column in range(7)] for row in range(7)]
@@ -296,10 +457,7 @@ def test_library_reads_in_opensta_without_warning(tmp_path, corners, grid):
     assert text.count("cell_rise (TIMING_DELAY_7x7ds1)") == 3
     path = tmp_path / "one.lib"
     path.write_text(text)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-    done = subprocess.run(["sta", "-no_splash", str(script)], capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    output = sta_read(path)
     assert "CELLS 1" in output
     assert not re.search(r"(?i)warning|error", output), output
 
@@ -358,3 +516,99 @@ def test_carry_delay_against_a_plain_deck(tmp_path):
     assert abs(fall - rise) > 4 * tolerance * rise
     assert table_rise == pytest.approx(rise, rel=tolerance)
     assert table_fall == pytest.approx(fall, rel=tolerance)
+
+
+# fa_slice on its CDL netlist and a small grid, written apart from the characteriser
+
+SMALL = char.Grid((0.0186, 0.0966), (0.001, 0.0648))
+
+
+@pytest.fixture(scope="module")
+def small_library(tmp_path_factory):
+    """fa_slice characterised at tt on a 2 by 2 grid, with the LEF of the case folder."""
+    root = tmp_path_factory.mktemp("adder")
+    for folder in ("spec", "cells/fa_slice", "lef"):
+        (root / folder).mkdir(parents=True)
+    (root / "spec" / "fastcarry.limits.toml").write_text((ROOT / "spec/fastcarry.limits.toml").read_text())
+    (root / "cells" / "fa_slice" / "cell.toml").write_text((ROOT / "cells/fa_slice/cell.toml").read_text())
+    (root / "lef" / "fa_slice.lef").write_text((CASES / "fa_slice.lef").read_text())
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(char, "kit_grid", lambda path: SMALL)
+        written, = char.characterise(["fa_slice"], ["tt"], root / "lib", 4, CASES, root / "work", root, log=lambda text: None)
+    return written
+
+
+def test_adder_library(small_library):
+    output = sta_read(small_library)
+    assert "CELLS 1" in output
+    assert not re.search(r"(?i)warning|error", output), output
+    cell = liberty.read(small_library).cell("fa_slice")
+    assert cell.area == pytest.approx(18.72 * 4.32, rel=1e-5)
+    assert (cell.pins["S"].function, cell.pins["CO"].function) == ("A^B^CI", "(A&B)|(A&CI)|(B&CI)")
+    assert [(arc.related_pin, arc.timing_sense, arc.when) for arc in cell.arcs("S")] == [
+        ("A", "positive_unate", "!B&!CI|B&CI"), ("A", "negative_unate", "!B&CI|B&!CI"),
+        ("B", "positive_unate", "!A&!CI|A&CI"), ("B", "negative_unate", "!A&CI|A&!CI"),
+        ("CI", "positive_unate", "!A&!B|A&B"), ("CI", "negative_unate", "!A&B|A&!B")]
+    assert [(arc.related_pin, arc.timing_sense, arc.when) for arc in cell.arcs("CO")] == [
+        ("A", "positive_unate", ""), ("B", "positive_unate", ""), ("CI", "positive_unate", "")]
+    assert [(power.related_pin, power.when) for power in cell.pins["S"].power][:2] == [("A", "!B&!CI|B&CI"), ("A", "!B&CI|B&!CI")]
+    assert len(cell.leakage_states) == 8
+    # every edge switches S, so no input has energy of its own
+    assert all(not cell.pins[pin].power and cell.pins[pin].capacitance > 0 for pin in ("A", "B", "CI"))
+
+
+ADDER_PLAIN = """fa_slice A to S and CO at tt, every side state, both edges
+.lib {models}/cornerMOSlv.lib mos_tt
+.temp 25
+.include "{netlist}"
+vdd vdd 0 1.2
+vlow low 0 0
+vhigh high 0 1.2
+vup a_up 0 pwl(0 0 100p 0 {end_ps}p 1.2)
+vdown a_down 0 pwl(0 1.2 100p 1.2 {end_ps}p 0)
+{instances}
+.option method=gear reltol=1e-4
+.tran 0.1p 1.5n 0 0.5p
+{measures}
+.end
+"""
+
+
+def test_adder_delay_against_a_plain_deck(small_library, tmp_path):
+    """A to S of both senses and A to CO at 18.6 ps and 1 fF on S and CO, against one deck of every side state."""
+    instances, measures = [], []
+    for (b, ci), (edge, source) in itertools.product(itertools.product((0, 1), repeat=2), (("rise", "up"), ("fall", "down"))):
+        tag = f"{source}{b}{ci}"
+        levels = " ".join("high" if level else "low" for level in (b, ci))
+        instances += [f"x{tag} a_{source} {levels} s_{tag} co_{tag} vdd 0 fa_slice", f"cs{tag} s_{tag} 0 1f",
+                      f"cc{tag} co_{tag} 0 1f"]
+        s_edge = edge if b == ci else {"rise": "fall", "fall": "rise"}[edge]
+        measures.append(f".meas tran s_{tag} trig v(a_{source}) val=0.6 {edge}=1 targ v(s_{tag}) val=0.6 {s_edge}=1")
+        if b != ci:
+            measures.append(f".meas tran co_{tag} trig v(a_{source}) val=0.6 {edge}=1 targ v(co_{tag}) val=0.6 {edge}=1")
+    deck = tmp_path / "plain.sp"
+    deck.write_text(ADDER_PLAIN.format(models=MODELS, netlist=CASES / "fa_slice.spice", end_ps=100 + 18.6 / 0.6,
+                                       instances="\n".join(instances), measures="\n".join(measures)))
+    log = run_ngspice(deck, tmp_path)
+    found = {name: float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)[1]) for name in
+             (measure.split()[2] for measure in measures)}
+    plain = {("positive_unate", "cell_rise"): max(found["s_up00"], found["s_up11"]),
+             ("positive_unate", "cell_fall"): max(found["s_down00"], found["s_down11"]),
+             ("negative_unate", "cell_rise"): max(found["s_down01"], found["s_down10"]),
+             ("negative_unate", "cell_fall"): max(found["s_up01"], found["s_up10"]),
+             ("carry", "cell_rise"): max(found["co_up01"], found["co_up10"]),
+             ("carry", "cell_fall"): max(found["co_down01"], found["co_down10"])}
+
+    cell = liberty.read(small_library).cell("fa_slice")
+    tables = {(arc.timing_sense if arc.pin == "S" else "carry", kind): arc.tables[kind].entry(0, 0) * 1e-9
+              for arc in cell.arcs() if arc.related_pin == "A" for kind in ("cell_rise", "cell_fall")}
+    tolerance = 0.01
+    # a table swapped between the edges of an arc, or between the two senses, would miss by over 4 tolerances
+    for first, second in [(("positive_unate", "cell_rise"), ("positive_unate", "cell_fall")),
+                          (("negative_unate", "cell_rise"), ("negative_unate", "cell_fall")),
+                          (("carry", "cell_rise"), ("carry", "cell_fall")),
+                          (("positive_unate", "cell_rise"), ("negative_unate", "cell_rise")),
+                          (("positive_unate", "cell_fall"), ("negative_unate", "cell_fall"))]:
+        assert abs(plain[first] - plain[second]) > 4 * tolerance * max(plain[first], plain[second]), plain
+    for key, value in plain.items():
+        assert tables[key] == pytest.approx(value, rel=tolerance), key

@@ -34,3 +34,23 @@ def test_committed_table_is_current(tmp_path):
     output = tmp_path / "kit_comparison.rst"
     compare.write(output)
     assert output.read_text() == (ROOT / "doc" / "kit_comparison.rst").read_text()
+
+
+def test_blocks_are_left_out(tmp_path):
+    for name in ("aoi21_x1", "fa_slice"):
+        (tmp_path / "cells" / name).mkdir(parents=True)
+        (tmp_path / "cells" / name / "cell.toml").write_text('inputs = ["A"]\n')
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "fastcarry.toml").write_text('[[cell]]\nname = "fa_slice"\nrow = false\n\n'
+                                                         '[[cell]]\nname = "aoi21_x1"\nrow = true\n')
+    assert compare.pairs(tmp_path) == [("aoi21_x1", "")]
+
+
+def test_missing_configuration_fails(tmp_path):
+    (tmp_path / "cells" / "aoi21_x1").mkdir(parents=True)
+    with pytest.raises(FileNotFoundError):
+        compare.pairs(tmp_path)
+
+
+def test_committed_pairs_leave_out_fa_slice():
+    assert [cell for cell, _ in compare.pairs()] == ["aoi21_x1", "carry_direct_x1", "oai21_x1"]

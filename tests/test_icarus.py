@@ -11,6 +11,7 @@ from fastcarrysizer import topology, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_LIB = ROOT / "tests" / "cases" / "liberty" / "rowcells_tt.lib"
+ADDER_LIB = ROOT / "tests" / "cases" / "liberty" / "fa_slice_tt.lib"
 ROW_CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml"))
 SETTLE_FACTOR = 2
 TIMEOUT = 120
@@ -102,7 +103,7 @@ def specify_delays(text):
         raise SimulationFailed("the Verilog has no specify block")
     delays = []
     for statement in filter(str.strip, block[1].split(";")):
-        path = re.fullmatch(r"\s*\([^()]*=>[^()]*\)\s*=\s*\(?([^()]*)\)?\s*", statement)
+        path = re.fullmatch(r"\s*(?:if\s*\(.*?\)\s*)?\([^()]*=>[^()]*\)\s*=\s*\(?([^()]*)\)?\s*", statement, re.S)
         if not path:
             raise SimulationFailed(f"cannot read {statement.strip()!r} in the specify block")
         for value in re.split("[,:]", path[1]):
@@ -271,7 +272,8 @@ def test_no_specify_block_fails(modelled, tmp_path):
 
 @pytest.mark.parametrize("text, fastest, slowest", [
     ("specify\n (A => Y) = (0.03, 0.05);\n (B -=> Y) = 0.04;\nendspecify", 0.03, 0.05),
-    ("specify\n (A => Y) = (0.05, 0.03);\n (B +=> Y) = (0.02:0.06:0.07);\nendspecify", 0.02, 0.07)])
+    ("specify\n (A => Y) = (0.05, 0.03);\n (B +=> Y) = (0.02:0.06:0.07);\nendspecify", 0.02, 0.07),
+    ("specify\n if (~B & C | B & ~C) (A -=> Y) = (0.05, 0.08);\n if (!(B ^ C)) (A +=> Y) = (0.01, 0.04);\nendspecify", 0.01, 0.08)])
 def test_specify_delays(text, fastest, slowest):
     assert specify_delays(text) == (fastest, slowest)
 
@@ -298,3 +300,41 @@ def test_missing_iverilog_fails(modelled, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(SimulationFailed, match="iverilog, vvp not found"):
         check("aoi21_x1", model, description_of(folder), tmp_path / "run")
+
+
+# fa_slice: two outputs, and a conditional path for each sense of A, B and CI to S
+
+@pytest.fixture
+def adder(template, tmp_path):
+    cell = topology.load("fa_slice", template)
+    model = tmp_path / "fa_slice.v"
+    model.write_text(verilog.module(cell, ADDER_LIB))
+    return model, description_of(ROOT / "cells" / "fa_slice")
+
+
+def test_adder_case_model_passes(adder, tmp_path):
+    model, description = adder
+    assert "if (~B & CI | B & ~CI) (A -=> S)" in model.read_text()
+    check("fa_slice", model, description, tmp_path / "run")
+
+
+def test_adder_without_one_conditional_path_fails(adder, tmp_path):
+    """Without its path for B ^ CI, A reaches S at once in those side states, and only there."""
+    model, description = adder
+    text = model.read_text()
+    line = "    if (~B & CI | B & ~CI) (A -=> S) = (0.157, 0.168);\n"
+    assert line in text
+    model.write_text(text.replace(line, ""))
+    faults = simulate("fa_slice", model, description, tmp_path / "run")
+    assert faults
+    assert all("before the fastest path" in fault for fault in faults)
+    changed = [re.search(r"\((A=\d) (B=\d) (CI=\d)\)", fault).groups() for fault in faults]
+    assert all(b[-1] != ci[-1] for _, b, ci in changed)
+    assert len(faults) == 4
+
+
+def test_adder_wrong_carry_fails(adder, tmp_path):
+    model, description = adder
+    description["function"]["CO"] = "(A & B) | (A & CI)"
+    with pytest.raises(SimulationFailed, match=r"wrong outputs\nstep \d+ \(A=\d B=\d CI=\d\) after"):
+        check("fa_slice", model, description, tmp_path / "run")

@@ -84,6 +84,28 @@ def test_internal_power(case):
     assert passive.tables["fall_power"].entry(1) == 0.0003
 
 
+def test_two_outputs():
+    cell = liberty.read(CASES / "fa_slice_tt.lib").cell("fa_slice")
+    assert [name for name, pin in cell.pins.items() if pin.direction == "output"] == ["S", "CO"]
+    assert (cell.pins["S"].function, cell.pins["CO"].function) == ("A^B^CI", "(A&B)|(A&CI)|(B&CI)")
+    assert [(arc.related_pin, arc.timing_sense, arc.when) for arc in cell.arcs("S")][:2] == [
+        ("A", "positive_unate", "!B&!CI|B&CI"), ("A", "negative_unate", "!B&CI|B&!CI")]
+    assert len(cell.arcs("S")) == 6 and len(cell.arcs("CO")) == 3 and len(cell.arcs()) == 9
+    assert {arc.pin for arc in cell.arcs("CO")} == {"CO"}
+    negative = arc(liberty.read(CASES / "fa_slice_tt.lib"), "fa_slice", "A", "S", "!B&CI|B&!CI")
+    assert negative.tables["cell_fall"].entry(0, 2) == 0.168
+    power, = cell.pins["S"].power
+    assert (power.related_pin, power.when) == ("A", "!B&CI|B&!CI")
+    assert cell.pins["CO"].power == []
+
+
+def test_output_twice_is_refused(tmp_path):
+    path = tmp_path / "twice.lib"
+    path.write_text((CASES / "fa_slice_tt.lib").read_text().replace("pin (CO)", "pin (S)"))
+    with pytest.raises(LibertyError, match="pin S of fa_slice appears twice"):
+        liberty.read(path)
+
+
 # table positions and interpolation
 
 @pytest.mark.parametrize("cell, template", [("aoi21_x1", "delay_3x3"), ("oai21_x1", "delay_3x3_load_first")])

@@ -8,9 +8,9 @@ module carry_direct_x1 (CO, A, B, CI);
   assign CO = (A & B) | (A & CI) | (B & CI);
 
   specify
-    (A +=> CO) = (0.113155, 0.146963);
-    (B +=> CO) = (0.119139, 0.156231);
-    (CI +=> CO) = (0.125501, 0.164913);
+    (A +=> CO) = (0.113151, 0.146938);
+    (B +=> CO) = (0.119137, 0.156218);
+    (CI +=> CO) = (0.125502, 0.164905);
   endspecify
 endmodule
 `endcelldefine

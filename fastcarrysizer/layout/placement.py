@@ -161,3 +161,92 @@ def needs_contact(columns, kind, index, cell):
     for finger in fingers(cell):
         uses += (finger.drain == net) + (finger.source == net) + (finger.gate == net)
     return uses != 2
+
+
+def euler_columns(cell):
+    """Columns along common Euler trails of the nmos and pmos networks, with the fewest breaks.
+
+    Each network is a graph with nets as nodes and fingers as edges. A column pairs an nmos and
+    a pmos finger on one gate where both networks still hold one, so a trail that runs on in both
+    rows shares every diffusion gap. The search is over which finger comes next and which way it
+    faces.
+    """
+    pool = fingers(cell)
+    classes = {"n": [], "p": []}
+    members = {}
+    for finger in pool:
+        key = (finger.device, finger.gate, frozenset((finger.drain, finger.source)))
+        if key not in members:
+            members[key] = []
+            classes[finger.kind].append(key)
+        members[key].append(finger)
+    counts = {kind: tuple(len(members[key]) for key in classes[kind]) for kind in "np"}
+
+    def faces(key, end):
+        _, _, nets = key
+        pair = sorted(nets)
+        options = [(pair[0], pair[-1]), (pair[-1], pair[0])] if len(pair) == 2 else [(pair[0], pair[0])]
+        joined = [option for option in options if option[0] == end]
+        return (joined, False) if joined else (options, end is not None)
+
+    def options(ncounts, pcounts, nend, pend):
+        """Next columns from this state, those that run on in both rows first."""
+        gates = {classes["n"][i][1] for i, c in enumerate(ncounts) if c} | \
+                {classes["p"][i][1] for i, c in enumerate(pcounts) if c}
+        found = []
+        for gate in sorted(gates):
+            nchoices = [i for i, c in enumerate(ncounts) if c and classes["n"][i][1] == gate] or [None]
+            pchoices = [i for i, c in enumerate(pcounts) if c and classes["p"][i][1] == gate] or [None]
+            for ni in nchoices:
+                for pi in pchoices:
+                    nfaces, nbreak = faces(classes["n"][ni], nend) if ni is not None else ([(nend, nend)], False)
+                    pfaces, pbreak = faces(classes["p"][pi], pend) if pi is not None else ([(pend, pend)], False)
+                    nrest = tuple(c - (i == ni) for i, c in enumerate(ncounts))
+                    prest = tuple(c - (i == pi) for i, c in enumerate(pcounts))
+                    for nface in nfaces:
+                        for pface in pfaces:
+                            found.append((nbreak or pbreak, (ni, nface, pi, pface, nbreak or pbreak),
+                                          nrest, prest, nface[1] if ni is not None else nend,
+                                          pface[1] if pi is not None else pend))
+        found.sort(key=lambda option: option[0])
+        return found
+
+    # depth-first within a budget of breaks, the budget raised until an order fits it; states that
+    # cannot finish within a budget are kept, so none is walked twice for the same budget
+    failed = set()
+
+    def within(ncounts, pcounts, nend, pend, budget):
+        if not any(ncounts) and not any(pcounts):
+            return ()
+        if (ncounts, pcounts, nend, pend, budget) in failed:
+            return None
+        for broken, step, nrest, prest, nnext, pnext in options(ncounts, pcounts, nend, pend):
+            if broken and budget == 0:
+                continue
+            tail = within(nrest, prest, nnext, pnext, budget - broken)
+            if tail is not None:
+                return (step,) + tail
+        failed.add((ncounts, pcounts, nend, pend, budget))
+        return None
+
+    steps = None
+    for budget in range(len(pool) + 1):
+        steps = within(counts["n"], counts["p"], None, None, budget)
+        if steps is not None:
+            break
+    used = {key: 0 for key in members}
+    columns = []
+    for ni, nface, pi, pface, broken in steps:
+        slots = []
+        for kind, index, face in (("n", ni, nface), ("p", pi, pface)):
+            if index is None:
+                slots.append(None)
+                continue
+            key = classes[kind][index]
+            finger = members[key][used[key]]
+            used[key] += 1
+            slots.append(Slot(finger, face[0], face[1]))
+        if broken and columns:
+            columns.append(Column(None, None))
+        columns.append(Column(*slots))
+    return tuple(columns)

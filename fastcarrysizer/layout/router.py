@@ -11,8 +11,8 @@ import heapq
 import math
 from dataclasses import dataclass, field
 
-M1, M2, POLY, VIA, CONT = "Metal1", "Metal2", "GatPoly", "Via1", "Cont"
-LAYERS = (M1, M2, POLY, CONT)
+M1, M2, M3, POLY, VIA, CONT = "Metal1", "Metal2", "Metal3", "GatPoly", "Via1", "Cont"
+LAYERS = (M1, M2, M3, POLY, CONT)
 
 # cuts keep their spacing within one net too
 CUTS = (CONT,)
@@ -23,6 +23,7 @@ KEEPOUT = "Metal2.keepout"
 KEPT = "#keepout"
 
 BUCKET = 0.3
+
 
 
 class RouteError(RuntimeError):
@@ -69,6 +70,12 @@ class Rules:
     via_size: float
     via_space: float
     via_pad: dict        # layer -> (half width, half height) of the via's landing pad
+    upper_vias: list = field(default_factory=list)   # (size, space, via_pad) of each via layer above
+
+    def via(self, level):
+        if level == 0:
+            return self.via_size, self.via_space, self.via_pad
+        return self.upper_vias[level - 1]
 
 
 @dataclass(frozen=True)
@@ -95,20 +102,29 @@ def _runs(path):
 
 
 class Router:
-    def __init__(self, xs, ys, rules, bounds):
+    """Routes on two layers joined by one via layer: the first layer prefers y, the second x."""
+
+    def __init__(self, xs, ys, rules, bounds, layers=(M1, M2), window=None):
         self.xs = list(xs)
         self.ys = list(ys)
         self.rules = rules
+        self.layers = tuple(layers)
         self.bounds = bounds                  # layer -> Box the layer's shapes must stay inside
         self.placed = []                      # Shape, in the order added
-        self.index = {layer: {} for layer in LAYERS}
-        self.vias = []                        # (net, x, y)
+        self.index = {layer: {} for layer in LAYERS}          # routed shapes by bucket
+        self.fixed_index = {layer: {} for layer in LAYERS}    # fixed shapes by bucket
+        self.fixed_found = {}                 # (net, layer, box) -> True where a fixed shape blocks it
+        self.vias = []                        # (net, x, y, level), level 0 joining the first two layers
         self.nodes = {}                       # (layer, ix, iy) -> net
         self.fixed_nodes = set()
         self.reserved = {}                    # (ix, iy) -> nets whose terminals may use it
         self.history = {}                     # node -> cost left by earlier conflicts
         self.present = None                   # price of crossing a routed net; None forbids it
-        self.against = 3.0                    # cost factor of Metal1 along x and Metal2 along y
+        self.against = 3.0                    # cost factor of the first layer along x and the second along y
+        # with a window margin in um, a search first stays inside the box around its ends grown
+        # by the margin and is led by the distance to the box around its goals
+        self.window_margin = window
+        self.window = None
 
     @property
     def shapes(self):
@@ -129,19 +145,26 @@ class Router:
         return Box(round(min(xa, xb) - half, 4), round(min(ya, yb) - half, 4),
                    round(max(xa, xb) + half, 4), round(max(ya, yb) + half, 4))
 
-    def via_boxes(self, node):
+    def via_boxes(self, node, level=0):
         x, y = self.point(node)
+        pads = self.rules.via(level)[2]
         boxes = []
-        for layer in (M1, M2):
-            half_width, half_height = self.rules.via_pad[layer]
+        for layer in self.layers[level:level + 2]:
+            half_width, half_height = pads[layer]
             boxes.append((layer, Box.around(x, y, half_width, half_height)))
         return boxes
 
+    def level(self, node, nxt):
+        return min(self.layers.index(node[0]), self.layers.index(nxt[0]))
+
+    def via_limit(self, level):
+        size, space, _ = self.rules.via(level)
+        return size + space - 1e-6
+
     def _keys(self, box, margin):
-        for bx in range(math.floor((box.left - margin) / BUCKET), math.floor((box.right + margin) / BUCKET) + 1):
-            for by in range(math.floor((box.bottom - margin) / BUCKET),
-                            math.floor((box.top + margin) / BUCKET) + 1):
-                yield bx, by
+        columns = range(math.floor((box.left - margin) / BUCKET), math.floor((box.right + margin) / BUCKET) + 1)
+        rows = range(math.floor((box.bottom - margin) / BUCKET), math.floor((box.top + margin) / BUCKET) + 1)
+        return [(bx, by) for bx in columns for by in rows]
 
     def _inside(self, layer, box):
         bound = self.bounds.get(layer)
@@ -155,10 +178,34 @@ class Router:
         space = self.rules.space[layer] - 1e-6
         cut = layer in CUTS
         left, bottom, right, top = box.left, box.bottom, box.right, box.top
+        keys = self._keys(box, space)
+
+        # fixed shapes never move, so what they block is kept
+        found = (net, layer, box)
+        blocked = self.fixed_found.get(found)
+        if blocked is None:
+            blocked = False
+            buckets = self.fixed_index[layer]
+            for key in keys:
+                for shape in buckets.get(key, ()):
+                    if shape.net == net and not cut:
+                        continue
+                    other = shape.box
+                    dx = max(0.0, other.left - right, left - other.right)
+                    dy = max(0.0, other.bottom - top, bottom - other.top)
+                    if dx < space and dy < space and dx * dx + dy * dy < space * space:
+                        blocked = True
+                        break
+                if blocked:
+                    break
+            self.fixed_found[found] = blocked
+        if blocked:
+            return None
+
         others = set()
         seen = set()
         buckets = self.index[layer]
-        for key in self._keys(box, space):
+        for key in keys:
             for shape in buckets.get(key, ()):
                 if shape is skip or (shape.net == net and not cut):
                     continue
@@ -177,16 +224,16 @@ class Router:
     def fits(self, net, layer, box):
         return self.clashes(net, layer, box) == set()
 
-    def via_clashes(self, net, node):
+    def via_clashes(self, net, node, level=0):
         x, y = self.point(node)
-        limit = self.rules.via_size + self.rules.via_space - 1e-6
+        limit = self.via_limit(level)
         others = set()
-        for owner, vx, vy in self.vias:
-            if abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
+        for owner, vx, vy, other in self.vias:
+            if other == level and abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
                 if owner == net:
                     return None
                 others.add(owner)
-        found = self.clashes_of(net, self.via_boxes(node))
+        found = self.clashes_of(net, self.via_boxes(node, level))
         return None if found is None else others | found
 
     def clashes_of(self, net, shapes):
@@ -205,12 +252,15 @@ class Router:
         self._file(shape)
 
     def _file(self, shape):
+        index = self.fixed_index if shape.fixed else self.index
+        if shape.fixed:
+            self.fixed_found = {}
         for key in self._keys(shape.box, 0.0):
-            self.index[shape.layer].setdefault(key, []).append(shape)
+            index[shape.layer].setdefault(key, []).append(shape)
 
     def add_fixed(self, net, layer, box):
         self.add(net, layer, box, fixed=True)
-        if layer in (M1, M2):
+        if layer in self.layers:
             for node in self._nodes_in(box):
                 if node[0] == layer:
                     self.nodes[node] = net
@@ -222,7 +272,8 @@ class Router:
                        if shape.net not in (net, net + KEPT) or shape.fixed]
         self.index = {layer: {} for layer in LAYERS}
         for shape in self.placed:
-            self._file(shape)
+            if not shape.fixed:
+                self._file(shape)
         self.vias = [via for via in self.vias if via[0] != net]
         for node in [node for node, owner in self.nodes.items() if owner == net]:
             if node not in self.fixed_nodes:
@@ -240,8 +291,13 @@ class Router:
         for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             jx, jy = ix + dx, iy + dy
             if 0 <= jx < len(self.xs) and 0 <= jy < len(self.ys):
-                yield (layer, jx, jy), False
-        yield ((M2 if layer == M1 else M1), ix, iy), True
+                if self.window is None or self.window.left <= self.xs[jx] <= self.window.right and \
+                        self.window.bottom <= self.ys[jy] <= self.window.top:
+                    yield (layer, jx, jy), False
+        index = self.layers.index(layer)
+        for other in (index - 1, index + 1):
+            if 0 <= other < len(self.layers):
+                yield (self.layers[other], ix, iy), True
 
     def price(self, others, node):
         """Cost of taking a node in negotiation: its history, and the nets it would cross."""
@@ -253,7 +309,7 @@ class Router:
         if via:
             return 1.2
         (xa, ya), (xb, yb) = self.point(node), self.point(nxt)
-        preferred, crossing = (abs(ya - yb), abs(xa - xb)) if nxt[0] == M1 else (abs(xa - xb), abs(ya - yb))
+        preferred, crossing = (abs(ya - yb), abs(xa - xb)) if self.layers.index(nxt[0]) % 2 == 0 else (abs(xa - xb), abs(ya - yb))
         cost = preferred + crossing * self.against
         others = self.reserved.get(nxt[1:], set()) - {net}
         if others:
@@ -266,9 +322,10 @@ class Router:
         if owner is not None and owner != net and (nxt in self.fixed_nodes or self.present is None):
             return None
         if via:
-            if came and self.via_behind(node, came):
+            level = self.level(node, nxt)
+            if came and self.via_behind(node, came, level):
                 return None
-            found = self.via_clashes(net, node)
+            found = self.via_clashes(net, node, level)
         else:
             found = self.clashes(net, nxt[0], self.wire_box(nxt[0], node, nxt))
         if found is None or (found and self.present is None):
@@ -278,15 +335,16 @@ class Router:
     def legal(self, net, node, nxt, via, came=None):
         return self.move(net, node, nxt, via, came) is not None
 
-    def via_behind(self, node, came):
-        """True when the path that reaches node has a via closer than the via spacing."""
+    def via_behind(self, node, came, level=0):
+        """True when the path that reaches node has a via of this level closer than the via spacing."""
         x, y = self.point(node)
-        limit = self.rules.via_size + self.rules.via_space - 1e-6
+        limit = self.via_limit(level)
         walk = node
         while came.get(walk) is not None:
             previous, via = came[walk]
             px, py = self.point(previous)
-            if via and abs(px - x) < limit and abs(py - y) < limit and previous[1:] != node[1:]:
+            if via and self.level(previous, walk) == level and abs(px - x) < limit and abs(py - y) < limit \
+                    and previous[1:] != node[1:]:
                 return True
             walk = previous
         return False
@@ -294,9 +352,13 @@ class Router:
     def search(self, net, sources, goals):
         """Cheapest path from the tree to a goal node; goals maps each goal to the price of its pads."""
         goal_points = [self.point(node) for node in goals]
+        left, right = min(x for x, _ in goal_points), max(x for x, _ in goal_points)
+        bottom, top = min(y for _, y in goal_points), max(y for _, y in goal_points)
 
         def estimate(node):
             x, y = self.point(node)
+            if self.window_margin is not None:
+                return max(0.0, left - x, x - right) + max(0.0, bottom - y, y - top)
             return min(abs(x - gx) + abs(y - gy) for gx, gy in goal_points)
 
         frontier = []
@@ -314,7 +376,7 @@ class Router:
                 while came[path[-1]] is not None:
                     previous, via = came[path[-1]]
                     if via:
-                        vias.add(previous[1:])
+                        vias.add((self.level(previous, path[-1]),) + previous[1:])
                     path.append(previous)
                 path.reverse()
                 return path, vias
@@ -333,12 +395,26 @@ class Router:
                     heapq.heappush(frontier, (total + estimate(nxt), total, nxt, False))
         return None
 
+    def windowed_search(self, net, sources, goals):
+        """A search kept near its ends first, and over the whole grid where that finds no path."""
+        if self.window_margin is None:
+            return self.search(net, sources, goals)
+        margin = self.window_margin
+        points = [self.point(node) for node in (*sources, *goals)]
+        self.window = Box(min(x for x, _ in points) - margin, min(y for _, y in points) - margin,
+                          max(x for x, _ in points) + margin, max(y for _, y in points) + margin)
+        try:
+            found = self.search(net, sources, goals)
+        finally:
+            self.window = None
+        return found if found is not None else self.search(net, sources, goals)
+
     def commit(self, net, path, vias):
-        points = [self.point((M1,) + spot) for spot in vias]
-        limit = self.rules.via_size + self.rules.via_space - 1e-6
-        for index, (xa, ya) in enumerate(points):
-            for xb, yb in points[index + 1:]:
-                if abs(xa - xb) < limit and abs(ya - yb) < limit:
+        points = [(spot[0],) + self.point((self.layers[0],) + spot[1:]) for spot in vias]
+        for index, (level, xa, ya) in enumerate(points):
+            limit = self.via_limit(level)
+            for other, xb, yb in points[index + 1:]:
+                if other == level and abs(xa - xb) < limit and abs(ya - yb) < limit:
                     raise RouteError(f"{net}: two vias of one path too close at ({xa}, {ya})", net)
         covered = set()
         for run in _runs(path):
@@ -351,11 +427,11 @@ class Router:
                 half = self.rules.width[node[0]] / 2
                 x, y = self.point(node)
                 self.add(net, node[0], Box.around(x, y, half, half))
-        for spot in vias:
-            node = (M1,) + spot
+        for level, ix, iy in vias:
+            node = (self.layers[level], ix, iy)
             x, y = self.point(node)
-            self.vias.append((net, x, y))
-            for layer, box in self.via_boxes(node):
+            self.vias.append((net, x, y, level))
+            for layer, box in self.via_boxes(node, level):
                 self.add(net, layer, box)
 
     def attach(self, terminal, node):
@@ -365,7 +441,7 @@ class Router:
                 self.add(terminal.net + KEPT, M2, box)
                 continue
             self.add(terminal.net, layer, box)
-            if layer in (M1, M2):
+            if layer in self.layers:
                 for inside in self._nodes_in(box):
                     if inside[0] == layer and inside not in self.fixed_nodes:
                         self.nodes[inside] = terminal.net
@@ -409,7 +485,7 @@ class Router:
                         goals[node], owners[node] = price, terminal
             if not goals:
                 raise RouteError(f"{net}: a terminal has no free node left", net)
-            found = self.search(net, tree, goals)
+            found = self.windowed_search(net, tree, goals)
             if found is None:
                 raise RouteError(f"{net}: no path", net)
             path, vias = found
@@ -432,10 +508,10 @@ class Router:
                 found |= others or set()
                 for node in self._nodes_in(shape.box):
                     self.history[node] = self.history.get(node, 0.0) + 1.0
-        limit = self.rules.via_size + self.rules.via_space - 1e-6
-        for index, (net, x, y) in enumerate(self.vias):
-            for other, vx, vy in self.vias[index + 1:]:
-                if abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
+        for index, (net, x, y, level) in enumerate(self.vias):
+            limit = self.via_limit(level)
+            for other, vx, vy, other_level in self.vias[index + 1:]:
+                if other_level == level and abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
                     found |= {net, other}
         return found
 
@@ -444,8 +520,8 @@ class Router:
             if box.left - 1e-6 <= x <= box.right + 1e-6:
                 for iy, y in enumerate(self.ys):
                     if box.bottom - 1e-6 <= y <= box.top + 1e-6:
-                        yield (M1, ix, iy)
-                        yield (M2, ix, iy)
+                        for layer in self.layers:
+                            yield (layer, ix, iy)
 
     def negotiate(self, order, terminals, trees, passes=12, start=0.5, growth=1.5):
         """Route every net, then rip up and route every net again while any are in conflict.

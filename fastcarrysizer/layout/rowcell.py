@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from fastcarrysizer.layout import placement
-from fastcarrysizer.layout.router import CONT, KEEPOUT, M1, M2, POLY, Box, RouteError, Router, Rules, Terminal
+from fastcarrysizer.layout.router import CONT, KEEPOUT, M1, M2, M3, POLY, Box, RouteError, Router, Rules, Terminal
 
 DBU = 0.001
 POWER = placement.POWER
@@ -65,12 +65,13 @@ def rows(template):
 class Plan:
     """Columns of one ordering placed on x, with the Activ of every gap and finger."""
 
-    def __init__(self, cell, columns, template):
+    def __init__(self, cell, columns, template, frame=None):
         rules = template.rules
         self.cell = cell
         self.columns = columns
         self.template = template
-        self.rows = rows(template)
+        self.frame = frame or RowFrame(template)
+        self.rows = self.frame.rows
         self.cont = rules["Cnt_a"]
         self.cont_space = rules["Cnt_b"]
         self.activ_enclosure = rules["Cnt_c"]
@@ -83,12 +84,10 @@ class Plan:
             raise LayoutError(f"channel length {template.sizing.length} differs from the kit's "
                               f"GatPoly width {self.gate_length}")
 
-        site = template.row.site_width
-        span = len(columns) * self.pitch + 2 * self.reach + 2 * template.row.edge_margin_activ
-        self.width = snap(math.ceil(span / site - 1e-9) * site)
-        self.x0 = snap((self.width - len(columns) * self.pitch) / 2)
+        self.width, self.x0 = self.frame.span(len(columns) * self.pitch, self.reach)
         self.ys = [snap(k * template.row.route_pitch_y)
                    for k in range(int(self.rows.height / template.row.route_pitch_y) + 1)]
+        self.ys = sorted(set(self.ys) | set(self.frame.extra_ys(self)))
         self.contacts = {kind: [placement.needs_contact(columns, kind, index, cell)
                                 for index in range(len(columns) + 1)] for kind in "np"}
         self.nets = {kind: placement.gap_nets(columns, kind) for kind in "np"}
@@ -97,6 +96,7 @@ class Plan:
 
         nmos_top = self.rows.nmos_bottom + max(max(self.gap_height["n"]), self._widest("n"))
         pmos_bottom = self.rows.pmos_top - max(max(self.gap_height["p"]), self._widest("p"))
+        self.rows = self.frame.fit(nmos_top, pmos_bottom)
         if nmos_top > self.rows.nmos_top_limit + 1e-6 or pmos_bottom < self.rows.pmos_bottom_limit - 1e-6:
             raise LayoutError(f"{cell.name}: fingers too wide for one row "
                               f"(nmos to {nmos_top:.3f}, pmos from {pmos_bottom:.3f} um)")
@@ -143,6 +143,27 @@ class Plan:
         return snap(self.rows.pmos_top - height), self.rows.pmos_top
 
 
+class RowFrame:
+    """Frame of a row cell: the site grid in x and the band edges of the kit's cells in y."""
+
+    def __init__(self, template):
+        self.template = template
+        self.rows = rows(template)
+
+    def span(self, columns_width, reach):
+        """Cell width and the x of the first gap, for columns of this total width."""
+        row = self.template.row
+        site = row.site_width
+        width = snap(math.ceil((columns_width + 2 * reach + 2 * row.edge_margin_activ) / site - 1e-9) * site)
+        return width, snap((width - columns_width) / 2)
+
+    def fit(self, nmos_top, pmos_bottom):
+        return self.rows
+
+    def extra_ys(self, plan):
+        return []
+
+
 def _router_rules(template):
     rules = template.rules
     m1_pad = (rules["V1_a"] / 2 + rules["V1_c"], rules["V1_a"] / 2 + rules["V1_c1"])
@@ -171,21 +192,35 @@ class Wiring:
                     xs.add(snap(plan.gate_x(index) + shift))
         site = template.row.site_width
         self.tracks = [snap(number * site) for number in range(1, round(width / site))]
-        xs.update(self.tracks)
+        xs.update(self.extra_xs())
         self.xs = sorted(xs)
         margin = template.row.edge_margin_metal1
         rail = plan.rows.rail_half
-        bounds = {M1: Box(margin, -rail, width - margin, height + rail),
-                  M2: Box(rules["Mn_b"] / 2, rules["Mn_b"] / 2, width - rules["Mn_b"] / 2, height - rules["Mn_b"] / 2),
-                  POLY: Box(-1.0, -1.0, width + 1.0, height + 1.0)}
-        self.router = Router(self.xs, plan.ys, _router_rules(template), bounds)
+        inset = rules["Mn_b"] / 2
+        self.bounds = {M1: Box(margin, -rail, width - margin, height + rail),
+                       M2: Box(inset, inset, width - inset, height - inset),
+                       POLY: Box(-1.0, -1.0, width + 1.0, height + 1.0)}
+        self.router = self.make_router()
         self.rails = {"VSS": Box(0.0, -rail, width, rail), "VDD": Box(0.0, height - rail, width, height + rail)}
-        for net, box in self.rails.items():
-            self.router.add_fixed(net, M1, box)
+        for net, layer, box in self.fixed_shapes():
+            self.router.add_fixed(net, layer, box)
         self.gate_lines = self._gate_lines()
         for net, box in self.gate_lines:
             self.router.add(net, POLY, box, fixed=True)
         self.terminals = self._terminals()
+
+    @property
+    def pin_half(self):
+        return self.rules["M1_a"] / 2
+
+    def extra_xs(self):
+        return self.tracks
+
+    def make_router(self):
+        return Router(self.xs, self.plan.ys, _router_rules(self.plan.template), self.bounds)
+
+    def fixed_shapes(self):
+        return [(net, M1, box) for net, box in self.rails.items()]
 
     @property
     def poly_pad(self):
@@ -246,8 +281,8 @@ class Wiring:
                                       (CONT, Box.around(x, y, cont_half, cont_half))]
             terminals.append(Terminal(column.gate, "gate", nodes, pads))
         for net in plan.cell.ports:
-            if net not in POWER:
-                terminals.append(self._pin(net, xs))
+            if net not in POWER and (pin := self._pin(net, xs)):
+                terminals.append(pin)
         return terminals
 
     def _pin(self, net, xs):
@@ -260,6 +295,7 @@ class Wiring:
         """
         plan, row = self.plan, self.plan.template.row
         m1_half = self.rules["M1_a"] / 2
+        bar_half = self.pin_half
         via_half = self.rules["V1_a"] / 2 + self.rules["Mn_c"]
         steps = math.ceil(row.pin_min_length / row.route_pitch_y - 1e-6)
         low, high = plan.band
@@ -272,7 +308,7 @@ class Wiring:
                 bottom, top = snap(plan.ys[first] - m1_half), snap(plan.ys[first + steps] + m1_half)
                 node = (M1, xs[x], iy)
                 nodes.append(node)
-                pads[node] = [(M1, Box(snap(x - m1_half), bottom, snap(x + m1_half), top)),
+                pads[node] = [(M1, Box(snap(x - bar_half), bottom, snap(x + bar_half), top)),
                               (KEEPOUT, Box(snap(x - via_half), bottom, snap(x + via_half), top))]
         return Terminal(net, "pin", nodes, pads)
 
@@ -436,14 +472,14 @@ class Drawing:
 
         # wiring per net
         nets = {}
-        for layer in (M1, M2, POLY):
+        for layer in (*router.layers, POLY):
             for net, box in router.shapes[layer]:
                 nets.setdefault((layer, net), []).append(box)
         for (layer, net), boxes in nets.items():
             region = _region(boxes)
             if layer == M1:
                 region = _close(region, rules["M1_b"])
-            elif layer == M2:
+            elif layer != POLY:
                 region = _close(region, rules["Mn_b"])
             self.metal[(layer, net)] = region
             self.insert(f"{layer}.drawing", region)
@@ -462,29 +498,15 @@ class Drawing:
                     low, high = plan.activ_span(kind, gap)
                     activ.insert(db.DBox(plan.gap_x(index) - plan.reach, low,
                                          plan.gap_x(index) + plan.reach, high).to_itype(DBU))
-        tap = rows.tap_half
-        activ.insert(db.DBox(0, -tap, width, tap).to_itype(DBU))
-        activ.insert(db.DBox(0, height - tap, width, height + tap).to_itype(DBU))
+        for box in self.tap_activ():
+            activ.insert(box.to_itype(DBU))
         self.insert("Activ.drawing", activ.merged())
-
-        # implants and well
-        overhang = self.template.row.psd_overhang
-        psd = db.Region()
-        psd.insert(db.DBox(-overhang, -rows.tap_psd_half, width + overhang, rows.tap_psd_half).to_itype(DBU))
-        psd.insert(db.DBox(-overhang, rows.psd_bottom, width + overhang, rows.psd_top).to_itype(DBU))
-        self.insert("pSD.drawing", psd)
-        well = self.template.row.nwell_overhang
-        self.insert("NWell.drawing", db.Region(db.DBox(-well, rows.nwell_bottom, width + well,
-                                                       rows.nwell_top).to_itype(DBU)))
+        self.draw_wells()
 
         # contacts
         contacts = db.Region()
-        pitch = self.template.row.tap_contact_pitch
-        x = pitch / 2
-        while x + cont_half <= width - rules["Cnt_c"] + 1e-6:
-            for y in (0.0, height):
-                contacts.insert(db.DBox(x - cont_half, y - cont_half, x + cont_half, y + cont_half).to_itype(DBU))
-            x += pitch
+        for x, y in self.tap_contacts():
+            contacts.insert(db.DBox(x - cont_half, y - cont_half, x + cont_half, y + cont_half).to_itype(DBU))
         gaps = {plan.gap_x(index): index for index in range(len(plan.columns) + 1)}
         for terminal in self.wiring.terminals:
             x, y = router.point(terminal.chosen)
@@ -493,7 +515,7 @@ class Drawing:
             if terminal.kind == "gate":
                 contacts.insert(db.DBox(x - cont_half, y - cont_half, x + cont_half, y + cont_half).to_itype(DBU))
                 continue
-            kind = "n" if y < height / 2 else "p"
+            kind = "n" if y < plan.band[0] else "p"
             index = gaps[x]
             low, high = plan.activ_span(kind, plan.gap_height[kind][index])
             metal = self.metal[(M1, terminal.net)]
@@ -503,18 +525,22 @@ class Drawing:
         self.insert("Cont.drawing", contacts)
 
         # vias
-        via_half = rules["V1_a"] / 2
-        vias = db.Region()
-        for _, x, y in router.vias:
-            vias.insert(db.DBox(x - via_half, y - via_half, x + via_half, y + via_half).to_itype(DBU))
-        self.insert("Via1.drawing", vias)
+        for level, name in enumerate(("Via1", "Via2")):
+            via_half = (rules["V1_a"] if level == 0 else rules["Vn_a"]) / 2
+            vias = db.Region()
+            for _, x, y, other in router.vias:
+                if other == level:
+                    vias.insert(db.DBox(x - via_half, y - via_half, x + via_half, y + via_half).to_itype(DBU))
+            if not vias.is_empty():
+                self.insert(f"{name}.drawing", vias)
 
         # rails, pins and labels
         self.labels["VSS"] = (M1, (snap(width / 2), 0.0))
         self.labels["VDD"] = (M1, (snap(width / 2), height))
         for terminal in self.wiring.terminals:
             if terminal.kind == "pin":
-                self.labels[terminal.net] = (M1, router.point(terminal.chosen))
+                self.labels[terminal.net] = (terminal.chosen[0], router.point(terminal.chosen))
+        self.labels.update(self.extra_labels())
         for net, (layer, (x, y)) in self.labels.items():
             region = self.metal.get((layer, net), db.Region())
             self.insert(f"{layer}.pin", region)
@@ -524,8 +550,36 @@ class Drawing:
         self.check_areas()
         return self.layout
 
+    def tap_activ(self):
+        width, height, tap = self.plan.width, self.plan.rows.height, self.plan.rows.tap_half
+        return [db.DBox(0, -tap, width, tap), db.DBox(0, height - tap, width, height + tap)]
+
+    def tap_contacts(self):
+        rules, width, height = self.rules, self.plan.width, self.plan.rows.height
+        pitch = self.template.row.tap_contact_pitch
+        centres = []
+        x = pitch / 2
+        while x + rules["Cnt_a"] / 2 <= width - rules["Cnt_c"] + 1e-6:
+            centres += [(x, 0.0), (x, height)]
+            x += pitch
+        return centres
+
+    def extra_labels(self):
+        return {}
+
+    def draw_wells(self):
+        rows, width = self.plan.rows, self.plan.width
+        overhang = self.template.row.psd_overhang
+        psd = db.Region()
+        psd.insert(db.DBox(-overhang, -rows.tap_psd_half, width + overhang, rows.tap_psd_half).to_itype(DBU))
+        psd.insert(db.DBox(-overhang, rows.psd_bottom, width + overhang, rows.psd_top).to_itype(DBU))
+        self.insert("pSD.drawing", psd)
+        well = self.template.row.nwell_overhang
+        self.insert("NWell.drawing", db.Region(db.DBox(-well, rows.nwell_bottom, width + well,
+                                                       rows.nwell_top).to_itype(DBU)))
+
     def check_areas(self):
-        limits = {M1: self.rules["M1_d"], M2: self.rules["Mn_d"]}
+        limits = {M1: self.rules["M1_d"], M2: self.rules["Mn_d"], M3: self.rules["Mn_d"]}
         for (layer, net), region in self.metal.items():
             if layer not in limits:
                 continue

@@ -1,0 +1,110 @@
+Full-adder slice
+================
+
+fa_slice is one bit of a ripple-carry column: the full adder of A New
+Structural Carry-out Circuit in Full Adder (section IV), drawn as a block at the
+bit pitch. Slices stack upward with the carry chained by abutment.
+
+=====  =========  ===============================================
+Port   Direction  Function
+=====  =========  ===============================================
+A, B   input      operands, Metal3 columns
+CI     input      carry in, Metal2 at the bottom edge
+S      output     S = A ^ B ^ CI, Metal3 column
+CO     output     CO = maj(A, B, CI), Metal2 at the top edge
+VDD    supply     Metal1 rail on the top edge
+VSS    ground     Metal1 rail on the bottom edge
+=====  =========  ===============================================
+
+Circuit
+-------
+
+The slice has four modules, listed with their devices in cells/fa_slice/cell.toml.
+
+======  ======================================================================
+Module  Circuit
+======  ======================================================================
+input   three inverters: AN = !A, AI = !AN, BN = !B
+I       nmos pass devices gated by B and BN pass AI and AN to H = A ^ B and
+        HN = !H, and two cross-coupled pmos restore the high level
+II      two carry inverters give CIN = !CI and CIB = !CIN, two transmission
+        gates selected by H and HN pass CIB or CIN to SN, and an inverter
+        drives S = !SN
+III     CON = !(A & B | A & BN & CI | AN & B & CI) with CI next to CON in
+        each three-high stack, and an inverter drives CO = !CON
+======  ======================================================================
+
+A, B and CI reach transistor gates only. Every source of a pass device is
+driven inside the slice (AI and AN in module I, CIN and CIB in module II), so
+no pass current flows through a pin and the arcs to S do not depend on the
+driver of A, B or CI. CI to CO is two stages, the complex gate and its
+inverter, and never passes through module I.
+
+Starting sizing
+---------------
+
+The sizing in cells/fa_slice/sizing.json is a logical-effort sizing on a unit
+inverter of 0.42 um nmos and 0.64 um pmos, which gives about equal rise and
+fall in this kit. The carry path sets the rest. CO drives the next slice's CI,
+which loads it with two complex-gate stacks and a carry inverter. Module III is
+therefore taken as sized for carry_direct_x1 (0.74 um and 1.12 um in every
+stack and in the output inverter), so that each three-high stack drives about
+half a unit inverter and the stage effort per bit stays near 4. The input,
+carry and module I inverters are unit inverters, because each drives at most
+three gate loads of about a unit each. The sum inverter matches sg13g2_inv_1
+(0.74 um and 1.12 um), so S can drive a wire to a register.
+
+The pass devices of module I are 0.42 um. A restorer must lose to a pass
+device in series with a unit inverter while H or HN falls, so the restorers are
+0.30 um, under the pass width and well inside the plan's bound of twice it. A
+restorer that is too strong holds H, which the slice bench's h_swing_pct and
+sum_ps catch.
+
+Layout
+------
+
+The generator draws the slice from the same row machinery as the row cells,
+with the slice's numbers from the template (section ``[slice]``) and the kit's
+rule table.
+
+The modules stand side by side, module III first so that CO lies near the
+carry column. Each module's columns follow common Euler trails of its nmos and
+pmos networks: a column pairs an nmos and a pmos finger on one gate, and the
+order with the fewest diffusion breaks is found by a search over the remaining
+fingers and the two row ends that keeps the result of every state it has seen.
+A diffusion break separates modules.
+
+Each module is routed on its own, in its own process, by the negotiating router
+of the row cells on Metal1 and Metal2. Its searches first stay within 1.2 um of
+their ends. Every net that leaves the module gets a pin: a Metal1 bar 0.21 um
+wide, wide enough for a via from above, with every net's Metal2 kept a spacing
+away. The modules are then joined by a second negotiating router on Metal2
+(vertical) and Metal3 (horizontal), which lands on the module pins with a
+Via1, takes every module's Metal2 as fixed, and reaches the slice pins. A
+landing on a module pin carries the kit's least Metal2 area by itself wherever
+the module leaves room for it.
+
+=======================  ===========================================================
+Item                     Drawn as
+=======================  ===========================================================
+rails                    Metal1, 0.44 um, centred on the bottom (VSS) and top (VDD)
+                         edge
+carry                    CI on Metal2 from the bottom edge and CO on Metal2 from the
+                         top edge, 0.2 um wide and 0.6 um long, both at x = 0.96 um
+operand and sum pins     Metal3 columns 1.26 um tall at x = 1.44 (A), 1.92 (B) and
+                         2.40 um (S), at least 0.21 um from the edges
+taps                     a ptap and an ntap at each end of the slice, each tied to its
+                         rail by Metal1
+NWell                    the full width, from between the diffusion rows up to the
+                         VDD edge
+pSD                      the pmos row up to the VDD edge, and each ptap, which keeps
+                         half the pSD spacing from the VSS edge
+=======================  ===========================================================
+
+The nmos row starts 0.38 um above the VSS edge and the pmos row ends 0.38 um
+below the VDD edge, so that a contact's Metal1 keeps its spacing from the rail
+and a gate's poly end keeps half the poly spacing from the edge. Every finger
+has a routing row through its middle, because a diffusion gap grown past its
+fingers for a contact would come closer to the gate beside it than Gat.d
+allows. The NWell edge lies halfway between the widest nmos and pmos fingers of
+the slice. The slice width is a multiple of 0.48 um.

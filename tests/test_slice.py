@@ -1,0 +1,124 @@
+import dataclasses
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from fastcarrysizer import lef, topology
+from fastcarrysizer.layout import placement, rowcell, slice
+
+from conftest import ROOT
+
+
+def _modules():
+    return tomllib.loads((ROOT / "cells" / "fa_slice" / "cell.toml").read_text())["modules"]
+
+
+def _part(cell, names):
+    devices = {device.name.lower(): device for device in cell.devices}
+    return dataclasses.replace(cell, devices=tuple(devices[name] for name in names))
+
+
+@pytest.fixture(scope="module")
+def drawn(template, tmp_path_factory):
+    cell = topology.load("fa_slice", template)
+    layout, built = slice.draw(cell, template, _modules())
+    path = tmp_path_factory.mktemp("slice") / "fa_slice.gds"
+    layout.write(str(path))
+    return cell, built, path
+
+
+def test_carry_gate_is_one_run_of_diffusion(template):
+    cell = topology.load("fa_slice", template)
+    columns = placement.euler_columns(_part(cell, _modules()["carry"]))
+    assert len(columns) == 9
+    assert all(column.nmos and column.pmos for column in columns)
+    for kind in "np":
+        placement.gap_nets(columns, kind)
+
+
+def test_pass_devices_share_their_sources(template):
+    cell = topology.load("fa_slice", template)
+    columns = placement.euler_columns(_part(cell, _modules()["xor"]))
+    nmos = [column for column in columns if column.nmos]
+    assert len(nmos) == 4
+    assert sum(column.gate is None for column in columns) == 0
+
+
+def test_device_in_no_module_fails(template):
+    cell = topology.load("fa_slice", template)
+    modules = dict(_modules())
+    modules["sum"] = [name for name in modules["sum"] if name != "mn_s"]
+    with pytest.raises(rowcell.LayoutError, match="mn_s"):
+        slice.module_cells(cell, modules)
+
+
+def test_device_in_two_modules_fails(template):
+    cell = topology.load("fa_slice", template)
+    modules = dict(_modules())
+    modules["input"] = modules["input"] + ["mn_s"]
+    with pytest.raises(rowcell.LayoutError, match="two modules"):
+        slice.module_cells(cell, modules)
+
+
+def test_module_ports_are_the_shared_nets(template):
+    cell = topology.load("fa_slice", template)
+    ports = {part.name: set(part.ports) for part in slice.module_cells(cell, _modules())}
+    assert ports["fa_slice_xor"] == {"AI", "AN", "B", "BN", "H", "HN", "VDD", "VSS"}
+    assert ports["fa_slice_carry"] == {"A", "AN", "B", "BN", "CI", "CO", "VDD", "VSS"}
+
+
+def test_slice_frame(template, drawn):
+    _, built, path = drawn
+    assert built.rows.height == pytest.approx(template.slice.pitch)
+    grid = template.slice.width_grid
+    assert round(built.width / grid, 6) == round(built.width / grid)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    assert top.bbox().top == round(template.slice.pitch / layout.dbu) + round(0.22 / layout.dbu)
+    nwell = db.Region(top.begin_shapes_rec(layout.find_layer(*template.layer("NWell.drawing"))))
+    assert nwell.bbox().top == round(template.slice.pitch / layout.dbu)
+
+
+def test_slice_pins(template, drawn):
+    _, _, path = drawn
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = {}
+    for name in ("Metal1", "Metal2", "Metal3"):
+        index = layout.find_layer(*template.layer(f"{name}.text"))
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            found[shape.text_string] = (name, shape.text_pos.x * layout.dbu, shape.text_pos.y * layout.dbu)
+    assert {name: layer for name, (layer, _, _) in found.items()} == {
+        "A": "Metal3", "B": "Metal3", "S": "Metal3", "CI": "Metal2", "CO": "Metal2",
+        "VDD": "Metal1", "VSS": "Metal1"}
+    for name in ("A", "B", "S"):
+        assert found[name][1] == pytest.approx(template.slice.pin_x[name])
+    assert found["CI"][1] == found["CO"][1] == pytest.approx(template.slice.carry_x)
+
+    # the carry pins touch the edges, so that abutment chains the carry
+    metal2 = db.Region(top.begin_shapes_rec(layout.find_layer(*template.layer("Metal2.drawing"))))
+    assert metal2.bbox().bottom == 0
+    assert metal2.bbox().top == round(template.slice.pitch / layout.dbu)
+
+
+def test_slice_lef_is_a_block(template, drawn):
+    cell, _, path = drawn
+    pins = {port: {"direction": "INPUT" if port in cell.inputs else "OUTPUT", "use": "SIGNAL"}
+            for port in cell.ports if port not in ("VDD", "VSS")}
+    pins["VDD"] = {"direction": "INOUT", "use": "POWER"}
+    pins["VSS"] = {"direction": "INOUT", "use": "GROUND"}
+    text = lef.write_lef(path, "fa_slice", pins, layers=template.layers, block=True)
+    assert "CLASS BLOCK ;" in text
+    assert "SITE" not in text
+    assert "LAYER Metal3 ;" in text
+
+
+def test_pin_outside_the_slice_fails(template):
+    cell = topology.load("fa_slice", template)
+    far = dataclasses.replace(template, slice=dataclasses.replace(template.slice, pin_x={
+        "A": 1.44, "B": 1.92, "S": 200.0}))
+    with pytest.raises(rowcell.LayoutError, match="pin column"):
+        slice.draw(cell, far, _modules())

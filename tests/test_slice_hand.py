@@ -1,0 +1,283 @@
+"""Second simulations and hand arithmetic for the slice bench, on the schematic netlist at tt.
+
+The decks here are written apart from fastcarrysizer.measure. The layout of fa_slice does not exist yet,
+so none of these checks has been run on an extracted netlist."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from fastcarrysizer import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+VDD = 1.2
+HALF = VDD / 2
+
+# the decks differ from the bench in time step, start time and, for the sum steps, the history of the
+# slice, which moved the delays by less than 1 ps
+TOLERANCE_PS = 2.0
+SWING_TOLERANCE_PCT = 0.5
+
+HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerMOShv.lib mos_tt
+.lib {MODELS}/cornerRES.lib res_typ
+.lib {MODELS}/cornerCAP.lib cap_typ
+.option seed=1
+.temp 25
+"""
+
+
+def kit_inverter():
+    text = (KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    return re.search(r"(?ims)^\.subckt sg13g2_inv_1 .*?^\.ends", text)[0]
+
+
+def schematic(cdl, path):
+    """The CDL with the kit's MOS subcircuits called as such, and the kit's sg13g2_inv_1."""
+    text = re.sub(r"(?m)^\*\.PININFO.*\n", "", re.sub(r"(?m)^M", "XM", Path(cdl).read_text()))
+    path.write_text(f"{text}\n{kit_inverter()}\n")
+    return path
+
+
+def bench_header(path):
+    path.write_text(HEADER + f".param vdd={VDD}\n")
+    return path
+
+
+def run_bench(netlist, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, "-m", "fastcarrysizer.measure", "slice", "benches/slice.sp",
+               "--header", str(bench_header(folder / "header.spice")), "--netlist", str(netlist),
+               "--folder", str(folder)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def simulate(deck, folder, names):
+    """Run a plain deck and read exactly one value for each name."""
+    osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    assert osdi, f"no OSDI models in {KIT}"
+    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
+    path = folder / "hand.sp"
+    path.write_text(deck)
+    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "hand.log").write_text(log)
+    assert done.returncode == 0, log[-3000:]
+    assert not re.search(r"(?im)^\s*error|failed!|timestep too small|aborted", log), log[-3000:]
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        assert len(found) == 1, f"{name} printed {len(found)} times in {folder / 'hand.log'}"
+        values[name] = float(found[0])
+    return values
+
+
+def ramp(name, node, low_to_high, start):
+    """A source of 96.6 ps from 20 to 80% into an inverter, so `node` moves the other way."""
+    before, after = (0, VDD) if low_to_high else (VDD, 0)
+    return f"v{name} {node} 0 pwl(0 {before} {start:.6g} {before} {start + 161e-12:.6g} {after})"
+
+
+def level(name, node, high):
+    return f"v{name} {node} 0 {0 if high else VDD}"
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    return schematic(ROOT / "cdl" / "fa_slice.cdl", tmp_path_factory.mktemp("cells") / "cells.spice")
+
+
+@pytest.fixture(scope="module")
+def bench(cells, tmp_path_factory):
+    done = run_bench(cells, tmp_path_factory.mktemp("bench"))
+    assert done.returncode == 0, done.stderr[-3000:]
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+# CI to CO, each edge from the operating point, the driver slice's CO following its CI
+
+def ci_chain(name, a, b, rising):
+    return [level(f"a_{name}", f"a_in_{name}", a), level(f"b_{name}", f"b_in_{name}", b),
+            ramp(f"ci_{name}", f"ci_in_{name}", not rising, 0.2e-9),
+            f"xa_{name} a_{name} a_in_{name} vdd 0 sg13g2_inv_1",
+            f"xb_{name} b_{name} b_in_{name} vdd 0 sg13g2_inv_1",
+            f"xci_{name} ci_driver_{name} ci_in_{name} vdd 0 sg13g2_inv_1",
+            f"xdriver_{name} vdd 0 ci_driver_{name} spare_s_{name} ci_{name} vdd 0 fa_slice",
+            f"xdut_{name} a_{name} b_{name} ci_{name} s_{name} co_{name} vdd 0 fa_slice",
+            f"xs_{name} s_load_{name} s_{name} vdd 0 sg13g2_inv_1",
+            f"xload_{name} 0 vdd co_{name} load_s_{name} load_co_{name} vdd 0 fa_slice"]
+
+
+def test_ci_to_co_and_skew_sign(cells, bench, tmp_path):
+    lines = [f"hand check of the fa_slice carry at tt", HEADER, f'.include "{cells}"', f"vdd vdd 0 {VDD}"]
+    names = []
+    for a, b in ((0, 1), (1, 0)):
+        for rising in (True, False):
+            name = f"{'rise' if rising else 'fall'}{a}{b}"
+            lines += ci_chain(name, a, b, rising)
+            edge = "rise" if rising else "fall"
+            lines.append(f".meas tran {name} trig v(ci_{name}) val={HALF} {edge}=1 targ v(co_{name}) val={HALF} {edge}=1")
+            names.append(name)
+    lines += ["vmark mark 0 pwl(0 0 1.498n 0 1.5n 0)", "rmark mark 0 1", ".tran 4p 1.5n 0 4p", ".end"]
+    values = {name: value * 1e12 for name, value in simulate("\n".join(lines) + "\n", tmp_path, names).items()}
+
+    rise = max(values["rise01"], values["rise10"])
+    fall = max(values["fall01"], values["fall10"])
+    assert TOLERANCE_PS < abs(rise - fall) / 2, f"rise {rise:.1f} ps and fall {fall:.1f} ps are too close to tell apart"
+    assert bench["ci_co_rise_ps"] == pytest.approx(rise, abs=TOLERANCE_PS)
+    assert bench["ci_co_fall_ps"] == pytest.approx(fall, abs=TOLERANCE_PS)
+    assert (bench["cout_skew_pct"] > 0) == (rise > fall)
+    assert bench["cout_skew_pct"] == pytest.approx(100 * (rise - fall) / ((rise + fall) / 2), abs=2.0)
+
+
+# pattern delays, aligned here by a loop of their own
+
+def pattern_deck(cells, patterns, delays):
+    lines = [f"hand check of the fa_slice pattern delays at tt", HEADER, f'.include "{cells}"', f"vdd vdd 0 {VDD}"]
+    for pattern in patterns:
+        name = f"p{pattern}"
+        end = [int(bit) for bit in pattern]
+        for pin, high in zip(("a", "b", "ci"), end):
+            lines.append(ramp(f"{pin}_{name}", f"{pin}_in_{name}", not high, 0.2e-9 + delays[pattern][pin] * 1e-12))
+        lines += [f"xa_{name} a_{name} a_in_{name} vdd 0 sg13g2_inv_1",
+                  f"xb_{name} b_{name} b_in_{name} vdd 0 sg13g2_inv_1",
+                  f"xci_{name} ci_driver_{name} ci_in_{name} vdd 0 sg13g2_inv_1",
+                  f"xdriver_{name} vdd 0 ci_driver_{name} spare_s_{name} ci_{name} vdd 0 fa_slice",
+                  f"xdut_{name} a_{name} b_{name} ci_{name} s_{name} co_{name} vdd 0 fa_slice",
+                  f"xs_{name} s_load_{name} s_{name} vdd 0 sg13g2_inv_1",
+                  f"xload_{name} 0 vdd co_{name} load_s_{name} load_co_{name} vdd 0 fa_slice"]
+        for pin, high in zip(("a", "b", "ci", "co"), end + [int(sum(end) >= 2)]):
+            count = "last" if pin == "co" else "1"
+            lines.append(f".meas tran {name}_{pin} when v({pin}_{name})={HALF} {'rise' if high else 'fall'}={count}")
+    lines += ["vmark mark 0 pwl(0 0 1.998n 0 2n 0)", "rmark mark 0 1", ".tran 4p 2n 0 4p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("patterns", [("010", "111")])
+def test_pattern_delays(cells, bench, tmp_path, patterns):
+    delays = {pattern: {"a": 0.0, "b": 0.0, "ci": 0.0} for pattern in patterns}
+    names = [f"p{pattern}_{pin}" for pattern in patterns for pin in ("a", "b", "ci", "co")]
+    for _ in range(5):
+        values = {name: value * 1e12 for name, value in
+                  simulate(pattern_deck(cells, patterns, delays), tmp_path, names).items()}
+        crossings = {pattern: {pin: values[f"p{pattern}_{pin}"] for pin in ("a", "b", "ci", "co")}
+                     for pattern in patterns}
+        spans = {pattern: max(crossings[pattern][pin] for pin in ("a", "b", "ci"))
+                 - min(crossings[pattern][pin] for pin in ("a", "b", "ci")) for pattern in patterns}
+        if max(spans.values()) <= 1.0:
+            break
+        for pattern in patterns:
+            arrival = {pin: crossings[pattern][pin] - delays[pattern][pin] for pin in ("a", "b", "ci")}
+            delays[pattern] = {pin: max(arrival.values()) - arrival[pin] for pin in ("a", "b", "ci")}
+    assert max(spans.values()) <= 1.0, f"the hand loop did not align: {spans}"
+
+    hand = {pattern: crossings[pattern]["co"] - sum(crossings[pattern][pin] for pin in ("a", "b", "ci")) / 3
+            for pattern in patterns}
+    assert abs(hand[patterns[0]] - hand[patterns[1]]) > 4 * TOLERANCE_PS
+    for pattern in patterns:
+        assert bench[f"d_{pattern}_ps"] == pytest.approx(hand[pattern], abs=TOLERANCE_PS)
+
+
+# sum delays, every A or B step alone from the operating point
+
+def test_sum_delay(cells, bench, tmp_path):
+    # CO does not reach S, so CO is left unloaded, and the static CI comes from an inverter, as the driver's
+    # output stage would give it
+    lines = [f"hand check of the fa_slice sum delay at tt", HEADER, f'.include "{cells}"', f"vdd vdd 0 {VDD}"]
+    names = []
+    for pin in ("a", "b"):
+        other = "b" if pin == "a" else "a"
+        for high in (0, 1):
+            for other_level in (0, 1):
+                for ci in (0, 1):
+                    name = f"{pin}{high}_{other}{other_level}_ci{ci}"
+                    lines += [ramp(f"{pin}_{name}", f"{pin}_in_{name}", not high, 0.2e-9),
+                              level(f"{other}_{name}", f"{other}_in_{name}", other_level),
+                              level(f"ci_{name}", f"ci_in_{name}", ci),
+                              f"xa_{name} a_{name} a_in_{name} vdd 0 sg13g2_inv_1",
+                              f"xb_{name} b_{name} b_in_{name} vdd 0 sg13g2_inv_1",
+                              f"xci_{name} ci_{name} ci_in_{name} vdd 0 sg13g2_inv_1",
+                              f"xdut_{name} a_{name} b_{name} ci_{name} s_{name} co_{name} vdd 0 fa_slice",
+                              f"xs_{name} s_load_{name} s_{name} vdd 0 sg13g2_inv_1"]
+                    s_high = high ^ other_level ^ ci
+                    lines.append(f".meas tran {name} trig v({pin}_{name}) val={HALF} {'rise' if high else 'fall'}=1 "
+                                 f"targ v(s_{name}) val={HALF} {'rise' if s_high else 'fall'}=1")
+                    names.append(name)
+    lines += ["vmark mark 0 pwl(0 0 1.198n 0 1.2n 0)", "rmark mark 0 1", ".tran 4p 1.2n 0 4p", ".end"]
+    values = {name: value * 1e12 for name, value in simulate("\n".join(lines) + "\n", tmp_path, names).items()}
+
+    slowest = max(values.values())
+    assert slowest - min(values.values()) > 4 * TOLERANCE_PS
+    assert bench["sum_ps"] == pytest.approx(slowest, abs=TOLERANCE_PS)
+
+
+# swing, from the operating point of every input state
+
+def test_swing(cells, bench, tmp_path):
+    lines = [f"hand check of the fa_slice levels at tt", HEADER, f'.include "{cells}"', f"vdd vdd 0 {VDD}"]
+    names = []
+    states = [(a, b, ci) for a in (0, 1) for b in (0, 1) for ci in (0, 1)]
+    for a, b, ci in states:
+        name = f"x{a}{b}{ci}"
+        lines += [f"va_{name} a_{name} 0 {a * VDD}", f"vb_{name} b_{name} 0 {b * VDD}",
+                  f"vci_{name} ci_{name} 0 {ci * VDD}",
+                  f"xdut_{name} a_{name} b_{name} ci_{name} s_{name} co_{name} vdd 0 fa_slice",
+                  f"xs_{name} s_load_{name} s_{name} vdd 0 sg13g2_inv_1",
+                  f"xload_{name} 0 vdd co_{name} load_s_{name} load_co_{name} vdd 0 fa_slice"]
+        for node, probe in (("h", f"xdut_{name}.h"), ("hn", f"xdut_{name}.hn"), ("s", f"s_{name}"),
+                            ("co", f"co_{name}")):
+            lines.append(f".meas tran {name}_{node} find v({probe}) at=1p")
+            names.append(f"{name}_{node}")
+    lines += [".tran 1p 2p", ".end"]
+    values = simulate("\n".join(lines) + "\n", tmp_path, names)
+
+    highs, lows = [], []
+    for a, b, ci in states:
+        wanted = {"h": a ^ b, "hn": 1 - (a ^ b), "s": a ^ b ^ ci, "co": int(a + b + ci >= 2)}
+        for node, high in wanted.items():
+            found = values[f"x{a}{b}{ci}_{node}"]
+            assert (found > HALF) == bool(high), f"{node} is {found:.3f} V at A, B, CI = {a}{b}{ci}"
+            (highs if high else lows).append(found)
+    hand = 100 * (min(highs) - max(lows)) / VDD
+    assert bench["h_swing_pct"] == pytest.approx(hand, abs=SWING_TOLERANCE_PCT)
+
+
+# energy, from a slice stand-in whose supply current is known
+
+STAND_IN = """.subckt fa_slice A B CI S CO VDD VSS
+* 12 uA of leakage, and 20 fF switched to VDD while A is high and to VSS while A is low
+rleak VDD VSS 100k
+sup VDD q A VSS above
+sdown q VSS VSS A below
+cq q VSS 20f
+rh h VSS 1k
+rhn hn VDD 1k
+rs S VSS 1k
+rco CO VSS 1k
+.model above sw vt=0.9 vh=0.02 ron=1k roff=1e15
+.model below sw vt=-0.3 vh=0.02 ron=1k roff=1e15
+.ends
+"""
+
+
+def test_energy_from_a_known_current(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAND_IN + kit_inverter() + "\n")
+    setup = measure.Setup(ROOT / "benches" / "slice.sp", bench_header(tmp_path / "header.spice"), netlist,
+                          tmp_path / "run")
+    sequence = measure.energy_sequence()
+    energy = measure.slice_simulator(setup)([sequence], "energy")["energy"]["energy_fj"]
+
+    # VDD gives C VDD^2 on every rise of A, half to the capacitor and half to the switch
+    levels = [sequence.start[0]] + [vector[0] for vector in sequence.vectors]
+    rises = sum(after > before for before, after in zip(levels, levels[1:]))
+    assert rises > 2
+    hand = rises * 20e-15 * VDD ** 2 / len(sequence.vectors) * 1e15
+    assert energy == pytest.approx(hand, rel=0.01)
