@@ -70,9 +70,9 @@ this table.
      - Unit test naming the table entry of each specify delay
        (``tests/test_verilog.py``), and signoff's liberty check that every
        specify delay lies within its table
-     - Built, with carry_direct_x1's CI standing in for fa_slice's. Its 4.9 fF
-       picks the 1 fF column. fa_slice's CI takes its place once fa_slice
-       exists.
+     - Built. The specify delays take fa_slice's CI capacitance from the
+       typical Liberty (10.7 fF), and ``tests/test_verilog.py`` names the entry
+       of every specify delay of every cell.
    * - R5. Module I never switched in a bench
      - Every pattern step keeps A ^ B, so H never moves and slice_h_swing sees
        only static levels. A strong restorer in module I (A New Structural
@@ -100,10 +100,11 @@ this table.
        load carry_direct_x1.
      - carry_cell_mismatch on the carry_cell bench, and slice_mismatch on the
        slice bench
-     - carry_cell bench built and run in CI at tt and ss. Its mismatch misses
-       the limit (figures in the README), pending as
-       ``fastcarry:spec:carry_cell_mismatch``. The slice bench is pending as
-       ``fastcarry-plan:benches``.
+     - carry_cell and slice benches built and run in CI at tt and ss, each
+       with a driver and a load of its own cell. Both mismatches miss the
+       limit (figures in the README), pending as
+       ``fastcarry:spec:carry_cell_mismatch`` and
+       ``fastcarry:spec:slice_mismatch``.
    * - R7. Finger widths that hold no contact
      - Below 0.30 um, a finger whose width is an odd multiple of 5 nm is drawn
        with a 0.295 um contact window and gets no contact. Half of the 5 nm
@@ -186,7 +187,9 @@ this table.
        patterns that wait on AN or BN are the slowest four, and the spread
        misses the limit (figures in the README), pending as
        ``fastcarry:spec:carry_cell_spread`` until the sizing loop balances
-       them. fa_slice is pending as ``fastcarry-plan:fa_slice``.
+       them. fa_slice has the inverters for AN, AI and BN, its LVS passes, and
+       its four patterns that wait on AN or BN are again the slowest, pending
+       as ``fastcarry:spec:slice_spread``.
    * - R14. CI does not close on two cores
      - The 8-core stages summed to 42 minutes, and the Liberty stage alone
        reached 24 minutes on two cores (about 400 side-state sweeps of 49
@@ -265,8 +268,12 @@ case is run.
      - Every pass source of module I is driven inside the slice, by a second
        inverter for the passed operand (and for CI if module II passes it),
        so operand pins reach gates only.
-     - The slice bench with a weak operand driver, when fa_slice is built
-     - Not built yet. Pending as ``fastcarry-plan:operand_pass_sources``.
+     - LVS of fa_slice against a schematic in which A, B and CI drive gates
+       only, and the slice bench's sum delay
+     - Built. Module I passes AI and AN from the slice's own inverters, and
+       module II passes CIN and CIB, so no pin of fa_slice reaches a source or
+       drain. fa_slice's LVS passes. No bench drives the operands from a weak
+       driver, because no pin carries pass current.
    * - C2. Pattern delays start from skewed inputs
      - A and B reach the slice through one inverter but CI through a whole
        driver slice, so stepping the sources together lets CI arrive a carry
@@ -279,8 +286,10 @@ case is run.
        than 1 ps.
      - The carry_cell bench, whose tests feed it a source skewed past 1 ps
        that never aligns and must fail, and the slice bench, when built
-     - carry_cell bench built. It aligns every pattern in two or three passes.
-       The slice bench is pending as ``fastcarry-plan:pattern_crossings``.
+     - carry_cell and slice benches built. The slice bench's tests feed a
+       source jitter of 0.55 ps and 1.5 ps past the tolerance, which must fail,
+       and 0.45 ps, which must pass. Every pattern of fa_slice aligned in one or
+       two passes in CI (figures in the README).
    * - C3. fa_slice_m is never held to the matching limits
      - Bits 1, 3, 5 and 7 are fa_slice_m, whose carry wiring is redrawn, but
        only fa_slice is extracted and benched. A mirror slice with worse
@@ -356,9 +365,9 @@ fixed in the plan. The stand-in figures are the reviewer's, not the project's.
      - The carry_cell bench's tests (a source skewed past 1 ps that never
        aligns, and one that needs a fifth pass, must fail), and the slice
        bench when built
-     - carry_cell bench built. It aligns every pattern in two or three passes
-       at tt and ss. The slice bench is pending as
-       ``fastcarry-plan:pattern_crossings``.
+     - carry_cell and slice benches built. The carry_cell bench aligns every
+       pattern in two or three passes at tt and ss, and the slice bench in one
+       or two, counting the steps run as its first pass.
    * - D3. No margin in the 2-core budget
      - The 2-core column summed to exactly 60 minutes, and benching both
        slices with aligned crossings raises a candidate's events from 44 to

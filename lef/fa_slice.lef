@@ -21,14 +21,12 @@ MACRO fa_slice
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 1.82 1.77 2.02 4.03 ;
-        RECT 1.82 1.77 2.98 1.97 ;
-        RECT 1.82 3.795 6.58 3.995 ;
-        RECT 1.82 3.795 9.7 3.84 ;
-        RECT 2.78 1.725 2.98 2.015 ;
-        RECT 6.38 3.64 6.58 3.995 ;
-        RECT 6.38 3.64 9.7 3.84 ;
-        RECT 9.5 3.595 9.7 3.885 ;
+        RECT 1.82 1.895 2.02 4.18 ;
+        RECT 1.82 3.98 7.06 4.18 ;
+        RECT 1.82 3.98 9.22 4.01 ;
+        RECT 6.86 3.81 7.06 4.18 ;
+        RECT 6.86 3.81 9.22 4.01 ;
+        RECT 9.02 3.765 9.22 4.055 ;
     END
   END B
   PIN CI
@@ -36,12 +34,8 @@ MACRO fa_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.38 0.65 0.58 1.505 ;
-        RECT 0.38 0.65 0.82 0.85 ;
-        RECT 0.38 0.65 1.06 0.715 ;
-        RECT 0.62 0.515 0.82 0.85 ;
-        RECT 0.62 0.515 1.06 0.715 ;
-        RECT 0.86 0 1.06 0.715 ;
+        RECT 0.86 0 1.06 0.6 ;
+        RECT 0.86 0.105 1.3 0.305 ;
     END
   END CI
   PIN S
@@ -59,12 +53,8 @@ MACRO fa_slice
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.86 1.09 1.06 4.32 ;
-        RECT 0.86 1.09 1.3 1.29 ;
-        RECT 0.86 1.09 1.54 1.125 ;
-        RECT 1.1 0.925 1.3 1.29 ;
-        RECT 1.1 0.925 1.54 1.125 ;
-        RECT 1.34 0.365 1.54 1.125 ;
+        RECT 0.86 3.72 1.06 4.32 ;
+        RECT 0.86 3.795 1.3 3.995 ;
     END
   END CO
   PIN VDD
@@ -295,11 +285,11 @@ MACRO fa_slice
       RECT 8.065 1.605 8.255 1.795 ;
       RECT 9.025 1.605 9.215 1.795 ;
       RECT 9.025 2.795 9.215 2.985 ;
-      RECT 9.985 2.16 10.175 2.35 ;
+      RECT 9.985 1.945 10.175 2.135 ;
       RECT 10.035 0.495 10.225 0.685 ;
       RECT 10.465 0.93 10.655 1.12 ;
       RECT 10.945 0.925 11.135 1.115 ;
-      RECT 10.945 2.57 11.135 2.76 ;
+      RECT 10.945 2.625 11.135 2.815 ;
       RECT 11.425 0.93 11.615 1.12 ;
       RECT 11.565 2.795 11.755 2.985 ;
       RECT 12.075 0.495 12.265 0.685 ;
@@ -313,7 +303,7 @@ MACRO fa_slice
       RECT 14.37 1.095 14.56 1.285 ;
       RECT 14.74 2.795 14.93 2.985 ;
       RECT 15.25 3.305 15.44 3.495 ;
-      RECT 15.265 1.945 15.455 2.135 ;
+      RECT 15.265 2.115 15.455 2.305 ;
       RECT 15.76 3.285 15.95 3.475 ;
       RECT 16.225 1.945 16.415 2.135 ;
       RECT 16.27 1.095 16.46 1.285 ;
@@ -321,78 +311,74 @@ MACRO fa_slice
       RECT 16.705 1.265 16.895 1.455 ;
       RECT 17.15 3.135 17.34 3.325 ;
     LAYER Metal2 ;
+      RECT 0.38 0.705 0.58 4.04 ;
       RECT 1.34 2.405 1.54 2.695 ;
-      RECT 1.34 2.45 2.5 2.65 ;
-      RECT 1.34 2.45 2.98 2.48 ;
+      RECT 1.34 2.45 2.98 2.65 ;
       RECT 1.685 3.085 1.885 3.375 ;
       RECT 1.685 3.13 5.86 3.33 ;
+      RECT 1.82 1.43 2.02 2.185 ;
+      RECT 1.82 1.43 2.98 1.63 ;
+      RECT 2.06 0.105 2.26 0.995 ;
+      RECT 2.06 0.105 5.62 0.305 ;
       RECT 2.3 2.19 2.5 2.915 ;
-      RECT 2.3 2.28 2.98 2.48 ;
-      RECT 2.78 1.17 2.98 2.015 ;
-      RECT 2.78 2.235 2.98 2.525 ;
+      RECT 2.78 1.17 2.98 1.895 ;
+      RECT 2.78 2.235 2.98 2.65 ;
       RECT 3.075 0.535 3.275 0.825 ;
       RECT 3.075 0.58 5.085 0.78 ;
       RECT 3.26 1.89 3.46 2.615 ;
       RECT 3.26 2.28 4.42 2.48 ;
       RECT 3.74 1.34 3.94 2.065 ;
-      RECT 4.22 1.725 4.42 2.48 ;
+      RECT 4.22 1.94 4.42 2.48 ;
+      RECT 4.22 1.94 4.66 2.14 ;
       RECT 4.235 3.085 4.435 3.375 ;
       RECT 4.375 1.045 4.575 1.335 ;
       RECT 4.375 1.09 5.86 1.29 ;
+      RECT 4.46 1.555 4.66 2.14 ;
       RECT 4.885 0.535 5.085 0.825 ;
+      RECT 4.94 1.555 5.14 2.31 ;
+      RECT 4.94 1.89 5.38 2.31 ;
       RECT 5.18 1.89 5.38 2.615 ;
-      RECT 5.18 2.11 5.62 2.355 ;
-      RECT 5.18 2.11 6.1 2.31 ;
-      RECT 5.18 2.11 6.82 2.14 ;
-      RECT 5.42 0.365 5.62 0.655 ;
-      RECT 5.42 0.41 6.1 0.61 ;
-      RECT 5.42 0.58 6.34 0.61 ;
+      RECT 5.42 0.105 5.62 0.78 ;
+      RECT 5.42 0.58 6.34 0.78 ;
       RECT 5.66 1.045 5.86 1.335 ;
       RECT 5.66 3.085 5.86 3.375 ;
-      RECT 5.9 0.41 6.1 0.78 ;
-      RECT 5.9 0.58 6.34 0.78 ;
-      RECT 5.9 1.94 6.1 2.31 ;
-      RECT 5.9 1.94 6.82 2.14 ;
       RECT 6.14 0.58 6.34 1.705 ;
-      RECT 6.62 1.24 6.82 2.14 ;
-      RECT 6.62 1.24 7.3 1.44 ;
-      RECT 6.62 1.24 7.54 1.29 ;
-      RECT 6.86 1.09 7.3 1.44 ;
-      RECT 6.86 1.09 7.54 1.29 ;
-      RECT 7.1 0.825 7.3 1.55 ;
-      RECT 7.1 0.825 7.54 1.29 ;
+      RECT 6.86 1.385 7.06 1.675 ;
+      RECT 6.86 1.385 7.3 1.63 ;
+      RECT 6.86 2.235 7.3 2.525 ;
+      RECT 7.1 0.825 7.3 1.63 ;
       RECT 7.1 2.02 7.3 2.745 ;
       RECT 7.18 3.425 7.38 3.715 ;
       RECT 7.18 3.47 7.89 3.67 ;
       RECT 7.18 3.47 8.005 3.5 ;
-      RECT 7.34 0.105 7.54 1.29 ;
-      RECT 7.34 0.105 12.1 0.305 ;
-      RECT 7.34 0.24 13.06 0.305 ;
       RECT 7.55 2.745 7.75 3.035 ;
       RECT 7.55 2.79 7.89 3.035 ;
       RECT 7.55 2.98 8.005 3.035 ;
       RECT 7.69 2.745 7.75 3.67 ;
       RECT 7.69 2.79 7.89 3.67 ;
       RECT 7.69 2.98 8.005 3.5 ;
-      RECT 8.06 0.875 8.26 2.065 ;
-      RECT 8.78 1.555 9.22 1.845 ;
-      RECT 9.02 1.34 9.22 2.065 ;
-      RECT 9.02 2.53 9.22 3.255 ;
-      RECT 9.02 2.53 9.7 2.99 ;
-      RECT 9.26 2.28 9.7 2.99 ;
-      RECT 9.26 2.28 10.18 2.48 ;
-      RECT 9.5 2.28 9.7 3.885 ;
-      RECT 9.98 1.89 10.18 2.615 ;
-      RECT 10.03 0.105 10.23 0.735 ;
-      RECT 10.03 0.105 12.1 0.44 ;
+      RECT 8.06 0.24 8.26 2.065 ;
+      RECT 8.06 0.24 9.46 0.44 ;
+      RECT 8.54 2.11 8.74 3.525 ;
+      RECT 8.54 2.11 8.98 2.31 ;
+      RECT 8.78 0.705 8.98 2.31 ;
+      RECT 8.78 1.34 9.22 2.065 ;
+      RECT 9.02 2.53 9.22 4.055 ;
+      RECT 9.02 2.53 9.46 2.99 ;
+      RECT 9.02 2.53 9.7 2.65 ;
+      RECT 9.26 0.24 9.46 0.995 ;
+      RECT 9.26 2.45 9.46 2.99 ;
+      RECT 9.26 2.45 9.7 2.65 ;
+      RECT 9.5 1.94 9.7 2.65 ;
+      RECT 9.5 1.94 10.18 2.14 ;
+      RECT 9.98 1.68 10.18 2.405 ;
+      RECT 10.03 0.24 10.23 0.735 ;
       RECT 10.03 0.24 13.06 0.44 ;
-      RECT 10.22 1.09 10.42 1.675 ;
-      RECT 10.22 1.09 10.66 1.385 ;
-      RECT 10.46 0.66 10.66 1.385 ;
-      RECT 10.7 2.235 10.9 2.765 ;
-      RECT 10.7 2.305 11.14 2.765 ;
+      RECT 10.22 1.09 10.66 1.46 ;
+      RECT 10.46 0.66 10.66 2.355 ;
+      RECT 10.46 1.6 10.9 2.14 ;
       RECT 10.94 0.66 11.14 1.385 ;
-      RECT 10.94 2.305 11.14 3.03 ;
+      RECT 10.94 2.36 11.14 3.525 ;
       RECT 11.42 0.66 11.62 1.385 ;
       RECT 11.56 1.94 11.76 3.035 ;
       RECT 11.56 1.94 11.875 2.14 ;
@@ -400,9 +386,7 @@ MACRO fa_slice
       RECT 11.675 1.77 11.76 3.035 ;
       RECT 11.675 1.77 11.875 2.14 ;
       RECT 11.675 1.77 12.385 1.97 ;
-      RECT 11.9 0.105 12.1 0.95 ;
-      RECT 11.9 0.24 12.27 0.95 ;
-      RECT 11.9 0.75 12.82 0.95 ;
+      RECT 12.07 0.24 12.27 0.735 ;
       RECT 12.07 3.085 12.27 3.375 ;
       RECT 12.07 3.13 12.385 3.375 ;
       RECT 12.07 3.3 12.5 3.375 ;
@@ -414,15 +398,15 @@ MACRO fa_slice
       RECT 12.3 3.13 12.385 3.67 ;
       RECT 12.3 3.3 12.5 3.67 ;
       RECT 12.3 3.47 13.15 3.67 ;
-      RECT 12.62 0.75 12.82 1.8 ;
-      RECT 12.62 1.34 13.06 1.8 ;
-      RECT 12.86 0.24 13.06 0.735 ;
-      RECT 12.86 0.445 13.15 0.735 ;
+      RECT 12.86 0.24 13.06 0.69 ;
+      RECT 12.86 0.445 13.15 0.69 ;
       RECT 12.86 1.34 13.06 2.065 ;
+      RECT 12.95 0.24 13.06 0.735 ;
+      RECT 12.95 0.445 13.15 0.735 ;
       RECT 12.95 3.425 13.15 3.715 ;
       RECT 13.715 3.255 13.915 3.545 ;
       RECT 13.715 3.3 15.445 3.5 ;
-      RECT 13.82 0.365 14.02 2.48 ;
+      RECT 13.82 0.195 14.02 2.48 ;
       RECT 13.82 2.28 14.5 2.48 ;
       RECT 14.3 2.02 14.5 2.745 ;
       RECT 14.365 1.045 14.565 1.335 ;
@@ -430,9 +414,7 @@ MACRO fa_slice
       RECT 14.735 2.745 14.935 3.035 ;
       RECT 14.735 2.79 16.465 2.99 ;
       RECT 15.245 3.255 15.445 3.545 ;
-      RECT 15.26 1.68 15.46 2.405 ;
-      RECT 15.26 1.68 15.7 2.14 ;
-      RECT 15.5 1.555 15.7 2.14 ;
+      RECT 15.26 1.85 15.46 2.575 ;
       RECT 15.755 3.235 15.955 3.525 ;
       RECT 15.755 3.28 17.345 3.48 ;
       RECT 16.22 1.555 16.42 2.405 ;
@@ -441,79 +423,75 @@ MACRO fa_slice
       RECT 16.7 1 16.9 3.035 ;
       RECT 17.145 3.085 17.345 3.48 ;
     LAYER Via2 ;
-      RECT 0.385 1.265 0.575 1.455 ;
-      RECT 1.345 0.415 1.535 0.605 ;
+      RECT 0.385 0.755 0.575 0.945 ;
+      RECT 0.385 3.8 0.575 3.99 ;
+      RECT 0.865 0.245 1.055 0.435 ;
+      RECT 0.865 3.8 1.055 3.99 ;
       RECT 1.345 2.455 1.535 2.645 ;
-      RECT 2.785 1.775 2.975 1.965 ;
+      RECT 1.825 1.945 2.015 2.135 ;
+      RECT 2.065 0.755 2.255 0.945 ;
       RECT 2.785 2.285 2.975 2.475 ;
-      RECT 3.745 1.435 3.935 1.625 ;
-      RECT 4.225 1.775 4.415 1.965 ;
-      RECT 5.425 0.415 5.615 0.605 ;
-      RECT 7.105 2.285 7.295 2.475 ;
-      RECT 8.065 0.925 8.255 1.115 ;
-      RECT 8.785 1.605 8.975 1.795 ;
-      RECT 9.505 3.645 9.695 3.835 ;
-      RECT 10.225 1.435 10.415 1.625 ;
-      RECT 10.705 2.285 10.895 2.475 ;
+      RECT 3.745 1.605 3.935 1.795 ;
+      RECT 4.465 1.605 4.655 1.795 ;
+      RECT 4.945 1.605 5.135 1.795 ;
+      RECT 6.865 1.435 7.055 1.625 ;
+      RECT 6.865 2.285 7.055 2.475 ;
+      RECT 8.545 3.285 8.735 3.475 ;
+      RECT 8.785 0.755 8.975 0.945 ;
+      RECT 9.025 3.815 9.215 4.005 ;
+      RECT 9.265 0.755 9.455 0.945 ;
+      RECT 10.465 2.115 10.655 2.305 ;
       RECT 10.945 0.755 11.135 0.945 ;
+      RECT 10.945 3.285 11.135 3.475 ;
       RECT 11.425 1.095 11.615 1.285 ;
-      RECT 13.825 0.415 14.015 0.605 ;
-      RECT 15.505 1.605 15.695 1.795 ;
+      RECT 12.865 1.605 13.055 1.795 ;
+      RECT 13.825 0.245 14.015 0.435 ;
+      RECT 15.265 2.115 15.455 2.305 ;
       RECT 16.225 1.605 16.415 1.795 ;
       RECT 16.705 2.795 16.895 2.985 ;
     LAYER Metal3 ;
-      RECT 0.38 1.215 0.58 1.505 ;
-      RECT 0.38 1.26 3.46 1.46 ;
-      RECT 0.38 1.43 3.94 1.46 ;
-      RECT 1.34 0.365 1.54 0.655 ;
-      RECT 1.34 0.41 5.62 0.61 ;
-      RECT 2.54 0.925 3.46 1.46 ;
-      RECT 2.54 0.925 6.1 1.125 ;
-      RECT 2.54 0.925 7.06 0.95 ;
+      RECT 0.38 0.705 0.58 0.995 ;
+      RECT 0.38 0.75 2.26 0.95 ;
+      RECT 0.38 3.75 0.58 4.04 ;
+      RECT 0.38 3.795 1.06 3.995 ;
+      RECT 0.86 0.195 1.06 0.485 ;
+      RECT 0.86 0.24 14.02 0.44 ;
+      RECT 0.86 3.75 1.06 4.04 ;
+      RECT 2.06 0.705 2.26 0.995 ;
+      RECT 2.54 0.24 2.74 1.8 ;
+      RECT 2.54 1.6 3.94 1.8 ;
       RECT 2.78 2.235 2.98 2.525 ;
-      RECT 2.78 2.28 7.3 2.48 ;
-      RECT 3.26 0.925 3.46 1.63 ;
-      RECT 3.26 1.43 3.94 1.63 ;
-      RECT 3.74 1.385 3.94 1.675 ;
-      RECT 4.22 1.725 4.42 2.015 ;
-      RECT 4.22 1.77 5.14 1.97 ;
-      RECT 4.94 1.43 5.14 1.97 ;
+      RECT 2.78 2.28 7.06 2.48 ;
+      RECT 3.74 1.555 3.94 1.845 ;
+      RECT 4.46 0.925 4.66 1.845 ;
+      RECT 4.46 0.925 6.1 1.125 ;
+      RECT 4.46 0.925 7.06 0.95 ;
+      RECT 4.94 1.43 5.14 1.845 ;
       RECT 4.94 1.43 6.1 1.63 ;
-      RECT 5.42 0.365 5.62 0.655 ;
+      RECT 4.94 1.6 13.06 1.63 ;
       RECT 5.9 0.75 6.1 1.125 ;
       RECT 5.9 0.75 7.06 0.95 ;
-      RECT 5.9 0.75 7.78 0.85 ;
-      RECT 5.9 1.43 6.1 1.945 ;
-      RECT 5.9 1.745 6.58 1.945 ;
-      RECT 5.9 1.745 8.98 1.8 ;
-      RECT 6.38 1.6 6.58 1.945 ;
-      RECT 6.38 1.6 8.98 1.8 ;
+      RECT 5.9 0.75 8.98 0.85 ;
+      RECT 5.9 1.43 6.1 1.8 ;
+      RECT 5.9 1.6 13.06 1.8 ;
       RECT 6.86 0.65 7.06 0.95 ;
-      RECT 6.86 0.65 7.78 0.85 ;
-      RECT 7.1 2.235 7.3 2.525 ;
-      RECT 7.58 0.41 7.78 0.85 ;
-      RECT 7.58 0.41 9.94 0.61 ;
-      RECT 7.82 1.6 8.98 2.14 ;
-      RECT 8.06 0.875 8.26 1.165 ;
-      RECT 8.06 0.92 10.42 1.12 ;
-      RECT 8.78 1.555 8.98 2.48 ;
-      RECT 8.78 2.28 10.9 2.48 ;
-      RECT 9.74 0.105 9.94 0.61 ;
-      RECT 9.74 0.105 14.26 0.305 ;
-      RECT 10.22 0.515 10.42 1.12 ;
-      RECT 10.22 0.515 11.14 0.715 ;
-      RECT 10.22 1.385 10.42 1.675 ;
-      RECT 10.22 1.43 10.9 1.63 ;
-      RECT 10.22 1.6 15.7 1.63 ;
-      RECT 10.7 1.43 10.9 1.8 ;
-      RECT 10.7 1.6 15.7 1.8 ;
-      RECT 10.7 2.235 10.9 2.525 ;
-      RECT 10.94 0.515 11.14 0.995 ;
+      RECT 6.86 0.65 8.98 0.85 ;
+      RECT 6.86 1.385 7.06 1.8 ;
+      RECT 6.86 2.235 7.06 2.525 ;
+      RECT 8.54 3.235 8.74 3.525 ;
+      RECT 8.54 3.28 11.14 3.48 ;
+      RECT 8.78 0.65 8.98 0.995 ;
+      RECT 9.26 0.705 9.46 0.995 ;
+      RECT 9.26 0.75 11.14 0.95 ;
+      RECT 10.46 2.065 10.66 2.355 ;
+      RECT 10.46 2.11 15.46 2.31 ;
+      RECT 10.94 0.705 11.14 0.995 ;
+      RECT 10.94 3.235 11.14 3.525 ;
       RECT 11.42 1.045 11.62 1.335 ;
       RECT 11.42 1.09 16.42 1.29 ;
-      RECT 13.82 0.105 14.02 0.655 ;
-      RECT 13.82 0.105 14.26 0.61 ;
-      RECT 15.5 1.555 15.7 1.845 ;
+      RECT 12.86 1.555 13.06 1.845 ;
+      RECT 13.82 0.195 14.02 0.485 ;
+      RECT 15.26 2.065 15.46 2.355 ;
       RECT 16.22 1.09 16.42 1.845 ;
   END
 END fa_slice

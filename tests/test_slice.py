@@ -122,3 +122,24 @@ def test_pin_outside_the_slice_fails(template):
         "A": 1.44, "B": 1.92, "S": 200.0}))
     with pytest.raises(rowcell.LayoutError, match="pin column"):
         slice.draw(cell, far, _modules())
+
+
+def _boxes(*boxes):
+    region = db.Region()
+    for left, bottom, right, top in boxes:
+        region.insert(db.DBox(left, bottom, right, top).to_itype(0.001))
+    return region
+
+
+def test_neck_between_pieces_of_one_net_fails():
+    # two 0.2 um wires that meet corner to corner over 0.005 um leave a neck under the width,
+    # and the same wires joined by a 0.2 um bar do not
+    assert slice.metal_faults(_boxes((0, 0, 0.2, 1), (0, 1, 0.2, 2)), 0.2, 0.21) == []
+    assert slice.metal_faults(_boxes((0, 0, 0.2, 1), (0.005, 0.8, 1.0, 1.0), (0.195, 1.0, 0.395, 2)),
+                              0.2, 0.21) == []
+    assert slice.metal_faults(_boxes((0, 0, 0.2, 1), (0.195, 1, 0.395, 2)), 0.2, 0.21)
+
+
+def test_pieces_just_under_the_spacing_fail():
+    assert slice.metal_faults(_boxes((0, 0, 0.2, 1), (0.41, 0, 0.61, 1)), 0.2, 0.21) == []
+    assert slice.metal_faults(_boxes((0, 0, 0.2, 1), (0.405, 0, 0.605, 1)), 0.2, 0.21)

@@ -125,6 +125,9 @@ class Router:
         # by the margin and is led by the distance to the box around its goals
         self.window_margin = window
         self.window = None
+        # with solid joins, a fixed shape of the net itself must be a spacing away or overlap by a
+        # full wire width both ways, because a nearer piece of one net merges with a narrow neck
+        self.solid_joins = False
 
     @property
     def shapes(self):
@@ -186,16 +189,22 @@ class Router:
         if blocked is None:
             blocked = False
             buckets = self.fixed_index[layer]
+            width = self.rules.width.get(layer, 0.0) - 1e-6
             for key in keys:
                 for shape in buckets.get(key, ()):
-                    if shape.net == net and not cut:
+                    if shape.net == net and not cut and not self.solid_joins:
                         continue
                     other = shape.box
                     dx = max(0.0, other.left - right, left - other.right)
                     dy = max(0.0, other.bottom - top, bottom - other.top)
-                    if dx < space and dy < space and dx * dx + dy * dy < space * space:
-                        blocked = True
-                        break
+                    if dx >= space or dy >= space or dx * dx + dy * dy >= space * space:
+                        continue
+                    if shape.net == net and not cut and \
+                            min(right, other.right) - max(left, other.left) >= width and \
+                            min(top, other.top) - max(bottom, other.bottom) >= width:
+                        continue
+                    blocked = True
+                    break
                 if blocked:
                     break
             self.fixed_found[found] = blocked

@@ -265,6 +265,7 @@ class Slice:
         ys = sorted(set(self.modules[0].plan.ys) | tracks)
         def join(order):
             router = Router(sorted(xs), ys, router_rules, bounds, layers=(M2, M3), window=WINDOW)
+            router.solid_joins = True
             for wiring, offset in zip(self.modules, self.offsets):
                 for net, box in wiring.router.shapes[M2]:
                     router.add(net, M2, Box(snap(box.left + offset), box.bottom, snap(box.right + offset), box.top),
@@ -449,6 +450,14 @@ class Slice:
             top.shapes(layer(f"{name}.text")).insert(db.DText(net, db.DTrans(x, y)))
         top.shapes(layer("prBoundary.boundary")).insert(db.DBox(0, 0, width, height))
 
+        # the joined metal is checked for width and spacing here, so that a neck where two pieces
+        # of one net meet fails the drawing rather than the sign-off
+        for name, (width, space) in {M1: (rules["M1_a"], rules["M1_b"]), M2: (rules["Mn_a"], rules["Mn_b"]),
+                                     M3: (rules["Mn_a"], rules["Mn_b"])}.items():
+            if faults := metal_faults(db.Region(top.shapes(layer(f"{name}.drawing"))), width, space):
+                x, y = faults[0]
+                raise LayoutError(f"{self.cell.name}: {name} under its width or spacing near ({x:.3f}, {y:.3f}) um")
+
         limits = {M1: rules["M1_d"], M2: rules["Mn_d"], M3: rules["Mn_d"]}
         for (name, net), region in merged.items():
             for polygon in region.each():
@@ -456,6 +465,13 @@ class Slice:
                     raise LayoutError(f"{self.cell.name}: a piece of {net} on {name} is under the kit's "
                                       f"minimum area")
         return layout
+
+
+def metal_faults(region, width, space):
+    """Centres in um of every place where merged metal is narrower or closer than the kit allows."""
+    merged = region.merged()
+    found = [*merged.width_check(round(width / DBU)).each(), *merged.space_check(round(space / DBU)).each()]
+    return [(edge.bbox().center().x * DBU, edge.bbox().center().y * DBU) for edge in found]
 
 
 def fill(router, limits):
