@@ -57,7 +57,12 @@ Each transient stops after 10 ps, the ramp, 600 ps and 40 ps for every fF of
 load, with a largest step of a two-hundredth of that. Every output must end
 within 5% of its rail. A run whose outputs have not settled is run again with
 twice the 600 ps, up to three runs (600, 1200 and 2400 ps), because the A to S
-path of fa_slice takes about 625 ps at ss even at 1 fF.
+path of fa_slice takes about 625 ps at ss even at 1 fF. The supply current must
+have settled too, because its value at the end stands for leakage over the
+whole run. Where its move over the last tenth of the run, taken over the whole
+run, exceeds 5% of the edge's energy and 0.1 fJ, the run counts as unsettled.
+In fa_slice, H and HN still drew 26 to 44 uA at ss when S had settled, and the
+A to S energy came out a third low until this rule was added.
 
 Other figures
 -------------

@@ -86,8 +86,15 @@ this table.
        the pass width, and slice_sum_delay limits the sum delay to 500 ps.
      - slice_sum_delay and slice_h_swing, and a loop test in which an
        oversized restorer must be rejected
-     - Not built yet. Pending as ``fastcarry-plan:fa_slice``,
-       ``fastcarry-plan:benches`` and ``fastcarry-plan:loop``.
+     - The slice bench is built and steps A alone and B alone in every side
+       state at tt and ss. In the CI run of 103a3da the swing was 99.99% at tt
+       and 99.80% at ss, and the sum delay 395.1 ps at tt and 654.7 ps at ss,
+       which misses the limit and is pending as
+       ``fastcarry:spec:slice_sum_delay``. fa_slice's restorers are 0.30 um
+       against 0.42 um pass devices. With restorers 16 times the pass width
+       (``tests/cases/slice/strong_restorer``) H does not settle and the bench
+       fails (``tests/test_slice_restorer.py``). The loop test is pending as
+       ``fastcarry-plan:loop``.
    * - R6. Carry measured at the wrong slew
      - CI was driven by a 329 ps ramp, but a slice's CO has about 60 ps slew
        at tt and 90 ps at ss. On a stand-in carry gate the skew moved from
@@ -391,3 +398,75 @@ fixed in the plan. The stand-in figures are the reviewer's, not the project's.
      - A loop test that changes a weight (all hits) and then the measurement
        source (all misses)
      - Not built yet. Pending as ``fastcarry-plan:cache_key``.
+
+Review of the slice generator
+-----------------------------
+
+fa_slice changed the generator's architecture. A flat routing of its 40
+devices on Metal1 and Metal2 left nine nets in conflict after 12 passes and
+about 3.5 minutes at both 3.78 and 4.32 um, so each module is now routed on its
+own and the modules are joined on Metal2 and Metal3 (Full-adder slice, Layout).
+The cases below were found while drawing fa_slice and checking it with
+``signoff run --only drc,lvs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1. A gap grown for a contact comes too close to its gate
+     - The slice's rows start 0.38 um from the rails, and the module grid
+       had no row inside the contact range of a 0.42 um finger. The gap was
+       grown past the finger for a contact and came closer to the next gate
+       than Gat.d allows (26 errors).
+     - high
+     - Every finger has a routing row through its middle, so its contacts
+       need no grown gap.
+     - drc of fa_slice at 4.32 and 4.80 um
+     - Fixed. Both pass.
+   * - G2. A landing on a module pin is boxed in under the least Metal2 area
+     - A via from a module pin straight up to Metal3 leaves a Metal2 landing
+       of 0.058 um2, and the module's own Metal2 can leave no room to lengthen
+       it (a landing of H stopped at 0.103 um2).
+     - high
+     - Each landing carries a bar of the least area by itself, upright or
+       across and clear of the other nets' pins, wherever the module leaves
+       room. A landing that still falls short is lengthened or patched after
+       routing, and the drawing fails when neither fits.
+     - drc of fa_slice, and the area check of the drawing
+     - Fixed. Both pitches pass.
+   * - G3. A joining wire meets a module wire of its own net with a neck
+     - The joining router took a module's Metal2 of the same net as free, so
+       a landing of CI came 0.175 um from the module's CI. The two merged with
+       a neck of 0.075 um, and the first CI run failed M2.a at 4.80 um.
+     - high
+     - A module's Metal2 of the same net must lie a spacing away from a
+       joining wire or overlap it by a full width both ways. The drawing also
+       checks the width and spacing of its joined metal and fails on a fault.
+     - ``tests/test_slice.py`` (a neck and a gap just under the spacing must
+       fail), and drc of fa_slice at both pitches in CI
+     - Fixed. The drawing's own check, applied to the layout of the failed
+       run, reported the same place.
+   * - G4. fa_slice does not route at 3.84 um
+     - At the least pitch, eight nets cross the xor module on nine Metal3
+       tracks, and the pins and the carry column crowd the left end. Joining
+       leaves up to six nets in conflict after 24 passes and four net orders.
+     - medium
+     - None yet. The pins and carry column could move to the slice ends, or
+       the modules could be reordered, at some cost in width.
+     - ``make pitches`` draws 4.80 um only
+     - Open. Pending as ``fastcarry-plan:pitch_3p84``.
+   * - G5. Drawing takes tens of seconds, not seconds
+     - The modules route in parallel in about 7 s, but joining them takes
+       10 to 20 s, mostly in spacing checks of the Python router.
+     - medium
+     - The column orders now come from the Euler-trail search in
+       milliseconds, and fixed shapes are checked once and kept. Joining is
+       still the slowest step.
+     - The drawing time printed by ``make cells``
+     - Open. Pending as ``fastcarry-plan:generator_speed``.

@@ -13,13 +13,14 @@ image fa_slice_m) stack by abutment into an 8-bit column (column8), and row
 cells sit on the kit's CoreSite, where they abut sg13g2_stdcell cells in the
 same row. Every cell is measured beside the nearest kit cell.
 
-The row cells aoi21_x1, oai21_x1 and carry_direct_x1 are built. They pass the
-drc, lvs, pex, lef, original, abutment, logic, liberty and arcs items of
-``signoff run``, have Liberty at tt and ss from the project's own
-characteriser and Verilog with specify delays, and are placed and routed in
-the block adder_rows. The carry_cell bench measures carry_direct_x1 in a ripple
-chain. Every other part of the plan stands on the pending list
-(``signoff/pending``).
+The slice fa_slice and the row cells aoi21_x1, oai21_x1 and carry_direct_x1
+are built. They pass the drc, lvs, pex, lef, original, logic, liberty and arcs
+items of ``signoff run`` (the row cells abutment too), and have Liberty at tt
+and ss from the project's own characteriser and Verilog with specify delays.
+The row cells are placed and routed in the block adder_rows. The slice bench
+measures fa_slice between a driver and a load slice, and the carry_cell bench
+measures carry_direct_x1 in a ripple chain. Every other part of the plan stands
+on the pending list (``signoff/pending``).
 
 .. toctree::
    :maxdepth: 2

@@ -27,6 +27,11 @@ SUPPLIES = ("VDD", "VSS")
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 LEAD = 10e-12
 SETTLE = 600e-12
+# the supply current is settled when its move over the last tenth of a run, taken over the whole
+# run, is at most this share of the edge's energy or this energy in J
+SUPPLY_LOOKBACK = 0.1
+SUPPLY_SETTLED = 0.05
+SUPPLY_FLOOR = 0.1e-15
 SETTLE_PER_FARAD = 40e-12 / 1e-15
 # a deck whose outputs have not settled runs again with twice the settling time, up to this many runs
 SETTLE_RUNS = 3
@@ -401,9 +406,11 @@ def transient_deck(cell, corner, cases, settings, pdk_root, title, settle=SETTLE
                         names.append(f"{name}_{mark}")
             lines.append(f"meas tran qdd_{tag} integ i(vvdd_{number}) from={LEAD:.6g} to={end:.6g}")
             lines.append(f"meas tran idd_{tag} find i(vvdd_{number}) at={end:.6g}")
+            lines.append(f"meas tran iddearly_{tag} find i(vvdd_{number}) "
+                         f"at={end - SUPPLY_LOOKBACK * (end - LEAD):.6g}")
             lines.append(f"meas tran qin_{tag} integ i(vin_{number}) from={LEAD:.6g} to={end:.6g}")
             lines.append(f"meas tran iin_{tag} find i(vin_{number}) at={end:.6g}")
-            names += [f"qdd_{tag}", f"idd_{tag}", f"qin_{tag}", f"iin_{tag}"]
+            names += [f"qdd_{tag}", f"idd_{tag}", f"iddearly_{tag}", f"qin_{tag}", f"iin_{tag}"]
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -448,7 +455,16 @@ def results(text, names, cell, corner, cases, settings, where, settle=SETTLE):
                 delays[output] = figures[f"t50_{mark}"] - (LEAD + slew / (SLEW_HIGH - SLEW_LOW) / 2)
                 slews[output] = abs(figures[f"t80_{mark}"] - figures[f"t20_{mark}"])
                 rising += after
-        supplied = -(figures[f"qdd_{tag}"] - figures[f"idd_{tag}"] * window)
+        # the current at the end stands for leakage over the whole run, so it must have stopped
+        # falling: internal nodes such as H of fa_slice can still be drawing current after the
+        # outputs have settled
+        late, early = figures[f"idd_{tag}"], figures[f"iddearly_{tag}"]
+        supplied = -(figures[f"qdd_{tag}"] - late * window)
+        error = abs(late - early) * window * vdd
+        if error > max(SUPPLY_SETTLED * abs(vdd * supplied), SUPPLY_FLOOR):
+            raise Unsettled(f"{where}: the supply current of case {case.label} still moves from "
+                            f"{-early * 1e6:.4g} to {-late * 1e6:.4g} uA near the end of the run at slew "
+                            f"{slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, so it has not settled")
         # an edge that switches two outputs shares its energy between them, so that a power tool that adds
         # up the tables of both outputs counts it once
         energy = (vdd * supplied - rising * load * vdd ** 2) / max(1, len(delays))

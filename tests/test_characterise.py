@@ -289,7 +289,7 @@ def test_figures_from_a_run(corners):
     settings = [(60e-12, 10e-15)]
     _, names = char.transient_deck(cell, corner, [case], settings, "/kit", "t")
     stop, step = char.span(*settings[0])
-    values = {"vend": 1.19, "t50": 200e-12, "t20": 150e-12, "t80": 260e-12, "qdd": -20e-15, "idd": -1e-9,
+    values = {"vend": 1.19, "t50": 200e-12, "t20": 150e-12, "t80": 260e-12, "qdd": -20e-15, "idd": -1e-9, "iddearly": -1e-9,
               "qin": 3e-15, "iin": 0.0}
     found = char.results(log_for(names, values), names, cell, corner, [case], settings, "here")[0, 0]
     # ramp of 100 ps from 10 ps: its middle is at 60 ps
@@ -300,11 +300,34 @@ def test_figures_from_a_run(corners):
     assert found.charge == pytest.approx(-3e-15)
 
 
+@pytest.mark.parametrize("move, settled", [(0.0, True), (0.99, True), (1.01, False), (1000.0, False)])
+def test_supply_current_must_settle(corners, move, settled):
+    # move is the current's move over the last tenth of the run, in parts of the 5% of the edge's
+    # energy that it may account for over the whole run
+    cell, corner = aoi21(), corners["tt"]
+    case = next(arc for arc in char.arcs(cell) if arc.pin == "A1").cases[1]
+    settings = [(60e-12, 10e-15)]
+    _, names = char.transient_deck(cell, corner, [case], settings, "/kit", "t")
+    stop, step = char.span(*settings[0])
+    window = stop - step / 2 - 10e-12
+    late = -1e-9
+    energy = 1.2 * (20e-15 - 1e-9 * window)
+    early = late - move * 0.05 * energy / (window * 1.2)
+    values = {"vend": 1.19, "t50": 200e-12, "t20": 150e-12, "t80": 260e-12, "qdd": -20e-15, "idd": late,
+              "iddearly": early, "qin": 3e-15, "iin": 0.0}
+    if settled:
+        char.results(log_for(names, values), names, cell, corner, [case], settings, "here")
+    else:
+        with pytest.raises(char.Unsettled, match="supply current"):
+            char.results(log_for(names, values), names, cell, corner, [case], settings, "here")
+
+
 def test_garbled_figure_fails(corners):
     cell, corner = aoi21(), corners["tt"]
     case = next(arc for arc in char.arcs(cell) if arc.pin == "A1").cases[0]
     _, names = char.transient_deck(cell, corner, [case], [(60e-12, 10e-15)], "/kit", "t")
-    values = {"vend": 0.0, "t50": "2.0e-1O", "t20": 1e-10, "t80": 1e-10, "qdd": 0, "idd": 0, "qin": 0, "iin": 0}
+    values = {"vend": 0.0, "t50": "2.0e-1O", "t20": 1e-10, "t80": 1e-10, "qdd": 0, "idd": 0, "iddearly": 0, "qin": 0,
+              "iin": 0}
     with pytest.raises(CharacteriseError, match="t50_0_0 = '2.0e-1O' is not a number"):
         char.results(log_for(names, values), names, cell, corner, [case], [(60e-12, 10e-15)], "here")
 
@@ -314,7 +337,8 @@ def test_missing_figure_fails(corners):
     case = next(arc for arc in char.arcs(cell) if arc.pin == "A1").cases[0]
     _, names = char.transient_deck(cell, corner, [case], [(60e-12, 10e-15)], "/kit", "t")
     text = log_for([name for name in names if not name.startswith("t80")], {"vend": 0.0, "t50": 1e-10, "t20": 1e-10,
-                                                                           "qdd": 0, "idd": 0, "qin": 0, "iin": 0})
+                                                                           "qdd": 0, "idd": 0, "iddearly": 0,
+                                                                           "qin": 0, "iin": 0})
     with pytest.raises(CharacteriseError, match="no line 't80_0_0 = number'"):
         char.results(text, names, cell, corner, [case], [(60e-12, 10e-15)], "here")
 
@@ -342,7 +366,7 @@ def test_deck_measures_both_outputs(corners):
 
 
 ADDER_RUN = {"t50": 200e-12, "t20": 150e-12, "t80": 260e-12, "t50_co": 230e-12, "t20_co": 190e-12, "t80_co": 270e-12,
-             "qdd": -40e-15, "idd": 0.0, "qin": 3e-15, "iin": 0.0}
+             "qdd": -40e-15, "idd": 0.0, "iddearly": 0.0, "qin": 3e-15, "iin": 0.0}
 
 
 def test_edge_that_switches_both_outputs():

@@ -2,7 +2,7 @@
 
 A cell library for the IHP SG13G2 kit (ihp-sg13g2) and the Python loop that sizes its ripple-carry adder slices. Every cell is drawn by the project's own generator from a topology netlist and a sizing, passes the kit's DRC and LVS, is extracted, and is measured beside the nearest cell of sg13g2_stdcell. The design is described in the reference manual under doc/ (reStructuredText).
 
-The row cells aoi21_x1, oai21_x1 and carry_direct_x1 (module III of the full adder, CO = maj(A, B, CI)) are built, with Liberty at tt and ss from the project's own characteriser, Verilog whose specify delays come from that Liberty, and a routed block (block/adder_rows) that uses all three. The carry_cell bench measures carry_direct_x1 in a ripple chain. Everything else of the plan stands on the pending list, signoff/pending.
+The one-bit slice fa_slice (the full adder, drawn as a block at the 4.32 um bit pitch) and the row cells aoi21_x1, oai21_x1 and carry_direct_x1 (module III of the full adder, CO = maj(A, B, CI)) are built, with Liberty at tt and ss from the project's own characteriser and Verilog whose specify delays come from that Liberty. A routed block (block/adder_rows) uses the three row cells. The slice bench measures fa_slice between a driver and a load slice, and the carry_cell bench measures carry_direct_x1 in a ripple chain. Everything else of the plan stands on the pending list, signoff/pending.
 
 ## Set-up
 
@@ -19,29 +19,30 @@ These tools come with the machine image and are used where they lie: `signoff`, 
 
     make signoff
 
-This builds the views of the row cells, characterises them into build/lib, places and routes the block, and runs `signoff run signoff/fastcarry.toml`. `signoff` is the project's sign-off tool, and the project needs it. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on signoff/pending. `make pending` prints that list.
+This builds the views of every built cell, characterises them into build/lib, places and routes the block, draws fa_slice at the other bit pitch and checks it, and runs `signoff run signoff/fastcarry.toml`. `signoff` is the project's sign-off tool, and the project needs it. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on signoff/pending. `make pending` prints that list.
 
 ## Tests
 
     make test
 
-This runs the pytest tests, the whole sign-off run and prints the pending list. .ci/run runs the two set-up commands and then this one. The benches are run by signoff itself (`signoff sim signoff/fastcarry.toml carry_cell` runs one alone).
+This runs the pytest tests, the whole sign-off run and prints the pending list. .ci/run runs the two set-up commands and then this one. The benches are run by signoff itself (`signoff sim signoff/fastcarry.toml slice` runs one alone).
 
 ## Make targets
 
 | Target | Makes |
 |---|---|
 | venv | .venv |
-| cells | build/gds/CELL.gds and build/views/{cdl,lef,verilog} for every built cell |
+| cells | build/gds/CELL.gds and build/views/{cdl,lef,verilog} for every built cell, the cells drawn in parallel |
 | views | cells, then copies build/views over the committed cdl/, lef/ and verilog/ |
 | liberty | cells, `signoff extract` of each cell and the characterisation into build/lib |
 | lib | liberty, then copies build/lib over the committed lib/ |
 | block | cells, then block/adder_rows placed and routed by OpenROAD-flow-scripts into build/block |
-| signoff | cells, liberty and block, then `signoff run signoff/fastcarry.toml` |
+| pitches | cells, then fa_slice drawn at each pitch of `PITCHES` (4.80 um) into build/pitch_P, and `signoff run --only drc,lvs` on it |
+| signoff | cells, liberty, block and pitches, then `signoff run signoff/fastcarry.toml` |
 | pytest | liberty, then the tests under tests/ |
 | test | pytest, signoff and the pending list |
 
-The committed CDL, LEF, Liberty and Verilog must equal the rebuilt ones (signoff's rebuilt check). After any change to a topology, a sizing, the template or the generator, `make lib` and then `make views` are run and their results committed, because the Verilog takes its delays from the committed Liberty. The CDL is written from the topology and the sizing, never from the layout. `WORKERS` (default: the machine's core count) sets the characteriser's ngspice processes and the block's threads. `python -m fastcarrysizer.compare` writes doc/kit_comparison.rst from lib/ and the kit's Liberty, and a test requires the committed page to be current.
+The committed CDL, LEF, Liberty and Verilog must equal the rebuilt ones (signoff's rebuilt check). A new cell's Verilog needs the cell in the committed Liberty, so its first `make cells` stops after its GDS, CDL and LEF are written, and `make lib` then `make views` complete it. After any change to a topology, a sizing, the template or the generator, `make lib` and then `make views` are run and their results committed, because the Verilog takes its delays from the committed Liberty. The CDL is written from the topology and the sizing, never from the layout. `WORKERS` (default: the machine's core count) sets the characteriser's ngspice processes and the block's threads. `python -m fastcarrysizer.compare` writes doc/kit_comparison.rst from lib/ and the kit's Liberty, and a test requires the committed page to be current.
 
 ## Drawing
 
@@ -60,6 +61,26 @@ The figures below are from the CI run of commit f9ce5aa on a clean clone, 2026-1
 Abutment: the same run judged 69 side-by-side junctions in 11 rows, every pair of the built row cells, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, without sampling (the kit cells are the ones named by `abuts` in signoff/fastcarry.toml). Above and below, signoff places each cell against itself and a sample of the others.
 
 The Kit comparison page of the reference manual sets each cell beside its kit cell from both Liberty files at tt and ss. At an input slew of 96.6 ps and a load of 23.4 fF, the worst delay at tt is 211.9 ps for aoi21_x1 against 219.6 ps for sg13g2_a21oi_1, and 210.5 ps for oai21_x1 against 256.0 ps for sg13g2_o21ai_1. Our cells spend 10.5 and 10.2 fJ of internal energy against the kit's 9.2 and 9.7 fJ, with about the same input capacitance.
+
+## fa_slice
+
+fa_slice is the full adder of A New Structural Carry-out Circuit in Full Adder (section IV), with the input inverters and carry inverters of the plan, drawn as a block at the 4.32 um bit pitch (Full-adder slice, in the reference manual). Its 40 devices stand in four modules side by side, each routed on its own and then joined on Metal2 and Metal3. It is 18.72 x 4.32 um inside its prBoundary, 80.87 um2, or 89.11 um2 as signoff counts it with the halves of the rails beyond the boundary. One bit of the kit-cell reference column is 41.73 um2 on an even bit (sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_xnor2_1, from the kit's typical Liberty) and 38.10 um2 on an odd bit (sg13g2_o21ai_1, sg13g2_nor2_1, sg13g2_nand2_1 and sg13g2_xnor2_1), so the slice takes about twice the area of a kit bit.
+
+drc, lvs, pex, lef, original, logic, liberty and arcs of fa_slice pass at tt and ss. In the CI run of 103a3da its internal energy of A to S at ss was 34.2 fJ against 51.2 to 56.3 fJ in signoff's own simulation, because module I still drew current when S had settled. The characteriser now waits for the supply current to settle too, and gives 56.3 fJ at that point. `make pitches` draws it at 4.80 um, where DRC and LVS pass too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes about 20 to 40 s: `make cells` printed 23.6 s for the 4.80 um drawing in the CI run of 103a3da, and the drawings of this session took 30 to 50 s with other jobs running.
+
+The slice bench (Benches, in the reference manual) measures fa_slice between a driver and a load fa_slice on the extracted netlists, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. These figures are from the CI run of commit 103a3da on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log). Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
+
+| Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 141.3 | 164.5 | 300.2 | 264.5 | 286.5 | 265.5 | 159.1 | 139.1 | 74.9% | 198.9 | 231.6 | -15.2% |
+| ss, 1.08 V, 125 C | 228.1 | 270.5 | 487.0 | 429.2 | 463.5 | 433.0 | 260.1 | 221.2 | 76.2% | 323.0 | 371.0 | -13.8% |
+
+| Corner | Sum delay | Swing (H, HN, S, CO) | Glitch of H and HN | Energy an operation |
+|---|---|---|---|---|
+| tt | 395.1 ps | 99.99% | 42.6% | 44.3 fJ |
+| ss | 654.7 ps | 99.80% | 41.7% | 35.6 fJ |
+
+Every pattern aligned within 1 ps in one to three passes. The swing meets the specification (at least 90%), and the sum delay meets it at tt (at most 500 ps) but not at ss. The spread (at most 15%) and the mismatch (at most 10%) miss at both corners. As in carry_direct_x1, the four patterns that wait on AN or BN are the slowest, and CO falls slower than it rises. These misses stand on the pending list with their values, for the sizing loop. The driver and load are fa_slice until fa_slice_m exists.
 
 ## Carry of carry_direct_x1
 
