@@ -462,8 +462,8 @@ The cases below were found while drawing fa_slice and checking it with
      - ``make pitches`` draws 4.80 um only
      - Open. Pending as ``fastcarry-plan:pitch_3p84``.
    * - G5. Drawing takes tens of seconds, not seconds
-     - The modules route in parallel in about 7 s, but joining them takes
-       10 to 20 s, mostly in spacing checks of the Python router.
+     - On an idle machine the modules route in parallel in 16 s, and joining
+       them takes 27 s, mostly in spacing checks of the Python router.
      - medium
      - The column orders now come from the Euler-trail search in
        milliseconds, and fixed shapes are checked once and kept. Joining is

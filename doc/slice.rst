@@ -82,7 +82,12 @@ away. The modules are then joined by a second negotiating router on Metal2
 (vertical) and Metal3 (horizontal), which lands on the module pins with a
 Via1, takes every module's Metal2 as fixed, and reaches the slice pins. A
 landing on a module pin carries the kit's least Metal2 area by itself wherever
-the module leaves room for it.
+the module leaves room for it. A joining wire keeps a spacing from a module's
+Metal2 of its own net or overlaps it by a full width both ways, because a nearer
+piece of one net merges with a neck under the least width. Where joining fails,
+it is tried again with the failed net first, up to four net orders. The drawing
+checks the width and spacing of all its Metal1, Metal2 and Metal3 and fails on
+any fault, before signoff sees it.
 
 =======================  ===========================================================
 Item                     Drawn as

@@ -156,8 +156,8 @@ def test_vias_of_one_path_keep_spacing():
     router = _router()
     router.xs, router.ys = [0.0, 0.17, 0.34, 0.51], [0.0]
     with pytest.raises(RouteError, match="too close"):
-        router.commit("A", [(M1, 0, 0)], {(0, 0, 0), (0, 2, 0)})
-    router.commit("A", [(M1, 0, 0)], {(0, 0, 0), (0, 3, 0)})
+        router.commit("A", [(M1, 0, 0)], {(0, 0), (2, 0)})
+    router.commit("A", [(M1, 0, 0)], {(0, 0), (3, 0)})
 
 
 def test_search_keeps_vias_of_one_path_apart():
@@ -204,7 +204,7 @@ def test_lone_via_landing_is_lengthened(template):
     wiring = rowcell.Wiring(rowcell.Plan(cell, placement.orderings(cell)[0], template))
     router = wiring.router
     node = (M1, len(router.xs) // 2, router.ys.index(wiring.plan.band[0]))
-    router.commit("probe", [node, (M2,) + node[1:]], {(0,) + node[1:]})
+    router.commit("probe", [node, (M2,) + node[1:]], {node[1:]})
     limit = template.rules["M1_d"]
     assert rowcell._small_pieces(router, M1, "probe", limit, template.rules["M1_b"])
     wiring.fill_small_pieces()

@@ -25,7 +25,6 @@ KEPT = "#keepout"
 BUCKET = 0.3
 
 
-
 class RouteError(RuntimeError):
     def __init__(self, message, net=None):
         super().__init__(message)
@@ -70,12 +69,6 @@ class Rules:
     via_size: float
     via_space: float
     via_pad: dict        # layer -> (half width, half height) of the via's landing pad
-    upper_vias: list = field(default_factory=list)   # (size, space, via_pad) of each via layer above
-
-    def via(self, level):
-        if level == 0:
-            return self.via_size, self.via_space, self.via_pad
-        return self.upper_vias[level - 1]
 
 
 @dataclass(frozen=True)
@@ -102,7 +95,11 @@ def _runs(path):
 
 
 class Router:
-    """Routes on two layers joined by one via layer: the first layer prefers y, the second x."""
+    """Routes on two layers joined by one via layer: the first layer prefers y, the second x.
+
+    The row cells route on Metal1 and Metal2, and the joining of a slice's modules on Metal2 and
+    Metal3.
+    """
 
     def __init__(self, xs, ys, rules, bounds, layers=(M1, M2), window=None):
         self.xs = list(xs)
@@ -114,7 +111,7 @@ class Router:
         self.index = {layer: {} for layer in LAYERS}          # routed shapes by bucket
         self.fixed_index = {layer: {} for layer in LAYERS}    # fixed shapes by bucket
         self.fixed_found = {}                 # (net, layer, box) -> True where a fixed shape blocks it
-        self.vias = []                        # (net, x, y, level), level 0 joining the first two layers
+        self.vias = []                        # (net, x, y)
         self.nodes = {}                       # (layer, ix, iy) -> net
         self.fixed_nodes = set()
         self.reserved = {}                    # (ix, iy) -> nets whose terminals may use it
@@ -148,21 +145,13 @@ class Router:
         return Box(round(min(xa, xb) - half, 4), round(min(ya, yb) - half, 4),
                    round(max(xa, xb) + half, 4), round(max(ya, yb) + half, 4))
 
-    def via_boxes(self, node, level=0):
+    def via_boxes(self, node):
         x, y = self.point(node)
-        pads = self.rules.via(level)[2]
         boxes = []
-        for layer in self.layers[level:level + 2]:
-            half_width, half_height = pads[layer]
+        for layer in self.layers:
+            half_width, half_height = self.rules.via_pad[layer]
             boxes.append((layer, Box.around(x, y, half_width, half_height)))
         return boxes
-
-    def level(self, node, nxt):
-        return min(self.layers.index(node[0]), self.layers.index(nxt[0]))
-
-    def via_limit(self, level):
-        size, space, _ = self.rules.via(level)
-        return size + space - 1e-6
 
     def _keys(self, box, margin):
         columns = range(math.floor((box.left - margin) / BUCKET), math.floor((box.right + margin) / BUCKET) + 1)
@@ -233,16 +222,16 @@ class Router:
     def fits(self, net, layer, box):
         return self.clashes(net, layer, box) == set()
 
-    def via_clashes(self, net, node, level=0):
+    def via_clashes(self, net, node):
         x, y = self.point(node)
-        limit = self.via_limit(level)
+        limit = self.rules.via_size + self.rules.via_space - 1e-6
         others = set()
-        for owner, vx, vy, other in self.vias:
-            if other == level and abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
+        for owner, vx, vy in self.vias:
+            if abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
                 if owner == net:
                     return None
                 others.add(owner)
-        found = self.clashes_of(net, self.via_boxes(node, level))
+        found = self.clashes_of(net, self.via_boxes(node))
         return None if found is None else others | found
 
     def clashes_of(self, net, shapes):
@@ -303,10 +292,8 @@ class Router:
                 if self.window is None or self.window.left <= self.xs[jx] <= self.window.right and \
                         self.window.bottom <= self.ys[jy] <= self.window.top:
                     yield (layer, jx, jy), False
-        index = self.layers.index(layer)
-        for other in (index - 1, index + 1):
-            if 0 <= other < len(self.layers):
-                yield (self.layers[other], ix, iy), True
+        lower, upper = self.layers
+        yield ((upper if layer == lower else lower), ix, iy), True
 
     def price(self, others, node):
         """Cost of taking a node in negotiation: its history, and the nets it would cross."""
@@ -318,7 +305,7 @@ class Router:
         if via:
             return 1.2
         (xa, ya), (xb, yb) = self.point(node), self.point(nxt)
-        preferred, crossing = (abs(ya - yb), abs(xa - xb)) if self.layers.index(nxt[0]) % 2 == 0 else (abs(xa - xb), abs(ya - yb))
+        preferred, crossing = (abs(ya - yb), abs(xa - xb)) if nxt[0] == self.layers[0] else (abs(xa - xb), abs(ya - yb))
         cost = preferred + crossing * self.against
         others = self.reserved.get(nxt[1:], set()) - {net}
         if others:
@@ -331,10 +318,9 @@ class Router:
         if owner is not None and owner != net and (nxt in self.fixed_nodes or self.present is None):
             return None
         if via:
-            level = self.level(node, nxt)
-            if came and self.via_behind(node, came, level):
+            if came and self.via_behind(node, came):
                 return None
-            found = self.via_clashes(net, node, level)
+            found = self.via_clashes(net, node)
         else:
             found = self.clashes(net, nxt[0], self.wire_box(nxt[0], node, nxt))
         if found is None or (found and self.present is None):
@@ -344,16 +330,15 @@ class Router:
     def legal(self, net, node, nxt, via, came=None):
         return self.move(net, node, nxt, via, came) is not None
 
-    def via_behind(self, node, came, level=0):
-        """True when the path that reaches node has a via of this level closer than the via spacing."""
+    def via_behind(self, node, came):
+        """True when the path that reaches node has a via closer than the via spacing."""
         x, y = self.point(node)
-        limit = self.via_limit(level)
+        limit = self.rules.via_size + self.rules.via_space - 1e-6
         walk = node
         while came.get(walk) is not None:
             previous, via = came[walk]
             px, py = self.point(previous)
-            if via and self.level(previous, walk) == level and abs(px - x) < limit and abs(py - y) < limit \
-                    and previous[1:] != node[1:]:
+            if via and abs(px - x) < limit and abs(py - y) < limit and previous[1:] != node[1:]:
                 return True
             walk = previous
         return False
@@ -385,7 +370,7 @@ class Router:
                 while came[path[-1]] is not None:
                     previous, via = came[path[-1]]
                     if via:
-                        vias.add((self.level(previous, path[-1]),) + previous[1:])
+                        vias.add(previous[1:])
                     path.append(previous)
                 path.reverse()
                 return path, vias
@@ -419,11 +404,11 @@ class Router:
         return found if found is not None else self.search(net, sources, goals)
 
     def commit(self, net, path, vias):
-        points = [(spot[0],) + self.point((self.layers[0],) + spot[1:]) for spot in vias]
-        for index, (level, xa, ya) in enumerate(points):
-            limit = self.via_limit(level)
-            for other, xb, yb in points[index + 1:]:
-                if other == level and abs(xa - xb) < limit and abs(ya - yb) < limit:
+        points = [self.point((self.layers[0],) + spot) for spot in vias]
+        limit = self.rules.via_size + self.rules.via_space - 1e-6
+        for index, (xa, ya) in enumerate(points):
+            for xb, yb in points[index + 1:]:
+                if abs(xa - xb) < limit and abs(ya - yb) < limit:
                     raise RouteError(f"{net}: two vias of one path too close at ({xa}, {ya})", net)
         covered = set()
         for run in _runs(path):
@@ -436,11 +421,11 @@ class Router:
                 half = self.rules.width[node[0]] / 2
                 x, y = self.point(node)
                 self.add(net, node[0], Box.around(x, y, half, half))
-        for level, ix, iy in vias:
-            node = (self.layers[level], ix, iy)
+        for spot in vias:
+            node = (self.layers[0],) + spot
             x, y = self.point(node)
-            self.vias.append((net, x, y, level))
-            for layer, box in self.via_boxes(node, level):
+            self.vias.append((net, x, y))
+            for layer, box in self.via_boxes(node):
                 self.add(net, layer, box)
 
     def attach(self, terminal, node):
@@ -517,10 +502,10 @@ class Router:
                 found |= others or set()
                 for node in self._nodes_in(shape.box):
                     self.history[node] = self.history.get(node, 0.0) + 1.0
-        for index, (net, x, y, level) in enumerate(self.vias):
-            limit = self.via_limit(level)
-            for other, vx, vy, other_level in self.vias[index + 1:]:
-                if other_level == level and abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
+        limit = self.rules.via_size + self.rules.via_space - 1e-6
+        for index, (net, x, y) in enumerate(self.vias):
+            for other, vx, vy in self.vias[index + 1:]:
+                if abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
                     found |= {net, other}
         return found
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from fastcarrysizer.layout import placement
-from fastcarrysizer.layout.router import CONT, KEEPOUT, M1, M2, M3, POLY, Box, RouteError, Router, Rules, Terminal
+from fastcarrysizer.layout.router import CONT, KEEPOUT, M1, M2, POLY, Box, RouteError, Router, Rules, Terminal
 
 DBU = 0.001
 POWER = placement.POWER
@@ -192,7 +192,7 @@ class Wiring:
                     xs.add(snap(plan.gate_x(index) + shift))
         site = template.row.site_width
         self.tracks = [snap(number * site) for number in range(1, round(width / site))]
-        xs.update(self.extra_xs())
+        xs.update(self.tracks)
         self.xs = sorted(xs)
         margin = template.row.edge_margin_metal1
         rail = plan.rows.rail_half
@@ -202,8 +202,8 @@ class Wiring:
                        POLY: Box(-1.0, -1.0, width + 1.0, height + 1.0)}
         self.router = self.make_router()
         self.rails = {"VSS": Box(0.0, -rail, width, rail), "VDD": Box(0.0, height - rail, width, height + rail)}
-        for net, layer, box in self.fixed_shapes():
-            self.router.add_fixed(net, layer, box)
+        for net, box in self.rails.items():
+            self.router.add_fixed(net, M1, box)
         self.gate_lines = self._gate_lines()
         for net, box in self.gate_lines:
             self.router.add(net, POLY, box, fixed=True)
@@ -213,14 +213,8 @@ class Wiring:
     def pin_half(self):
         return self.rules["M1_a"] / 2
 
-    def extra_xs(self):
-        return self.tracks
-
     def make_router(self):
         return Router(self.xs, self.plan.ys, _router_rules(self.plan.template), self.bounds)
-
-    def fixed_shapes(self):
-        return [(net, M1, box) for net, box in self.rails.items()]
 
     @property
     def poly_pad(self):
@@ -281,8 +275,8 @@ class Wiring:
                                       (CONT, Box.around(x, y, cont_half, cont_half))]
             terminals.append(Terminal(column.gate, "gate", nodes, pads))
         for net in plan.cell.ports:
-            if net not in POWER and (pin := self._pin(net, xs)):
-                terminals.append(pin)
+            if net not in POWER:
+                terminals.append(self._pin(net, xs))
         return terminals
 
     def _pin(self, net, xs):
@@ -379,6 +373,29 @@ def net_orders(cell, terminals, tries, seed):
     return orders
 
 
+def route_plan(plan, failures, kind=None, tries=12, seed=1):
+    """The first net order that routes on this plan, or None; each failure is added to failures."""
+    kind = kind or Wiring
+    queue = net_orders(plan.cell, kind(plan).terminals, tries, seed)
+    tried = set()
+    while queue and len(tried) < tries:
+        order = queue.pop(0)
+        if tuple(order) in tried:
+            continue
+        tried.add(tuple(order))
+        wiring = kind(plan)
+        try:
+            wiring.route(order)
+        except RouteError as error:
+            failures.append(f"{[column.gate for column in plan.columns]} {order}: {error}")
+            # the net that failed goes first in the next try
+            if error.net in order:
+                queue.insert(0, [error.net] + [net for net in order if net != error.net])
+            continue
+        return wiring
+    return None
+
+
 def route(cell, template, tries=12, seed=1):
     failures = []
     for columns in placement.orderings(cell):
@@ -387,23 +404,7 @@ def route(cell, template, tries=12, seed=1):
         except LayoutError as error:
             failures.append(str(error))
             continue
-        base = Wiring(plan)
-        queue = net_orders(cell, base.terminals, tries, seed)
-        tried = set()
-        while queue and len(tried) < tries:
-            order = queue.pop(0)
-            if tuple(order) in tried:
-                continue
-            tried.add(tuple(order))
-            wiring = Wiring(plan)
-            try:
-                wiring.route(order)
-            except RouteError as error:
-                failures.append(f"{[column.gate for column in columns]} {order}: {error}")
-                # the net that failed goes first in the next try
-                if error.net in order:
-                    queue.insert(0, [error.net] + [net for net in order if net != error.net])
-                continue
+        if wiring := route_plan(plan, failures, tries=tries, seed=seed):
             return wiring
     raise LayoutError(f"{cell.name}: no ordering routed; last reasons: {failures[-3:]}")
 
@@ -525,14 +526,11 @@ class Drawing:
         self.insert("Cont.drawing", contacts)
 
         # vias
-        for level, name in enumerate(("Via1", "Via2")):
-            via_half = (rules["V1_a"] if level == 0 else rules["Vn_a"]) / 2
-            vias = db.Region()
-            for _, x, y, other in router.vias:
-                if other == level:
-                    vias.insert(db.DBox(x - via_half, y - via_half, x + via_half, y + via_half).to_itype(DBU))
-            if not vias.is_empty():
-                self.insert(f"{name}.drawing", vias)
+        via_half = rules["V1_a"] / 2
+        vias = db.Region()
+        for _, x, y in router.vias:
+            vias.insert(db.DBox(x - via_half, y - via_half, x + via_half, y + via_half).to_itype(DBU))
+        self.insert("Via1.drawing", vias)
 
         # rails, pins and labels
         self.labels["VSS"] = (M1, (snap(width / 2), 0.0))
@@ -540,7 +538,6 @@ class Drawing:
         for terminal in self.wiring.terminals:
             if terminal.kind == "pin":
                 self.labels[terminal.net] = (terminal.chosen[0], router.point(terminal.chosen))
-        self.labels.update(self.extra_labels())
         for net, (layer, (x, y)) in self.labels.items():
             region = self.metal.get((layer, net), db.Region())
             self.insert(f"{layer}.pin", region)
@@ -564,9 +561,6 @@ class Drawing:
             x += pitch
         return centres
 
-    def extra_labels(self):
-        return {}
-
     def draw_wells(self):
         rows, width = self.plan.rows, self.plan.width
         overhang = self.template.row.psd_overhang
@@ -579,7 +573,7 @@ class Drawing:
                                                        rows.nwell_top).to_itype(DBU)))
 
     def check_areas(self):
-        limits = {M1: self.rules["M1_d"], M2: self.rules["Mn_d"], M3: self.rules["Mn_d"]}
+        limits = {M1: self.rules["M1_d"], M2: self.rules["Mn_d"]}
         for (layer, net), region in self.metal.items():
             if layer not in limits:
                 continue

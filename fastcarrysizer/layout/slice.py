@@ -42,7 +42,6 @@ def module_cells(cell, modules):
     return parts
 
 
-
 def slice_rows(template, pitch):
     """Vertical numbers of a slice before its wells are placed."""
     rules = template.rules
@@ -137,23 +136,9 @@ class ModuleDrawing(rowcell.Drawing):
         pass
 
 
-def route_module(plan, tries=12, seed=1):
+def route_module(plan):
     failures = []
-    queue = rowcell.net_orders(plan.cell, ModuleWiring(plan).terminals, tries, seed)
-    tried = set()
-    while queue and len(tried) < tries:
-        order = queue.pop(0)
-        if tuple(order) in tried:
-            continue
-        tried.add(tuple(order))
-        wiring = ModuleWiring(plan)
-        try:
-            wiring.route(order)
-        except RouteError as error:
-            failures.append(f"{order}: {error}")
-            if error.net in order:
-                queue.insert(0, [error.net] + [net for net in order if net != error.net])
-            continue
+    if wiring := rowcell.route_plan(plan, failures, ModuleWiring):
         return wiring
     raise LayoutError(f"{plan.cell.name}: no net order routed; last reasons: {failures[-3:]}")
 
@@ -420,7 +405,7 @@ class Slice:
             for net, box in router.shapes[name]:
                 collect(name, net, db.Region(rowcell._box(box).to_itype(DBU)))
         via2, via1 = db.Region(), db.Region()
-        for _, x, y, _ in router.vias:
+        for _, x, y in router.vias:
             half = rules["Vn_a"] / 2
             via2.insert(db.DBox(x - half, y - half, x + half, y + half).to_itype(DBU))
         for terminal in self.terminals:

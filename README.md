@@ -66,7 +66,7 @@ The Kit comparison page of the reference manual sets each cell beside its kit ce
 
 fa_slice is the full adder of A New Structural Carry-out Circuit in Full Adder (section IV), with the input inverters and carry inverters of the plan, drawn as a block at the 4.32 um bit pitch (Full-adder slice, in the reference manual). Its 40 devices stand in four modules side by side, each routed on its own and then joined on Metal2 and Metal3. It is 18.72 x 4.32 um inside its prBoundary, 80.87 um2, or 89.11 um2 as signoff counts it with the halves of the rails beyond the boundary. One bit of the kit-cell reference column is 41.73 um2 on an even bit (sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_xnor2_1, from the kit's typical Liberty) and 38.10 um2 on an odd bit (sg13g2_o21ai_1, sg13g2_nor2_1, sg13g2_nand2_1 and sg13g2_xnor2_1), so the slice takes about twice the area of a kit bit.
 
-drc, lvs, pex, lef, original, logic, liberty and arcs of fa_slice pass at tt and ss. In the CI run of 103a3da its internal energy of A to S at ss was 34.2 fJ against 51.2 to 56.3 fJ in signoff's own simulation, because module I still drew current when S had settled. The characteriser now waits for the supply current to settle too, and gives 56.3 fJ at that point. `make pitches` draws it at 4.80 um, where DRC and LVS pass too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes about 20 to 40 s: `make cells` printed 23.6 s for the 4.80 um drawing in the CI run of 103a3da, and the drawings of this session took 30 to 50 s with other jobs running.
+drc, lvs, pex, lef, original, logic, liberty and arcs of fa_slice pass at tt and ss. In the CI run of 103a3da its internal energy of A to S at ss was 34.2 fJ against 51.2 to 56.3 fJ in signoff's own simulation, because module I still drew current when S had settled. The characteriser now waits for the supply current to settle too, and gives 56.3 fJ at that point. `make pitches` draws it at 4.80 um, where DRC and LVS pass too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs: in the CI run of 72e3f2d, `make cells` printed 45.1 s for fa_slice at 4.32 um (drawn beside the row cells) and `make pitches` 50.2 s at 4.80 um. Drawn alone on an idle machine it took 44 s, 16 s for the modules in parallel and 27 s to join them. This stands on the pending list.
 
 The slice bench (Benches, in the reference manual) measures fa_slice between a driver and a load fa_slice on the extracted netlists, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. These figures are from the CI run of commit 103a3da on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log). Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
 
