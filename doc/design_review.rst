@@ -384,9 +384,11 @@ fixed in the plan. The stand-in figures are the reviewer's, not the project's.
        two cores, and each issue that adds a bench or a cell times CI under
        ``taskset -c 0,1``.
      - The timed CI runs in the README
-     - CI timed on 8 and on 2 cores with the three row cells, the carry_cell
-       bench and the routed block (figures in the README). The slice benches
-       and the loop test are not built yet, and are timed when they are.
+     - CI timed on 8 and on 2 cores with fa_slice, its Liberty, the slice and
+       carry_cell benches and the routed block (figures in the README). The
+       2-core run took 32 min 59 s, 27 minutes inside the budget, with
+       characterisation the largest stage (864 s). The loop test is not built
+       yet and is timed when it is.
    * - D4. The cache key was too broad and too narrow
      - Hashing the whole template made a new weight or a longer run miss
        every cached evaluation, and leaving out the measurement code let a

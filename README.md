@@ -66,9 +66,9 @@ The Kit comparison page of the reference manual sets each cell beside its kit ce
 
 fa_slice is the full adder of A New Structural Carry-out Circuit in Full Adder (section IV), with the input inverters and carry inverters of the plan, drawn as a block at the 4.32 um bit pitch (Full-adder slice, in the reference manual). Its 40 devices stand in four modules side by side, each routed on its own and then joined on Metal2 and Metal3. It is 18.72 x 4.32 um inside its prBoundary, 80.87 um2, or 89.11 um2 as signoff counts it with the halves of the rails beyond the boundary. One bit of the kit-cell reference column is 41.73 um2 on an even bit (sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_xnor2_1, from the kit's typical Liberty) and 38.10 um2 on an odd bit (sg13g2_o21ai_1, sg13g2_nor2_1, sg13g2_nand2_1 and sg13g2_xnor2_1), so the slice takes about twice the area of a kit bit.
 
-drc, lvs, pex, lef, original, logic, liberty and arcs of fa_slice pass at tt and ss. In the CI run of 103a3da its internal energy of A to S at ss was 34.2 fJ against 51.2 to 56.3 fJ in signoff's own simulation, because module I still drew current when S had settled. The characteriser now waits for the supply current to settle too, and gives 56.3 fJ at that point. `make pitches` draws it at 4.80 um, where DRC and LVS pass too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs: in the CI run of 72e3f2d, `make cells` printed 45.1 s for fa_slice at 4.32 um (drawn beside the row cells) and `make pitches` 50.2 s at 4.80 um. Drawn alone on an idle machine it took 44 s, 16 s for the modules in parallel and 27 s to join them. This stands on the pending list.
+In the CI runs of 72e3f2d and f70cf97, drc, lvs, pex, lef, original, logic, liberty and arcs of fa_slice pass at tt and ss. In the earlier CI run of 103a3da its internal energy of A to S at ss was 34.2 fJ against 51.2 to 56.3 fJ in signoff's own simulation, because module I still drew current when S had settled. The characteriser now waits for the supply current to settle too, and gives 56.3 fJ at that point. `make pitches` draws it at 4.80 um, where DRC and LVS pass too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs: in the CI run of 72e3f2d, `make cells` printed 45.1 s for fa_slice at 4.32 um (drawn beside the row cells) and `make pitches` 50.2 s at 4.80 um. Drawn alone on an idle machine it took 44 s, 16 s for the modules in parallel and 27 s to join them. This stands on the pending list.
 
-The slice bench (Benches, in the reference manual) measures fa_slice between a driver and a load fa_slice on the extracted netlists, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. These figures are from the CI run of commit 103a3da on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log). Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
+The slice bench (Benches, in the reference manual) measures fa_slice between a driver and a load fa_slice on the extracted netlists, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. These figures are from the CI run of commit 103a3da on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log), and the runs of 72e3f2d and f70cf97 printed the same. Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -105,12 +105,15 @@ block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places f
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| packages and venv | 29 s | 28 s |
-| cells (draw and views) | 59 s | 67 s |
-| extraction and characterisation | 75 s | 234 s |
-| pytest | 94 s | 100 s |
-| routed block | 99 s | 111 s |
-| signoff run (faults and spec the largest) | 146 s | 219 s |
-| whole run | 8 min 23 s | 12 min 41 s |
+| packages and venv | 37 s | 32 s |
+| cells (draw and views) | 88 s | 96 s |
+| extraction and characterisation | 265 s | 864 s |
+| pytest | 380 s | 417 s |
+| routed block | 113 s | 107 s |
+| fa_slice at 4.80 um, drawn and checked | 70 s | 71 s |
+| signoff run | 283 s | 392 s |
+| whole run | 20 min 36 s | 32 min 59 s |
 
-The 8-core figures are from the CI run of commit f9ce5aa, the 2-core ones from a second clean clone of the same commit run under `taskset -c 0,1` (`WORKERS` is then 2). Both end well within 60 minutes, and the 2-core run keeps more than the 10% to spare that the budget asks. Characterisation is the stage that grows most on two cores (72 s of ngspice on 8 workers, 231 s on 2). In the signoff run, the faults took 76 s on 8 cores and 93 s on 2, and the spec benches 68 s and 87 s.
+The 8-core figures are from the CI run of commit 72e3f2d, the 2-core ones from the CI run of commit f70cf97 under `taskset -c 0,1` (`WORKERS` is then 2), both on clean clones. The second commit changes only the router's form and the documents, and drew fa_slice to the same GDS. The 8-core run shared the machine with other jobs during its cells and characterisation stages. The 2-core run ends 27 minutes inside the 60 minutes and keeps more than the 10% to spare that the budget asks.
+
+Characterisation grows most on two cores (861 s of ngspice on 2 workers against 263 s on 8), and fa_slice is most of it: its two outputs, three non-unate inputs and the runs that wait for its supply current to settle. In the signoff run, the spec stage took 129 s on 8 cores and 230 s on 2, and the faults 152 s and 149 s. The slice bench's share of the spec stage was 117 s at tt and 126 s at ss on 8 cores, and 91 s and 164 s on 2 cores, each on one ngspice thread beside the carry_cell bench. pytest grew from 94 s to 380 s with the slice's tests: its drawing, the bench's plain decks and the strong-restorer case, and the characteriser's fa_slice case.
