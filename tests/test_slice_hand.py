@@ -103,16 +103,21 @@ def bench(cells, tmp_path_factory):
 
 # CI to CO, each edge from the operating point, the driver slice's CO following its CI
 
-def ci_chain(name, a, b, rising):
-    return [level(f"a_{name}", f"a_in_{name}", a), level(f"b_{name}", f"b_in_{name}", b),
-            ramp(f"ci_{name}", f"ci_in_{name}", not rising, 0.2e-9),
-            f"xa_{name} a_{name} a_in_{name} vdd 0 sg13g2_inv_1",
+def stage(name):
+    """Operand and carry drivers, the slice under test between a driver and a load slice, and S's load."""
+    return [f"xa_{name} a_{name} a_in_{name} vdd 0 sg13g2_inv_1",
             f"xb_{name} b_{name} b_in_{name} vdd 0 sg13g2_inv_1",
             f"xci_{name} ci_driver_{name} ci_in_{name} vdd 0 sg13g2_inv_1",
             f"xdriver_{name} vdd 0 ci_driver_{name} spare_s_{name} ci_{name} vdd 0 fa_slice",
             f"xdut_{name} a_{name} b_{name} ci_{name} s_{name} co_{name} vdd 0 fa_slice",
             f"xs_{name} s_load_{name} s_{name} vdd 0 sg13g2_inv_1",
             f"xload_{name} 0 vdd co_{name} load_s_{name} load_co_{name} vdd 0 fa_slice"]
+
+
+def ci_chain(name, a, b, rising):
+    return [level(f"a_{name}", f"a_in_{name}", a), level(f"b_{name}", f"b_in_{name}", b),
+            ramp(f"ci_{name}", f"ci_in_{name}", not rising, 0.2e-9),
+            *stage(name)]
 
 
 def test_ci_to_co_and_skew_sign(cells, bench, tmp_path):
@@ -146,13 +151,7 @@ def pattern_deck(cells, patterns, delays):
         end = [int(bit) for bit in pattern]
         for pin, high in zip(("a", "b", "ci"), end):
             lines.append(ramp(f"{pin}_{name}", f"{pin}_in_{name}", not high, 0.2e-9 + delays[pattern][pin] * 1e-12))
-        lines += [f"xa_{name} a_{name} a_in_{name} vdd 0 sg13g2_inv_1",
-                  f"xb_{name} b_{name} b_in_{name} vdd 0 sg13g2_inv_1",
-                  f"xci_{name} ci_driver_{name} ci_in_{name} vdd 0 sg13g2_inv_1",
-                  f"xdriver_{name} vdd 0 ci_driver_{name} spare_s_{name} ci_{name} vdd 0 fa_slice",
-                  f"xdut_{name} a_{name} b_{name} ci_{name} s_{name} co_{name} vdd 0 fa_slice",
-                  f"xs_{name} s_load_{name} s_{name} vdd 0 sg13g2_inv_1",
-                  f"xload_{name} 0 vdd co_{name} load_s_{name} load_co_{name} vdd 0 fa_slice"]
+        lines += stage(name)
         for pin, high in zip(("a", "b", "ci", "co"), end + [int(sum(end) >= 2)]):
             count = "last" if pin == "co" else "1"
             lines.append(f".meas tran {name}_{pin} when v({pin}_{name})={HALF} {'rise' if high else 'fall'}={count}")

@@ -332,30 +332,31 @@ class Wiring:
                     small = _small_pieces(router, layer, net, limit, space)
                     if not small:
                         break
-                    if not self._lengthen(net, layer, small, axis):
+                    if not lengthen(router, net, layer, small, axis):
                         raise RouteError(f"{net}: a piece on {layer} is under the kit's minimum area "
                                          "and has no room to grow", net)
 
-    def _lengthen(self, net, layer, pieces, axis):
-        router = self.router
-        for node, owner in sorted(router.nodes.items()):
-            if owner != net or node[0] != layer:
-                continue
-            x, y = router.point(node)
-            point = db.Point(round(x / DBU), round(y / DBU))
-            if not any(piece.inside(point) for piece in pieces):
-                continue
-            for along in (axis, 3 - axis):
-                for direction in (1, -1):
-                    nxt = list(node)
-                    nxt[along] += direction
-                    nxt = tuple(nxt)
-                    size = len(router.ys) if along == 2 else len(router.xs)
-                    if 0 <= nxt[along] < size and router.nodes.get(nxt) != net and \
-                            router.legal(net, node, nxt, False):
-                        router.commit(net, [node, nxt], set())
-                        return True
-        return False
+
+def lengthen(router, net, layer, pieces, axis):
+    """Grow one node of a net's small piece by a step along axis (1 x, 2 y), or across; False where none fits."""
+    for node, owner in sorted(router.nodes.items()):
+        if owner != net or node[0] != layer:
+            continue
+        x, y = router.point(node)
+        point = db.Point(round(x / DBU), round(y / DBU))
+        if not any(piece.inside(point) for piece in pieces):
+            continue
+        for along in (axis, 3 - axis):
+            for direction in (1, -1):
+                nxt = list(node)
+                nxt[along] += direction
+                nxt = tuple(nxt)
+                size = len(router.ys) if along == 2 else len(router.xs)
+                if 0 <= nxt[along] < size and router.nodes.get(nxt) != net and \
+                        router.legal(net, node, nxt, False):
+                    router.commit(net, [node, nxt], set())
+                    return True
+    return False
 
 
 def net_orders(cell, terminals, tries, seed):

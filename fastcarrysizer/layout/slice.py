@@ -467,29 +467,9 @@ def fill(router, limits):
                 small = rowcell._small_pieces(router, layer, net, limit, space)
                 if not small:
                     break
-                if not _lengthen(router, net, layer, small, axis) and not _patch(router, net, layer, small, limit):
+                if not rowcell.lengthen(router, net, layer, small, axis) and not _patch(router, net, layer, small, limit):
                     raise RouteError(f"{net}: a piece on {layer} is under the kit's minimum area "
                                      "and has no room to grow", net)
-
-
-def _lengthen(router, net, layer, pieces, axis):
-    for node, owner in sorted(router.nodes.items()):
-        if owner != net or node[0] != layer:
-            continue
-        x, y = router.point(node)
-        point = db.Point(round(x / DBU), round(y / DBU))
-        if not any(piece.inside(point) for piece in pieces):
-            continue
-        for along in (axis, 3 - axis):
-            for direction in (1, -1):
-                nxt = list(node)
-                nxt[along] += direction
-                nxt = tuple(nxt)
-                size = len(router.ys) if along == 2 else len(router.xs)
-                if 0 <= nxt[along] < size and router.nodes.get(nxt) != net and router.legal(net, node, nxt, False):
-                    router.commit(net, [node, nxt], set())
-                    return True
-    return False
 
 
 def _patch(router, net, layer, pieces, limit):
