@@ -2,8 +2,13 @@ PYENV_ROOT ?= $(abspath $(dir $(shell command -v pyenv))/..)
 PYTHON312 ?= $(PYENV_ROOT)/versions/3.12.1/bin/python
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := aoi21_x1 oai21_x1 carry_direct_x1 fa_slice
-# bit pitches other than the template's at which fa_slice must also pass DRC and LVS
+# cells with Liberty, and the columns built of them by abutment, which have none
+CELLS := aoi21_x1 oai21_x1 carry_direct_x1 fa_slice fa_slice_m slice_end
+COLUMNS := column8
+# kit cells that the plain decks of the tests simulate beside ours
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21oi_1 sg13g2_nand2_1 \
+	sg13g2_nor2_1 sg13g2_o21ai_1 sg13g2_xnor2_1
+# bit pitches other than the template's at which the blocks must also pass DRC and LVS
 PITCHES := 4.80
 CONFIG := signoff/fastcarry.toml
 WORKERS ?= $(shell nproc)
@@ -20,23 +25,32 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON312) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet uv
 	$(VENV)/bin/uv pip install --python $(PY) --quiet 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' \
-		pdk-schema scikit-rf scipy numpy pytest
+		pdk-schema scikit-rf scipy numpy pytest pytest-xdist
 	$(VENV)/bin/uv pip install --python $(PY) --quiet --no-deps ihp-gdsfactory==2.0.1
 	$(VENV)/bin/uv pip install --python $(PY) --quiet --no-deps -e .
 	touch $@
 
 cells: venv
-	$(MAKE) -j $(WORKERS) $(addprefix cell-,$(CELLS))
+	$(MAKE) -j $(WORKERS) $(addprefix cell-,$(CELLS) $(COLUMNS))
 
 cell-%: venv
 	$(PY) -m fastcarrysizer.build $*
 
-# fa_slice drawn at each other pitch, beside the row cells, and checked by DRC and LVS alone
+# fa_slice_m is drawn from fa_slice's routed modules in the same process
+cell-fa_slice: venv
+	$(PY) -m fastcarrysizer.build fa_slice fa_slice_m
+
+cell-fa_slice_m: cell-fa_slice ;
+
+cell-column8: cell-fa_slice cell-slice_end
+	$(PY) -m fastcarrysizer.build column8
+
+# the blocks drawn at each other pitch, beside the row cells, and checked by DRC and LVS alone
 pitches: cells
 	for pitch in $(PITCHES); do \
 		folder=build/pitch_$$pitch; rm -rf $$folder; mkdir -p $$folder/gds; \
 		cp build/gds/*.gds $$folder/gds/; \
-		$(PY) -m fastcarrysizer.build fa_slice --pitch $$pitch --output $$folder || exit 1; \
+		$(PY) -m fastcarrysizer.build fa_slice fa_slice_m slice_end $(COLUMNS) --pitch $$pitch --output $$folder || exit 1; \
 		signoff run $(CONFIG) --only drc,lvs -D gds=$$folder/gds || exit 1; \
 	done
 
@@ -48,7 +62,7 @@ views: cells
 # build/lib is characterised from the extracted netlists; lib copies it over the committed Liberty,
 # and signoff's rebuilt check compares the two
 liberty: cells
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(COLUMNS) $(KIT_CELLS)
 	$(PY) -m fastcarrysizer.characterise --workers $(WORKERS) $(CELLS)
 
 lib: liberty
@@ -70,8 +84,9 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
+# the tests that share a costly module fixture are kept on one worker by tests/conftest.py
 pytest: venv liberty
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(WORKERS) --dist loadgroup tests
 
 test: pytest signoff pending
 

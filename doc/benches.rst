@@ -77,14 +77,24 @@ more than twice that, so a factor of 2 or an exchanged rise and fall fails it.
 slice
 -----
 
-The slice bench measures fa_slice in its column. The slice under test sits
-between a driver and a load slice, all three fa_slice until fa_slice_m exists.
+The slice bench measures fa_slice and fa_slice_m as they sit in the column.
+Each slice under test has a driver and a load slice of the other kind, so
+fa_slice is benched between two fa_slice_m and fa_slice_m between two fa_slice.
 The driver has A = 1 and B = 0, so its CO follows its CI, and its CI comes from
 a ramp through sg13g2_inv_1. The load has A = 0 and B = 1, and its CI is the
 only load on the CO under test. A and B of the slice under test come through
 sg13g2_inv_1 from ramps of 96.6 ps from 20 to 80%, as in the carry_cell bench,
-and S drives sg13g2_inv_1. The figures take the same names and definitions as
-in the carry_cell bench, with these added.
+and S drives sg13g2_inv_1.
+
+Every figure of a slice is printed under the name of its cell
+(``fa_slice_cout_spread_pct``, ``fa_slice_m_cout_spread_pct``). The figures
+that the specification and the sizing loop read are printed again under the
+bare name, at the worse of the two slices: the larger delay, spread, mismatch,
+glitch and energy, the smaller swing, and the skew of the slice with the
+larger mismatch, with its sign. A mirror slice with a worse carry or a weaker
+module I therefore fails the specification rows even where fa_slice meets
+them. The figures take the same names and definitions as in the carry_cell
+bench, with these added.
 
 .. list-table:: Figures of the slice bench
    :header-rows: 1
@@ -98,23 +108,27 @@ in the carry_cell bench, with these added.
      - 100 (lowest settled high level - highest settled low level) / VDD over
        H, HN, S and CO, read at the end of every CI, A and B step and every
        pattern
+   * - ``glitch_P_pct``
+     - largest distance of H or HN from its settled level in pattern P, while
+       B and BN overlap, as a share of VDD. It is no settled level and does
+       not enter ``h_swing_pct``
    * - ``h_glitch_pct``
-     - peak of module I's glitch on H and HN while B and BN overlap, as a share
-       of VDD; it is no settled level and does not enter ``h_swing_pct``
+     - largest ``glitch_P_pct`` over the eight patterns
    * - ``energy_fj``
      - supply energy of the slice under test over 16 input vectors drawn from
        seed 1, less leakage, divided by 16
 
 Each corner takes four ngspice runs, or five or six where a pattern needs more
-alignment passes. The first runs one copy of the slice for each sequence of
-steps: each starts with a CI step from the operating point and then steps A
-and B alone around a Gray cycle, so the sequences cover the four CI steps and
-all 16 A and B steps. The CI arrivals of these steps serve as the first,
-undelayed pass of the pattern alignment, so ``passes_P`` counts from 1. The
-pattern passes follow, then the energy run. The slice under test has a supply
-of its own in the energy run. Leakage is each vector's mean supply current over
-its last 161 ps times the vector period. The run is a closed cycle, so the
-slice ends where it started.
+alignment passes, and both slices share every run. The first runs one copy of
+each slice for each sequence of steps: each starts with a CI step from the
+operating point and then steps A and B alone around a Gray cycle, so the
+sequences cover the four CI steps and all 16 A and B steps. The CI arrivals of
+these steps serve as the first, undelayed pass of the pattern alignment, so
+``passes_P`` counts from 1. The pattern passes follow, and a pattern that has
+aligned is not run again, whichever slice it belongs to. The energy run comes
+last, with a supply of its own for each slice under test. Leakage is each
+vector's mean supply current over its last 161 ps times the vector period. The
+run is a closed cycle, so the slice ends where it started.
 
 A slice whose H or HN has not settled at the end of a step, or whose S never
 crosses after an A or B step, fails the run. With the restorers of module I at
@@ -123,8 +137,110 @@ between the rails and the bench fails. At 8 times, it prints a ``sum_ps`` over
 the 500 ps of the specification.
 
 The second simulations in ``tests/test_slice_hand.py`` are plain ngspice decks
-on the schematic netlist at tt, written apart from ``fastcarrysizer.measure``.
-They compare the CI to CO rise and fall and the skew sign, two aligned pattern
-delays, the sum delay and the settled levels with the bench within 2 ps (0.5%
-for levels), and the energy arithmetic with a stand-in cell of known current
-within 1%. The glitch figure has no second check.
+on the schematic netlists at tt, written apart from ``fastcarrysizer.measure``.
+fa_slice is the slice under test, and where a deck has a driver or a load
+slice, that is fa_slice_m. They compare the CI to CO rise and fall and the skew
+sign, the sum delay and the settled levels with the bench within 2 ps (0.5% of
+VDD for levels). A loop of the test's own aligns all eight patterns in one
+deck, and each pattern delay must agree with the bench within 2 ps and each
+pattern's glitch within 0.5% of VDD. The test also requires the glitches to
+differ by more than 2% of VDD between patterns, and H's glitch to exceed HN's
+by more than 1% in some pattern and HN's to exceed H's in another, so that a
+bench which mixed up the patterns or read one node alone would fail. The energy
+arithmetic is compared with stand-in cells of known current, a different one
+for each slice, within 1%. On the schematic fa_slice_m is the same circuit as
+fa_slice, so these decks do not bench it as the slice under test. The unit
+tests of the bench check that each slice's figures come from its own runs and
+that the worse of the two is taken, with unequal figures in both orders.
+
+column
+------
+
+The column bench measures the extracted column8 end to end, with the kit-cell
+reference column in the same deck, at tt and ss. ``fastcarrysizer.column_bench``
+takes the circuit deck ``benches/column.sp``, places one copy of a column for
+each edge and side state, and runs all copies in one ngspice transient a
+corner. Every copy starts from its operating point.
+
+Both columns see the same surroundings. Each A and B comes through
+sg13g2_inv_1 from a source, and the carry in comes from a ramp of 96.6 ps from
+20 to 80% through sg13g2_inv_1. In column8 that edge enters slice_end's CI, and
+in the reference column it enters sg13g2_buf_1, whose output is the
+reference's bit-0 carry. Each S of column8 drives sg13g2_inv_1, and CO drives
+the CI of one more fa_slice with A low and B high, because bit 8 of a longer
+column would be a propagating fa_slice. The reference's carry out drives the
+carry and sum gates of a propagating bit 8.
+
+The reference column is one inverting stage a bit. Each carry node also drives
+the A input of sg13g2_xnor2_1, whose B input is held high, which is the value
+of A ^ B in a propagating bit.
+
+.. list-table:: Bits of the reference column
+   :header-rows: 1
+
+   * - Bit
+     - Carry gate
+     - A1
+     - A2
+     - B1
+   * - even
+     - sg13g2_a21oi_1
+     - true carry
+     - p from sg13g2_or2_1 of A and B
+     - g from sg13g2_and2_1 of A and B
+   * - odd
+     - sg13g2_o21ai_1
+     - inverted carry
+     - !p from sg13g2_nor2_1 of A and B
+     - !g from sg13g2_nand2_1 of A and B
+
+.. list-table:: Figures of the column bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``carry_rise_ps``, ``carry_fall_ps``
+     - 50% crossing of C0 (slice_end's CO, bit 0's CI) to the 50% crossing of
+       CO, named by CO's edge, with every bit propagating. Each is the slower
+       of two side states, A = 1 and B = 0 in every bit, and A = 0 and B = 1
+       in every bit
+   * - ``carry_EDGE_abAB_ps``
+     - the same delay in one side state
+   * - ``cout_skew_pct``
+     - 100 (rise - fall) / mean(rise, fall), positive when the rise is slower
+   * - ``cout_mismatch_pct``
+     - magnitude of the skew
+   * - ``kit_rise_ps``, ``kit_fall_ps``
+     - 50% crossing of the reference's bit-0 carry to that of its bit-7 carry
+       out, named by the carry out's edge, with A = 1 and B = 0 in every bit
+   * - ``carry_vs_kit``
+     - slower of ``carry_rise_ps`` and ``carry_fall_ps`` over the slower of
+       ``kit_rise_ps`` and ``kit_fall_ps``
+   * - ``sum_rise_ps``, ``sum_fall_ps``
+     - 50% crossing of A0 at the column's pin to the last 50% crossing of S7,
+       named by S7's edge. A0 steps alone, with B0 = 0, CI = 1 and A = 1,
+       B = 0 in bits 1 to 7
+
+C0 has no pin, so the bench probes it inside the column (``xNAME.xcolumn.c0``).
+This relies on ``signoff extract`` keeping the schematic's net name C0, and a
+netlist whose column8 has no net C0 fails the run before ngspice starts.
+
+The time step is 1/32 of the ramp, and the run stops 31 ramps (5.0 ns) after
+the sources start to move. Eight slices at ss take about 3 ns, and a column
+that is slower fails on the settling rule below rather than giving a figure. A
+run fails, and prints why, when ngspice reports an error or exits non-zero, a
+measure fails or is missing, a timed output (CO, the reference's carry out or
+S7) is not within 10% of its rail when the sources start to move and at the end
+of the run, or an output crosses before its source.
+
+The second simulation in ``tests/test_column_hand.py`` is a plain ngspice deck,
+written apart from ``fastcarrysizer.column_bench``, that rebuilds both columns
+gate by gate on the extracted netlists in ``build/extracted`` and measures
+C0 to CO and the reference's carry at tt with ``.meas`` trig and targ. The
+test requires the column's rise and fall and the reference's rise and fall to
+agree with the bench within 2 ps. The sum figures have no second simulation.
+They are checked, with the carry figures, on a stand-in column of ideal delay
+lines (``tests/cases/column``), where the bench must give the lines' delays
+within 1 ps. The wiring of the reference bits is checked on the kit's own
+cells against the carry over the eight (A, B, CI) states, and the whole
+reference column against A + B + CI for six operand vectors.

@@ -34,7 +34,8 @@ this table.
        check and the column bench. Case C5 below keeps column8 from ever being
        placed as one macro.
      - ``signoff run`` with column8 in the configuration
-     - Not built yet. Pending as ``fastcarry-plan:column8``.
+     - Built. column8 is listed with no Liberty, and its drc, lvs, pex, lef,
+       original and logic items pass in CI (README, Column).
    * - R2. Kit reference column does not propagate
      - With g and p from sg13g2_and2_1 and sg13g2_or2_1 on every bit, the
        sg13g2_o21ai_1 of an odd bit cannot form the true carry from the
@@ -44,8 +45,10 @@ this table.
      - Odd bits take !g from sg13g2_nand2_1 and !p from sg13g2_nor2_1, wired
        as A1 = inverted carry, A2 = !p, B1 = !g. Both stages give the carry
        in all eight (A, B, CI) states.
-     - Reference delay of the column bench at tt and ss
-     - Not built yet. Pending as ``fastcarry-plan:reference_column``.
+     - Reference delay of the column bench at tt and ss, and the column
+       bench's own test of both stages over the eight (A, B, CI) states
+     - Built. The reference column propagates at tt and ss in the column
+       bench (figures in the README).
    * - R3. Routed block planned too late
      - The block was scheduled after fa_slice_m and column8, although the
        routed block of the row cells belongs with the central cells. A row
@@ -138,8 +141,10 @@ this table.
        fa_slice drawn from the candidate's sizing. The slice template sets
        NWell, pSD and Activ at the edges.
      - The gate's DRC on the stack, and the drc item of column8
-     - Not built yet. Pending as ``fastcarry-plan:gate`` and
-       ``fastcarry-plan:column8``.
+     - Covered for the library. The bottom of column8 is that stack, and its
+       drc item passes at 4.32 um in ``signoff run`` and at 4.80 um in
+       ``make pitches``. The gate is not built yet and is pending as
+       ``fastcarry-plan:gate``.
    * - R9. ngspice runs unconfigured and failed measures pass
      - The machine's PDK variable names another kit, so the kit's .spiceinit
        finds neither model files nor OSDI models. A failed ``meas`` prints an
@@ -305,8 +310,11 @@ case is run.
      - fa_slice_m is extracted too, the slice benches run on both, each with
        the other as its neighbours, and the worse value is reported in the
        slice figures and in J.
-     - The slice benches, when built
-     - Not built yet. Pending as ``fastcarry-plan:mirror_slice_benches``.
+     - The slice bench
+     - Built. The slice bench runs fa_slice between a driver and a load
+       fa_slice_m and fa_slice_m between two fa_slice, and the bare figures
+       are the worse of the two (figures of both in the README). J is not
+       built yet and is pending as ``fastcarry-plan:loop``.
    * - C4. The loop's cache outlives the layout
      - The cache is keyed by the snapped vector alone. After a change to the
        pitch, the generator, a bench or a topology with the same vector
@@ -472,3 +480,79 @@ The cases below were found while drawing fa_slice and checking it with
        still the slowest step.
      - The drawing time printed by ``make cells``
      - Open. Pending as ``fastcarry-plan:generator_speed``.
+
+Third review
+------------
+
+The plan with measured budgets, the carry study before the rest of the core
+and the loop's CI run was read once more, with the README's timed CI runs and
+the committed template and sizing at hand. This gave five more cases, E1 to E5,
+each fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1. The 2-core budget does not close with the column and the loop
+     - fa_slice_m's characterisation, slice_end's, benching both slices and
+       the faults' builds of every cell bring the 2-core run to about 48
+       minutes, and five loop evaluations on two workers to about 63.
+     - high
+     - The loop's CI run evaluates two vectors, and its differential
+       evolution starts from a population that snaps to them. pytest runs on
+       the workers and takes drawn and extracted cells from build/, and a
+       fault's build draws only the cell that its patch touches.
+     - The timed 2-core CI runs of the column and loop issues
+     - Built for the column: pytest-xdist, tests on build/, and fault builds
+       of one cell. The CI runs of this step are timed in the README. The
+       loop is not built yet and is pending as ``fastcarry-plan:loop``.
+   * - E2. The make size estimate was about three times too low
+     - The template has 14 width and 14 finger variables. A population of 4 a
+       variable over 10 generations is 1232 evaluations, about 13 hours on 8
+       workers. Reusing routed modules between candidates saves little.
+     - high
+     - The total width of each group is the variable and the finger count
+       follows (14 variables). The evaluation count is popsize times variables
+       times (generations + 1). The levers are in the drawing (fa_slice_m from
+       fa_slice's routed modules, a spatial index for the joining) and the
+       bench.
+     - make size's report of the median cost by step
+     - fa_slice_m is drawn from fa_slice's routed modules. The loop is not
+       built yet and is pending as ``fastcarry-plan:loop``.
+   * - E3. The generator's pool crashes inside the loop's pool
+     - The slice generator opens a fork pool for its modules, and scipy's
+       pool workers are daemonic, so every candidate would fail at its layout
+       with "daemonic processes are not allowed to have children".
+     - medium
+     - An evaluation draws its modules in its own process, one after
+       another, and the CI run uses the same pool as make size.
+     - The loop's CI run, which draws through the pool
+     - Not built yet. Pending as ``fastcarry-plan:loop``. The module pool is
+       now sized by the process's CPU affinity.
+   * - E4. A per-slice objective mis-sizes the alternating-polarity column
+     - Each slice of that column is one inverting stage, so every slice shows
+       about 21% mismatch while the two-bit path's edges are equal. J would
+       spend area on what the structure balances already.
+     - medium
+     - An alternating structure is benched as an even and odd pair, its
+       mismatch and spread are taken over the pair, and each spec row names
+       the structure it applies to.
+     - The carry study's pair bench
+     - Not built yet. Pending as ``fastcarry-plan:carry_study``.
+   * - E5. Alignment from the previous candidate depends on worker order
+     - A run stops anywhere within the 1 ps tolerance, so two predecessors
+       can leave pattern delays up to 1 ps apart and move the spread by up to
+       0.9 points.
+     - low
+     - Each bench starts from a calibration run of the candidate itself.
+     - A loop test that evaluates one vector after two different
+       predecessors
+     - The slice bench starts each slice's alignment from that slice's own
+       calibration run. The loop test is not built yet and is pending as
+       ``fastcarry-plan:loop``.

@@ -13,14 +13,17 @@ image fa_slice_m) stack by abutment into an 8-bit column (column8), and row
 cells sit on the kit's CoreSite, where they abut sg13g2_stdcell cells in the
 same row. Every cell is measured beside the nearest kit cell.
 
-The slice fa_slice and the row cells aoi21_x1, oai21_x1 and carry_direct_x1
-are built. They pass the drc, lvs, pex, lef, original, logic, liberty and arcs
-items of ``signoff run`` (the row cells abutment too), and have Liberty at tt
-and ss from the project's own characteriser and Verilog with specify delays.
-The row cells are placed and routed in the block adder_rows. The slice bench
-measures fa_slice between a driver and a load slice, and the carry_cell bench
-measures carry_direct_x1 in a ripple chain. Every other part of the plan stands
-on the pending list (``signoff/pending``).
+The slices fa_slice and fa_slice_m, the column end slice_end, the column
+column8 and the row cells aoi21_x1, oai21_x1 and carry_direct_x1 are built.
+Every cell passes the drc, lvs, pex, lef, original and logic items of
+``signoff run`` (the row cells abutment too), and every cell but column8 has
+Liberty at tt and ss from the project's own characteriser, which the liberty
+and arcs items judge, and Verilog with specify delays. The row cells are placed
+and routed in the block adder_rows. The slice bench measures each slice between
+a driver and a load of the other, the carry_cell bench measures carry_direct_x1
+in a ripple chain, and the column bench measures column8 beside a column of kit
+cells. Every other part of the plan stands on the pending list
+(``signoff/pending``).
 
 .. toctree::
    :maxdepth: 2
@@ -28,6 +31,7 @@ on the pending list (``signoff/pending``).
    template
    cells
    slice
+   column
    characterisation
    kit_comparison
    block

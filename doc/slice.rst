@@ -113,3 +113,42 @@ has a routing row through its middle, because a diffusion gap grown past its
 fingers for a contact would come closer to the gate beside it than Gat.d
 allows. The NWell edge lies halfway between the widest nmos and pmos fingers of
 the slice. The slice width is a multiple of 0.48 um.
+
+Mirror slice
+------------
+
+fa_slice_m is fa_slice mirrored about x, with VDD on its bottom edge and VSS on
+its top edge, so that the odd bits of a column share each rail with their
+neighbours. A slice that was only flipped would put CI on its top edge, so the
+carry wiring is drawn again. fa_slice_m takes fa_slice's topology, sizing and
+modules (cells/fa_slice_m/cell.toml names fa_slice with ``mirror_of``) and
+reuses fa_slice's routed modules when both are drawn in one process, as
+``make cells`` does. Only the joining is routed again, upside down and with CI
+and CO exchanged on the carry column, and the whole slice is then flipped about
+x. CI therefore still enters on Metal2 at the bottom edge and CO leaves at the
+top edge, at x = 0.96 um as in fa_slice, and A, B and S keep their columns.
+
+Column end
+----------
+
+slice_end sits below bit 0 of a column. It drives the column's carry in
+through two inverters (CO = CI) and holds a ptap and an ntap at each end.
+
+=====  =========  ===============================================
+Port   Direction  Function
+=====  =========  ===============================================
+CI     input      carry in of the column, Metal3 column at x = 1.44 um
+CO     output     CO = CI, Metal2 at the top edge at x = 0.96 um
+VDD    supply     Metal1 rail on the bottom edge
+VSS    ground     Metal1 rail on the top edge, shared with bit 0
+=====  =========  ===============================================
+
+It is drawn by the slice generator as a one-module slice, mirrored as
+fa_slice_m is, and as wide as fa_slice (``width_of`` in its cell.toml), so that
+the column is a rectangle. The second inverter has the total width of
+fa_slice's CO inverter (0.74 um nmos, 1.12 um pmos), so that bit 0's CI has the
+slew of every other bit's carry. It is drawn as two fingers of the first
+inverter's width (0.37 um and 0.56 um), because the generator steps the
+diffusion between neighbouring fingers of unequal width 0.04 um from the
+narrower gate, under the kit's Gat.d spacing of 0.07 um. Its Liberty sets it
+beside sg13g2_buf_1 on the Kit comparison page.

@@ -3,11 +3,12 @@
 import argparse
 import sys
 import time
-import tomllib
 from pathlib import Path
 
+from fastcarrysizer import column as columnmod
 from fastcarrysizer import template as templatemod
 from fastcarrysizer import lef, topology, verilog
+from fastcarrysizer.layout import column as columnlayout
 from fastcarrysizer.layout import rowcell, slice
 from fastcarrysizer.template import ROOT
 
@@ -26,39 +27,85 @@ def pins(cell):
 
 def modules(name, root=ROOT):
     """The module table of a block, or None for a row cell."""
-    description = tomllib.loads((Path(root) / "cells" / name / "cell.toml").read_text())
-    return description.get("modules")
+    return topology.description(topology.source(name, root), root).get("modules")
+
+
+def block_options(name, template, root=ROOT, pitch=None):
+    """Slice options of a block from its [block] table; width_of gives it another block's width."""
+    table = dict(topology.description(name, root).get("block", {}))
+    if unknown := set(table) - {"mirror", "end", "width_of"}:
+        raise topology.TopologyError(f"cells/{name}/cell.toml: unknown [block] keys {sorted(unknown)}")
+    options = {"mirror": bool(table.get("mirror")), "end": bool(table.get("end"))}
+    if topology.source(name, root) != name:
+        options["mirror"] = True
+    if other := table.get("width_of"):
+        options["width"] = slice.planned_width(topology.load(other, template, root), template,
+                                               modules(other, root), pitch)
+    return options
+
+
+# routed modules of the blocks drawn in this process, so that a mirror reuses its source's
+ROUTED = {}
+
+
+def draw_block(cell, template, table, root, pitch):
+    options = block_options(cell.name, template, root, pitch)
+    key = (topology.source(cell.name, root), pitch)
+    layout, drawing = slice.draw(cell, template, table, pitch, routed=ROUTED.get(key), **options)
+    ROUTED[key] = drawing.modules
+    return layout, drawing
+
+
+def write_views(name, views, texts):
+    for kind, (filename, text) in texts.items():
+        (views / kind).mkdir(parents=True, exist_ok=True)
+        (views / kind / filename).write_text(text())
+
+
+def build_column(name, template, root, output):
+    built = columnmod.load(name, root)
+    folder = Path(output) if output else Path(root) / "build"
+    gds = folder / "gds" / f"{name}.gds"
+    layout, drawing = columnlayout.draw(built, folder / "gds", template, root)
+    layout.write(str(gds))
+    write_views(name, folder / "views",
+                {"cdl": (f"{name}.cdl", lambda: columnmod.cdl(built)),
+                 "lef": (f"{name}.lef", lambda: lef.write_lef(gds, name, columnlayout.pins(built, template, root),
+                                                               layers=template.layers, block=True)),
+                 "verilog": (f"{name}.v", lambda: columnmod.verilog(built))})
+    return built, drawing, gds
 
 
 def build(name, template, root=ROOT, pitch=None, output=None):
     """Draws a cell and writes its views; a block may be drawn at another pitch into output."""
+    if "column" in topology.description(name, root):
+        return build_column(name, template, root, output)
     cell = topology.load(name, template, root)
     table = modules(name, root)
     if table:
-        layout, drawing = slice.draw(cell, template, table, pitch)
+        layout, drawing = draw_block(cell, template, table, root, pitch)
     else:
         layout, drawing = rowcell.draw(cell, template)
     folder = Path(output) if output else Path(root) / "build"
     gds = folder / "gds" / f"{name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
-    views = folder / "views"
 
     # the Verilog comes last, because it needs the cell in the committed Liberty, which is
     # characterised from this layout on a cell's first build
-    texts = {"cdl": (f"{name}.cdl", lambda: topology.cdl(cell)),
-             "lef": (f"{name}.lef", lambda: lef.write_lef(gds, name, pins(cell), layers=template.layers,
-                                                          block=bool(table))),
-             "verilog": (f"{name}.v", lambda: verilog.module(cell))}
-    for kind, (filename, text) in texts.items():
-        (views / kind).mkdir(parents=True, exist_ok=True)
-        (views / kind / filename).write_text(text())
+    write_views(name, folder / "views",
+                {"cdl": (f"{name}.cdl", lambda: topology.cdl(cell)),
+                 "lef": (f"{name}.lef", lambda: lef.write_lef(gds, name, pins(cell), layers=template.layers,
+                                                              block=bool(table))),
+                 "verilog": (f"{name}.v", lambda: verilog.module(cell))})
     return cell, drawing, gds
 
 
 def size(drawing):
     if isinstance(drawing, slice.Slice):
         return drawing.width, drawing.rows.height
+    if isinstance(drawing, columnlayout.Stack):
+        return drawing.width, drawing.height
     return drawing.plan.width, drawing.plan.rows.height
 
 

@@ -37,7 +37,7 @@ SETTLE_PER_FARAD = 40e-12 / 1e-15
 SETTLE_RUNS = 3
 STEPS = 200
 SETTLED = 0.05
-WORKERS = 3
+WORKERS = len(os.sched_getaffinity(0))
 
 # signoff's arcs check runs its transients with these tolerances, so the tables are made with the same ones
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"

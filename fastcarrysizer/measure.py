@@ -1,5 +1,5 @@
 """Carry and slice benches in ngspice: pattern delays with aligned pin crossings, CI to CO rise and fall,
-and for the slice its sum delay, the swing of H and HN and the energy of an operation."""
+and for each slice its sum delay, the swing of H and HN and the energy of an operation."""
 
 import argparse
 import math
@@ -14,7 +14,6 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 PATTERNS = tuple(f"{number:03b}" for number in range(8))
-PATTERN_CHAINS = {f"p{pattern}" for pattern in PATTERNS}
 PINS = ("a", "b", "ci")
 TOLERANCE_PS = 1.0
 PASSES = 4
@@ -23,6 +22,8 @@ STEPS_PER_RAMP = 32
 RAIL_MARGIN = 0.1
 
 # slice
+# slices under test and the prefix of their chain names, each with CELL_stage and CELL_chain in the deck
+SLICES = {"fa_slice": "", "fa_slice_m": "mirror_"}
 NODES = ("h", "hn", "s", "co")
 SETTLE_WINDOW_RAMPS = 1
 SETTLE_MARGIN = 0.01
@@ -140,6 +141,8 @@ class Chain:
     end: tuple
     delays: tuple = (0.0, 0.0, 0.0)
     output: str = "co"
+    cell: str | None = None
+    pattern: str = ""
 
     @property
     def switching(self):
@@ -152,10 +155,15 @@ class Chain:
         return "rise" if logic(node, self.end) else "fall"
 
 
-def pattern_chain(pattern, delays=None):
+def prefix_of(cell):
+    return SLICES[cell] if cell else ""
+
+
+def pattern_chain(pattern, delays=None, cell=None):
     end = tuple(int(bit) for bit in pattern)
     start = tuple(1 - bit for bit in end)
-    return Chain(f"p{pattern}", start, end, tuple(delays[pin] for pin in PINS) if delays else (0.0, 0.0, 0.0))
+    return Chain(f"{prefix_of(cell)}p{pattern}", start, end,
+                 tuple(delays[pin] for pin in PINS) if delays else (0.0, 0.0, 0.0), cell=cell, pattern=pattern)
 
 
 def side_chains():
@@ -169,14 +177,16 @@ def side_chains():
 
 @dataclass(frozen=True)
 class Sequence:
-    """Pin levels that one slice_stage steps through, a vector a period, from `start`."""
+    """Pin levels that one stage of `cell` steps through, a vector a period, from `start`."""
 
     name: str
     start: tuple
     vectors: tuple
     own_supply: bool = False
+    cell: str = "fa_slice"
 
     def steps(self):
+        prefix = prefix_of(self.cell)
         steps = []
         before = self.start
         for after in self.vectors:
@@ -184,17 +194,18 @@ class Sequence:
             pin = pins[0] if len(pins) == 1 and not self.own_supply else None
             edge = "rise" if pin and after[PINS.index(pin)] else "fall"
             if pin == "ci":
-                steps.append(Chain(f"ci_{edge}_ab{after[0]}{after[1]}", before, after))
+                name, output = f"{prefix}ci_{edge}_ab{after[0]}{after[1]}", "co"
             elif pin:
                 others = "".join(f"{other}{level}" for other, level in zip(PINS, after) if other != pin)
-                steps.append(Chain(f"s{pin}_{edge}_{others}", before, after, output="s"))
+                name, output = f"{prefix}s{pin}_{edge}_{others}", "s"
             else:
-                steps.append(Chain(f"{self.name}_{len(steps)}", before, after, output="s"))
+                name, output = f"{self.name}_{len(steps)}", "s"
+            steps.append(Chain(name, before, after, output=output, cell=self.cell))
             before = after
         return steps
 
 
-def step_sequences():
+def step_sequences(cell="fa_slice"):
     """Each sequence starts with a CI step from the operating point, A, B at 01 or 10, and then steps A and B
     alone around a Gray cycle at the new CI. The four hold every CI step of side_chains and every A or B step
     in every side state.
@@ -207,50 +218,57 @@ def step_sequences():
     for ci in (1, 0):
         for (a, b), cycle in cycles.items():
             vectors = ((a, b, ci),) + tuple((x, y, ci) for x, y in cycle)
-            sequences.append(Sequence(f"steps_ab{a}{b}_ci{ci}", (a, b, 1 - ci), vectors))
+            sequences.append(Sequence(f"{prefix_of(cell)}steps_ab{a}{b}_ci{ci}", (a, b, 1 - ci), vectors, cell=cell))
     return sequences
 
 
-def energy_sequence():
+def energy_sequence(cell="fa_slice"):
     """Sixteen vectors from a fixed seed, starting from the last so that the run is a closed cycle."""
     generator = random.Random(ENERGY_SEED)
     vectors = tuple(tuple(generator.randint(0, 1) for _ in PINS) for _ in range(ENERGY_VECTORS))
-    return Sequence("energy", vectors[-1], vectors, own_supply=True)
+    return Sequence(f"{prefix_of(cell)}energy", vectors[-1], vectors, own_supply=True, cell=cell)
 
 
 # alignment
 
-def align(simulate, first, simulated=True):
-    """Crossings of each pattern once A, B and CI cross together, and the aligned passes that it took.
+def align(simulate, first, simulated=True, cells=(None,)):
+    """Crossings of each pattern once A, B and CI cross together, and the aligned passes that it took, both
+    by the pattern after its cell's prefix (011, mirror_011).
 
     simulate(chains, number) gives {chain name: {pin: crossing in ps}}, and `first` is its calibration run,
     or the pin arrivals of the undelayed sources when not `simulated`, in which case every pattern is run.
+    The patterns of every cell share each pass.
     """
-    delays = {pattern: {pin: 0.0 for pin in PINS} for pattern in PATTERNS}
-    crossings = {pattern: first[f"p{pattern}"] for pattern in PATTERNS}
-    passes = {pattern: 0 for pattern in PATTERNS
-              if simulated and misalignment(crossings[pattern]) <= TOLERANCE_PS}
+    keys = {f"{prefix_of(cell)}{pattern}": (cell, pattern) for cell in cells for pattern in PATTERNS}
+    delays = {key: {pin: 0.0 for pin in PINS} for key in keys}
+    crossings = {key: first[pattern_chain(pattern, cell=cell).name] for key, (cell, pattern) in keys.items()}
+    passes = {key: 0 for key in keys if simulated and misalignment(crossings[key]) <= TOLERANCE_PS}
 
     for number in range(1, PASSES + 1):
-        todo = [pattern for pattern in PATTERNS if pattern not in passes]
+        todo = [key for key in keys if key not in passes]
         if not todo:
             break
-        for pattern in todo:
-            delays[pattern] = next_delays(delays[pattern], crossings[pattern])
-        found = simulate([pattern_chain(pattern, delays[pattern]) for pattern in todo], number)
-        for pattern in todo:
-            crossings[pattern] = found[f"p{pattern}"]
-            if misalignment(crossings[pattern]) <= TOLERANCE_PS:
-                passes[pattern] = number
+        chains = {}
+        for key in todo:
+            delays[key] = next_delays(delays[key], crossings[key])
+            cell, pattern = keys[key]
+            chains[key] = pattern_chain(pattern, delays[key], cell)
+        found = simulate(list(chains.values()), number)
+        for key, chain in chains.items():
+            crossings[key] = found[chain.name]
+            if misalignment(crossings[key]) <= TOLERANCE_PS:
+                passes[key] = number
 
-    if failed := [pattern for pattern in PATTERNS if pattern not in passes]:
-        worst = ", ".join(f"{pattern} {misalignment(crossings[pattern]):.2f} ps" for pattern in failed)
+    if failed := [key for key in keys if key not in passes]:
+        worst = ", ".join(f"{key} {misalignment(crossings[key]):.2f} ps" for key in failed)
         raise MeasureError(f"A, B and CI did not align within {TOLERANCE_PS:g} ps after {PASSES} passes: {worst}")
     return crossings, passes
 
 
-def side_delays_of(found):
-    return {chain.name: found[chain.name]["co"] - found[chain.name]["ci"] for chain in side_chains()}
+def side_delays_of(found, cell=None):
+    """CI to CO delay of each side chain, by its name without the cell's prefix."""
+    named = {chain.name: found[prefix_of(cell) + chain.name] for chain in side_chains()}
+    return {name: result["co"] - result["ci"] for name, result in named.items()}
 
 
 def carry_figures(crossings, passes, side_delays):
@@ -303,18 +321,22 @@ def arrivals(steps, pattern):
     return found
 
 
-def slice_bench(simulate):
-    """simulate(chains or sequences, number or name) as for carry_cell; sequences give each step's crossings
-    as if its sources moved at the lead. Every result also holds the settled levels of the step, a pattern
-    its glitch on H and HN, and the energy sequence its energy_fj."""
-    sequences = step_sequences()
-    found = simulate(sequences, "steps")
-    steps = [(chain, found[chain.name]) for sequence in sequences for chain in sequence.steps()]
+def larger_magnitude(values):
+    return max(values, key=abs)
 
-    # the arrivals of the single-input steps stand in for carry_cell's pass of undelayed patterns
-    first = {f"p{pattern}": arrivals(steps, pattern) for pattern in PATTERNS}
-    crossings, passes = align(simulate, first, simulated=False)
-    figures = carry_figures(crossings, passes, side_delays_of(found))
+
+# the worse of the two slices for each figure that the specification or the loop reads
+WORSE = {"cout_spread_pct": max, "ci_co_rise_ps": max, "ci_co_fall_ps": max, "cout_skew_pct": larger_magnitude,
+         "cout_mismatch_pct": max, "sum_ps": max, "h_swing_pct": min, "h_glitch_pct": max, "energy_fj": max}
+
+
+def slice_figures(cell, found, crossings, passes, energy_fj):
+    """The figures of one slice under test, from runs that hold both slices."""
+    prefix = prefix_of(cell)
+    steps = [(chain, found[chain.name]) for sequence in step_sequences(cell) for chain in sequence.steps()]
+    crossings = {pattern: crossings[prefix + pattern] for pattern in PATTERNS}
+    passes = {pattern: passes[prefix + pattern] for pattern in PATTERNS}
+    figures = carry_figures(crossings, passes, side_delays_of(found, cell))
 
     sums = {chain.name: result["s"] - result[chain.switching[0]] for chain, result in steps if chain.output == "s"}
     if early := [name for name, delay in sums.items() if delay <= 0]:
@@ -325,8 +347,42 @@ def slice_bench(simulate):
 
     figures["sum_ps"] = max(sums.values())
     figures["h_swing_pct"] = swing_pct(settled)
-    figures["h_glitch_pct"] = 100.0 * max(crossings[pattern]["glitch"] for pattern in PATTERNS)
-    figures["energy_fj"] = simulate([energy_sequence()], "energy")["energy"]["energy_fj"]
+    glitches = {pattern: 100.0 * crossings[pattern]["glitch"] for pattern in PATTERNS}
+    figures |= {f"glitch_{pattern}_pct": glitches[pattern] for pattern in PATTERNS}
+    figures["h_glitch_pct"] = max(glitches.values())
+    figures["energy_fj"] = energy_fj
+    return figures
+
+
+def slice_bench(simulate):
+    """Figures of fa_slice and of fa_slice_m, each under its cell's name, and the worse of the two under the
+    bare name.
+
+    simulate(chains or sequences, number or name) as for carry_cell; sequences give each step's crossings
+    as if its sources moved at the lead. Every result also holds the settled levels of the step, a pattern
+    its glitch on H and HN, and the energy sequence its energy_fj."""
+    sequences = [sequence for cell in SLICES for sequence in step_sequences(cell)]
+    found = simulate(sequences, "steps")
+
+    # the arrivals of the single-input steps stand in for carry_cell's pass of undelayed patterns
+    first = {}
+    for cell in SLICES:
+        steps = [(chain, found[chain.name]) for sequence in sequences if sequence.cell == cell
+                 for chain in sequence.steps()]
+        first |= {pattern_chain(pattern, cell=cell).name: arrivals(steps, pattern) for pattern in PATTERNS}
+    crossings, passes = align(simulate, first, simulated=False, cells=tuple(SLICES))
+    energies = simulate([energy_sequence(cell) for cell in SLICES], "energy")
+
+    own = {}
+    for cell in SLICES:
+        try:
+            energy = energies[energy_sequence(cell).name]["energy_fj"]
+            own[cell] = slice_figures(cell, found, crossings, passes, energy)
+        except MeasureError as error:
+            raise MeasureError(f"{cell}: {error}") from None
+
+    figures = {f"{cell}_{name}": value for cell in SLICES for name, value in own[cell].items()}
+    figures |= {name: pick([own[cell][name] for cell in SLICES]) for name, pick in WORSE.items()}
     return figures
 
 
@@ -418,6 +474,12 @@ class Setup:
             raise MeasureError(f"{self.bench} must define exactly one *_chain subcircuit, not {chains}")
         return chains[0]
 
+    def chain_of(self, cell):
+        """The chain subcircuit that holds `cell` under test, or the deck's only chain for no cell."""
+        if cell is None:
+            return self.chain
+        return f"{cell}_chain"
+
 
 def instance(setup, name, subckt, nodes=None):
     """The line that places `subckt` as x<name>, its ports on <port>_<name> unless `nodes` names them."""
@@ -476,7 +538,7 @@ def deck_text(setup, chains, number, extra=None, stop=None):
     for chain in chains:
         params = " ".join(f"{pin}_from={before} {pin}_to={after} {pin}_delay={chain.delay(pin):.4f}p"
                           for pin, before, after in zip(PINS, chain.start, chain.end))
-        lines.append(f"{instance(setup, chain.name, setup.chain)} params: {params}")
+        lines.append(f"{instance(setup, chain.name, setup.chain_of(chain.cell))} params: {params}")
     lines += deck_run(step, stop)
 
     for chain in chains:
@@ -580,7 +642,7 @@ def slice_chain_deck(setup, chains, number, stop):
     def extra(chain, step, stop):
         probes = probes_of(chain.name, "xstage.xdut")
         lines = level_measures(chain.name, probes, stop - step, window)
-        if chain.name in PATTERN_CHAINS:
+        if chain.pattern:
             lines += glitch_measures(chain.name, probes, setup.lead, stop - step)
         return lines
 
@@ -611,7 +673,7 @@ class SequenceDeck:
 
 
 def sequence_deck(setup, sequences, label):
-    """Every sequence on a slice_stage of its own, each vector held for the settling time of a chain.
+    """Every sequence on a stage of its own cell, each vector held for the settling time of a chain.
     The energy sequence is run with a coarser step, which moved its energy by 0.2% at ss."""
     energy = any(sequence.own_supply for sequence in sequences)
     step = setup.ramp / (ENERGY_STEPS_PER_RAMP if energy else STEPS_PER_RAMP)
@@ -628,7 +690,7 @@ def sequence_deck(setup, sequences, label):
             lines.append(f"vdut_{sequence.name} vdut_{sequence.name} 0 {{vdd}}")
         lines += sequence_sources(setup, sequence, period)
         supply = f"vdut_{sequence.name}" if sequence.own_supply else "vdd"
-        lines.append(instance(setup, sequence.name, "slice_stage", {"vdut": supply}))
+        lines.append(instance(setup, sequence.name, f"{sequence.cell}_stage", {"vdut": supply}))
     lines += deck_run(step, stop)
 
     names = []
@@ -667,7 +729,9 @@ def slice_simulator(setup):
 
     A pattern pass stops the tail after the latest arrival and the slowest response seen in earlier runs,
     rather than the fixed tail of carry_cell, because the tail is most of a slice run's time."""
-    setup.ports("slice_stage")
+    for cell in SLICES:
+        setup.ports(f"{cell}_stage")
+        setup.ports(f"{cell}_chain")
     window = SETTLE_WINDOW_RAMPS * setup.ramp
     seen = {"latency": {}, "response": 0.0}
 
@@ -686,7 +750,7 @@ def slice_simulator(setup):
 
     def chains(items, number):
         names = [name for chain in items for name in crossing_names(chain) + level_names(chain.name)]
-        names += [name for chain in items if chain.name in PATTERN_CHAINS for name in glitch_names(chain.name)]
+        names += [name for chain in items if chain.pattern for name in glitch_names(chain.name)]
         text = slice_chain_deck(setup, items, number, stop_of(items))
         values = run_deck(setup, text, f"pass{number}", names)
         found = {}
@@ -694,7 +758,7 @@ def slice_simulator(setup):
             found[chain.name] = crossings_of(chain, values, setup.vdd)
             learn(chain, found[chain.name], chain.delays)
             found[chain.name]["levels"] = settled_levels(chain.name, values, setup.vdd, window)
-            if chain.name in PATTERN_CHAINS:
+            if chain.pattern:
                 found[chain.name]["glitch"] = glitch_of(chain.name, values, found[chain.name]["levels"], setup.vdd)
         return found
 

@@ -70,6 +70,8 @@ class Slice:
     carry_x: float
     carry_width: float
     carry_length: float
+    end_pin: str
+    end_x: float
 
 
 @dataclass(frozen=True)
@@ -103,6 +105,9 @@ def _slice(table):
               ("pitch", "pitch_grid", "pitch_min", "pitch_max", "width_grid", "rail_width")}
     pins = _section(table, "pins", where)
     carry = _section(table, "carry", where)
+    end = _section(table, "end", where)
+    if not isinstance(end.get("pin"), str) or not end["pin"]:
+        raise TemplateError("slice.end.pin is missing")
     names, xs = pins.get("names"), pins.get("x_um")
     if not isinstance(names, list) or not isinstance(xs, list) or len(names) != len(xs) or \
             not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in xs):
@@ -114,7 +119,9 @@ def _slice(table):
                    pin_x={name: float(x) for name, x in zip(names, xs)},
                    carry_x=_number(carry, "x_um", "slice.carry"),
                    carry_width=_number(carry, "width_um", "slice.carry"),
-                   carry_length=_number(carry, "length_um", "slice.carry"))
+                   carry_length=_number(carry, "length_um", "slice.carry"),
+                   end_pin=end["pin"],
+                   end_x=_number(end, "x_um", "slice.end"))
     if not result.pitch_min <= result.pitch <= result.pitch_max:
         raise TemplateError(f"bit pitch {result.pitch} um lies outside "
                             f"{result.pitch_min} to {result.pitch_max} um")

@@ -104,23 +104,42 @@ def parse_topology(text, sizing, grid, length, where="topology"):
     return subckt, tuple(devices)
 
 
-def load(cell_name, template, root=ROOT):
-    folder = Path(root) / "cells" / cell_name
+def description(cell_name, root=ROOT):
+    path = Path(root) / "cells" / cell_name / "cell.toml"
     try:
-        description = tomllib.loads((folder / "cell.toml").read_text())
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TopologyError(f"{cell_name}: {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TopologyError(f"{cell_name}: {error}") from None
+
+
+def source(cell_name, root=ROOT):
+    """The cell whose topology and sizing a cell is drawn from: itself, or the cell it mirrors."""
+    mirrored = description(cell_name, root).get("mirror_of")
+    if mirrored is not None and (not isinstance(mirrored, str) or mirrored == cell_name):
+        raise TopologyError(f"cells/{cell_name}/cell.toml: mirror_of must name another cell")
+    return mirrored or cell_name
+
+
+def load(cell_name, template, root=ROOT):
+    table = description(cell_name, root)
+    origin = source(cell_name, root)
+    folder = Path(root) / "cells" / origin
+    try:
         sizing = json.loads((folder / "sizing.json").read_text())
         text = (folder / "topology.sp").read_text()
     except FileNotFoundError as error:
         raise TopologyError(f"{cell_name}: {error.filename} is missing") from None
-    except (tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
+    except json.JSONDecodeError as error:
         raise TopologyError(f"{cell_name}: {error}") from None
 
     (name, ports), devices = parse_topology(text, sizing, template.sizing.width_grid,
-                                            template.sizing.length, f"cells/{cell_name}/topology.sp")
-    if name != cell_name:
-        raise TopologyError(f"cells/{cell_name}/topology.sp defines {name}")
-    functions = description.get("function", {})
-    inputs = tuple(description.get("inputs", ()))
+                                            template.sizing.length, f"cells/{origin}/topology.sp")
+    if name != origin:
+        raise TopologyError(f"cells/{origin}/topology.sp defines {name}")
+    functions = table.get("function", {})
+    inputs = tuple(table.get("inputs", ()))
     outputs = tuple(functions)
     missing = set(inputs + outputs + ("VDD", "VSS")) - set(ports)
     if missing or not outputs:
@@ -132,8 +151,8 @@ def load(cell_name, template, root=ROOT):
                                 f"under the kit's minimum of {minimum} um")
         if device.fingers > template.sizing.max_fingers:
             raise TopologyError(f"{cell_name}: {device.name} has {device.fingers} fingers")
-    return Cell(name=name, ports=ports, inputs=inputs, outputs=outputs, functions=functions,
-                kit_cell=description.get("kit_cell", ""), devices=devices,
+    return Cell(name=cell_name, ports=ports, inputs=inputs, outputs=outputs, functions=functions,
+                kit_cell=table.get("kit_cell", ""), devices=devices,
                 length=template.sizing.length)
 
 

@@ -176,6 +176,7 @@ def module(cell, liberty=None):
     outputs = list(cell.functions)
     lines = [f"// {cell.name}: written by fastcarrysizer.verilog from cells/{cell.name}/cell.toml "
              f"and {shown(library.path)}",
+             *guard(cell.name),
              "`timescale 1ns/1ps",
              "`celldefine",
              f"module {cell.name} ({', '.join(outputs + list(cell.inputs))});",
@@ -195,5 +196,11 @@ def module(cell, liberty=None):
                                    f"{path.rise.arc.line}: {error}") from None
         lines.append(f"    {condition}({path.source} {path.polarity}=> {path.output}) = "
                      f"({nanoseconds(path.rise.value, library)}, {nanoseconds(path.fall.value, library)});")
-    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    lines += ["  endspecify", "endmodule", "`endcelldefine", "`endif", ""]
     return "\n".join(lines)
+
+
+def guard(name):
+    """Opening lines of an include guard, so that a column can include the slices it instantiates."""
+    macro = f"FASTCARRY_{name.upper()}_V"
+    return [f"`ifndef {macro}", f"`define {macro}"]

@@ -5,11 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import extracted_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/fastcarry.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-GDS = ROOT / "build" / "gds" / "carry_direct_x1.gds"
-EXTRACTED = ROOT / "build" / "extracted"
 BENCH_RUN = ROOT / "build" / "signoff" / "fastcarry.sim.carry_cell" / "spec" / "carry_cell" / "tt"
 
 # the decks differ in time step, start time and the drivers of A and B, which moved the delays
@@ -71,24 +71,6 @@ rmark mark 0 1
 """
 
 
-def run(command):
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, f"{' '.join(command)} failed:\n{done.stdout[-3000:]}\n{done.stderr[-3000:]}"
-    return done.stdout
-
-
-@pytest.fixture(scope="module")
-def netlists():
-    if not GDS.exists():
-        run(["make", "cells"])
-    assert GDS.exists(), f"{GDS} is missing after make cells, so there is no layout to extract"
-    run(["signoff", "extract", CONFIG, "carry_direct_x1", "sg13g2_inv_1"])
-    paths = {name: EXTRACTED / f"{name}.spice" for name in ("carry_direct_x1", "sg13g2_inv_1")}
-    for path in paths.values():
-        assert path.is_file(), f"signoff extract wrote no {path}"
-    return paths
-
-
 def hand_delays(carry, inverter, folder):
     """CI to CO rise and fall in ps, the slower side state of each edge."""
     models = KIT / "libs.tech" / "ngspice" / "models"
@@ -120,6 +102,7 @@ def bench_delays():
     line = re.search(r"(?m)^carry_cell tt: (.*)$", output)
     assert line, f"signoff sim printed no figures of carry_cell at tt:\n{output[-3000:]}"
     figures = dict(re.findall(r"(\w+)=([-+\d.e]+)", line[1]))
+    assert {"ci_co_rise_ps", "ci_co_fall_ps"} <= figures.keys(), f"signoff sim printed no carry delays:\n{line[0]}"
     return float(figures["ci_co_rise_ps"]), float(figures["ci_co_fall_ps"])
 
 
@@ -129,15 +112,18 @@ def subcircuit(text, name):
     return found[0]
 
 
-def test_hand_check_of_carry_delays(netlists, tmp_path):
+def test_hand_check_of_carry_delays(tmp_path):
+    carry = extracted_netlist("carry_direct_x1")
     bench_rise, bench_fall = bench_delays()
 
-    # the bench must have simulated the very netlists that signoff extract wrote
+    # the bench must have simulated the very netlist that make liberty extracted and characterised.
+    # The inverter is taken from the bench's own extraction, so that no test writes under build/extracted
     cells = (BENCH_RUN / "cells.spice").read_text()
-    for name, path in netlists.items():
-        assert subcircuit(cells, name) == subcircuit(path.read_text(), name)
+    assert subcircuit(cells, "carry_direct_x1") == subcircuit(carry.read_text(), "carry_direct_x1")
+    inverter = tmp_path / "sg13g2_inv_1.spice"
+    inverter.write_text(subcircuit(cells, "sg13g2_inv_1") + "\n")
 
-    rise, fall = hand_delays(netlists["carry_direct_x1"], netlists["sg13g2_inv_1"], tmp_path)
+    rise, fall = hand_delays(carry, inverter, tmp_path)
     assert TOLERANCE_PS < abs(rise - fall) / 2, (
         f"rise {rise:.1f} ps and fall {fall:.1f} ps are too close for this check to tell them apart")
     assert bench_rise == pytest.approx(rise, abs=TOLERANCE_PS)

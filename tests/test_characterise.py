@@ -11,6 +11,8 @@ from fastcarrysizer import liberty
 from fastcarrysizer.characterise import CharacteriseError, Result
 from fastcarrysizer.measure import run_ngspice
 
+from conftest import extracted_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/nonexistent")
@@ -526,8 +528,7 @@ def committed_entry(cell, related, kind, row, column):
 
 def test_carry_delay_against_a_plain_deck(tmp_path):
     """CI to CO of carry_direct_x1 at 18.6 ps and the middle load, 64.8 fF, where rise and fall differ by 30 ps."""
-    netlist = ROOT / "build" / "extracted" / "carry_direct_x1.spice"
-    assert netlist.is_file(), f"{netlist} is missing: run signoff extract (make liberty) first"
+    netlist = extracted_netlist("carry_direct_x1")
     deck = tmp_path / "plain.sp"
     deck.write_text(PLAIN.format(models=MODELS, netlist=netlist, end_ps=100 + 18.6 / 0.6, load="64.8f"))
     log = run_ngspice(deck, tmp_path)
@@ -556,9 +557,10 @@ def small_library(tmp_path_factory):
     (root / "spec" / "fastcarry.limits.toml").write_text((ROOT / "spec/fastcarry.limits.toml").read_text())
     (root / "cells" / "fa_slice" / "cell.toml").write_text((ROOT / "cells/fa_slice/cell.toml").read_text())
     (root / "lef" / "fa_slice.lef").write_text((CASES / "fa_slice.lef").read_text())
+    # one ngspice run at a time, because pytest-xdist already keeps every processor busy
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(char, "kit_grid", lambda path: SMALL)
-        written, = char.characterise(["fa_slice"], ["tt"], root / "lib", 4, CASES, root / "work", root, log=lambda text: None)
+        written, = char.characterise(["fa_slice"], ["tt"], root / "lib", 1, CASES, root / "work", root, log=lambda text: None)
     return written
 
 

@@ -36,14 +36,16 @@ def test_committed_table_is_current(tmp_path):
     assert output.read_text() == (ROOT / "doc" / "kit_comparison.rst").read_text()
 
 
-def test_blocks_are_left_out(tmp_path):
-    for name in ("aoi21_x1", "fa_slice"):
+def test_blocks_without_a_kit_cell_are_left_out(tmp_path):
+    for name in ("aoi21_x1", "fa_slice", "slice_end"):
         (tmp_path / "cells" / name).mkdir(parents=True)
         (tmp_path / "cells" / name / "cell.toml").write_text('inputs = ["A"]\n')
+    (tmp_path / "cells" / "slice_end" / "cell.toml").write_text('inputs = ["CI"]\nkit_cell = "sg13g2_buf_1"\n')
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "fastcarry.toml").write_text('[[cell]]\nname = "fa_slice"\nrow = false\n\n'
+                                                         '[[cell]]\nname = "slice_end"\nrow = false\n\n'
                                                          '[[cell]]\nname = "aoi21_x1"\nrow = true\n')
-    assert compare.pairs(tmp_path) == [("aoi21_x1", "")]
+    assert compare.pairs(tmp_path) == [("aoi21_x1", ""), ("slice_end", "sg13g2_buf_1")]
 
 
 def test_missing_configuration_fails(tmp_path):
@@ -52,5 +54,6 @@ def test_missing_configuration_fails(tmp_path):
         compare.pairs(tmp_path)
 
 
-def test_committed_pairs_leave_out_fa_slice():
-    assert [cell for cell, _ in compare.pairs()] == ["aoi21_x1", "carry_direct_x1", "oai21_x1"]
+def test_committed_pairs_leave_out_the_slices_and_the_column():
+    assert compare.pairs() == [("aoi21_x1", "sg13g2_a21oi_1"), ("carry_direct_x1", ""),
+                               ("oai21_x1", "sg13g2_o21ai_1"), ("slice_end", "sg13g2_buf_1")]

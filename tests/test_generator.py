@@ -78,15 +78,21 @@ def test_corner_spacing_is_euclidean():
     assert not router.fits("B", M1, Box(0.27, 0.27, 0.43, 0.43))
 
 
-def test_small_metal_refused(template, built):
-    _, drawing, _ = built["aoi21_x1"]
-    region = db.Region(db.Box(0, 0, 160, 260))
-    drawing.metal[(M1, "probe")] = region
-    try:
-        with pytest.raises(rowcell.LayoutError, match="under the kit's"):
-            drawing.check_areas()
-    finally:
-        del drawing.metal[(M1, "probe")]
+@pytest.mark.parametrize("layer, rule, width", [(M1, "M1_d", 160), (M2, "Mn_d", 200)])
+def test_small_metal_refused(template, layer, rule, width):
+    # the area check reads only the drawing's metal, so an unrouted plan of aoi21_x1 is enough
+    cell = topology.load("aoi21_x1", template)
+    drawing = rowcell.Drawing(rowcell.Wiring(rowcell.Plan(cell, placement.orderings(cell)[0], template)))
+    limit = round(template.rules[rule] * 1e6)
+    under = (limit - 1) // width
+    over = under + 1
+    assert width * under < limit <= width * over
+
+    drawing.metal[(layer, "probe")] = db.Region(db.Box(0, 0, width, over))
+    drawing.check_areas()
+    drawing.metal[(layer, "probe")] = db.Region(db.Box(0, 0, width, under))
+    with pytest.raises(rowcell.LayoutError, match="under the kit's"):
+        drawing.check_areas()
 
 
 def test_verilog_function():
@@ -109,14 +115,11 @@ def test_cdl_matches_topology(template):
 
 def test_contacts_keep_spacing_across_fingers(template, tmp_path):
     """Poly contacts of one net on neighbouring fingers keep the contact spacing."""
-    from fastcarrysizer import build
-
+    # drawn here, because this sizing of two fingers is not the committed one
     shutil.copytree(ROOT / "cells" / "aoi21_x1", tmp_path / "cells" / "aoi21_x1")
     (tmp_path / "cells" / "aoi21_x1" / "sizing.json").write_text(
         json.dumps({"wn": 0.74, "fn": 2, "wp": 1.12, "fp": 2}))
-    _, drawing, gds = build.build("aoi21_x1", template, tmp_path)
-    layout = db.Layout()
-    layout.read(str(gds))
+    layout, _ = rowcell.draw(topology.load("aoi21_x1", template, tmp_path), template)
     cut = layout.layer(*template.layer("Cont.drawing"))
     contacts = db.Region(layout.cell("aoi21_x1").begin_shapes_rec(cut))
     space = int(round(template.rules["Cnt_b"] / layout.dbu))

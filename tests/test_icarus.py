@@ -12,7 +12,6 @@ from fastcarrysizer import topology, verilog
 ROOT = Path(__file__).resolve().parent.parent
 CASE_LIB = ROOT / "tests" / "cases" / "liberty" / "rowcells_tt.lib"
 ADDER_LIB = ROOT / "tests" / "cases" / "liberty" / "fa_slice_tt.lib"
-ROW_CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml"))
 SETTLE_FACTOR = 2
 TIMEOUT = 120
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|^()]))")
@@ -20,6 +19,15 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|^()]))")
 
 class SimulationFailed(Exception):
     pass
+
+
+def row_cells(root=ROOT):
+    """Every described cell but a column, which has neither a function of its own nor Liberty."""
+    return sorted(path.parent.name for path in (Path(root) / "cells").glob("*/cell.toml")
+                  if "column" not in tomllib.loads(path.read_text()))
+
+
+ROW_CELLS = row_cells()
 
 
 # the function, read apart from fastcarrysizer.verilog
@@ -199,6 +207,15 @@ def description_of(folder):
 @pytest.mark.parametrize("name", ROW_CELLS)
 def test_committed_verilog(name, tmp_path):
     check(name, ROOT / "verilog" / f"{name}.v", description_of(ROOT / "cells" / name), tmp_path)
+
+
+def test_columns_are_left_out(tmp_path):
+    for name, text in (("stack4", '[column]\nend = "slice_end"\nslices = ["fa_slice", "fa_slice_m"]\nbits = 4\n'),
+                       ("fa_slice_m", 'mirror_of = "fa_slice"\ninputs = ["A", "B", "CI"]\n'),
+                       ("slice_end", 'inputs = ["CI"]\n[function]\nCO = "CI"\n[block]\nend = true\n')):
+        (tmp_path / "cells" / name).mkdir(parents=True)
+        (tmp_path / "cells" / name / "cell.toml").write_text(text)
+    assert row_cells(tmp_path) == ["fa_slice_m", "slice_end"]
 
 
 # the bench itself

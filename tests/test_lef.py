@@ -5,8 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from fastcarrysizer import kit
+from fastcarrysizer import kit, topology
 from fastcarrysizer.lef import LefError, write_lef
+
+from conftest import built_gds, built_view
 
 LAYERS = kit.load_layers("ihp-sg13g2")
 TECH_LEF = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -201,12 +203,11 @@ def test_errors(tmp_path, case, match):
         write_lef(path, cell, PINS)
 
 
-def test_aoi21_x1_against_template(template, built):
+def test_aoi21_x1_against_template(template):
     """LEF of a drawn cell against numbers worked out from the template."""
-    cell, drawing, gds = built["aoi21_x1"]
-    text = write_lef(gds, "aoi21_x1", {port: PINS.get(port, dict(direction="INPUT", use="SIGNAL"))
-                                       for port in cell.ports})
-    size, pins, _ = _parse(text)
+    cell = topology.load("aoi21_x1", template)
+    gds = built_gds("aoi21_x1")
+    size, pins, _ = _parse(built_view("aoi21_x1", "lef").read_text())
 
     # three gate columns of 0.51 um, 0.15 um of Activ beyond the outer contacts and
     # 0.11 um to each edge make 2.05 um, five 0.48 um sites

@@ -1,13 +1,14 @@
 import dataclasses
+import re
 import tomllib
 
 import klayout.db as db
 import pytest
 
-from fastcarrysizer import lef, topology
+from fastcarrysizer import topology
 from fastcarrysizer.layout import placement, rowcell, slice
 
-from conftest import ROOT
+from conftest import ROOT, built_gds, built_view
 
 
 def _modules():
@@ -17,15 +18,6 @@ def _modules():
 def _part(cell, names):
     devices = {device.name.lower(): device for device in cell.devices}
     return dataclasses.replace(cell, devices=tuple(devices[name] for name in names))
-
-
-@pytest.fixture(scope="module")
-def drawn(template, tmp_path_factory):
-    cell = topology.load("fa_slice", template)
-    layout, built = slice.draw(cell, template, _modules())
-    path = tmp_path_factory.mktemp("slice") / "fa_slice.gds"
-    layout.write(str(path))
-    return cell, built, path
 
 
 def test_carry_gate_is_one_run_of_diffusion(template):
@@ -68,23 +60,24 @@ def test_module_ports_are_the_shared_nets(template):
     assert ports["fa_slice_carry"] == {"A", "AN", "B", "BN", "CI", "CO", "VDD", "VSS"}
 
 
-def test_slice_frame(template, drawn):
-    _, built, path = drawn
-    assert built.rows.height == pytest.approx(template.slice.pitch)
+def test_slice_frame(template):
+    size = re.search(r"(?m)^\s*SIZE (\S+) BY (\S+) ;", built_view("fa_slice", "lef").read_text())
+    assert size, "the LEF of fa_slice has no SIZE"
+    width, height = float(size[1]), float(size[2])
+    assert height == pytest.approx(template.slice.pitch)
     grid = template.slice.width_grid
-    assert round(built.width / grid, 6) == round(built.width / grid)
+    assert round(width / grid, 6) == round(width / grid)
     layout = db.Layout()
-    layout.read(str(path))
+    layout.read(str(built_gds("fa_slice")))
     top = layout.top_cell()
     assert top.bbox().top == round(template.slice.pitch / layout.dbu) + round(0.22 / layout.dbu)
     nwell = db.Region(top.begin_shapes_rec(layout.find_layer(*template.layer("NWell.drawing"))))
     assert nwell.bbox().top == round(template.slice.pitch / layout.dbu)
 
 
-def test_slice_pins(template, drawn):
-    _, _, path = drawn
+def test_slice_pins(template):
     layout = db.Layout()
-    layout.read(str(path))
+    layout.read(str(built_gds("fa_slice")))
     top = layout.top_cell()
     found = {}
     for name in ("Metal1", "Metal2", "Metal3"):
@@ -104,24 +97,21 @@ def test_slice_pins(template, drawn):
     assert metal2.bbox().top == round(template.slice.pitch / layout.dbu)
 
 
-def test_slice_lef_is_a_block(template, drawn):
-    cell, _, path = drawn
-    pins = {port: {"direction": "INPUT" if port in cell.inputs else "OUTPUT", "use": "SIGNAL"}
-            for port in cell.ports if port not in ("VDD", "VSS")}
-    pins["VDD"] = {"direction": "INOUT", "use": "POWER"}
-    pins["VSS"] = {"direction": "INOUT", "use": "GROUND"}
-    text = lef.write_lef(path, "fa_slice", pins, layers=template.layers, block=True)
+def test_slice_lef_is_a_block():
+    text = built_view("fa_slice", "lef").read_text()
     assert "CLASS BLOCK ;" in text
     assert "SITE" not in text
     assert "LAYER Metal3 ;" in text
 
 
 def test_pin_outside_the_slice_fails(template):
+    # drawn here with a changed template, so it pays for routing the modules before the pin check.
+    # The modules are routed in this process, because a pytest-xdist worker has threads that a fork can deadlock
     cell = topology.load("fa_slice", template)
     far = dataclasses.replace(template, slice=dataclasses.replace(template.slice, pin_x={
         "A": 1.44, "B": 1.92, "S": 200.0}))
     with pytest.raises(rowcell.LayoutError, match="pin column"):
-        slice.draw(cell, far, _modules())
+        slice.draw(cell, far, _modules(), workers=1)
 
 
 def _boxes(*boxes):

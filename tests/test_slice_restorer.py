@@ -6,7 +6,7 @@ import re
 import shutil
 
 from fastcarrysizer import topology
-from test_slice_hand import ROOT, run_bench, schematic
+from test_slice_hand import ROOT, mirrored, run_bench, schematic
 
 CASE = ROOT / "tests" / "cases" / "slice" / "strong_restorer"
 
@@ -26,7 +26,8 @@ def test_case_netlist_is_the_sizing_written_by_topology(template, tmp_path):
 
 
 def test_strong_restorer_holds_h_and_fails_the_sum_steps(tmp_path):
-    cells = schematic(CASE / "fa_slice.cdl", tmp_path / "cells.spice")
+    cdl = (CASE / "fa_slice.cdl").read_text()
+    cells = schematic(tmp_path / "cells.spice", cdl, mirrored(cdl))
     done = run_bench(cells, tmp_path / "run")
     assert done.returncode == 1, done.stdout[-3000:]
     assert "h_swing_pct" not in done.stdout and "sum_ps" not in done.stdout
@@ -35,7 +36,8 @@ def test_strong_restorer_holds_h_and_fails_the_sum_steps(tmp_path):
     failed = re.search(r"measure (\S+(?:, \S+)*) failed", done.stderr)
     assert failed, done.stderr[-3000:]
     steps = failed[1].split(", ")
-    assert steps and all(re.fullmatch(r"s[ab]_(rise|fall)_\w+_s", step) for step in steps)
+    assert steps and all(re.fullmatch(r"(mirror_)?s[ab]_(rise|fall)_\w+_s", step) for step in steps)
+    assert {step.startswith("mirror_") for step in steps} == {True, False}
 
     # and H and HN are left fighting between the rails there
     log = (tmp_path / "run" / "slice_steps.log").read_text()

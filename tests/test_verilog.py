@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -10,7 +11,9 @@ from fastcarrysizer.verilog import VerilogError
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "liberty" / "rowcells_tt.lib"
 ADDER_CASE = ROOT / "tests" / "cases" / "liberty" / "fa_slice_tt.lib"
-ROW_CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml"))
+# a column has no function of its own, and so no Liberty and no Verilog model
+ROW_CELLS = sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml")
+                   if "function" in tomllib.loads(path.read_text()))
 CI_CAPACITANCE = "      capacitance : 0.015;"
 
 # (cell, input): rise and fall as (slew index, load index, value, when) with CI at 15 fF, nearest load above

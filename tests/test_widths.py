@@ -4,6 +4,8 @@ import pytest
 from fastcarrysizer import topology
 from fastcarrysizer.template import TemplateError, snap_width, split_width
 
+from conftest import built_gds
+
 GRID = 0.01
 
 
@@ -65,17 +67,18 @@ def test_topology_refuses(text, sizing, words):
         topology.parse_topology(text, sizing, 0.01, 0.13)
 
 
-def test_drawn_gates_on_10nm_grid(template, built):
-    """Every channel width drawn in the cells lies on the 10 nm grid."""
-    for name, (cell, drawing, gds) in built.items():
-        layout = db.Layout()
-        layout.read(str(gds))
-        top = layout.cell(name)
-        activ = db.Region(top.begin_shapes_rec(layout.layer(*template.layer("Activ.drawing"))))
-        poly = db.Region(top.begin_shapes_rec(layout.layer(*template.layer("GatPoly.drawing"))))
-        gates = (activ & poly).merged()
-        assert gates.count() == sum(device.fingers for device in cell.devices)
-        for gate in gates.each():
-            box = gate.bbox()
-            assert box.width() * layout.dbu == pytest.approx(template.sizing.length)
-            assert on_grid(box.height() * layout.dbu), (name, box)
+@pytest.mark.parametrize("name", ["aoi21_x1", "oai21_x1"])
+def test_drawn_gates_on_10nm_grid(template, name):
+    """Every channel width drawn in the cell lies on the 10 nm grid."""
+    cell = topology.load(name, template)
+    layout = db.Layout()
+    layout.read(str(built_gds(name)))
+    top = layout.cell(name)
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*template.layer("Activ.drawing"))))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*template.layer("GatPoly.drawing"))))
+    gates = (activ & poly).merged()
+    assert gates.count() == sum(device.fingers for device in cell.devices)
+    for gate in gates.each():
+        box = gate.bbox()
+        assert box.width() * layout.dbu == pytest.approx(template.sizing.length)
+        assert on_grid(box.height() * layout.dbu), (name, box)

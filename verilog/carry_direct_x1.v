@@ -1,4 +1,6 @@
 // carry_direct_x1: written by fastcarrysizer.verilog from cells/carry_direct_x1/cell.toml and lib/fastcarry_tt_1p20V_25C.lib
+`ifndef FASTCARRY_CARRY_DIRECT_X1_V
+`define FASTCARRY_CARRY_DIRECT_X1_V
 `timescale 1ns/1ps
 `celldefine
 module carry_direct_x1 (CO, A, B, CI);
@@ -14,3 +16,4 @@ module carry_direct_x1 (CO, A, B, CI);
   endspecify
 endmodule
 `endcelldefine
+`endif

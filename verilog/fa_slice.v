@@ -1,4 +1,6 @@
 // fa_slice: written by fastcarrysizer.verilog from cells/fa_slice/cell.toml and lib/fastcarry_tt_1p20V_25C.lib
+`ifndef FASTCARRY_FA_SLICE_V
+`define FASTCARRY_FA_SLICE_V
 `timescale 1ns/1ps
 `celldefine
 module fa_slice (S, CO, A, B, CI);
@@ -21,3 +23,4 @@ module fa_slice (S, CO, A, B, CI);
   endspecify
 endmodule
 `endcelldefine
+`endif

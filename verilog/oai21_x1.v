@@ -1,4 +1,6 @@
 // oai21_x1: written by fastcarrysizer.verilog from cells/oai21_x1/cell.toml and lib/fastcarry_tt_1p20V_25C.lib
+`ifndef FASTCARRY_OAI21_X1_V
+`define FASTCARRY_OAI21_X1_V
 `timescale 1ns/1ps
 `celldefine
 module oai21_x1 (Y, A1, A2, B1);
@@ -14,3 +16,4 @@ module oai21_x1 (Y, A1, A2, B1);
   endspecify
 endmodule
 `endcelldefine
+`endif

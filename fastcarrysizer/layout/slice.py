@@ -3,9 +3,11 @@
 import dataclasses
 import math
 import multiprocessing
+import os
 
 import klayout.db as db
 
+from fastcarrysizer import template as templatemod
 from fastcarrysizer.layout import placement, rowcell
 from fastcarrysizer.layout.router import M1, M2, M3, Box, RouteError, Router, Rules, Terminal
 from fastcarrysizer.layout.rowcell import DBU, LayoutError, Rows, snap
@@ -143,55 +145,100 @@ def route_module(plan):
     raise LayoutError(f"{plan.cell.name}: no net order routed; last reasons: {failures[-3:]}")
 
 
+def _plan(part, template, rows):
+    return rowcell.Plan(part, placement.euler_columns(part), template, ModuleFrame(template, rows))
+
+
 def _routed(job):
-    part, template, rows = job
-    plan = rowcell.Plan(part, placement.euler_columns(part), template, ModuleFrame(template, rows))
-    return route_module(plan)
+    return route_module(_plan(*job))
+
+
+def workers_here():
+    """The processors that this process may run on, which taskset narrows."""
+    return len(os.sched_getaffinity(0))
+
+
+def extent(template, widths):
+    """Left edge of each module and the slice's width, for modules of these widths side by side.
+
+    The left end region holds the carry column, and both end regions hold a pair of taps.
+    """
+    rules, grid = template.rules, template.slice.width_grid
+    x = snap(math.ceil((template.slice.carry_x + template.slice.carry_width / 2 + 1.5 * rules["Mn_b"])
+                       / grid - 1e-9) * grid)
+    offsets = []
+    for width in widths:
+        offsets.append(x)
+        x = snap(x + width)
+    right = rules["NW_e"] + tap_width(rules) + rules["Act_b"] + template.row.edge_margin_activ
+    return offsets, snap(x + math.ceil(right / grid - 1e-9) * grid)
+
+
+def tap_width(rules):
+    return snap(rules["Cnt_a"] + 2 * rules["Cnt_c"])
+
+
+def planned_width(cell, template, modules, pitch=None):
+    """The width that a slice of these modules will have, from the module plans alone, before any routing."""
+    rows = slice_rows(template, template.slice.pitch if pitch is None else pitch)
+    return extent(template, [_plan(part, template, rows).width for part in module_cells(cell, modules)])[1]
 
 
 class Slice:
-    """A slice: modules side by side between two tap ends, joined on Metal2 and Metal3."""
+    """A slice: modules side by side between two tap ends, joined on Metal2 and Metal3.
 
-    def __init__(self, cell, template, modules, pitch=None, workers=None):
+    A mirrored slice is drawn upside down and flipped about x at the end, with CI and CO swapped in the
+    joining, so that CI still enters at the bottom edge. The column end has only CO on the carry column
+    and its CI on Metal3. routed takes the module wirings of another slice of the same cell and pitch.
+    """
+
+    def __init__(self, cell, template, modules, pitch=None, workers=None, mirror=False, end=False,
+                 width=None, routed=None):
         self.cell = cell
         self.template = template
         self.rules = template.rules
         self.pitch = template.slice.pitch if pitch is None else pitch
+        self.mirror = mirror
+        self.end = end
         rows = slice_rows(template, self.pitch)
-        parts = module_cells(cell, modules)
 
         # modules are routed apart, each in its own process
-        jobs = [(part, template, rows) for part in parts]
-        count = min(len(jobs), workers or multiprocessing.cpu_count())
-        if count > 1:
-            with multiprocessing.get_context("fork").Pool(count) as pool:
-                self.modules = pool.map(_routed, jobs)
-        else:
-            self.modules = [_routed(job) for job in jobs]
+        if routed is None:
+            jobs = [(part, template, rows) for part in module_cells(cell, modules)]
+            count = min(len(jobs), workers or workers_here())
+            if count > 1:
+                with multiprocessing.get_context("fork").Pool(count) as pool:
+                    routed = pool.map(_routed, jobs)
+            else:
+                routed = [_routed(job) for job in jobs]
+        self.modules = routed
 
         nmos_top = max(wiring.plan.nmos_top for wiring in self.modules)
         pmos_bottom = min(wiring.plan.pmos_bottom for wiring in self.modules)
         self.rows = wells(template, rows, nmos_top, pmos_bottom)
 
-        # end regions hold the taps, and the left one the carry column
-        grid = template.slice.width_grid
-        self.left = snap(math.ceil((template.slice.carry_x + template.slice.carry_width / 2 + self.rules["Mn_b"]
-                                    + self.rules["Mn_b"] / 2) / grid - 1e-9) * grid)
-        self.offsets = []
-        x = self.left
-        for wiring in self.modules:
-            self.offsets.append(x)
-            x = snap(x + wiring.plan.width)
-        self.tap_width = snap(self.rules["Cnt_a"] + 2 * self.rules["Cnt_c"])
+        self.offsets, self.width = extent(template, [wiring.plan.width for wiring in self.modules])
+        if width is not None:
+            if width < self.width - 1e-6 or not templatemod.on_grid(width, template.slice.width_grid):
+                raise LayoutError(f"{cell.name}: a width of {width} um is under its own {self.width} um "
+                                  f"or off the {template.slice.width_grid} um grid")
+            self.width = snap(width)
+        self.tap_width = tap_width(self.rules)
         # the ntap keeps the NWell enclosure from the side edges too, where the NWell stops
         self.tap_margin = self.rules["NW_e"]
-        right = self.tap_margin + self.tap_width + self.rules["Act_b"] + self.template.row.edge_margin_activ
-        self.width = snap(x + math.ceil(right / grid - 1e-9) * grid)
-        columns = [template.slice.carry_x, *template.slice.pin_x.values()]
+        columns = [template.slice.carry_x, *self.pin_columns().values()]
         if min(columns) < self.rules["Mn_b"] or max(columns) > self.width - self.rules["Mn_b"]:
             raise LayoutError(f"{cell.name}: a pin column of the template lies outside the "
                               f"{self.width} um slice")
         self.route()
+
+    def pin_columns(self):
+        """x of each Metal3 pin of the cell."""
+        template = self.template.slice
+        columns = {net: x for net, x in template.pin_x.items() if net in self.cell.ports}
+        if self.end:
+            columns[template.end_pin] = template.end_x
+        return columns
 
     # taps and carry
     def tap_boxes(self):
@@ -212,12 +259,15 @@ class Slice:
         return result
 
     def carry_boxes(self):
+        """The carry pins as drawn before a mirrored slice is flipped."""
         carry, height = self.template.slice, self.rows.height
         half = carry.carry_width / 2
         x = carry.carry_x
-        boxes = {"CI": Box(snap(x - half), 0.0, snap(x + half), carry.carry_length),
-                 "CO": Box(snap(x - half), snap(height - carry.carry_length), snap(x + half), height)}
-        return {net: box for net, box in boxes.items() if net in self.cell.ports}
+        low, high = ("CO", "CI") if self.mirror else ("CI", "CO")
+        boxes = {low: Box(snap(x - half), 0.0, snap(x + half), carry.carry_length),
+                 high: Box(snap(x - half), snap(height - carry.carry_length), snap(x + half), height)}
+        nets = set(self.cell.ports) - set(self.pin_columns())
+        return {net: box for net, box in boxes.items() if net in nets}
 
     # joining the modules
     def route(self):
@@ -233,7 +283,7 @@ class Slice:
                   M3: Box(inset, inset, width - inset, height - inset)}
         step = template.slice.width_grid / 2
         xs = {snap(step * number) for number in range(1, round(width / step))}
-        xs |= {template.slice.carry_x, *template.slice.pin_x.values()}
+        xs |= {template.slice.carry_x, *self.pin_columns().values()}
         bars = []
         for wiring, offset in zip(self.modules, self.offsets):
             for terminal in wiring.terminals:
@@ -293,9 +343,7 @@ class Slice:
                         nodes.append(node)
                         pads[node] = landing(net, x, y)
                 terminals.setdefault(net, []).append(Terminal(net, "bar", nodes, pads))
-            for net, x in template.slice.pin_x.items():
-                if net not in self.cell.ports:
-                    continue
+            for net, x in self.pin_columns().items():
                 half_width, half_height = rules["Mn_a"] / 2, template.slice.pin_min_height / 2
                 clearance = template.slice.edge_clearance
                 nodes, pads = [], {}
@@ -323,8 +371,7 @@ class Slice:
                 break
             except RouteError as error:
                 failures.append(str(error))
-                nets = order or sorted({net for net, _ in bars} | set(template.slice.pin_x) & set(self.cell.ports)
-                                       | set(self.carry_boxes()))
+                nets = order or sorted({net for net, _ in bars} | set(self.pin_columns()) | set(self.carry_boxes()))
                 order = [error.net] + [net for net in nets if net != error.net]
         else:
             raise LayoutError(f"{self.cell.name}: the modules could not be joined at {height} um; "
@@ -449,6 +496,9 @@ class Slice:
                 if polygon.area() * DBU * DBU < limits[name] - 1e-9:
                     raise LayoutError(f"{self.cell.name}: a piece of {net} on {name} is under the kit's "
                                       f"minimum area")
+
+        if self.mirror:
+            top.transform(db.Trans(db.Trans.M0, db.Vector(0, round(height / DBU))))
         return layout
 
 
@@ -494,6 +544,6 @@ def _patch(router, net, layer, pieces, limit):
     return False
 
 
-def draw(cell, template, modules, pitch=None, workers=None):
-    built = Slice(cell, template, modules, pitch, workers)
+def draw(cell, template, modules, pitch=None, workers=None, **options):
+    built = Slice(cell, template, modules, pitch, workers, **options)
     return built.draw(), built
