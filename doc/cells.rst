@@ -67,11 +67,13 @@ Views
 Each Verilog module holds the cell's function and a specify block. Every arc's
 rise and fall delay is the typical Liberty's cell_rise and cell_fall at the
 first slew index and at the load index nearest the input capacitance of
-carry_direct_x1's CI pin, which is the 1 fF column while that capacitance is
-under 12.2 fF. fa_slice's CI takes that place once fa_slice exists. A test
-names the table entry of every specify delay, and ``tests/test_icarus.py``
-runs every row cell's Verilog through Icarus Verilog with the specify delays
-(``-gspecify``) over every single-input change, against the cell's function.
+fa_slice's CI pin, which is the 1 fF column while that capacitance is under
+12.2 fF. A test names the table entry of every specify delay, and
+``tests/test_icarus.py`` runs every cell's Verilog through Icarus Verilog with
+the specify delays (``-gspecify``) over every single-input change, against the
+cell's function. Every module sits inside an include guard
+(``FASTCARRY_CELL_V``), so that column8's Verilog can include the slices'
+files from the include path.
 
 Layout
 ------

@@ -556,3 +556,71 @@ each fixed in the plan.
      - The slice bench starts each slice's alignment from that slice's own
        calibration run. The loop test is not built yet and is pending as
        ``fastcarry-plan:loop``.
+
+Review of the column
+--------------------
+
+The column changed the generator and the views in three ways: fa_slice_m is
+joined again on fa_slice's routed modules, column8 places drawn cells as
+instances, and column8's Verilog instantiates the slices' modules. The cases
+below were found while building the column and checking it with
+``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - K1. signoff cannot find the slices of column8's Verilog
+     - signoff compiles ``verilog/column8.v`` alone, with the Verilog folder
+       on the include path, and Icarus stopped on "Unknown module type:
+       slice_end", so the logic, liberty and arcs items of column8 ended in
+       error.
+     - high
+     - Every cell's Verilog sits inside an include guard, and column8's
+       Verilog includes the files of the cells it instantiates.
+     - The logic items of column8, and ``tests/test_icarus_column.py``, which
+       compiles the column the same way
+     - Fixed. The 18 logic items of column8 pass at tt and ss in the CI run
+       of 10ee376.
+   * - K2. Unequal neighbouring fingers break Gat.d
+     - slice_end was first drawn with 0.42 and 0.74 um nmos fingers side by
+       side in one diffusion run. The wider finger's Activ stepped 0.04 um
+       from the narrower gate, and DRC found two Gat.d errors (0.07 um).
+     - medium
+     - slice_end draws its second inverter as two fingers of the first's
+       width. The generator itself is not changed yet.
+     - drc of slice_end, and an expected failure in ``tests/test_blocks.py``
+     - Open. Pending as ``fastcarry-plan:unequal_fingers``.
+   * - K3. Joining upside down is slower
+     - fa_slice_m joins fa_slice's routed modules in 63.9 s at 4.32 um
+       against 28.3 s for all of fa_slice, and in 12.7 s at 4.80 um (CI run
+       of 10ee376). The loop draws both slices for every candidate.
+     - medium
+     - None yet. The joining's spacing checks are the lever named in the
+       plan's budgets.
+     - The drawing times printed by ``make cells`` and ``make pitches``
+     - Open. Pending as ``fastcarry-plan:generator_speed``.
+   * - K4. column8's logic check is the longest sign-off item
+     - signoff simulates the extracted column at transistor level over 225
+       input steps at each corner, which took 397 s of the signoff run on 8
+       cores (CI run of 10ee376).
+     - medium
+     - None in the project, because the check is signoff's. Its time is in
+       the README's CI budget.
+     - The timed CI runs
+     - Measured on 8 and 2 cores (README, CI time).
+   * - K5. A test can read a built file older than its sources
+     - Tests now take drawn and extracted cells from build/, where a stale
+       GDS or netlist would pass a test of code that no longer draws it.
+     - medium
+     - The readers of build/ fail when a file is older than the template,
+       the drawing code or the cell's folder, or when an extracted netlist is
+       older than its GDS.
+     - ``tests/test_built.py``
+     - Fixed.

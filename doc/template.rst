@@ -37,6 +37,9 @@ Slice
    * - ``slice.pins``
      - Metal3, 1.26 um, 0.42 um, 0.21 um
      - A, B and S columns: least height, track pitch and edge clearance
+   * - ``slice.end``
+     - CI, 1.44 um
+     - slice_end's carry in, a Metal3 column like the operand pins
 
 The reader refuses a pitch outside the range or off the grid, and operand pins
 too short to offer two tracks at any offset.

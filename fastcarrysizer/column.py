@@ -124,11 +124,7 @@ def load(name="column8", root=ROOT):
 
 
 def cdl(column):
-    pins = " ".join(f"{port}:{'I' if port in column.inputs else 'O' if port in column.outputs else 'B'}"
-                    for port in column.ports)
-    lines = [f"* {column.name}, written by fastcarrysizer.column from cells/{column.name}",
-             f".SUBCKT {column.name} {' '.join(column.ports)}",
-             f"*.PININFO {pins}"]
+    lines = topology.cdl_head(column.name, column.ports, column.inputs, column.outputs, "fastcarrysizer.column")
     for instance in column.instances:
         lines.append(f"{instance.name} {' '.join(instance.nets)} {instance.cell}")
     lines += [".ENDS", ""]

@@ -1,11 +1,11 @@
 import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from fastcarrysizer.measure import MeasureError, Setup, print_figures, read_figures, run_ngspice, skew_pct
+from fastcarrysizer.measure import (MeasureError, command_arguments, read_figures, run_command, run_ngspice,
+                                    skew_pct)
 
 BITS = 8
 EDGES = ("rise", "fall")
@@ -216,25 +216,8 @@ def column_bench(setup):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fastcarrysizer.column_bench")
-    parser.add_argument("deck")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args(argv)
-
-    try:
-        for name in ("header", "netlist", "folder"):
-            if not getattr(arguments, name):
-                raise MeasureError(f"no {name}: give --{name} or run under signoff")
-        setup = Setup(arguments.deck, arguments.header, arguments.netlist, arguments.folder,
-                      os.environ.get("SIGNOFF_CORNER", ""))
-        figures = column_bench(setup)
-    except MeasureError as error:
-        print(f"column: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    arguments = command_arguments(argparse.ArgumentParser(prog="python -m fastcarrysizer.column_bench"), argv)
+    return run_command(arguments, "column", column_bench)
 
 
 if __name__ == "__main__":

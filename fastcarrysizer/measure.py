@@ -803,28 +803,37 @@ def print_figures(figures, stream=sys.stdout):
 BENCHES = {"carry_cell": (carry_cell, ngspice_simulator), "slice": (slice_bench, slice_simulator)}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m fastcarrysizer.measure")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def command_arguments(parser, argv=None):
+    """The deck and signoff's header, netlist and run folder, which signoff passes in the environment."""
     parser.add_argument("deck")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
+
+def run_command(arguments, label, bench):
+    """Prints the figures of bench(setup), or the reason that it failed with exit code 1."""
     try:
         for name in ("header", "netlist", "folder"):
             if not getattr(arguments, name):
                 raise MeasureError(f"no {name}: give --{name} or run under signoff")
         setup = Setup(arguments.deck, arguments.header, arguments.netlist, arguments.folder,
                       os.environ.get("SIGNOFF_CORNER", ""))
-        bench, simulator = BENCHES[arguments.bench]
-        figures = bench(simulator(setup))
+        figures = bench(setup)
     except MeasureError as error:
-        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fastcarrysizer.measure")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = command_arguments(parser, argv)
+    bench, simulator = BENCHES[arguments.bench]
+    return run_command(arguments, arguments.bench, lambda setup: bench(simulator(setup)))
 
 
 if __name__ == "__main__":

@@ -156,13 +156,16 @@ def load(cell_name, template, root=ROOT):
                 length=template.sizing.length)
 
 
+def cdl_head(name, ports, inputs, outputs, writer):
+    """The first lines of a subcircuit in CDL, with the direction of every port."""
+    pins = " ".join(f"{port}:{'I' if port in inputs else 'O' if port in outputs else 'B'}" for port in ports)
+    return [f"* {name}, written by {writer} from cells/{name}", f".SUBCKT {name} {' '.join(ports)}",
+            f"*.PININFO {pins}"]
+
+
 def cdl(cell):
     """CDL of the sized topology; fingers are written as the multiplier m."""
-    pins = " ".join(f"{port}:{'I' if port in cell.inputs else 'O' if port in cell.outputs else 'B'}"
-                    for port in cell.ports)
-    lines = [f"* {cell.name}, written by fastcarrysizer.topology from cells/{cell.name}",
-             f".SUBCKT {cell.name} {' '.join(cell.ports)}",
-             f"*.PININFO {pins}"]
+    lines = cdl_head(cell.name, cell.ports, cell.inputs, cell.outputs, "fastcarrysizer.topology")
     for device in cell.devices:
         lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
                      f"{device.model} w={device.width:.2f}u l={cell.length:.2f}u m={device.fingers}")

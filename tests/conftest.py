@@ -1,16 +1,21 @@
+import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from fastcarrysizer import template as templatemod
+from fastcarrysizer import topology
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 # what a drawn cell and its views are made from
 DRAWING_SOURCES = (ROOT / "templates" / "slice.toml",
-                   *(ROOT / "fastcarrysizer" / f"{name}.py" for name in ("build", "kit", "lef", "template", "topology")),
+                   *(ROOT / "fastcarrysizer" / f"{name}.py"
+                     for name in ("build", "column", "kit", "lef", "template", "topology", "verilog")),
                    *sorted((ROOT / "fastcarrysizer" / "layout").glob("*.py")))
 
 
@@ -41,7 +46,12 @@ def built(path, target, sources):
 
 
 def cell_sources(name):
-    return (*DRAWING_SOURCES, *sorted((ROOT / "cells" / name).glob("*")))
+    """The drawing code and the folders of the cell, of the cell it mirrors, or of every cell of a column."""
+    if "column" in topology.description(name):
+        folders = sorted((ROOT / "cells").iterdir())
+    else:
+        folders = [ROOT / "cells" / cell for cell in dict.fromkeys((name, topology.source(name)))]
+    return (*DRAWING_SOURCES, *(path for folder in folders for path in sorted(folder.glob("*"))))
 
 
 def built_gds(name):
@@ -68,3 +78,37 @@ def template_copy(tmp_path):
     path = tmp_path / "slice.toml"
     shutil.copy(templatemod.DEFAULT, path)
     return path
+
+
+# plain ngspice decks of the second simulations, written apart from fastcarrysizer.measure
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+PLAIN_HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerMOShv.lib mos_tt
+.lib {MODELS}/cornerRES.lib res_typ
+.lib {MODELS}/cornerCAP.lib cap_typ
+.option seed=1
+.temp 25
+"""
+
+
+def run_plain_deck(text, folder, names):
+    """Runs a plain deck at tt on one thread and reads exactly one value for each name."""
+    osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    assert osdi, f"no OSDI models in {KIT}"
+    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
+    deck = folder / "hand.sp"
+    deck.write_text(text)
+    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "hand.log").write_text(log)
+    assert done.returncode == 0, log[-3000:]
+    assert not re.search(r"(?im)^\s*error|failed!|timestep too small|aborted", log), log[-3000:]
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        assert len(found) == 1, f"{name} printed {len(found)} times in {folder / 'hand.log'}"
+        values[name] = float(found[0])
+    return values

@@ -8,14 +8,13 @@ from fastcarrysizer.layout import column as columnlayout
 from fastcarrysizer.layout import slice
 from fastcarrysizer.layout.rowcell import LayoutError
 
-from conftest import ROOT
+from conftest import ROOT, built_gds
 
 GDS = ROOT / "build" / "gds"
 
 
 def read(name):
-    path = GDS / f"{name}.gds"
-    assert path.is_file(), f"{path} is missing: run make cells first"
+    path = built_gds(name)
     layout = db.Layout()
     layout.read(str(path))
     return layout, layout.cell(name)

@@ -1,15 +1,13 @@
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from conftest import extracted_netlist
+from conftest import KIT, extracted_netlist, run_plain_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/fastcarry.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 BENCH_RUN = ROOT / "build" / "signoff" / "fastcarry.sim.carry_cell" / "spec" / "carry_cell" / "tt"
 
 # the decks differ in time step, start time and the drivers of A and B, which moved the delays
@@ -73,25 +71,9 @@ rmark mark 0 1
 
 def hand_delays(carry, inverter, folder):
     """CI to CO rise and fall in ps, the slower side state of each edge."""
-    models = KIT / "libs.tech" / "ngspice" / "models"
-    osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    assert osdi, f"no OSDI models in {KIT}"
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
-    deck = folder / "hand.sp"
-    deck.write_text(DECK.format(models=models, carry=carry, inverter=inverter))
-
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "hand.log").write_text(log)
-    assert done.returncode == 0, log[-3000:]
-    assert not re.search(r"(?im)^\s*error|failed!|timestep too small|aborted", log), log[-3000:]
-
-    values = {}
-    for name in ("rise01", "rise10", "fall01", "fall10"):
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-        assert len(found) == 1, f"{name} printed {len(found)} times in {folder / 'hand.log'}"
-        values[name] = float(found[0]) * 1e12
+    text = DECK.format(models=KIT / "libs.tech" / "ngspice" / "models", carry=carry, inverter=inverter)
+    values = {name: value * 1e12 for name, value in
+              run_plain_deck(text, folder, ("rise01", "rise10", "fall01", "fall10")).items()}
     return max(values["rise01"], values["rise10"]), max(values["fall01"], values["fall10"])
 
 

@@ -1,4 +1,3 @@
-import os
 import random
 import re
 from pathlib import Path
@@ -8,22 +7,15 @@ import pytest
 from fastcarrysizer import column_bench, measure
 from fastcarrysizer.column_bench import MeasureError
 
+from conftest import KIT, PLAIN_HEADER
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "column.sp"
 CASES = ROOT / "tests" / "cases" / "column"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 KIT_CELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
 VDD = 1.2
 
-HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerMOShv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.option seed=1
-.temp 25
-.param vdd={VDD}
-"""
+HEADER = PLAIN_HEADER + f".param vdd={VDD}\n"
 
 DELAYS = {"carry_rise_ab10": 600.0, "carry_rise_ab01": 610.0, "carry_fall_ab10": 560.0, "carry_fall_ab01": 550.0,
           "kit_rise": 500.0, "kit_fall": 450.0, "sum_rise": 700.0, "sum_fall": 650.0}

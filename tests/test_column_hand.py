@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -6,10 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import PLAIN_HEADER, run_plain_deck
+
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
 CELLS = ("column8", "fa_slice", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_a21oi_1",
          "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1")
 VDD = 1.2
@@ -19,13 +18,7 @@ HALF = VDD / 2
 # on a stand-in column
 TOLERANCE_PS = 2.0
 
-HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerMOShv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.option seed=1
-.temp 25
-"""
+HEADER = PLAIN_HEADER
 
 
 def extracted():
@@ -107,24 +100,8 @@ def hand_delays(netlist, folder):
         names.append(name)
     lines += ["vmark mark 0 pwl(0 0 3.498n 0 3.5n 0)", "rmark mark 0 1", ".tran 4p 3.5n 0 4p", ".end"]
 
-    osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    assert osdi, f"no OSDI models in {KIT}"
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
-    deck = folder / "hand.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "hand.log").write_text(log)
-    assert done.returncode == 0, log[-3000:]
-    assert not re.search(r"(?im)^\s*error|failed!|timestep too small|aborted", log), log[-3000:]
-
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-        assert len(found) == 1, f"{name} printed {len(found)} times in {folder / 'hand.log'}"
-        values[name] = float(found[0]) * 1e12
-    return values
+    values = run_plain_deck("\n".join(lines) + "\n", folder, names)
+    return {name: value * 1e12 for name, value in values.items()}
 
 
 def bench_figures(netlist, folder):

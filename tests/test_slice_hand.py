@@ -4,7 +4,6 @@ fa_slice_m at tt.
 The decks here are written apart from fastcarrysizer.measure. None of these checks runs on an extracted
 netlist."""
 
-import os
 import re
 import subprocess
 import sys
@@ -14,9 +13,9 @@ import pytest
 
 from fastcarrysizer import measure
 
+from conftest import KIT, PLAIN_HEADER, run_plain_deck
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
 VDD = 1.2
 HALF = VDD / 2
 
@@ -26,13 +25,7 @@ TOLERANCE_PS = 2.0
 SWING_TOLERANCE_PCT = 0.5
 GLITCH_TOLERANCE_PCT = 0.5
 
-HEADER = f""".lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerMOShv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.option seed=1
-.temp 25
-"""
+HEADER = PLAIN_HEADER
 
 
 def kit_inverter():
@@ -66,24 +59,7 @@ def run_bench(netlist, folder):
 
 
 def simulate(deck, folder, names):
-    """Run a plain deck and read exactly one value for each name."""
-    osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    assert osdi, f"no OSDI models in {KIT}"
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
-    path = folder / "hand.sp"
-    path.write_text(deck)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "hand.log").write_text(log)
-    assert done.returncode == 0, log[-3000:]
-    assert not re.search(r"(?im)^\s*error|failed!|timestep too small|aborted", log), log[-3000:]
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-        assert len(found) == 1, f"{name} printed {len(found)} times in {folder / 'hand.log'}"
-        values[name] = float(found[0])
-    return values
+    return run_plain_deck(deck, folder, names)
 
 
 def ramp(name, node, low_to_high, start):

@@ -2,7 +2,7 @@
 
 A cell library for the IHP SG13G2 kit (ihp-sg13g2) and the Python loop that sizes its ripple-carry adder slices. Every cell is drawn by the project's own generator from a topology netlist and a sizing, passes the kit's DRC and LVS, is extracted, and is measured beside the nearest cell of sg13g2_stdcell. The design is described in the reference manual under doc/ (reStructuredText).
 
-The one-bit slice fa_slice (the full adder, drawn as a block at the 4.32 um bit pitch) and the row cells aoi21_x1, oai21_x1 and carry_direct_x1 (module III of the full adder, CO = maj(A, B, CI)) are built, with Liberty at tt and ss from the project's own characteriser and Verilog whose specify delays come from that Liberty. A routed block (block/adder_rows) uses the three row cells. The slice bench measures fa_slice between a driver and a load slice, and the carry_cell bench measures carry_direct_x1 in a ripple chain. Everything else of the plan stands on the pending list, signoff/pending.
+The one-bit slices fa_slice and fa_slice_m (the full adder and its mirror image, drawn as blocks at the 4.32 um bit pitch), the column end slice_end, the 8-bit column column8 built of them by abutment, and the row cells aoi21_x1, oai21_x1 and carry_direct_x1 (module III of the full adder, CO = maj(A, B, CI)) are built. Every cell but column8 has Liberty at tt and ss from the project's own characteriser and Verilog whose specify delays come from that Liberty. A routed block (block/adder_rows) uses the three row cells. The slice bench measures each slice between a driver and a load of the other, the column bench measures column8 beside a column of kit cells, and the carry_cell bench measures carry_direct_x1 in a ripple chain. Everything else of the plan stands on the pending list, signoff/pending.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ Two commands, from the project's root, as root on a fresh machine:
     bash setup/packages.sh
     make venv
 
-The first installs the Debian packages the project uses (make, patch, rsync, git). The second makes the Python environment .venv on pyenv's Python 3.12.1 with uv: gdsfactory 9.51, gplugins 2.1, ihp-gdsfactory 2.0.1 (installed without its dependencies, after pdk-schema and scikit-rf), scipy, numpy, pytest and the project itself.
+The first installs the Debian packages the project uses (make, patch, rsync, git). The second makes the Python environment .venv on pyenv's Python 3.12.1 with uv: gdsfactory 9.51, gplugins 2.1, ihp-gdsfactory 2.0.1 (installed without its dependencies, after pdk-schema and scikit-rf), scipy, numpy, pytest, pytest-xdist and the project itself.
 
 These tools come with the machine image and are used where they lie: `signoff`, KLayout, Magic, Netgen, ngspice 45, OpenROAD, Yosys and Icarus Verilog, with the kit under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -19,30 +19,30 @@ These tools come with the machine image and are used where they lie: `signoff`, 
 
     make signoff
 
-This builds the views of every built cell, characterises them into build/lib, places and routes the block, draws fa_slice at the other bit pitch and checks it, and runs `signoff run signoff/fastcarry.toml`. `signoff` is the project's sign-off tool, and the project needs it. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on signoff/pending. `make pending` prints that list.
+This builds the views of every built cell, characterises them into build/lib, places and routes the block, draws the slices, slice_end and column8 at the other bit pitch and checks them, and runs `signoff run signoff/fastcarry.toml`. `signoff` is the project's sign-off tool, and the project needs it. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on signoff/pending. `make pending` prints that list.
 
 ## Tests
 
     make test
 
-This runs the pytest tests, the whole sign-off run and prints the pending list. .ci/run runs the two set-up commands and then this one. The benches are run by signoff itself (`signoff sim signoff/fastcarry.toml slice` runs one alone).
+This runs the pytest tests, the whole sign-off run and prints the pending list. .ci/run runs the two set-up commands and then this one. The tests run on `WORKERS` processes (pytest-xdist), and a test that needs a drawn or extracted cell reads it from build/, where `make liberty` wrote it, and fails when it is missing or older than its sources. The benches are run by signoff itself (`signoff sim signoff/fastcarry.toml slice` runs one alone).
 
 ## Make targets
 
 | Target | Makes |
 |---|---|
 | venv | .venv |
-| cells | build/gds/CELL.gds and build/views/{cdl,lef,verilog} for every built cell, the cells drawn in parallel |
+| cells | build/gds/CELL.gds and build/views/{cdl,lef,verilog} for every built cell and column8, the cells drawn in parallel (fa_slice_m in fa_slice's process, from its routed modules, and column8 last, from the drawn slices) |
 | views | cells, then copies build/views over the committed cdl/, lef/ and verilog/ |
-| liberty | cells, `signoff extract` of each cell and the characterisation into build/lib |
+| liberty | cells, `signoff extract` of each cell, of column8 and of the kit cells that the tests' plain decks use, and the characterisation of the cells of `CELLS` into build/lib |
 | lib | liberty, then copies build/lib over the committed lib/ |
 | block | cells, then block/adder_rows placed and routed by OpenROAD-flow-scripts into build/block |
-| pitches | cells, then fa_slice drawn at each pitch of `PITCHES` (4.80 um) into build/pitch_P, and `signoff run --only drc,lvs` on it |
+| pitches | cells, then fa_slice, fa_slice_m, slice_end and column8 drawn at each pitch of `PITCHES` (4.80 um) into build/pitch_P, and `signoff run --only drc,lvs` on them |
 | signoff | cells, liberty, block and pitches, then `signoff run signoff/fastcarry.toml` |
-| pytest | liberty, then the tests under tests/ |
+| pytest | liberty, then the tests under tests/ on `WORKERS` processes |
 | test | pytest, signoff and the pending list |
 
-The committed CDL, LEF, Liberty and Verilog must equal the rebuilt ones (signoff's rebuilt check). A new cell's Verilog needs the cell in the committed Liberty, so its first `make cells` stops after its GDS, CDL and LEF are written, and `make lib` then `make views` complete it. After any change to a topology, a sizing, the template or the generator, `make lib` and then `make views` are run and their results committed, because the Verilog takes its delays from the committed Liberty. The CDL is written from the topology and the sizing, never from the layout. `WORKERS` (default: the machine's core count) sets the characteriser's ngspice processes and the block's threads. `python -m fastcarrysizer.compare` writes doc/kit_comparison.rst from lib/ and the kit's Liberty, and a test requires the committed page to be current.
+The committed CDL, LEF, Liberty and Verilog must equal the rebuilt ones (signoff's rebuilt check). A new cell's Verilog needs the cell in the committed Liberty, so its first `make cells` stops after its GDS, CDL and LEF are written, and `make lib` then `make views` complete it. After any change to a topology, a sizing, the template or the generator, `make lib` and then `make views` are run and their results committed, because the Verilog takes its delays from the committed Liberty. The CDL is written from the topology and the sizing, never from the layout. `WORKERS` (default: the processors that `nproc` gives, which follows `taskset`) sets the characteriser's ngspice processes, the pytest workers and the block's threads. A fault's build draws only the cell that its patch touches (`CELLS=... COLUMNS=`). `python -m fastcarrysizer.compare` writes doc/kit_comparison.rst from lib/ and the kit's Liberty, and a test requires the committed page to be current.
 
 ## Drawing
 
@@ -62,29 +62,50 @@ Abutment: the same run judged 69 side-by-side junctions in 11 rows, every pair o
 
 The Kit comparison page of the reference manual sets each cell beside its kit cell from both Liberty files at tt and ss. At an input slew of 96.6 ps and a load of 23.4 fF, the worst delay at tt is 211.9 ps for aoi21_x1 against 219.6 ps for sg13g2_a21oi_1, and 210.5 ps for oai21_x1 against 256.0 ps for sg13g2_o21ai_1. Our cells spend 10.5 and 10.2 fJ of internal energy against the kit's 9.2 and 9.7 fJ, with about the same input capacitance.
 
-## fa_slice
+## Slices
 
 fa_slice is the full adder of A New Structural Carry-out Circuit in Full Adder (section IV), with the input inverters and carry inverters of the plan, drawn as a block at the 4.32 um bit pitch (Full-adder slice, in the reference manual). Its 40 devices stand in four modules side by side, each routed on its own and then joined on Metal2 and Metal3. It is 18.72 x 4.32 um inside its prBoundary, 80.87 um2, or 89.11 um2 as signoff counts it with the halves of the rails beyond the boundary. One bit of the kit-cell reference column is 41.73 um2 on an even bit (sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_xnor2_1, from the kit's typical Liberty) and 38.10 um2 on an odd bit (sg13g2_o21ai_1, sg13g2_nor2_1, sg13g2_nand2_1 and sg13g2_xnor2_1), so the slice takes about twice the area of a kit bit.
 
-In the CI runs of 72e3f2d and f70cf97, drc, lvs, pex, lef, original, logic, liberty and arcs of fa_slice pass at tt and ss. In the earlier CI run of 103a3da its internal energy of A to S at ss was 34.2 fJ against 51.2 to 56.3 fJ in signoff's own simulation, because module I still drew current when S had settled. The characteriser now waits for the supply current to settle too, and gives 56.3 fJ at that point. `make pitches` draws it at 4.80 um, where DRC and LVS pass too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs: in the CI run of 72e3f2d, `make cells` printed 45.1 s for fa_slice at 4.32 um (drawn beside the row cells) and `make pitches` 50.2 s at 4.80 um. Drawn alone on an idle machine it took 44 s, 16 s for the modules in parallel and 27 s to join them. This stands on the pending list.
+fa_slice_m is fa_slice mirrored about x, VDD at its bottom edge, for the odd bits of a column. It takes fa_slice's topology, sizing and routed modules, and only the joining is routed again, with CI and CO exchanged on the carry column before the slice is flipped, so that CI still enters at the bottom edge. It has the same size and pins as fa_slice.
 
-The slice bench (Benches, in the reference manual) measures fa_slice between a driver and a load fa_slice on the extracted netlists, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. These figures are from the CI run of commit 103a3da on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log), and the runs of 72e3f2d and f70cf97 printed the same. Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
+slice_end is the bottom cap of a column: two inverters drive the column's carry in (CO = CI) from a Metal3 pin to bit 0's CI, with ptap and ntap ties at both ends and VSS on its top edge. It is as wide as fa_slice, 18.72 x 4.32 um, and its second inverter has the total width of fa_slice's CO inverter, so that bit 0's CI has the slew of every other bit's. The Kit comparison page sets it beside sg13g2_buf_1: at tt its worst delay at the page's grid point is 157.4 ps against 149.2 ps, with 2.37 against 2.26 fF of input capacitance, and it takes 80.87 um2 against 7.26 um2 because it fills the column's width.
 
-| Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
+In the CI run of 10ee376, drc, lvs, pex, lef, original, logic, liberty and arcs of all three pass at tt and ss. `make pitches` draws the three at 4.80 um, with column8 of them, and DRC and LVS pass there too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs: in the CI run of 10ee376, `make cells` printed 28.3 s for fa_slice and 63.9 s for fa_slice_m's joining, and `make pitches` 27.3 s and 12.7 s at 4.80 um. This stands on the pending list.
+
+The slice bench (Benches, in the reference manual) measures each slice as it sits in the column, on the extracted netlists: fa_slice between a driver and a load fa_slice_m, and fa_slice_m between a driver and a load fa_slice, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. The specification rows judge the worse of the two. These figures are from the CI run of 10ee376 on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log). Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
+
+| Slice, corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | 141.3 | 164.5 | 300.2 | 264.5 | 286.5 | 265.5 | 159.1 | 139.1 | 74.9% | 198.9 | 231.6 | -15.2% |
-| ss, 1.08 V, 125 C | 228.1 | 270.5 | 487.0 | 429.2 | 463.5 | 433.0 | 260.1 | 221.2 | 76.2% | 323.0 | 371.0 | -13.8% |
+| fa_slice, tt | 143.0 | 166.5 | 302.9 | 266.8 | 289.0 | 268.0 | 161.3 | 141.1 | 74.4% | 200.5 | 233.4 | -15.2% |
+| fa_slice_m, tt | 138.9 | 160.2 | 308.6 | 257.3 | 278.7 | 271.5 | 155.0 | 137.6 | 80.1% | 199.1 | 232.2 | -15.3% |
+| fa_slice, ss | 230.9 | 273.8 | 491.4 | 433.0 | 467.5 | 437.0 | 263.5 | 224.2 | 75.8% | 325.4 | 373.9 | -13.9% |
+| fa_slice_m, ss | 223.9 | 263.4 | 499.1 | 418.3 | 451.2 | 442.3 | 252.7 | 218.7 | 81.0% | 323.4 | 372.0 | -14.0% |
 
-| Corner | Sum delay | Swing (H, HN, S, CO) | Glitch of H and HN | Energy an operation |
+| Slice, corner | Sum delay | Swing (H, HN, S, CO) | Glitch of H and HN | Energy an operation |
 |---|---|---|---|---|
-| tt | 395.1 ps | 99.99% | 42.6% | 44.3 fJ |
-| ss | 654.7 ps | 99.80% | 41.7% | 35.6 fJ |
+| fa_slice, tt | 395.1 ps | 99.99% | 42.8% | 44.6 fJ |
+| fa_slice_m, tt | 407.6 ps | 99.99% | 41.4% | 44.5 fJ |
+| fa_slice, ss | 654.7 ps | 99.76% | 41.8% | 35.8 fJ |
+| fa_slice_m, ss | 674.3 ps | 99.79% | 41.1% | 35.8 fJ |
 
-Every pattern aligned within 1 ps in one to three passes. The swing meets the specification (at least 90%), and the sum delay meets it at tt (at most 500 ps) but not at ss. The spread (at most 15%) and the mismatch (at most 10%) miss at both corners. As in carry_direct_x1, the four patterns that wait on AN or BN are the slowest, and CO falls slower than it rises. These misses stand on the pending list with their values, for the sizing loop. The driver and load are fa_slice until fa_slice_m exists.
+Every pattern aligned within 1 ps in one to three passes. The swing meets the specification (at least 90%), and the sum delay meets it at tt (at most 500 ps) but not at ss. The spread (at most 15%) and the mismatch (at most 10%) miss at both corners. fa_slice_m is the worse slice in spread, mismatch and sum delay, by up to 5.6 points of spread (its 010 pattern is slower and its 111 faster), so the judged figures are 80.1% and 81.0% of spread, 15.3% and 14.0% of mismatch, and 407.6 and 674.3 ps of sum delay. As in carry_direct_x1, the four patterns that wait on AN or BN are the slowest, and CO falls slower than it rises. These misses stand on the pending list with their values, for the sizing loop.
+
+## Column
+
+column8 is the 8-bit ripple-carry column: slice_end at y = 0, then fa_slice and fa_slice_m alternating, placed as instances that abut, with no wire added between them (Column, in the reference manual). It is 18.72 x 38.88 um, with A0 to A7, B0 to B7, S0 to S7 and CI on Metal3, CO on Metal2 at bit 7's top edge, and a VDD or VSS rail on every edge between cells. Its CDL and Verilog instantiate the slices and are written from cells/column8/cell.toml. It has no Liberty (design review R1), and it is never placed as one macro in a timed block. In the CI run of 10ee376, its drc, lvs, pex, lef, original and logic items pass at tt and ss, so the kit's rules hold across every abutted edge, and at 4.80 um its DRC and LVS pass too. tests/test_icarus_column.py runs its Verilog against A + B + CI over every carry-propagate run length from 0 to 8 with both carry-in values and 256 vectors from seed 8.
+
+The column bench (Benches, in the reference manual) simulates the extracted column8 beside the kit-cell reference column in one deck: sg13g2_a21oi_1 on even bits and sg13g2_o21ai_1 on odd bits, one inverting stage a bit, its bit-0 carry driven by sg13g2_buf_1. Carry delays run from the 50% crossing of C0 (slice_end's CO, bit 0's CI) to that of CO with every bit propagating, the slower of A = 1, B = 0 and A = 0, B = 1 in every bit, and the reference's from its bit-0 carry to its bit-7 carry out. The sum runs from A0 to S7 with B0 = 0, CI = 1 and the higher bits propagating. These figures are from the CI run of 10ee376 (build/signoff/fastcarry/spec/column/CORNER/command.log), in ps.
+
+| Corner | Carry rise | Carry fall | Skew | Kit rise | Kit fall | Carry over kit | Sum rise | Sum fall |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1600.4 | 1867.4 | -15.4% | 905.0 | 799.1 | 2.06 | 1786.5 | 1597.7 |
+| ss | 2598.4 | 2992.4 | -14.1% | 1410.1 | 1282.3 | 2.12 | 2872.0 | 2602.0 |
+
+The column's mismatch of 15.4% at tt and 14.1% at ss misses the specification's 10% (column_mismatch), because every bit's CO falls slower than it rises, and its slower edge takes 2.06 times the kit column's at tt against the stretch goal of 1.0 (column_vs_kit). Both stand on the pending list for the sizing loop and the carry study. A plain ngspice deck in tests/test_column_hand.py agrees with the bench's carry rise and fall and the kit column's at tt within 2 ps.
 
 ## Carry of carry_direct_x1
 
-The carry_cell bench (Benches, in the reference manual) measures carry_direct_x1 between a driver and a load carry_direct_x1 on the extracted netlists. The figures are from the same CI run (build/signoff/fastcarry/spec/carry_cell/CORNER/command.log). Pattern P is (A, B, CI), entered from its complement, and its delay runs from the common 50% crossing of the three inputs to CO's.
+The carry_cell bench (Benches, in the reference manual) measures carry_direct_x1 between a driver and a load carry_direct_x1 on the extracted netlists. The figures are from the CI run of f9ce5aa, and the CI run of 10ee376 printed the same (build/signoff/fastcarry/spec/carry_cell/CORNER/command.log). Pattern P is (A, B, CI), entered from its complement, and its delay runs from the common 50% crossing of the three inputs to CO's.
 
 | Corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -97,7 +118,7 @@ The hand check (tests/test_carry_hand.py) simulates the same extracted netlists 
 
 ## Routed block
 
-block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places four stages of carry_direct_x1, aoi21_x1 and oai21_x1 between them (Routed block, in the reference manual). OpenROAD-flow-scripts routes it on the ihp-sg13g2 platform with our LEF, Liberty and GDS. In the same CI run signoff's routed check found it clean in the kit's DRC and LVS (856 devices match, 648 instances with fillers), and the flow's final timing at a 3.0 ns clock left a worst setup slack of 1.108 ns and hold slack of 0.416 ns at the slow corner, and 1.824 and 0.302 ns at tt (build/block/logs/ihp-sg13g2/adder_rows/base/slack.log).
+block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places four stages of carry_direct_x1, aoi21_x1 and oai21_x1 between them (Routed block, in the reference manual). OpenROAD-flow-scripts routes it on the ihp-sg13g2 platform with our LEF, Liberty and GDS. In the CI run of 10ee376 signoff's routed check found it clean in the kit's DRC and LVS (856 devices match), and the flow's final timing at a 3.0 ns clock left a worst setup slack of 1.099 ns and hold slack of 0.416 ns at the slow corner, and 1.819 and 0.302 ns at tt (build/block/logs/ihp-sg13g2/adder_rows/base/slack.log).
 
 ## CI time
 
