@@ -395,8 +395,10 @@ fixed in the plan. The stand-in figures are the reviewer's, not the project's.
      - CI timed on 8 and on 2 cores with fa_slice, its Liberty, the slice and
        carry_cell benches and the routed block (figures in the README). The
        2-core run took 32 min 59 s, 27 minutes inside the budget, with
-       characterisation the largest stage (864 s). The loop test is not built
-       yet and is timed when it is.
+       characterisation the largest stage (864 s). With the column and both
+       slices benched, the CI run of 10ee376 took 38 min 34 s on 2 cores, with
+       characterisation (886 s) and the signoff run (844 s) the largest
+       stages. The loop test is not built yet and is timed when it is.
    * - D4. The cache key was too broad and too narrow
      - Hashing the whole template made a new weight or a longer run miss
        every cached evaluation, and leaving out the measurement code let a
@@ -510,8 +512,10 @@ each fixed in the plan.
        fault's build draws only the cell that its patch touches.
      - The timed 2-core CI runs of the column and loop issues
      - Built for the column: pytest-xdist, tests on build/, and fault builds
-       of one cell. The CI runs of this step are timed in the README. The
-       loop is not built yet and is pending as ``fastcarry-plan:loop``.
+       of one cell. With fa_slice_m, slice_end, column8 and both benches, the
+       CI run of 10ee376 took 19 min 37 s on 8 cores and 38 min 34 s on 2
+       (README, CI time), 21 minutes inside the budget. The loop is not built
+       yet and is pending as ``fastcarry-plan:loop``.
    * - E2. The make size estimate was about three times too low
      - The template has 14 width and 14 finger variables. A population of 4 a
        variable over 10 generations is 1232 evaluations, about 13 hours on 8
@@ -614,7 +618,8 @@ below were found while building the column and checking it with
      - None in the project, because the check is signoff's. Its time is in
        the README's CI budget.
      - The timed CI runs
-     - Measured on 8 and 2 cores (README, CI time).
+     - Measured: 397 s on 8 cores and 760 s on 2 in the CI runs of 10ee376
+       (README, CI time).
    * - K5. A test can read a built file older than its sources
      - Tests now take drawn and extracted cells from build/, where a stale
        GDS or netlist would pass a test of code that no longer draws it.

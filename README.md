@@ -126,15 +126,15 @@ block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places f
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| packages and venv | 37 s | 32 s |
-| cells (draw and views) | 88 s | 96 s |
-| extraction and characterisation | 265 s | 864 s |
-| pytest | 380 s | 417 s |
-| routed block | 113 s | 107 s |
-| fa_slice at 4.80 um, drawn and checked | 70 s | 71 s |
-| signoff run | 283 s | 392 s |
-| whole run | 20 min 36 s | 32 min 59 s |
+| packages and venv | 23 s | 23 s |
+| cells (draw and views) | 94 s | 118 s |
+| extraction and characterisation | 275 s | 886 s |
+| pytest | 209 s | 323 s |
+| routed block | 86 s | 65 s |
+| blocks at 4.80 um, drawn and checked | 53 s | 54 s |
+| signoff run | 436 s | 844 s |
+| whole run | 19 min 37 s | 38 min 34 s |
 
-The 8-core figures are from the CI run of commit 72e3f2d, the 2-core ones from the CI run of commit f70cf97 under `taskset -c 0,1` (`WORKERS` is then 2), both on clean clones. The second commit changes only the router's form and the documents, and drew fa_slice to the same GDS. The 8-core run shared the machine with other jobs during its cells and characterisation stages. The 2-core run ends 27 minutes inside the 60 minutes and keeps more than the 10% to spare that the budget asks.
+Both columns are from CI runs of commit 10ee376 on clean clones, the 2-core one under `taskset -c 0,1` (`WORKERS` is then 2), each with the machine otherwise idle. The 2-core run ends 21 minutes inside the 60 minutes and keeps more than the 10% to spare that the budget asks.
 
-Characterisation grows most on two cores (861 s of ngspice on 2 workers against 263 s on 8), and fa_slice is most of it: its two outputs, three non-unate inputs and the runs that wait for its supply current to settle. In the signoff run, the spec stage took 129 s on 8 cores and 230 s on 2, and the faults 152 s and 149 s. The slice bench's share of the spec stage was 117 s at tt and 126 s at ss on 8 cores, and 91 s and 164 s on 2 cores, each on one ngspice thread beside the carry_cell bench. pytest grew from 94 s to 380 s with the slice's tests: its drawing, the bench's plain decks and the strong-restorer case, and the characteriser's fa_slice case.
+Characterisation is the largest stage on two cores, and the two slices are most of it: their two outputs, three non-unate inputs and the runs that wait for the supply current to settle. The signoff run is next. Its logic check simulates the extracted column8 at transistor level over 225 input steps at each corner, which took 397 s on 8 cores and 760 s on 2, and the spec stage, with both slices benched and the column bench, took 172 s and 355 s. pytest runs on the workers with pytest-xdist and takes every drawn and extracted cell from build/, so it fell from 380 s (CI run of 72e3f2d) to 209 s on 8 cores with 179 more tests. A fault's build now draws only the cell that its patch touches, and the faults took 39 s and 53 s.
