@@ -91,6 +91,52 @@ column, where they share no net. Orders with the fewest breaks are tried
 first. A gap gets contacts unless its net joins only the two fingers beside it
 and is no port.
 
+Neighbouring fingers of one diffusion run may differ in width, and a finger
+under 0.30 um is too narrow for a contact, so the contacted gap beside it is
+taller than the finger (a dogbone). Either way the Activ steps in height
+between two gates, and the step must keep the kit's poly to Activ spacing
+(Gat.d, 0.07 um) from the gate of the lower finger. On the plain gate pitch,
+the Activ of a contacted gap ends 0.04 um from the gates beside it, because it
+encloses the contact by Cnt.c (0.07 um) and the contact keeps Cnt.f (0.11 um)
+from the gate. The step is drawn as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gap
+     - Drawing
+     - Reason
+   * - Contacted, Activ taller than a finger beside it
+     - The gap is widened by 0.03 um on that side only, so that the gate moves
+       away from the step. A gap whose fingers are both as tall as it keeps
+       the plain pitch.
+     - The contacts need their Activ enclosure over the gap's whole height,
+       so the step cannot move into the gap.
+   * - Without contacts, fingers of unequal width
+     - The wider finger's Activ stops Gat.d past the narrower gate. The gap
+       keeps the plain pitch.
+     - The 0.38 um between the two gates holds Gat.d on the narrow side and
+       the kit's source and drain extension (Act.c, 0.23 um) on the wide side.
+
+The room is computed from the kit's rule table, and a gap without contacts is
+widened too if the two rules ever fail to fit between its gates. Only gaps
+whose Activ steps grow, so a cell of equal fingers is drawn exactly as before.
+``tests/test_fingers.py`` draws two test cells (tests/cases/fingers), one with
+its nmos in series and its pmos in parallel and one the other way round, with
+unequal widths in both orders: a finger at the kit's least width (0.15 um)
+beside the widest of the row (0.96 um nmos, 1.24 um pmos), beside one 10 nm
+wider, and a middle pair. For each it finds every Activ step and checks it
+against Gat.d and every gate's diffusion against Act.c, with the values read
+from the kit's rule table. ``make fingers`` draws the same cases and runs
+``signoff run signoff/fingers.toml --only drc,lvs`` on each.
+
+Where two gates of one net are a widened gap apart, their gate contacts can
+face each other closer than the poly spacing (Gat.b), so notches inside a net
+are closed on GatPoly as on the metals. The router keeps the plain Metal1
+spacing (M1.b), and a drawing in which Metal1 runs for more than 1 um beside a
+line over 0.3 um wide (a rail) closer than M1.e (0.22 um) fails its attempt, so
+that the next net order is tried. Cells of narrow fingers first met that rule.
+
 Wiring is found by a grid router on Metal1 and Metal2. The grid has a column at
 every gap, at every gate and at 0.115 um on either side of every gate, where a
 poly contact may sit beside its gate. It has a row every 0.17 um and one more at

@@ -165,10 +165,6 @@ def test_column_without_a_drawn_slice_fails(template, tmp_path):
         columnlayout.draw(column.load(), tmp_path, template)
 
 
-# a listed miss, fastcarry-plan:unequal_fingers on the pending list
-
-@pytest.mark.xfail(strict=True, reason="fastcarry-plan:unequal_fingers: the step of the diffusion between "
-                                       "unequal fingers lies 0.04 um from the narrower gate")
 def test_unequal_neighbouring_fingers_keep_the_gate_to_activ_spacing(template, tmp_path):
     shutil.copytree(ROOT / "cells" / "slice_end", tmp_path / "cells" / "slice_end")
     (tmp_path / "cells" / "slice_end" / "sizing.json").write_text(
@@ -182,7 +178,7 @@ def test_unequal_neighbouring_fingers_keep_the_gate_to_activ_spacing(template, t
     assert poly.separation_check(activ, round(template.rules["Gat_d"] / layout.dbu)).is_empty()
 
 
-def test_equal_fingers_of_slice_end_keep_the_gate_to_activ_spacing(template):
+def test_drawn_slice_end_keeps_the_gate_to_activ_spacing(template):
     layout, cell = read("slice_end")
     activ = db.Region(cell.begin_shapes_rec(layout.find_layer(*template.layer("Activ.drawing")))).merged()
     poly = db.Region(cell.begin_shapes_rec(layout.find_layer(*template.layer("GatPoly.drawing")))).merged()

@@ -21,6 +21,14 @@ def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 4)
 
 
+def _grid_up(value, grid=0.005):
+    return round(math.ceil(round(value / grid, 6)) * grid, 4)
+
+
+def _grid_down(value, grid=0.005):
+    return round(math.floor(round(value / grid, 6)) * grid, 4)
+
+
 @dataclass
 class Rows:
     """Vertical numbers of a row cell, from the template and the kit's rules."""
@@ -84,7 +92,6 @@ class Plan:
             raise LayoutError(f"channel length {template.sizing.length} differs from the kit's "
                               f"GatPoly width {self.gate_length}")
 
-        self.width, self.x0 = self.frame.span(len(columns) * self.pitch, self.reach)
         self.ys = [snap(k * template.row.route_pitch_y)
                    for k in range(int(self.rows.height / template.row.route_pitch_y) + 1)]
         self.ys = sorted(set(self.ys) | set(self.frame.extra_ys(self)))
@@ -93,6 +100,8 @@ class Plan:
         self.nets = {kind: placement.gap_nets(columns, kind) for kind in "np"}
         self.gap_height = {kind: [self._gap_height(kind, index) for index in range(len(columns) + 1)]
                            for kind in "np"}
+        self._space_gaps()
+        self.width, self.x0 = self.frame.span(self.offsets[-1], self.reach)
 
         nmos_top = self.rows.nmos_bottom + max(max(self.gap_height["n"]), self._widest("n"))
         pmos_bottom = self.rows.pmos_top - max(max(self.gap_height["p"]), self._widest("p"))
@@ -108,11 +117,75 @@ class Plan:
         # can sit a contact pad apart in y
         self.ys = sorted(set(self.ys) | set(self.band))
 
+    def _space_gaps(self):
+        """Room added to a gap beside a gate whose Activ steps there, and the x of every gap from the first.
+
+        A contacted gap whose Activ is taller than a finger beside it (a wider neighbour, or a dogbone
+        for the contacts of a narrow finger) steps up inside the gap. The contacts need their Activ
+        enclosure over the gap's whole height, so that step cannot move, and the gate on that side
+        is moved away instead until it keeps the poly to Activ spacing. A gap without contacts has
+        its step placed between the gates (see finger_span) and grows only if both rules cannot fit.
+        """
+        rules = self.template.rules
+        half_gate = self.gate_length / 2
+        room = snap(self.pitch / 2 - half_gate - self.reach)
+        between = snap(self.pitch - self.gate_length)
+        count = len(self.columns)
+        self.room = {"left": [0.0] * (count + 1), "right": [0.0] * (count + 1)}
+        for index in range(count + 1):
+            for kind in "np":
+                height = self.gap_height[kind][index]
+                sides = (("left", index - 1), ("right", index))
+                widths = {side: self.columns[position].slot(kind).finger.width for side, position in sides
+                          if 0 <= position < count and self.columns[position].slot(kind)}
+                if self.contacts[kind][index]:
+                    need = {side: _grid_up(rules["Gat_d"] - room) for side, width in widths.items()
+                            if width < height - 1e-9}
+                elif len(widths) == 2 and abs(widths["left"] - widths["right"]) > 1e-9:
+                    narrow = min(widths, key=widths.get)
+                    need = {narrow: _grid_up(rules["Gat_d"] + rules["Act_c"] - between)}
+                else:
+                    need = {}
+                for side, extra in need.items():
+                    self.room[side][index] = max(self.room[side][index], extra, 0.0)
+        self.offsets = [0.0]
+        for index in range(count):
+            self.offsets.append(snap(self.offsets[-1] + self.room["right"][index] + self.pitch
+                                     + self.room["left"][index + 1]))
+
     def gap_x(self, index):
-        return snap(self.x0 + index * self.pitch)
+        return snap(self.x0 + self.offsets[index])
 
     def gate_x(self, index):
-        return snap(self.x0 + (index + 0.5) * self.pitch)
+        return snap(self.x0 + self.offsets[index] + self.room["right"][index] + self.pitch / 2)
+
+    def finger_span(self, kind, index):
+        """x of the Activ of a column's finger, from gap to gap.
+
+        Beside a gap without contacts whose other finger is narrower, the finger's Activ stops
+        the poly to Activ spacing past the narrower gate. Its own gate keeps the kit's source
+        and drain extension there.
+        """
+        rules = self.template.rules
+        slot = self.columns[index].slot(kind)
+        half_gate = self.gate_length / 2
+        left, right = self.gap_x(index) - self.reach, self.gap_x(index + 1) + self.reach
+        for gap, position in ((index, index - 1), (index + 1, index + 1)):
+            if self.contacts[kind][gap] or not 0 <= position < len(self.columns):
+                continue
+            other = self.columns[position].slot(kind)
+            if not other or other.finger.width >= slot.finger.width - 1e-9:
+                continue
+            if position < index:
+                left = _grid_up(self.gate_x(position) + half_gate + rules["Gat_d"])
+                extension = self.gate_x(index) - half_gate - left
+            else:
+                right = _grid_down(self.gate_x(position) - half_gate - rules["Gat_d"])
+                extension = right - self.gate_x(index) - half_gate
+            if extension < rules["Act_c"] - 1e-6:
+                raise LayoutError(f"{self.cell.name}: {slot.finger.device} keeps {extension:.3f} um of "
+                                  f"diffusion past its gate, under the kit's {rules['Act_c']} um")
+        return snap(left), snap(right)
 
     def _widest(self, kind):
         widths = [column.slot(kind).finger.width for column in self.columns if column.slot(kind)]
@@ -127,7 +200,8 @@ class Plan:
             return 0.0
         height = max(widths)
         if not self.contacts[kind][index]:
-            return height
+            # the fingers' own Activ meets across a gap without contacts
+            return min(widths)
         height = max(height, self.cont + 2 * self.activ_enclosure)
         while not self._contact_nodes(kind, height):
             height = snap(height + 0.005)
@@ -297,9 +371,14 @@ class Wiring:
         for x in self.tracks:
             for iy, y in enumerate(plan.ys):
                 first = iy - steps // 2
-                if not low - 1e-6 <= y <= high + 1e-6 or first < 0 or first + steps >= len(plan.ys):
+                last = first + steps
+                # rows added inside the band can crowd the steps, so the bar runs on to the pin length
+                while 0 <= first and last < len(plan.ys) and \
+                        plan.ys[last] - plan.ys[first] + 2 * m1_half < row.pin_min_length - 1e-6:
+                    last += 1
+                if not low - 1e-6 <= y <= high + 1e-6 or first < 0 or last >= len(plan.ys):
                     continue
-                bottom, top = snap(plan.ys[first] - m1_half), snap(plan.ys[first + steps] + m1_half)
+                bottom, top = snap(plan.ys[first] - m1_half), snap(plan.ys[last] + m1_half)
                 node = (M1, xs[x], iy)
                 nodes.append(node)
                 pads[node] = [(M1, Box(snap(x - bar_half), bottom, snap(x + bar_half), top)),
@@ -320,6 +399,32 @@ class Wiring:
             if terminal.kind == "diffusion":
                 router.grow(terminal.net, terminal.chosen, rows={node[2] for node in terminal.nodes})
         self.fill_small_pieces()
+        self.check_wide_spacing()
+
+    def check_wide_spacing(self):
+        """Fail the attempt where Metal1 runs along a wide line, such as a rail, closer than the kit allows.
+
+        The router keeps only the plain Metal1 spacing, and the wider spacing for a long parallel run
+        beside a line over M1_e_w wide is found here, so that the next net order is tried.
+        """
+        nets = {}
+        for net, box in self.router.shapes[M1]:
+            nets.setdefault(net, []).append(box)
+        regions = {net: _close(_region(boxes), self.rules["M1_b"]) for net, boxes in nets.items()}
+        metal = db.Region()
+        for region in regions.values():
+            metal += region
+        metal.merge()
+        half = round(self.rules["M1_e_w"] / 2 / DBU)
+        wide = metal.sized(-half).sized(half)
+        faults = metal.separation_check(wide, round(self.rules["M1_e"] / DBU), False, db.Metrics.Projection,
+                                        None, round(self.rules["M1_e_cr"] / DBU) + 1, None)
+        for pair in faults.each():
+            probe = db.Region(pair.first.bbox().enlarged(1, 1))
+            net = next((net for net, region in sorted(regions.items())
+                        if net not in POWER and not (region & probe).is_empty()), None)
+            raise RouteError(f"{net or 'Metal1'} runs closer than {self.rules['M1_e']} um along a wide line "
+                             f"near ({pair.first.p1.x * DBU:.3f}, {pair.first.p1.y * DBU:.3f}) um", net)
 
     def fill_small_pieces(self):
         """Lengthen pieces of metal under the kit's minimum area, such as a lone via landing."""
@@ -481,7 +586,12 @@ class Drawing:
             region = _region(boxes)
             if layer == M1:
                 region = _close(region, rules["M1_b"])
-            elif layer != POLY:
+            elif layer == POLY:
+                # gate contacts of one net on neighbouring gates of a wider gap can face each other
+                # closer than the poly spacing, so the space between them is filled
+                faults = region.space_check(round(rules["Gat_b"] / DBU))
+                region = (region + faults.polygons()).merged()
+            else:
                 region = _close(region, rules["Mn_b"])
             self.metal[(layer, net)] = region
             self.insert(f"{layer}.drawing", region)
@@ -493,8 +603,8 @@ class Drawing:
                 slot = column.slot(kind)
                 if slot:
                     low, high = plan.activ_span(kind, slot.finger.width)
-                    activ.insert(db.DBox(plan.gap_x(index) - plan.reach, low,
-                                         plan.gap_x(index + 1) + plan.reach, high).to_itype(DBU))
+                    left, right = plan.finger_span(kind, index)
+                    activ.insert(db.DBox(left, low, right, high).to_itype(DBU))
             for index, gap in enumerate(plan.gap_height[kind]):
                 if gap:
                     low, high = plan.activ_span(kind, gap)

@@ -284,20 +284,27 @@ class Slice:
         step = template.slice.width_grid / 2
         xs = {snap(step * number) for number in range(1, round(width / step))}
         xs |= {template.slice.carry_x, *self.pin_columns().values()}
-        bars = []
+        bars, bar_modules = [], []
         for wiring, offset in zip(self.modules, self.offsets):
             for terminal in wiring.terminals:
                 if terminal.kind == "pin":
                     bar = next(box for layer, box in terminal.pads[terminal.chosen] if layer == M1)
                     bars.append((terminal.net, Box(snap(bar.left + offset), bar.bottom,
                                                    snap(bar.right + offset), bar.top)))
+                    bar_modules.append(wiring)
                     xs.add(snap((bar.left + bar.right) / 2 + offset))
         # rows on the Metal3 pitch as well as the modules' rows, so that horizontal Metal3 can
         # run on every track rather than on every third row of the module grid
         pitch = rules["Mn_a"] + rules["Mn_b"]
         low = inset + rules["Mn_a"] / 2
         tracks = {snap(low + number * pitch) for number in range(int((height - 2 * low) / pitch + 1e-6) + 1)}
-        ys = sorted(set(self.modules[0].plan.ys) | tracks)
+        reach = rules["V1_a"] / 2 + rules["V1_c1"]
+        ys = set(self.modules[0].plan.ys) | tracks
+        # a bar of another module whose rows the join lacks gets its own rows, so that a via can land on it
+        for (net, bar), wiring in zip(bars, bar_modules):
+            if not any(bar.bottom + reach - 1e-6 <= y <= bar.top - reach + 1e-6 for y in ys):
+                ys |= {y for y in wiring.plan.ys if bar.bottom + reach - 1e-6 <= y <= bar.top - reach + 1e-6}
+        ys = sorted(ys)
         def join(order):
             router = Router(sorted(xs), ys, router_rules, bounds, layers=(M2, M3), window=WINDOW)
             router.solid_joins = True
@@ -313,7 +320,6 @@ class Slice:
             # because the module's own Metal2 may leave no room to lengthen it later
             via1 = (rules["V1_a"] / 2 + rules["Mn_c"], rules["V1_a"] / 2 + rules["Vn_c1"])
             length = snap(rules["Mn_d"] / rules["Mn_a"] + 0.005)
-            reach = rules["V1_a"] / 2 + rules["V1_c1"]
 
             # a landing keeps clear of the other nets' pins too, where their own landings go
             others = [(net, Box(snap((bar.left + bar.right) / 2 - via1[0]), bar.bottom,

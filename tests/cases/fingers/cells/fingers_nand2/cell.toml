@@ -1,0 +1,4 @@
+inputs = ["A", "B"]
+
+[function]
+Y = "!(A & B)"
