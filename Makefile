@@ -10,12 +10,14 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21oi_1
 	sg13g2_nor2_1 sg13g2_o21ai_1 sg13g2_xnor2_1
 # bit pitches other than the template's at which the blocks must also pass DRC and LVS
 PITCHES := 4.80
+# sizings of fa_slice at the corners of the loop's space, each drawn and checked by DRC and LVS alone
+SIZINGS := $(basename $(notdir $(wildcard tests/cases/sizings/*.json)))
 CONFIG := signoff/fastcarry.toml
 WORKERS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells views liberty lib block pitches signoff test pytest pending clean
+.PHONY: all venv cells views liberty lib block pitches sizings fingers signoff test pytest pending clean
 
 all: signoff
 
@@ -54,6 +56,27 @@ pitches: cells
 		signoff run $(CONFIG) --only drc,lvs -D gds=$$folder/gds || exit 1; \
 	done
 
+# a sizing that cannot be drawn leaves no GDS, which signoff's drc and lvs then fail
+sizings: venv
+	$(MAKE) -j $(WORKERS) $(addprefix sizing-,$(SIZINGS))
+
+sizing-%: venv
+	rm -rf build/sizings/$*
+	$(PY) -m fastcarrysizer.build fa_slice --no-verilog --sizing tests/cases/sizings/$*.json --output build/sizings/$* \
+		|| echo "fa_slice was not drawn from tests/cases/sizings/$*.json"
+	signoff run signoff/sizing.toml --only drc,lvs -D sizing=$*
+
+# the unequal-finger cases of tests/test_fingers.py, drawn and judged by signoff's DRC and LVS; not part of test
+FINGERS := $(basename $(notdir $(wildcard tests/cases/fingers/sizings/*.json)))
+
+fingers: venv
+	for case in $(FINGERS); do \
+		rm -rf build/fingers/$$case; \
+		$(PY) -m fastcarrysizer.build fingers_nand2 fingers_nor2 --root tests/cases/fingers --no-verilog \
+			--sizing tests/cases/fingers/sizings/$$case.json --output build/fingers/$$case || exit 1; \
+		signoff run signoff/fingers.toml --only drc,lvs -D case=$$case || exit 1; \
+	done
+
 # copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two.
 # The Verilog takes its delays from the committed Liberty, so run it after lib.
 views: cells
@@ -77,7 +100,7 @@ block: cells $(LIBERTY)
 	$(ORFS_BLOCK) finish
 	$(ORFS_BLOCK) run RUN_SCRIPT=$(CURDIR)/block/slack.tcl RUN_LOG_NAME_STEM=slack
 
-signoff: cells liberty block pitches
+signoff: cells liberty block pitches sizings
 	signoff run $(CONFIG)
 
 pending:

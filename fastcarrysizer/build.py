@@ -76,11 +76,11 @@ def build_column(name, template, root, output):
     return built, drawing, gds
 
 
-def build(name, template, root=ROOT, pitch=None, output=None):
-    """Draws a cell and writes its views; a block may be drawn at another pitch into output."""
+def build(name, template, root=ROOT, pitch=None, output=None, sizing=None, with_verilog=True):
+    """Draws a cell and writes its views; a block may be drawn at another pitch or sizing into output."""
     if "column" in topology.description(name, root):
         return build_column(name, template, root, output)
-    cell = topology.load(name, template, root)
+    cell = topology.load(name, template, root, sizing)
     table = modules(name, root)
     if table:
         layout, drawing = draw_block(cell, template, table, root, pitch)
@@ -93,11 +93,12 @@ def build(name, template, root=ROOT, pitch=None, output=None):
 
     # the Verilog comes last, because it needs the cell in the committed Liberty, which is
     # characterised from this layout on a cell's first build
-    write_views(name, folder / "views",
-                {"cdl": (f"{name}.cdl", lambda: topology.cdl(cell)),
-                 "lef": (f"{name}.lef", lambda: lef.write_lef(gds, name, pins(cell), layers=template.layers,
-                                                              block=bool(table))),
-                 "verilog": (f"{name}.v", lambda: verilog.module(cell))})
+    views = {"cdl": (f"{name}.cdl", lambda: topology.cdl(cell)),
+             "lef": (f"{name}.lef", lambda: lef.write_lef(gds, name, pins(cell), layers=template.layers,
+                                                          block=bool(table)))}
+    if with_verilog:
+        views["verilog"] = (f"{name}.v", lambda: verilog.module(cell))
+    write_views(name, folder / "views", views)
     return cell, drawing, gds
 
 
@@ -115,11 +116,16 @@ def main(argv=None):
     parser.add_argument("--template", default=str(templatemod.DEFAULT))
     parser.add_argument("--pitch", type=float, help="bit pitch of blocks in um, instead of the template's")
     parser.add_argument("--output", help="folder for gds/ and views/, instead of build/")
+    parser.add_argument("--sizing", help="sizing file of the cells, instead of their own sizing.json")
+    parser.add_argument("--root", default=str(ROOT), help="folder whose cells/ holds the cells")
+    parser.add_argument("--no-verilog", action="store_true",
+                        help="leave out the Verilog, which needs the cell in the committed Liberty")
     arguments = parser.parse_args(argv)
     template = templatemod.load(arguments.template)
     for name in arguments.cells:
         start = time.perf_counter()
-        cell, drawing, gds = build(name, template, pitch=arguments.pitch, output=arguments.output)
+        cell, drawing, gds = build(name, template, arguments.root, pitch=arguments.pitch, output=arguments.output,
+                                   sizing=arguments.sizing, with_verilog=not arguments.no_verilog)
         width, height = size(drawing)
         print(f"{name}: {width:.2f} x {height:.2f} um, drawn in {time.perf_counter() - start:.1f} s, {gds}")
     return 0

@@ -122,12 +122,13 @@ def source(cell_name, root=ROOT):
     return mirrored or cell_name
 
 
-def load(cell_name, template, root=ROOT):
+def load(cell_name, template, root=ROOT, sizing=None):
+    """A sized cell; sizing names another sizing file than the cell's own."""
     table = description(cell_name, root)
     origin = source(cell_name, root)
     folder = Path(root) / "cells" / origin
     try:
-        sizing = json.loads((folder / "sizing.json").read_text())
+        sizing = json.loads(Path(sizing or folder / "sizing.json").read_text())
         text = (folder / "topology.sp").read_text()
     except FileNotFoundError as error:
         raise TopologyError(f"{cell_name}: {error.filename} is missing") from None
