@@ -1,7 +1,6 @@
 * slice_end: CO = CI, the carry-in driver at the bottom of a column
-* The second inverter has the total width of fa_slice's CO inverter, so that bit 0's CI has the
-* slew of every other bit's. It is drawn as two fingers of the first inverter's width, because
-* the generator cannot yet step the diffusion between unequal neighbouring fingers (Gat.d).
+* The second inverter has the width of fa_slice's CO inverter, so that bit 0's CI has the slew of
+* every other bit's.
 .subckt slice_end CI CO VDD VSS
 mn_cin CIN CI VSS VSS sg13_lv_nmos w={wni} nf={fni}
 mp_cin CIN CI VDD VDD sg13_lv_pmos w={wpi} nf={fpi}
