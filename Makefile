@@ -21,12 +21,13 @@ all: signoff
 
 venv: $(VENV)/.done
 
-$(VENV)/.done: pyproject.toml
+include setup/python.mk
+
+$(VENV)/.done: pyproject.toml setup/python.mk
 	$(PYTHON312) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet uv
-	$(VENV)/bin/uv pip install --python $(PY) --quiet 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' \
-		pdk-schema scikit-rf scipy numpy pytest pytest-xdist
-	$(VENV)/bin/uv pip install --python $(PY) --quiet --no-deps ihp-gdsfactory==2.0.1
+	$(VENV)/bin/uv pip install --python $(PY) --quiet $(VENV_PACKAGES)
+	$(VENV)/bin/uv pip install --python $(PY) --quiet --no-deps $(VENV_PACKAGES_NO_DEPS)
 	$(VENV)/bin/uv pip install --python $(PY) --quiet --no-deps -e .
 	touch $@
 

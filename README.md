@@ -11,7 +11,7 @@ Two commands, from the project's root, as root on a fresh machine:
     bash setup/packages.sh
     make venv
 
-The first installs the Debian packages the project uses (make, patch, rsync, git). The second makes the Python environment .venv on pyenv's Python 3.12.1 with uv: gdsfactory 9.51, gplugins 2.1, ihp-gdsfactory 2.0.1 (installed without its dependencies, after pdk-schema and scikit-rf), scipy, numpy, pytest, pytest-xdist and the project itself.
+The first installs the Debian packages the project uses (make, patch, rsync, git). The second makes the Python environment .venv on pyenv's Python 3.12.1 with uv: gdsfactory 9.51, gplugins 2.1, ihp-gdsfactory 2.0.1 (installed without its dependencies, after pdk-schema and scikit-rf), scipy, numpy, pytest, pytest-xdist and the project itself. The package lists are kept in setup/python.mk, and a change to them makes `make venv` install again into the existing .venv.
 
 These tools come with the machine image and are used where they lie: `signoff`, KLayout, Magic, Netgen, ngspice 45, OpenROAD, Yosys and Icarus Verilog, with the kit under `$PDK_ROOT/ihp-sg13g2`.
 
