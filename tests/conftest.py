@@ -19,14 +19,20 @@ DRAWING_SOURCES = (ROOT / "templates" / "slice.toml",
                    *sorted((ROOT / "fastcarrysizer" / "layout").glob("*.py")))
 
 
+def pytest_configure(config):
+    config.addinivalue_line("markers", "shared_fixtures(*names): module fixtures of the module with a run "
+                            "folder of their own, whose tests are kept on one pytest-xdist worker")
+
+
 def pytest_collection_modifyitems(items):
     # a module fixture with a run folder of its own runs a bench, a characterisation or a drawing. Under
-    # pytest-xdist the tests of a module that use one are kept on one worker, so that it runs once
+    # pytest-xdist the tests of a module that use one are kept on one worker, so that it runs once.
+    # pytest's public API shows no fixture's scope or arguments at collection, so every module names its
+    # own such fixtures in a shared_fixtures marker
     for item in items:
-        for definitions in item._fixtureinfo.name2fixturedefs.values():
-            if definitions[-1].scope == "module" and "tmp_path_factory" in definitions[-1].argnames:
-                item.add_marker(pytest.mark.xdist_group(item.path.name))
-                break
+        shared = {name for marker in item.iter_markers("shared_fixtures") for name in marker.args}
+        if shared & set(getattr(item, "fixturenames", ())):
+            item.add_marker(pytest.mark.xdist_group(item.path.name))
 
 
 def shown(path):

@@ -548,6 +548,9 @@ def test_carry_delay_against_a_plain_deck(tmp_path):
 SMALL = char.Grid((0.0186, 0.0966), (0.001, 0.0648))
 
 
+pytestmark = pytest.mark.shared_fixtures("small_library")
+
+
 @pytest.fixture(scope="module")
 def small_library(tmp_path_factory):
     """fa_slice characterised at tt on a 2 by 2 grid, with the LEF of the case folder."""

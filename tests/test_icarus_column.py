@@ -148,6 +148,9 @@ def column_model(column, tmp_path):
     return path
 
 
+pytestmark = pytest.mark.shared_fixtures("case_models")
+
+
 @pytest.fixture(scope="module")
 def case_models(template, tmp_path_factory):
     """fa_slice from the case Liberty, the same model renamed fa_slice_m, and a hand-written slice_end."""

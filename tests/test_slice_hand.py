@@ -72,6 +72,9 @@ def level(name, node, high):
     return f"v{name} {node} 0 {0 if high else VDD}"
 
 
+pytestmark = pytest.mark.shared_fixtures("cells", "bench", "aligned")
+
+
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory):
     return schematic(tmp_path_factory.mktemp("cells") / "cells.spice",
