@@ -6,13 +6,16 @@ from pathlib import Path
 
 import pytest
 
+from fastcarrysizer import kit as kitmod
 from fastcarrysizer import template as templatemod
 from fastcarrysizer import topology
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
-# what a drawn cell and its views are made from
+SIGNOFF_CONFIG = ROOT / "signoff" / "fastcarry.toml"
+
+# what a drawn cell and its views are made from, besides the kit's tables
 DRAWING_SOURCES = (ROOT / "templates" / "slice.toml",
                    *(ROOT / "fastcarrysizer" / f"{name}.py"
                      for name in ("build", "column", "kit", "lef", "template", "topology", "verilog")),
@@ -57,7 +60,14 @@ def cell_sources(name):
         folders = sorted((ROOT / "cells").iterdir())
     else:
         folders = [ROOT / "cells" / cell for cell in dict.fromkeys((name, topology.source(name)))]
-    return (*DRAWING_SOURCES, *(path for folder in folders for path in sorted(folder.glob("*"))))
+    return (*DRAWING_SOURCES, *kit_tables(),
+            *(path for folder in folders for path in sorted(folder.glob("*"))))
+
+
+def kit_tables():
+    """The rule table and layer table of the kit, which the generator reads at run time."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+    return kit / kitmod.RULE_TABLE, kit / kitmod.LAYER_TABLE
 
 
 def built_gds(name):
@@ -70,7 +80,7 @@ def built_view(name, kind):
 
 
 def extracted_netlist(name):
-    return built(BUILD / "extracted" / f"{name}.spice", "make liberty", (built_gds(name),))
+    return built(BUILD / "extracted" / f"{name}.spice", "make liberty", (built_gds(name), SIGNOFF_CONFIG))
 
 
 @pytest.fixture(scope="session")
