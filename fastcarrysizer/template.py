@@ -110,7 +110,7 @@ def _slice(table):
         raise TemplateError("slice.end.pin is missing")
     names, xs = pins.get("names"), pins.get("x_um")
     if not isinstance(names, list) or not isinstance(xs, list) or len(names) != len(xs) or \
-            not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in xs):
+            not all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x) for x in xs):
         raise TemplateError("slice.pins needs names and one x_um for each")
     result = Slice(**values,
                    pin_min_height=_number(pins, "min_height_um", "slice.pins"),
@@ -122,15 +122,36 @@ def _slice(table):
                    carry_length=_number(carry, "length_um", "slice.carry"),
                    end_pin=end["pin"],
                    end_x=_number(end, "x_um", "slice.end"))
-    if not result.pitch_min <= result.pitch <= result.pitch_max:
-        raise TemplateError(f"bit pitch {result.pitch} um lies outside "
-                            f"{result.pitch_min} to {result.pitch_max} um")
-    if not on_grid(result.pitch, result.pitch_grid):
-        raise TemplateError(f"bit pitch {result.pitch} um is off the {result.pitch_grid} um grid")
+    bit_pitch(result.pitch, result)
     if result.pin_min_height < 3 * result.track_pitch:
         raise TemplateError(f"operand pins of {result.pin_min_height} um cannot offer two "
                             f"tracks of {result.track_pitch} um pitch at every offset")
     return result
+
+
+def bit_pitch(value, bit_slice, where="bit pitch"):
+    """A bit pitch in um, from a number or the text of a command's argument, on the template's grid and range."""
+    if isinstance(value, str):
+        try:
+            value = float(value)
+        except ValueError:
+            raise TemplateError(f"{where} {value!r} is not a number") from None
+    if not bit_slice.pitch_min <= value <= bit_slice.pitch_max:
+        raise TemplateError(f"{where} {value} um lies outside {bit_slice.pitch_min} to {bit_slice.pitch_max} um")
+    if not on_grid(value, bit_slice.pitch_grid):
+        raise TemplateError(f"{where} {value} um is off the {bit_slice.pitch_grid} um grid")
+    return value
+
+
+def _columns(bit_slice, rules):
+    # only the left edge is known here, because the right one moves with the width of the modules
+    spacing = rules["Mn_b"]
+    columns = {"slice.carry.x_um": bit_slice.carry_x, "slice.end.x_um": bit_slice.end_x,
+               **{f"slice.pins.x_um of {name}": x for name, x in bit_slice.pin_x.items()}}
+    for where, x in columns.items():
+        if not x >= spacing - 1e-6:
+            raise TemplateError(f"{where} = {x} um lies within the kit's Metal2/Metal3 spacing "
+                                f"of {spacing} um from the slice's left edge")
 
 
 def _row(table):
@@ -192,14 +213,19 @@ def load(path=DEFAULT, pdk_root=None):
     except kitmod.KitError as error:
         raise TemplateError(str(error)) from None
 
-    targets = _section(table, "targets")
-    return Template(path=path, kit=kit,
-                    slice=_slice(_section(table, "slice")),
-                    row=_row(_section(table, "row")),
-                    sizing=_sizing(_section(table, "sizing")),
-                    loop=_loop(_section(table, "loop")),
-                    targets={key: _number(targets, key, "targets") for key in targets},
-                    rules=rules, layers=layers)
+    try:
+        bit_slice = _slice(_section(table, "slice"))
+        _columns(bit_slice, rules)
+        targets = _section(table, "targets")
+        return Template(path=path, kit=kit,
+                        slice=bit_slice,
+                        row=_row(_section(table, "row")),
+                        sizing=_sizing(_section(table, "sizing")),
+                        loop=_loop(_section(table, "loop")),
+                        targets={key: _number(targets, key, "targets") for key in targets},
+                        rules=rules, layers=layers)
+    except (TemplateError, kitmod.KitError) as error:
+        raise TemplateError(f"{path}: {error}") from None
 
 
 def snap_width(width, grid):

@@ -104,14 +104,36 @@ def test_slice_lef_is_a_block():
     assert "LAYER Metal3 ;" in text
 
 
+def _with_pins(template, **pins):
+    return dataclasses.replace(template, slice=dataclasses.replace(
+        template.slice, pin_x=template.slice.pin_x | pins))
+
+
 def test_pin_outside_the_slice_fails(template):
-    # drawn here with a changed template, so it pays for routing the modules before the pin check.
-    # The modules are routed in this process, because a pytest-xdist worker has threads that a fork can deadlock
+    # the width comes from the module plans, so the pin check fails before any module is routed.
+    # A miss would route in this process, because a pytest-xdist worker has threads that a fork can deadlock
     cell = topology.load("fa_slice", template)
-    far = dataclasses.replace(template, slice=dataclasses.replace(template.slice, pin_x={
-        "A": 1.44, "B": 1.92, "S": 200.0}))
     with pytest.raises(rowcell.LayoutError, match="pin column"):
-        slice.draw(cell, far, _modules(), workers=1)
+        slice.draw(cell, _with_pins(template, S=200.0), _modules(), workers=1)
+
+
+def test_pin_just_past_the_right_edge_fails(template):
+    cell = topology.load("fa_slice", template)
+    width = slice.planned_width(cell, template, _modules())
+    assert width == pytest.approx(18.72)
+    with pytest.raises(rowcell.LayoutError, match=r"outside 0.21 to 18.51 um, the 18.72 um slice"):
+        slice.draw(cell, _with_pins(template, S=18.515), _modules(), workers=1)
+
+
+@pytest.mark.parametrize("columns, refused", [
+    ([0.96, 1.44, 18.51], False), ([0.21, 1.44, 18.51], False), ([0.96, 18.515, 1.44], True),
+    ([0.205, 1.44, 2.40], True), ([1.44, 0.205], True), ([18.515, 0.96], True)])
+def test_pin_columns_against_the_width(template, columns, refused):
+    if refused:
+        with pytest.raises(rowcell.LayoutError, match="pin column"):
+            slice.check_columns("fa_slice", columns, 18.72, template.rules)
+    else:
+        slice.check_columns("fa_slice", columns, 18.72, template.rules)
 
 
 def _boxes(*boxes):

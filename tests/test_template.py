@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -87,3 +88,46 @@ def test_rules_are_the_kits(template):
     table = json.loads((kit.kit_root("ihp-sg13g2") / kit.RULE_TABLE).read_text())["drc_rules"]
     assert template.rules.source.endswith("sg13g2_tech_default.json")
     assert template.rules.values == table
+
+
+# a carry or pin column keeps the Metal2/Metal3 spacing (0.21 um) from the slice's left edge
+
+@pytest.mark.parametrize("old, new, words", [
+    ("x_um = 0.96", "x_um = 0.205", "slice.carry.x_um = 0.205"),
+    ("x_um = [1.44, 1.92, 2.40]", "x_um = [0.205, 1.92, 2.40]", "slice.pins.x_um of A = 0.205"),
+    ("x_um = [1.44, 1.92, 2.40]", "x_um = [1.44, 1.92, 0.205]", "slice.pins.x_um of S = 0.205"),
+    ("x_um = 1.44\n", "x_um = 0.205\n", "slice.end.x_um = 0.205"),
+])
+def test_column_at_the_left_edge_refused(template_copy, old, new, words):
+    edit(template_copy, old, new)
+    with pytest.raises(TemplateError, match=re.escape(f"{template_copy}: {words} um lies within the kit's Metal2/Metal3")):
+        templatemod.load(template_copy)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("x_um = 0.96", "x_um = 0.21"),
+    ("x_um = [1.44, 1.92, 2.40]", "x_um = [0.21, 1.92, 2.40]"),
+    ("x_um = 1.44\n", "x_um = 0.21\n"),
+])
+def test_column_at_the_spacing_taken(template_copy, old, new):
+    edit(template_copy, old, new)
+    assert templatemod.load(template_copy).rules["Mn_b"] == pytest.approx(0.21)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_pin_column_not_a_number_refused(template_copy, value):
+    edit(template_copy, "x_um = [1.44, 1.92, 2.40]", f"x_um = [1.44, 1.92, {value}]")
+    with pytest.raises(TemplateError, match="one x_um for each"):
+        templatemod.load(template_copy)
+
+
+@pytest.mark.parametrize("value, words", [
+    ("4.80", None), ("3.84", None), ("4.56", "--pitch 4.56 um is off the 0.48 um grid"),
+    ("3.36", "outside 3.78 to 5.04 um"), ("5.28", "outside"), ("4.8x", "--pitch '4.8x' is not a number"),
+    ("nan", "outside")])
+def test_pitch_of_a_command(template, value, words):
+    if words is None:
+        assert templatemod.bit_pitch(value, template.slice, "--pitch") == pytest.approx(float(value))
+    else:
+        with pytest.raises(TemplateError, match=words):
+            templatemod.bit_pitch(value, template.slice, "--pitch")

@@ -174,6 +174,17 @@ def extent(template, widths):
     return offsets, snap(x + math.ceil(right / grid - 1e-9) * grid)
 
 
+def check_columns(name, columns, width, rules):
+    """Every carry and pin column keeps the Metal2/Metal3 spacing from both side edges of the slice.
+
+    The template's own check holds the left edge alone, because the width comes from the modules.
+    """
+    spacing = rules["Mn_b"]
+    if not all(spacing - 1e-6 <= x <= width - spacing + 1e-6 for x in columns):
+        raise LayoutError(f"{name}: a pin column of the template lies outside {spacing} to "
+                          f"{snap(width - spacing)} um, the {width} um slice less the Metal2/Metal3 spacing")
+
+
 def tap_width(rules):
     return snap(rules["Cnt_a"] + 2 * rules["Cnt_c"])
 
@@ -201,10 +212,27 @@ class Slice:
         self.mirror = mirror
         self.end = end
         rows = slice_rows(template, self.pitch)
+        parts = module_cells(cell, modules)
+
+        # the width comes from the module plans, so that a pin column it cannot hold fails before any routing
+        if routed is None:
+            widths = [_plan(part, template, rows).width for part in parts]
+        else:
+            widths = [wiring.plan.width for wiring in routed]
+        self.offsets, self.width = extent(template, widths)
+        if width is not None:
+            if width < self.width - 1e-6 or not templatemod.on_grid(width, template.slice.width_grid):
+                raise LayoutError(f"{cell.name}: a width of {width} um is under its own {self.width} um "
+                                  f"or off the {template.slice.width_grid} um grid")
+            self.width = snap(width)
+        check_columns(cell.name, [template.slice.carry_x, *self.pin_columns().values()], self.width, self.rules)
+        self.tap_width = tap_width(self.rules)
+        # the ntap keeps the NWell enclosure from the side edges too, where the NWell stops
+        self.tap_margin = self.rules["NW_e"]
 
         # modules are routed apart, each in its own process
         if routed is None:
-            jobs = [(part, template, rows) for part in module_cells(cell, modules)]
+            jobs = [(part, template, rows) for part in parts]
             count = min(len(jobs), workers or workers_here())
             if count > 1:
                 with multiprocessing.get_context("fork").Pool(count) as pool:
@@ -216,20 +244,6 @@ class Slice:
         nmos_top = max(wiring.plan.nmos_top for wiring in self.modules)
         pmos_bottom = min(wiring.plan.pmos_bottom for wiring in self.modules)
         self.rows = wells(template, rows, nmos_top, pmos_bottom)
-
-        self.offsets, self.width = extent(template, [wiring.plan.width for wiring in self.modules])
-        if width is not None:
-            if width < self.width - 1e-6 or not templatemod.on_grid(width, template.slice.width_grid):
-                raise LayoutError(f"{cell.name}: a width of {width} um is under its own {self.width} um "
-                                  f"or off the {template.slice.width_grid} um grid")
-            self.width = snap(width)
-        self.tap_width = tap_width(self.rules)
-        # the ntap keeps the NWell enclosure from the side edges too, where the NWell stops
-        self.tap_margin = self.rules["NW_e"]
-        columns = [template.slice.carry_x, *self.pin_columns().values()]
-        if min(columns) < self.rules["Mn_b"] or max(columns) > self.width - self.rules["Mn_b"]:
-            raise LayoutError(f"{cell.name}: a pin column of the template lies outside the "
-                              f"{self.width} um slice")
         self.route()
 
     def pin_columns(self):
