@@ -7,9 +7,12 @@ from pathlib import Path
 
 from fastcarrysizer import column as columnmod
 from fastcarrysizer import template as templatemod
-from fastcarrysizer import lef, topology, verilog
+from fastcarrysizer import kit, lef, topology, verilog
 from fastcarrysizer.layout import column as columnlayout
 from fastcarrysizer.layout import rowcell, slice
+from fastcarrysizer.layout.placement import PlacementError
+from fastcarrysizer.layout.router import RouteError
+from fastcarrysizer.liberty import LibertyError
 from fastcarrysizer.template import ROOT
 
 
@@ -109,19 +112,29 @@ def size(drawing):
     return drawing.plan.width, drawing.plan.rows.height
 
 
+# faults of the inputs, which end the command with one line; any other exception is a bug and keeps its traceback
+REFUSED = (templatemod.TemplateError, kit.KitError, topology.TopologyError, columnmod.ColumnError,
+           rowcell.LayoutError, RouteError, PlacementError, lef.LefError, verilog.VerilogError, LibertyError)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fastcarrysizer.build")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--template", default=str(templatemod.DEFAULT))
-    parser.add_argument("--pitch", type=float, help="bit pitch of blocks in um, instead of the template's")
+    parser.add_argument("--pitch", help="bit pitch of blocks in um, instead of the template's")
     parser.add_argument("--output", help="folder for gds/ and views/, instead of build/")
     arguments = parser.parse_args(argv)
-    template = templatemod.load(arguments.template)
-    for name in arguments.cells:
-        start = time.perf_counter()
-        cell, drawing, gds = build(name, template, pitch=arguments.pitch, output=arguments.output)
-        width, height = size(drawing)
-        print(f"{name}: {width:.2f} x {height:.2f} um, drawn in {time.perf_counter() - start:.1f} s, {gds}")
+    try:
+        template = templatemod.load(arguments.template)
+        pitch = None if arguments.pitch is None else templatemod.bit_pitch(arguments.pitch, template.slice, "--pitch")
+        for name in arguments.cells:
+            start = time.perf_counter()
+            cell, drawing, gds = build(name, template, pitch=pitch, output=arguments.output)
+            width, height = size(drawing)
+            print(f"{name}: {width:.2f} x {height:.2f} um, drawn in {time.perf_counter() - start:.1f} s, {gds}")
+    except REFUSED as error:
+        print(f"build: {error}".replace("\n", "; "), file=sys.stderr)
+        return 1
     return 0
 
 

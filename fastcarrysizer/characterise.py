@@ -14,7 +14,7 @@ from pathlib import Path
 
 from fastcarrysizer.measure import KIT, MeasureError, failed_measures, read_figures, run_ngspice
 from fastcarrysizer.template import ROOT
-from fastcarrysizer.verilog import expression
+from fastcarrysizer.verilog import VerilogError, expression
 
 LIBRARY = "fastcarry"
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{process}_{conditions}.lib"
@@ -846,8 +846,8 @@ def main(argv=None):
     try:
         written = characterise(arguments.cells or listed_cells(), arguments.corner or ["tt", "ss"], arguments.output,
                                max(1, arguments.workers), arguments.netlists, arguments.work)
-    except CharacteriseError as error:
-        print(f"characterise: {error}", file=sys.stderr)
+    except (CharacteriseError, MeasureError, VerilogError) as error:
+        print(f"characterise: {error}".replace("\n", "; "), file=sys.stderr)
         return 1
     for path in written:
         print(f"wrote {path}")

@@ -822,7 +822,7 @@ def run_command(arguments, label, bench):
                       os.environ.get("SIGNOFF_CORNER", ""))
         figures = bench(setup)
     except MeasureError as error:
-        print(f"{label}: {error}", file=sys.stderr)
+        print(f"{label}: {error}".replace("\n", "; "), file=sys.stderr)
         return 1
     print_figures(figures)
     return 0

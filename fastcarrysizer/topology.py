@@ -1,6 +1,7 @@
 """Topology netlist templates, sizings and the CDL written from them."""
 
 import json
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -60,7 +61,7 @@ def _value(text, sizing, kind, where):
     return name, sizing[name]
 
 
-def parse_topology(text, sizing, grid, length, where="topology"):
+def parse_topology(text, sizing, grid, length, where="topology", sizing_name="the sizing"):
     subckt = None
     devices = []
     for number, raw in enumerate(text.splitlines(), 1):
@@ -87,12 +88,13 @@ def parse_topology(text, sizing, grid, length, where="topology"):
                 raise TopologyError(f"{place}: give exactly w={{..}} and nf={{..}} (got {sorted(options)})")
             if "l" in options and options["l"] not in (f"{length}u", f"{length:g}u"):
                 raise TopologyError(f"{place}: channel length {options['l']} differs from the template's {length}u")
-            _, width = _value(options["w"], sizing, "w", place)
-            _, fingers = _value(options["nf"], sizing, "nf", place)
-            if isinstance(width, bool) or not isinstance(width, (int, float)) or width <= 0:
-                raise TopologyError(f"{place}: width {width!r} is not a positive number")
+            width_name, width = _value(options["w"], sizing, "w", place)
+            fingers_name, fingers = _value(options["nf"], sizing, "nf", place)
+            if isinstance(width, bool) or not isinstance(width, (int, float)) or not 0 < width < math.inf:
+                raise TopologyError(f"{place}: width {width_name} = {width!r} of {sizing_name} is not a positive number")
             if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-                raise TopologyError(f"{place}: finger count {fingers!r} is not a positive whole number")
+                raise TopologyError(f"{place}: finger count {fingers_name} = {fingers!r} of {sizing_name} "
+                                    f"is not a positive whole number")
             devices.append(Device(words[0].upper(), words[1], words[2], words[3], words[4], words[5],
                                   snap_width(width, grid), fingers))
         else:
@@ -135,7 +137,8 @@ def load(cell_name, template, root=ROOT):
         raise TopologyError(f"{cell_name}: {error}") from None
 
     (name, ports), devices = parse_topology(text, sizing, template.sizing.width_grid,
-                                            template.sizing.length, f"cells/{origin}/topology.sp")
+                                            template.sizing.length, f"cells/{origin}/topology.sp",
+                                            f"cells/{origin}/sizing.json")
     if name != origin:
         raise TopologyError(f"cells/{origin}/topology.sp defines {name}")
     functions = table.get("function", {})

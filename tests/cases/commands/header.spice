@@ -1,0 +1,4 @@
+* tt header
+.temp 25
+.option seed=1
+.param vdd=1.2
