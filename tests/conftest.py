@@ -6,27 +6,36 @@ from pathlib import Path
 
 import pytest
 
+from fastcarrysizer import kit as kitmod
 from fastcarrysizer import template as templatemod
 from fastcarrysizer import topology
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
-# what a drawn cell and its views are made from
+SIGNOFF_CONFIG = ROOT / "signoff" / "fastcarry.toml"
+
+# what a drawn cell and its views are made from, besides the kit's tables
 DRAWING_SOURCES = (ROOT / "templates" / "slice.toml",
                    *(ROOT / "fastcarrysizer" / f"{name}.py"
                      for name in ("build", "column", "kit", "lef", "template", "topology", "verilog")),
                    *sorted((ROOT / "fastcarrysizer" / "layout").glob("*.py")))
 
 
+def pytest_configure(config):
+    config.addinivalue_line("markers", "shared_fixtures(*names): module fixtures of the module with a run "
+                            "folder of their own, whose tests are kept on one pytest-xdist worker")
+
+
 def pytest_collection_modifyitems(items):
     # a module fixture with a run folder of its own runs a bench, a characterisation or a drawing. Under
-    # pytest-xdist the tests of a module that use one are kept on one worker, so that it runs once
+    # pytest-xdist the tests of a module that use one are kept on one worker, so that it runs once.
+    # pytest's public API shows no fixture's scope or arguments at collection, so every module names its
+    # own such fixtures in a shared_fixtures marker
     for item in items:
-        for definitions in item._fixtureinfo.name2fixturedefs.values():
-            if definitions[-1].scope == "module" and "tmp_path_factory" in definitions[-1].argnames:
-                item.add_marker(pytest.mark.xdist_group(item.path.name))
-                break
+        shared = {name for marker in item.iter_markers("shared_fixtures") for name in marker.args}
+        if shared & set(getattr(item, "fixturenames", ())):
+            item.add_marker(pytest.mark.xdist_group(item.path.name))
 
 
 def shown(path):
@@ -51,7 +60,14 @@ def cell_sources(name):
         folders = sorted((ROOT / "cells").iterdir())
     else:
         folders = [ROOT / "cells" / cell for cell in dict.fromkeys((name, topology.source(name)))]
-    return (*DRAWING_SOURCES, *(path for folder in folders for path in sorted(folder.glob("*"))))
+    return (*DRAWING_SOURCES, *kit_tables(),
+            *(path for folder in folders for path in sorted(folder.glob("*"))))
+
+
+def kit_tables():
+    """The rule table and layer table of the kit, which the generator reads at run time."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+    return kit / kitmod.RULE_TABLE, kit / kitmod.LAYER_TABLE
 
 
 def built_gds(name):
@@ -64,7 +80,7 @@ def built_view(name, kind):
 
 
 def extracted_netlist(name):
-    return built(BUILD / "extracted" / f"{name}.spice", "make liberty", (built_gds(name),))
+    return built(BUILD / "extracted" / f"{name}.spice", "make liberty", (built_gds(name), SIGNOFF_CONFIG))
 
 
 @pytest.fixture(scope="session")
