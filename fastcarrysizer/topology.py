@@ -129,8 +129,10 @@ def load(cell_name, template, root=ROOT, sizing=None):
     table = description(cell_name, root)
     origin = source(cell_name, root)
     folder = Path(root) / "cells" / origin
+    source_file = Path(sizing) if sizing else folder / "sizing.json"
+    shown = str(sizing) if sizing else f"cells/{origin}/sizing.json"
     try:
-        sizing = json.loads(Path(sizing or folder / "sizing.json").read_text())
+        sizing = json.loads(source_file.read_text())
         text = (folder / "topology.sp").read_text()
     except FileNotFoundError as error:
         raise TopologyError(f"{cell_name}: {error.filename} is missing") from None
@@ -138,8 +140,7 @@ def load(cell_name, template, root=ROOT, sizing=None):
         raise TopologyError(f"{cell_name}: {error}") from None
 
     (name, ports), devices = parse_topology(text, sizing, template.sizing.width_grid,
-                                            template.sizing.length, f"cells/{origin}/topology.sp",
-                                            f"cells/{origin}/sizing.json")
+                                            template.sizing.length, f"cells/{origin}/topology.sp", shown)
     if name != origin:
         raise TopologyError(f"cells/{origin}/topology.sp defines {name}")
     functions = table.get("function", {})

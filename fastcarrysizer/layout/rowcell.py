@@ -353,6 +353,10 @@ class Wiring:
                 terminals.append(self._pin(net, xs))
         return terminals
 
+    def pin_places(self):
+        """The x of every line a pin bar may stand on, and the span of y that holds its middle."""
+        return self.tracks, self.plan.band
+
     def _pin(self, net, xs):
         """A port's pin: a Metal1 bar of the pin length on a routing track of the block.
 
@@ -366,9 +370,9 @@ class Wiring:
         bar_half = self.pin_half
         via_half = self.rules["V1_a"] / 2 + self.rules["Mn_c"]
         steps = math.ceil(row.pin_min_length / row.route_pitch_y - 1e-6)
-        low, high = plan.band
+        tracks, (low, high) = self.pin_places()
         nodes, pads = [], {}
-        for x in self.tracks:
+        for x in tracks:
             for iy, y in enumerate(plan.ys):
                 first = iy - steps // 2
                 last = first + steps

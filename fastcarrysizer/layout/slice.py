@@ -138,10 +138,33 @@ class ModuleDrawing(rowcell.Drawing):
         pass
 
 
+class OpenPinWiring(ModuleWiring):
+    """A module whose pins may also stand on a diffusion gap, anywhere between the outer Activ edges.
+
+    The joining lands a via on a module pin from above, so the pin needs neither a site line nor the
+    band between the rows. A module of wide fingers leaves too little band for its pins and gate
+    contacts together.
+    """
+
+    def pin_places(self):
+        gaps = {self.plan.gap_x(index) for index in range(len(self.plan.columns) + 1)}
+        return sorted(set(self.tracks) | gaps), (self.plan.rows.nmos_bottom, self.plan.rows.pmos_top)
+
+
 def route_module(plan):
+    """Pins on site lines in the band first, as in a row cell, then on any gap and row.
+
+    A band between the rows shorter than a pin cannot hold its bars, so such a module tries the
+    open pins first.
+    """
     failures = []
-    if wiring := rowcell.route_plan(plan, failures, ModuleWiring):
-        return wiring
+    low, high = plan.band
+    kinds = (ModuleWiring, OpenPinWiring)
+    if high - low < plan.template.row.pin_min_length - 1e-6:
+        kinds = kinds[::-1]
+    for kind in kinds:
+        if wiring := rowcell.route_plan(plan, failures, kind):
+            return wiring
     raise LayoutError(f"{plan.cell.name}: no net order routed; last reasons: {failures[-3:]}")
 
 
@@ -388,6 +411,7 @@ class Slice:
         for _ in range(4):
             try:
                 router, self.terminals = join(order)
+                fill(router, {M2: (rules["Mn_d"], rules["Mn_b"], 1), M3: (rules["Mn_d"], rules["Mn_b"], 2)})
                 break
             except RouteError as error:
                 failures.append(str(error))
@@ -398,7 +422,6 @@ class Slice:
                               f"last reasons: {failures[-2:]}")
         self.router = router
         self.bars = bars
-        fill(router, {M2: (rules["Mn_d"], rules["Mn_b"], 1), M3: (rules["Mn_d"], rules["Mn_b"], 2)})
 
     # drawing
     def draw(self):

@@ -38,7 +38,9 @@ This runs the pytest tests, the whole sign-off run and prints the pending list. 
 | lib | liberty, then copies build/lib over the committed lib/ |
 | block | cells, then block/adder_rows placed and routed by OpenROAD-flow-scripts into build/block |
 | pitches | cells, then fa_slice, fa_slice_m, slice_end and column8 drawn at each pitch of `PITCHES` (4.80 um) into build/pitch_P, and `signoff run --only drc,lvs` on them |
-| signoff | cells, liberty, block and pitches, then `signoff run signoff/fastcarry.toml` |
+| sizings | fa_slice drawn from each sizing of tests/cases/sizings (the corners of the loop's space) into build/sizings/NAME, and `signoff run signoff/sizing.toml --only drc,lvs -D sizing=NAME` on each |
+| fingers | the unequal-finger test cells of tests/cases/fingers drawn with each of their sizings into build/fingers/NAME and judged by `signoff run signoff/fingers.toml --only drc,lvs`; not part of test |
+| signoff | cells, liberty, block, pitches and sizings, then `signoff run signoff/fastcarry.toml` |
 | pytest | liberty, then the tests under tests/ on `WORKERS` processes |
 | test | pytest, signoff and the pending list |
 
