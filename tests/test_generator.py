@@ -4,8 +4,8 @@ import shutil
 import klayout.db as db
 import pytest
 
-from fastcarrysizer import topology, verilog
-from fastcarrysizer.layout import placement, rowcell
+from fastcarrysizer import build, topology, verilog
+from fastcarrysizer.layout import placement, rowcell, slice
 from fastcarrysizer.layout.router import M1, M2, Box, RouteError, Router, Rules, Terminal
 
 from conftest import ROOT
@@ -135,8 +135,12 @@ mp_b Y B VDD VDD sg13_lv_pmos w={{wp}} nf={{f}}
 """
 
 
+def widths_of(plan):
+    return [column.nmos.finger.width for column in plan.columns]
+
+
 @pytest.mark.parametrize("first, second", [("narrow", "wide"), ("wide", "narrow")])
-def test_unequal_fingers_take_the_wider(template, tmp_path, first, second):
+def test_unequal_fingers_meet_across_a_plain_gap(template, tmp_path, first, second):
     folder = tmp_path / "cells" / "mixed"
     folder.mkdir(parents=True)
     (folder / "topology.sp").write_text(UNEQUAL.format(first=first, second=second))
@@ -146,11 +150,16 @@ def test_unequal_fingers_take_the_wider(template, tmp_path, first, second):
     plan = rowcell.Plan(cell, placement.orderings(cell)[0], template)
     rows = rowcell.rows(template)
     assert plan.nmos_top == pytest.approx(rows.nmos_bottom + 0.90)
-    # the shared, uncontacted gap between the two fingers takes the wider one
-    assert plan.gap_height["n"][1] == pytest.approx(0.90)
+    # the fingers meet across the shared, uncontacted gap, and the wider one stops Gat.d past the narrower gate
+    assert plan.gap_height["n"][1] == pytest.approx(0.40)
     assert not plan.contacts["n"][1]
+    narrow = widths_of(plan).index(0.40)
+    wide = 1 - narrow
+    left, right = plan.finger_span("n", wide)
+    edge = plan.gate_x(narrow) + (1 if narrow < wide else -1) * (plan.gate_length / 2 + template.rules["Gat_d"])
+    assert (left if narrow < wide else right) == pytest.approx(edge)
     # the outer gaps are contacted, at least 0.30 um tall and at least their own finger
-    widths = [column.nmos.finger.width for column in plan.columns]
+    widths = widths_of(plan)
     assert plan.gap_height["n"][0] >= max(widths[0], 0.30)
     assert plan.gap_height["n"][2] >= max(widths[1], 0.30)
 
@@ -212,3 +221,70 @@ def test_lone_via_landing_is_lengthened(template):
     assert rowcell._small_pieces(router, M1, "probe", limit, template.rules["M1_b"])
     wiring.fill_small_pieces()
     assert not rowcell._small_pieces(router, M1, "probe", limit, template.rules["M1_b"])
+
+
+def rail_wiring(template):
+    cell = topology.load("aoi21_x1", template)
+    return rowcell.Wiring(rowcell.Plan(cell, placement.orderings(cell)[0], template))
+
+
+@pytest.mark.parametrize("space, run, fails", [(0.215, 1.2, True), (0.22, 1.2, False), (0.2, 1.0, False),
+                                               (0.2, 1.01, True)])
+def test_metal1_along_a_rail_keeps_m1_e(template, space, run, fails):
+    wiring = rail_wiring(template)
+    rail = wiring.plan.rows.rail_half
+    wiring.router.add("probe", M1, Box(0.5, rail + space, 0.5 + run, rail + space + 0.16))
+    if fails:
+        with pytest.raises(RouteError, match="probe"):
+            wiring.check_wide_spacing()
+    else:
+        wiring.check_wide_spacing()
+
+
+@pytest.mark.parametrize("gap, filled", [(0.175, True), (0.18, False)])
+def test_poly_of_one_net_closer_than_gat_b_is_filled(template, gap, filled):
+    dbu = rowcell.DBU
+    region = db.Region()
+    region.insert(db.DBox(0, 0, 0.3, 0.3).to_itype(dbu))
+    region.insert(db.DBox(0.3 + gap, 0, 0.6 + gap, 0.3).to_itype(dbu))
+    result = rowcell._fill_spacing(region, template.rules["Gat_b"])
+    assert result.count() == (1 if filled else 2)
+
+
+def module_plan(template, name, sizing=None):
+    cell = topology.load("fa_slice", template, sizing=sizing)
+    rows = slice.slice_rows(template, template.slice.pitch)
+    part = next(part for part in slice.module_cells(cell, build.modules("fa_slice")) if part.name.endswith(name))
+    return slice._plan(part, template, rows)
+
+
+def widest_module(template, name):
+    return module_plan(template, name, ROOT / "tests" / "cases" / "sizings" / "widest.json")
+
+
+def test_pin_bars_reach_the_pin_length_between_crowded_rows(template):
+    plan = widest_module(template, "xor")
+    wiring = slice.ModuleWiring(plan)
+    bars = [box for terminal in wiring.terminals if terminal.kind == "pin"
+            for pads in terminal.pads.values() for layer, box in pads if layer == M1]
+    assert bars
+    assert min(box.top - box.bottom for box in bars) >= template.row.pin_min_length - 1e-6
+
+
+def test_open_pins_stand_on_gaps_and_every_row(template):
+    plan = widest_module(template, "xor")
+    tracks, (low, high) = slice.OpenPinWiring(plan).pin_places()
+    assert {plan.gap_x(index) for index in range(len(plan.columns) + 1)} <= set(tracks)
+    assert (low, high) == (plan.rows.nmos_bottom, plan.rows.pmos_top)
+
+
+@pytest.mark.parametrize("module, first", [("xor", "OpenPinWiring"), ("carry", "ModuleWiring")])
+def test_a_band_shorter_than_a_pin_tries_open_pins_first(template, monkeypatch, module, first):
+    plan = widest_module(template, module) if first == "OpenPinWiring" else module_plan(template, module)
+    tried = []
+    monkeypatch.setattr(rowcell, "route_plan", lambda plan, failures, kind: tried.append(kind.__name__))
+    with pytest.raises(rowcell.LayoutError, match="no net order routed"):
+        slice.route_module(plan)
+    assert tried[0] == first and len(tried) == 2
+    low, high = plan.band
+    assert (high - low < template.row.pin_min_length) == (first == "OpenPinWiring")

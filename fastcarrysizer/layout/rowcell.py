@@ -536,6 +536,16 @@ def _region(boxes):
     return region
 
 
+def _fill_spacing(region, space):
+    """Fill every space of one net under the spacing rule.
+
+    Gate contacts of one net on the two gates of a widened gap can face each other closer than the
+    poly spacing. Unlike _close, a space of exactly the rule is left open.
+    """
+    faults = region.space_check(round(space / DBU))
+    return (region + faults.polygons()).merged()
+
+
 def _close(region, space):
     """Fill notches narrower than the spacing rule inside one net."""
     half = int(round(space / 2 / DBU))
@@ -591,10 +601,7 @@ class Drawing:
             if layer == M1:
                 region = _close(region, rules["M1_b"])
             elif layer == POLY:
-                # gate contacts of one net on neighbouring gates of a wider gap can face each other
-                # closer than the poly spacing, so the space between them is filled
-                faults = region.space_check(round(rules["Gat_b"] / DBU))
-                region = (region + faults.polygons()).merged()
+                region = _fill_spacing(region, rules["Gat_b"])
             else:
                 region = _close(region, rules["Mn_b"])
             self.metal[(layer, net)] = region
