@@ -84,11 +84,17 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# the tests that share a costly module fixture are kept on one worker by tests/conftest.py
-pytest: venv liberty
+# the tests that share a costly module fixture are kept on one worker by tests/conftest.py.
+# pytest reads build/ as make signoff left it: a liberty prerequisite would draw and extract the cells
+# again and leave the sign-off run's bench figures older than the netlists
+pytest: venv
 	$(PY) -m pytest -q -n $(WORKERS) --dist loadgroup tests
 
-test: pytest signoff pending
+# the hand checks of the tests read the figures that signoff's benches printed, so signoff runs first
+test:
+	$(MAKE) signoff
+	$(MAKE) pytest
+	$(MAKE) pending
 
 clean:
 	rm -rf build

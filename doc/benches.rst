@@ -18,6 +18,16 @@ ngspice 45 with the kit's OSDI models can land a hair short of the stop time
 and then abort on a tiny last step ("timestep too small"). Each deck therefore
 has a breakpoint half a step before its stop time.
 
+Each bench has a second simulation in the tests: plain ngspice decks, written
+apart from the bench code, on the same extracted netlists at tt. The tests do
+not run the bench again. They compare their decks with the figures that the
+bench printed in the sign-off run
+(``build/signoff/fastcarry/spec/BENCH/tt/command.log``), so ``make test`` runs
+``make signoff`` before pytest. A test fails when that log is missing, is older
+than an extracted netlist of the bench's cells, prints a figure other than once
+or prints one that is not a number, or when the netlist that signoff simulated
+holds other subcircuits than ``build/extracted``.
+
 carry_cell
 ----------
 
@@ -137,19 +147,19 @@ between the rails and the bench fails. At 8 times, it prints a ``sum_ps`` over
 the 500 ps of the specification.
 
 The second simulations in ``tests/test_slice_hand.py`` are plain ngspice decks
-on the schematic netlists at tt, written apart from ``fastcarrysizer.measure``.
-fa_slice is the slice under test, and where a deck has a driver or a load
-slice, that is fa_slice_m. They compare the CI to CO rise and fall and the skew
-sign, the sum delay and the settled levels with the bench within 2 ps (0.5% of
-VDD for levels). A loop of the test's own aligns all eight patterns in one
-deck, and each pattern delay must agree with the bench within 2 ps and each
-pattern's glitch within 0.5% of VDD. The test also requires the glitches to
-differ by more than 2% of VDD between patterns, and H's glitch to exceed HN's
-by more than 1% in some pattern and HN's to exceed H's in another, so that a
-bench which mixed up the patterns or read one node alone would fail. The energy
-arithmetic is compared with stand-in cells of known current, a different one
-for each slice, within 1%. On the schematic fa_slice_m is the same circuit as
-fa_slice, so these decks do not bench it as the slice under test. The unit
+on the extracted netlists at tt, written apart from ``fastcarrysizer.measure``.
+Each slice is benched in turn between a driver and a load of the other, as in
+the bench. They compare the CI to CO rise and fall and the skew sign, the sum
+delay and the settled levels with the bench within 2 ps (0.5% of VDD for
+levels). The pattern deck delays each source as the bench did in the pass that
+aligned the pattern, read from that pass's deck in the sign-off run. A, B and
+CI must cross within 2 ps in the test's deck, each pattern delay must agree
+with the bench within 2 ps and each pattern's glitch within 0.5% of VDD. The
+test also requires the glitches to differ by more than 2% of VDD between
+patterns, and H's glitch to exceed HN's by more than 1% in some pattern and
+HN's to exceed H's in another, so that a bench which mixed up the patterns or
+read one node alone would fail. The energy arithmetic is compared with stand-in
+cells of known current, a different one for each slice, within 1%. The unit
 tests of the bench check that each slice's figures come from its own runs and
 that the worse of the two is taken, with unequal figures in both orders.
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -65,6 +66,59 @@ def built_view(name, kind):
 
 def extracted_netlist(name):
     return built(BUILD / "extracted" / f"{name}.spice", "make liberty", (built_gds(name),))
+
+
+def extracted_cell(name):
+    """The extracted netlist of one of our cells, or of a kit cell, which is extracted from the kit's layout."""
+    if (ROOT / "cells" / name).is_dir():
+        return extracted_netlist(name)
+    return built(BUILD / "extracted" / f"{name}.spice", "make liberty", ())
+
+
+def subcircuit(text, name):
+    found = re.search(rf"(?ims)^[ \t]*\.subckt[ \t]+{re.escape(name)}\b.*?^[ \t]*\.ends\b[^\n]*", text)
+    return found[0] if found else None
+
+
+# figures of signoff's bench runs, which the hand checks compare with
+
+SPEC_RUNS = BUILD / "signoff" / "fastcarry" / "spec"
+
+
+def printed_figures(log, names, netlists):
+    """The value of the line 'name = number' that a bench printed once for each name, from a log that is newer
+    than the netlists the bench ran on."""
+    built(log, "make signoff", netlists)
+    text = log.read_text(errors="replace")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}[ \t]*=[ \t]*(.*?)[ \t]*$", text)
+        if len(found) != 1:
+            pytest.fail(f"{shown(log)} prints the figure {name} {len(found)} times, not once", pytrace=False)
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            pytest.fail(f"{shown(log)}: the figure {name} = {found[0]!r} is not a number", pytrace=False)
+        figures[name] = value
+    return figures
+
+
+def bench_run(bench, cells, names, corner="tt"):
+    """The figures that signoff's run of a bench printed at a corner, and the folder of that run. The run must
+    be newer than the extracted netlists of the cells and must have simulated exactly those subcircuits."""
+    folder = SPEC_RUNS / bench / corner
+    netlists = {cell: extracted_cell(cell) for cell in cells}
+    figures = printed_figures(folder / "command.log", names, netlists.values())
+
+    simulated = built(folder / "cells.spice", "make signoff", netlists.values())
+    text = simulated.read_text()
+    for cell, path in netlists.items():
+        if subcircuit(text, cell) is None or subcircuit(text, cell) != subcircuit(path.read_text(), cell):
+            pytest.fail(f"{shown(simulated)} holds another {cell} than {shown(path)}: run make signoff again",
+                        pytrace=False)
+    return figures, folder
 
 
 @pytest.fixture(scope="session")

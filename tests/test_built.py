@@ -2,7 +2,8 @@ import os
 
 import pytest
 
-from conftest import ROOT, built, cell_sources
+import conftest
+from conftest import ROOT, built, cell_sources, printed_figures
 
 
 def dated(path, seconds):
@@ -39,3 +40,87 @@ def test_sources_of_a_cell():
     assert ROOT / "cells" / "aoi21_x1" / "sizing.json" in sources
     assert ROOT / "fastcarrysizer" / "layout" / "rowcell.py" in sources
     assert all(path.exists() for path in sources)
+
+
+# figures printed by a bench under signoff
+
+LOG = "carry_rise_ps = 1600.4000\ncarry_fall_ps = 1867.4000\npasses_011 = 2\n"
+
+
+def bench_log(tmp_path, text=LOG, seconds=2000):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    os.utime(path, (seconds, seconds))
+    return path
+
+
+def test_printed_figures_are_read(tmp_path):
+    netlist = dated(tmp_path / "column8.spice", 1000)
+    figures = printed_figures(bench_log(tmp_path), ("carry_fall_ps", "passes_011"), [netlist])
+    assert figures == {"carry_fall_ps": 1867.4, "passes_011": 2}
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="command.log is missing: run make signoff first"):
+        printed_figures(tmp_path / "command.log", ("carry_rise_ps",), ())
+
+
+def test_log_older_than_a_netlist_fails(tmp_path):
+    netlists = [dated(tmp_path / "fa_slice.spice", 1000), dated(tmp_path / "column8.spice", 2001)]
+    with pytest.raises(pytest.fail.Exception, match="command.log is older than .*column8.spice: run make signoff"):
+        printed_figures(bench_log(tmp_path), ("carry_rise_ps",), netlists)
+
+
+@pytest.mark.parametrize("name", ["kit_rise_ps", "carry_rise", "rise_ps"])
+def test_figure_not_printed_fails(tmp_path, name):
+    with pytest.raises(pytest.fail.Exception, match=f"command.log prints the figure {name} 0 times"):
+        printed_figures(bench_log(tmp_path), (name,), ())
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="prints the figure carry_rise_ps 2 times"):
+        printed_figures(bench_log(tmp_path, LOG + "carry_rise_ps = 1500.0000\n"), ("carry_rise_ps",), ())
+
+
+@pytest.mark.parametrize("value", ["1867.4 ps", "1,867.4", "", "nan", "inf"])
+def test_garbled_figure_fails(tmp_path, value):
+    text = LOG.replace("1867.4000", value)
+    with pytest.raises(pytest.fail.Exception, match=r"command.log: the figure carry_fall_ps = .* is not a number"):
+        printed_figures(bench_log(tmp_path, text), ("carry_rise_ps", "carry_fall_ps"), ())
+
+
+INVERTER = ".subckt sg13g2_inv_1 Y A VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends sg13g2_inv_1\n"
+
+
+@pytest.fixture
+def spec_run(tmp_path, monkeypatch):
+    """A build folder with an extracted sg13g2_inv_1 and a bench run of it under signoff."""
+    monkeypatch.setattr(conftest, "BUILD", tmp_path)
+    monkeypatch.setattr(conftest, "SPEC_RUNS", tmp_path / "spec")
+    (tmp_path / "extracted").mkdir()
+    netlist = tmp_path / "extracted" / "sg13g2_inv_1.spice"
+    netlist.write_text("* sg13g2_inv_1, extracted by Magic\n" + INVERTER)
+    os.utime(netlist, (1000, 1000))
+    folder = tmp_path / "spec" / "inverter" / "tt"
+    folder.mkdir(parents=True)
+    bench_log(folder)
+    return folder
+
+
+def test_bench_run_of_the_extracted_netlist(spec_run):
+    (spec_run / "cells.spice").write_text("* The cells of bench inverter\n" + INVERTER)
+    figures, folder = conftest.bench_run("inverter", ("sg13g2_inv_1",), ("carry_rise_ps",))
+    assert figures == {"carry_rise_ps": 1600.4}
+    assert folder == spec_run
+
+
+@pytest.mark.parametrize("text", [INVERTER.replace("0.74u", "0.84u"), ""])
+def test_bench_run_of_another_netlist_fails(spec_run, text):
+    (spec_run / "cells.spice").write_text(text)
+    with pytest.raises(pytest.fail.Exception, match="cells.spice holds another sg13g2_inv_1 than .*sg13g2_inv_1.spice"):
+        conftest.bench_run("inverter", ("sg13g2_inv_1",), ("carry_rise_ps",))
+
+
+def test_bench_run_without_its_netlist_fails(spec_run):
+    with pytest.raises(pytest.fail.Exception, match="cells.spice is missing: run make signoff first"):
+        conftest.bench_run("inverter", ("sg13g2_inv_1",), ("carry_rise_ps",))

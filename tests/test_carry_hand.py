@@ -1,14 +1,6 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-from conftest import KIT, extracted_netlist, run_plain_deck
-
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/fastcarry.toml"
-BENCH_RUN = ROOT / "build" / "signoff" / "fastcarry.sim.carry_cell" / "spec" / "carry_cell" / "tt"
+from conftest import KIT, bench_run, extracted_cell, run_plain_deck
 
 # the decks differ in time step, start time and the drivers of A and B, which moved the delays
 # by less than 1 ps on the schematic and on the extracted netlist
@@ -77,36 +69,10 @@ def hand_delays(carry, inverter, folder):
     return max(values["rise01"], values["rise10"]), max(values["fall01"], values["fall10"])
 
 
-def bench_delays():
-    # signoff sim exits 1 while a spec row is missed, so the printed figures are what counts here
-    done = subprocess.run(["signoff", "sim", CONFIG, "carry_cell", "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    line = re.search(r"(?m)^carry_cell tt: (.*)$", output)
-    assert line, f"signoff sim printed no figures of carry_cell at tt:\n{output[-3000:]}"
-    figures = dict(re.findall(r"(\w+)=([-+\d.e]+)", line[1]))
-    assert {"ci_co_rise_ps", "ci_co_fall_ps"} <= figures.keys(), f"signoff sim printed no carry delays:\n{line[0]}"
-    return float(figures["ci_co_rise_ps"]), float(figures["ci_co_fall_ps"])
-
-
-def subcircuit(text, name):
-    found = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b[^\n]*", text)
-    assert found, f"no subcircuit {name}"
-    return found[0]
-
-
 def test_hand_check_of_carry_delays(tmp_path):
-    carry = extracted_netlist("carry_direct_x1")
-    bench_rise, bench_fall = bench_delays()
-
-    # the bench must have simulated the very netlist that make liberty extracted and characterised.
-    # The inverter is taken from the bench's own extraction, so that no test writes under build/extracted
-    cells = (BENCH_RUN / "cells.spice").read_text()
-    assert subcircuit(cells, "carry_direct_x1") == subcircuit(carry.read_text(), "carry_direct_x1")
-    inverter = tmp_path / "sg13g2_inv_1.spice"
-    inverter.write_text(subcircuit(cells, "sg13g2_inv_1") + "\n")
-
-    rise, fall = hand_delays(carry, inverter, tmp_path)
+    bench, _ = bench_run("carry_cell", ("carry_direct_x1", "sg13g2_inv_1"), ("ci_co_rise_ps", "ci_co_fall_ps"))
+    rise, fall = hand_delays(extracted_cell("carry_direct_x1"), extracted_cell("sg13g2_inv_1"), tmp_path)
     assert TOLERANCE_PS < abs(rise - fall) / 2, (
         f"rise {rise:.1f} ps and fall {fall:.1f} ps are too close for this check to tell them apart")
-    assert bench_rise == pytest.approx(rise, abs=TOLERANCE_PS)
-    assert bench_fall == pytest.approx(fall, abs=TOLERANCE_PS)
+    assert bench["ci_co_rise_ps"] == pytest.approx(rise, abs=TOLERANCE_PS)
+    assert bench["ci_co_fall_ps"] == pytest.approx(fall, abs=TOLERANCE_PS)

@@ -1,32 +1,18 @@
-import re
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-from conftest import PLAIN_HEADER, run_plain_deck
+from conftest import PLAIN_HEADER, bench_run, extracted_cell, run_plain_deck
 
-ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED = ROOT / "build" / "extracted"
 CELLS = ("column8", "fa_slice", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_a21oi_1",
          "sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1")
 VDD = 1.2
 HALF = VDD / 2
 
 # the deck differs from the bench in time step, start time and stop time, which moved the delays by less than 1 ps
-# on a stand-in column
+# on a stand-in column and by 0.1 ps on the extracted column at tt
 TOLERANCE_PS = 2.0
 
 HEADER = PLAIN_HEADER
-
-
-def extracted():
-    paths = {name: EXTRACTED / f"{name}.spice" for name in CELLS}
-    if missing := [name for name, path in paths.items() if not path.is_file()]:
-        pytest.fail(f"build/extracted holds no netlist of {', '.join(missing)}: run make liberty, "
-                    f"or signoff extract signoff/fastcarry.toml with those cells")
-    return paths
+FIGURES = ("carry_rise_ps", "carry_fall_ps", "kit_rise_ps", "kit_fall_ps", "cout_skew_pct")
 
 
 def ramp(name, node, pin_rises, start=0.2e-9):
@@ -76,11 +62,10 @@ def kit_copy(name, rising):
     return lines
 
 
-def snapshot(paths, folder):
-    """One file of every netlist, so that the bench and the hand deck simulate the same copy."""
-    folder.mkdir(parents=True, exist_ok=True)
+def snapshot(folder):
+    """One file of every netlist that the bench simulated."""
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(path.read_text() for path in paths.values()))
+    netlist.write_text("\n".join(extracted_cell(name).read_text() for name in CELLS))
     return netlist
 
 
@@ -104,17 +89,6 @@ def hand_delays(netlist, folder):
     return {name: value * 1e12 for name, value in values.items()}
 
 
-def bench_figures(netlist, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(HEADER + f".param vdd={VDD}\n")
-    command = [sys.executable, "-m", "fastcarrysizer.column_bench", "benches/column.sp", "--header", str(header),
-               "--netlist", str(netlist), "--folder", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr[-3000:]
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-
-
 def compare(bench, hand):
     rise = max(hand["rise01"], hand["rise10"])
     fall = max(hand["fall01"], hand["fall10"])
@@ -126,5 +100,5 @@ def compare(bench, hand):
 
 
 def test_column_carry_against_the_bench(tmp_path):
-    netlist = snapshot(extracted(), tmp_path)
-    compare(bench_figures(netlist, tmp_path / "bench"), hand_delays(netlist, tmp_path))
+    bench, _ = bench_run("column", CELLS, FIGURES)
+    compare(bench, hand_delays(snapshot(tmp_path), tmp_path))

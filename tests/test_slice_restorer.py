@@ -4,11 +4,34 @@ tt; a sizing of 8 times still switched H and gave sum_ps of 626 ps, and 12 times
 import json
 import re
 import shutil
+import subprocess
+import sys
 
 from fastcarrysizer import topology
-from test_slice_hand import ROOT, mirrored, run_bench, schematic
+from conftest import ROOT
+from test_slice_hand import bench_header, kit_inverter
 
 CASE = ROOT / "tests" / "cases" / "slice" / "strong_restorer"
+
+
+def schematic(path, *cdls):
+    """The CDL texts with the kit's MOS subcircuits called as such, and the kit's sg13g2_inv_1."""
+    texts = [re.sub(r"(?m)^\*\.PININFO.*\n", "", re.sub(r"(?m)^M", "XM", cdl)) for cdl in cdls]
+    path.write_text("\n".join(texts) + f"\n{kit_inverter()}\n")
+    return path
+
+
+def mirrored(cdl):
+    """A CDL of fa_slice renamed fa_slice_m, which has the same devices."""
+    return re.sub(r"(?im)^(\.subckt\s+)fa_slice\b", r"\1fa_slice_m", cdl)
+
+
+def run_bench(netlist, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, "-m", "fastcarrysizer.measure", "slice", "benches/slice.sp",
+               "--header", str(bench_header(folder / "header.spice")), "--netlist", str(netlist),
+               "--folder", str(folder)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def test_case_netlist_is_the_sizing_written_by_topology(template, tmp_path):

@@ -25,7 +25,7 @@ This builds the views of every built cell, characterises them into build/lib, pl
 
     make test
 
-This runs the pytest tests, the whole sign-off run and prints the pending list. .ci/run runs the two set-up commands and then this one. The tests run on `WORKERS` processes (pytest-xdist), and a test that needs a drawn or extracted cell reads it from build/, where `make liberty` wrote it, and fails when it is missing or older than its sources. The benches are run by signoff itself (`signoff sim signoff/fastcarry.toml slice` runs one alone).
+This runs the whole sign-off run, then the pytest tests, and prints the pending list. .ci/run runs the two set-up commands and then this one. The tests run on `WORKERS` processes (pytest-xdist), and a test that needs a drawn or extracted cell reads it from build/, where `make liberty` wrote it, and fails when it is missing or older than its sources. The benches are run by signoff itself (`signoff sim signoff/fastcarry.toml slice` runs one alone). The hand checks simulate decks of their own and compare them with the figures that the benches printed in the sign-off run (build/signoff/fastcarry/spec/BENCH/tt/command.log), which must be newer than the extracted netlists, so `make pytest` alone needs a `make signoff` first.
 
 ## Make targets
 
@@ -39,8 +39,8 @@ This runs the pytest tests, the whole sign-off run and prints the pending list. 
 | block | cells, then block/adder_rows placed and routed by OpenROAD-flow-scripts into build/block |
 | pitches | cells, then fa_slice, fa_slice_m, slice_end and column8 drawn at each pitch of `PITCHES` (4.80 um) into build/pitch_P, and `signoff run --only drc,lvs` on them |
 | signoff | cells, liberty, block and pitches, then `signoff run signoff/fastcarry.toml` |
-| pytest | liberty, then the tests under tests/ on `WORKERS` processes |
-| test | pytest, signoff and the pending list |
+| pytest | the tests under tests/ on `WORKERS` processes, on what `make signoff` built |
+| test | signoff, then pytest and the pending list |
 
 The committed CDL, LEF, Liberty and Verilog must equal the rebuilt ones (signoff's rebuilt check). A new cell's Verilog needs the cell in the committed Liberty, so its first `make cells` stops after its GDS, CDL and LEF are written, and `make lib` then `make views` complete it. After any change to a topology, a sizing, the template or the generator, `make lib` and then `make views` are run and their results committed, because the Verilog takes its delays from the committed Liberty. The CDL is written from the topology and the sizing, never from the layout. `WORKERS` (default: the processors that `nproc` gives, which follows `taskset`) sets the characteriser's ngspice processes, the pytest workers and the block's threads. A fault's build draws only the cell that its patch touches (`CELLS=... COLUMNS=`). `python -m fastcarrysizer.compare` writes doc/kit_comparison.rst from lib/ and the kit's Liberty, and a test requires the committed page to be current.
 
