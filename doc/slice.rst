@@ -77,15 +77,24 @@ A diffusion break separates modules.
 Each module is routed on its own, in its own process, by the negotiating router
 of the row cells on Metal1 and Metal2. Its searches first stay within 1.2 um of
 their ends. Every net that leaves the module gets a pin: a Metal1 bar 0.21 um
-wide, wide enough for a via from above, with every net's Metal2 kept a spacing
-away. The modules are then joined by a second negotiating router on Metal2
+wide and at least 0.5 um long, wide enough for a via from above, with every
+net's Metal2 kept a spacing away. A pin stands on a site line with its middle
+in the band between the rows, as in a row cell. A module whose band is shorter
+than a pin (its fingers fill the rows) places its pins on any site line or
+diffusion gap with the middle anywhere between the outer Activ edges, because a
+via lands on a module pin from above. The other placement is tried when the
+first routes with no net order. The modules are then joined by a second negotiating router on Metal2
 (vertical) and Metal3 (horizontal), which lands on the module pins with a
 Via1, takes every module's Metal2 as fixed, and reaches the slice pins. A
 landing on a module pin carries the kit's least Metal2 area by itself wherever
 the module leaves room for it. A joining wire keeps a spacing from a module's
 Metal2 of its own net or overlaps it by a full width both ways, because a nearer
 piece of one net merges with a neck under the least width. Where joining fails,
-it is tried again with the failed net first, up to four net orders. The drawing
+it is tried again with the failed net first, up to four net orders, and so is
+a joining that leaves a piece under the least area with no room to grow. The
+joining grid has the rows of the first module and the Metal3 tracks, and a
+module pin with none of those rows within a via's reach gets its own module's
+rows there. The drawing
 checks the width and spacing of all its Metal1, Metal2 and Metal3 and fails on
 any fault, before signoff sees it.
 
@@ -145,10 +154,9 @@ VSS    ground     Metal1 rail on the top edge, shared with bit 0
 
 It is drawn by the slice generator as a one-module slice, mirrored as
 fa_slice_m is, and as wide as fa_slice (``width_of`` in its cell.toml), so that
-the column is a rectangle. The second inverter has the total width of
-fa_slice's CO inverter (0.74 um nmos, 1.12 um pmos), so that bit 0's CI has the
-slew of every other bit's carry. It is drawn as two fingers of the first
-inverter's width (0.37 um and 0.56 um), because the generator steps the
-diffusion between neighbouring fingers of unequal width 0.04 um from the
-narrower gate, under the kit's Gat.d spacing of 0.07 um. Its Liberty sets it
-beside sg13g2_buf_1 on the Kit comparison page.
+the column is a rectangle. The first inverter is 0.37 um nmos and 0.56 um pmos,
+and the second has the width of fa_slice's CO inverter (0.74 um nmos, 1.12 um
+pmos, one finger each), so that bit 0's CI has the slew of every other bit's
+carry. The two inverters share their rail gaps, so their fingers of unequal
+width stand side by side, drawn as the Row cells page describes. Its Liberty
+sets it beside sg13g2_buf_1 on the Kit comparison page.
