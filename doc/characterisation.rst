@@ -53,16 +53,24 @@ points disagree both states are swept and the larger value is kept point by
 point. One transient times every output that an input edge switches, so the S
 and CO arcs of fa_slice share their runs.
 
-Each transient stops after 10 ps, the ramp, 600 ps and 40 ps for every fF of
-load, with a largest step of a two-hundredth of that. Every output must end
-within 5% of its rail. A run whose outputs have not settled is run again with
-twice the 600 ps, up to three runs (600, 1200 and 2400 ps), because the A to S
-path of fa_slice takes about 625 ps at ss even at 1 fF. The supply current must
-have settled too, because its value at the end stands for leakage over the
-whole run. Where its move over the last tenth of the run, taken over the whole
-run, exceeds 5% of the edge's energy and 0.1 fJ, the run counts as unsettled.
-In fa_slice, H and HN still drew 26 to 44 uA at ss when S had settled, and the
-A to S energy came out a third low until this rule was added.
+Each transient stops after 10 ps, the ramp, a settling time and 40 ps for
+every fF of load, with a largest step of a two-hundredth of that. Every output
+must end within 5% of its rail. The supply current must have settled too,
+because its value at the end stands for leakage over the whole run. Where its
+move over the last tenth of the run, taken over the whole run, exceeds 5% of
+the edge's energy and 0.1 fJ, the point counts as unsettled. In fa_slice, H and
+HN still drew 26 to 44 uA at ss when S had settled, and the A to S energy came
+out a third low until this rule was added.
+
+The extreme grid points run with a settling time of 600 ps. Only the points
+that have not settled are run again, in a smaller deck with twice the settling
+time, up to three runs (600, 1200 and 2400 ps). Each sweep starts with the
+longer settling time that its own edge needed at the two extreme points. At ss
+the A to S path of fa_slice takes about 625 ps even at 1 fF, so the A edges
+and the falling B edges of fa_slice are swept at 1200 ps from the start. Every
+point keeps the figures of the first run in which it settled. Because the step
+follows the stop time, a point timed at 1200 ps can differ slightly from the
+same point timed at 600 ps.
 
 Other figures
 -------------

@@ -33,7 +33,7 @@ SUPPLY_LOOKBACK = 0.1
 SUPPLY_SETTLED = 0.05
 SUPPLY_FLOOR = 0.1e-15
 SETTLE_PER_FARAD = 40e-12 / 1e-15
-# a deck whose outputs have not settled runs again with twice the settling time, up to this many runs
+# points whose outputs have not settled run again with twice the settling time, up to this many runs
 SETTLE_RUNS = 3
 STEPS = 200
 SETTLED = 0.05
@@ -422,39 +422,58 @@ class Result:
     slew: dict      # output: s, 20 to 80 %
     energy: float   # J from the supply, less leakage and the C V^2 of each rising output's load, shared by the switching outputs
     charge: float   # C into the switching input, less its standing current
+    settle: float = SETTLE   # s, the settling time of the run that gave it
 
 
-def results(text, names, cell, corner, cases, settings, where, settle=SETTLE):
-    """{(case number, setting number): Result}. A failed, missing or garbled figure or an unsettled output raises."""
+def measure_point(name):
+    """(case number, setting number) of a measure name."""
+    number, at = map(int, name.rsplit("_", 2)[1:])
+    return number, at
+
+
+def point_results(text, names, cell, corner, cases, settings, where, settle=SETTLE):
+    """({(case number, setting number): Result} of the settled points, {point: reason} of the others).
+
+    A point with a failed measure, an output off its rail or a supply current still moving at the end is
+    unsettled. A missing or garbled figure raises.
+    """
     def place(name):
-        number, at = map(int, name.rsplit("_", 2)[1:])
+        number, at = measure_point(name)
         slew, load = settings[at]
         return f"{name} ({cases[number].label} at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF)"
 
+    unsettled = {}
     if failed := [name for name in failed_measures(text) if name in {name.lower() for name in names}]:
-        raise Unsettled(f"{where}: measure {', '.join(map(place, failed[:3]))}"
-                        f"{f' and {len(failed) - 3} more' if len(failed) > 3 else ''} failed")
+        reason = (f"{where}: measure {', '.join(map(place, failed[:3]))}"
+                  f"{f' and {len(failed) - 3} more' if len(failed) > 3 else ''} failed")
+        unsettled = dict.fromkeys(map(measure_point, failed), reason)
     try:
-        figures = read_figures(text, names)
+        figures = read_figures(text, [name for name in names if measure_point(name) not in unsettled])
     except MeasureError as error:
         raise CharacteriseError(f"{where}: {error}") from None
+
     vdd = corner.vdd
     found = {}
     for (at, (slew, load)), (number, case) in itertools.product(enumerate(settings), enumerate(cases)):
+        if (number, at) in unsettled:
+            continue
         tag = f"{number}_{at}"
         stop, step = span(slew, load, settle)
         window = stop - step / 2 - LEAD
-        delays, slews, rising = {}, {}, 0
+        delays, slews, rising, off = {}, {}, 0, None
         for output, (before, after) in case_outputs(cell, case).items():
             mark = measure_tag(case, output, tag)
             if abs(figures[f"vend_{mark}"] - after * vdd) > SETTLED * vdd:
-                raise Unsettled(f"{where}: {output} of case {case.label} is {figures[f'vend_{mark}']:.3f} V at the end "
-                                f"of the run at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, "
-                                f"not within {SETTLED:.0%} of VDD from {after * vdd:g} V, so it has not settled")
-            if before != after:
+                off = off or (f"{where}: {output} of case {case.label} is {figures[f'vend_{mark}']:.3f} V at the end "
+                              f"of the run at slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, "
+                              f"not within {SETTLED:.0%} of VDD from {after * vdd:g} V, so it has not settled")
+            elif before != after:
                 delays[output] = figures[f"t50_{mark}"] - (LEAD + slew / (SLEW_HIGH - SLEW_LOW) / 2)
                 slews[output] = abs(figures[f"t80_{mark}"] - figures[f"t20_{mark}"])
                 rising += after
+        if off:
+            unsettled[number, at] = off
+            continue
         # the current at the end stands for leakage over the whole run, so it must have stopped
         # falling: internal nodes such as H of fa_slice can still be drawing current after the
         # outputs have settled
@@ -462,36 +481,67 @@ def results(text, names, cell, corner, cases, settings, where, settle=SETTLE):
         supplied = -(figures[f"qdd_{tag}"] - late * window)
         error = abs(late - early) * window * vdd
         if error > max(SUPPLY_SETTLED * abs(vdd * supplied), SUPPLY_FLOOR):
-            raise Unsettled(f"{where}: the supply current of case {case.label} still moves from "
-                            f"{-early * 1e6:.4g} to {-late * 1e6:.4g} uA near the end of the run at slew "
-                            f"{slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, so it has not settled")
+            unsettled[number, at] = (f"{where}: the supply current of case {case.label} still moves from "
+                                     f"{-early * 1e6:.4g} to {-late * 1e6:.4g} uA near the end of the run at slew "
+                                     f"{slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, so it has not settled")
+            continue
         # an edge that switches two outputs shares its energy between them, so that a power tool that adds
         # up the tables of both outputs counts it once
         energy = (vdd * supplied - rising * load * vdd ** 2) / max(1, len(delays))
         charge = -(figures[f"qin_{tag}"] - figures[f"iin_{tag}"] * window)
-        found[number, at] = Result(delays, slews, energy, charge)
+        found[number, at] = Result(delays, slews, energy, charge, settle)
+    return found, unsettled
+
+
+def results(text, names, cell, corner, cases, settings, where, settle=SETTLE):
+    """{(case number, setting number): Result}. A failed, missing or garbled figure or an unsettled output raises."""
+    found, unsettled = point_results(text, names, cell, corner, cases, settings, where, settle)
+    if unsettled:
+        raise Unsettled(next(iter(unsettled.values())))
     return found
 
 
-def simulate(cell, corner, cases, settings, folder, pdk_root):
+def simulate(cell, corner, cases, settings, folder, pdk_root, settle=SETTLE):
+    """{(case number, setting number): Result} of every case at every setting.
+
+    Each point keeps the figures of the first run in which it settled. The cases and settings of the points
+    that have not settled run again in a smaller deck with twice the settling time, up to SETTLE_RUNS runs.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    found = {}
+    waiting = list(itertools.product(range(len(cases)), range(len(settings))))
     for run in range(1, SETTLE_RUNS + 1):
-        settle = SETTLE * 2 ** (run - 1)
+        numbers = sorted({number for number, _ in waiting})
+        ats = sorted({at for _, at in waiting})
+        own_cases, own_settings = [cases[number] for number in numbers], [settings[at] for at in ats]
         deck = folder / ("run.sp" if run == 1 else f"run{run}.sp")
-        text, names = transient_deck(cell, corner, cases, settings, pdk_root,
-                                     f"{cell.name} at {corner.name}: {len(cases)} cases, {len(settings)} points", settle)
+        text, names = transient_deck(cell, corner, own_cases, own_settings, pdk_root,
+                                     f"{cell.name} at {corner.name}: {len(own_cases)} cases, {len(own_settings)} points",
+                                     settle)
         deck.write_text(text)
         try:
             log = run_ngspice(deck, folder)
         except MeasureError as error:
             raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
         where = f"{cell.name} at {corner.name} ({deck.with_suffix('.log')}, settling time {settle * 1e12:.4g} ps)"
-        try:
-            return results(log, names, cell, corner, cases, settings, where, settle)
-        except Unsettled:
-            if run == SETTLE_RUNS:
-                raise
+        done, unsettled = point_results(log, names, cell, corner, own_cases, own_settings, where, settle)
+
+        # a rerun deck holds every case at every setting that still waits, so it can time points that have
+        # already settled, and those keep the figures of their own first settled run
+        left = []
+        for number, at in waiting:
+            place = (numbers.index(number), ats.index(at))
+            if place in done:
+                found[number, at] = done[place]
+            else:
+                left.append((number, at, unsettled[place]))
+        if not left:
+            return found
+        if run == SETTLE_RUNS:
+            raise Unsettled(left[0][2])
+        waiting = [(number, at) for number, at, _ in left]
+        settle *= 2
 
 
 # measurements of a cell
@@ -540,10 +590,12 @@ def characterise_timing(cell, corner, grid, folder, pdk_root, run=simulate, each
                 large = {case.event: first[case.event][1].delay[arc.output] for case in own}
                 chosen[arc.key, edge] = chosen_states(small, large)
 
+    # a sweep starts with the longer of the settling times that its own edge needed at the two extremes,
+    # so an edge that needed a second run there does not run the whole grid short first
     swept = list(dict.fromkeys(event for events in chosen.values() for event in events))
     settings = [seconds(grid, *point) for point in grid.points]
     runs = each([functools.partial(run, cell, corner, [by_event[event]], settings, folder / "sweep" / by_event[event].label,
-                                   pdk_root) for event in swept])
+                                   pdk_root, settle=max(result.settle for result in first[event])) for event in swept])
     sweep = {event: found for event, found in zip(swept, runs)}
 
     columns = len(grid.loads)

@@ -167,14 +167,19 @@ def test_slowest_point_by_point(first, second):
 
 class Scripted:
     """A stand-in for simulate: each output's delay is a * slew + b * load, with (a, b) from the script
-    of (case label, output), else of the case label, else (1, 1); the energy is the delay in J per s."""
+    of (case label, output), else of the case label, else (1, 1); the energy is the delay in J per s.
+    A point settles in the settling time that windows gives for (case label, setting number), else in
+    the one it was asked for."""
 
-    def __init__(self, scripts):
+    def __init__(self, scripts, windows=None):
         self.scripts = scripts
+        self.windows = windows or {}
         self.runs = []
+        self.settles = []
 
-    def __call__(self, cell, corner, cases, settings, folder, pdk_root):
+    def __call__(self, cell, corner, cases, settings, folder, pdk_root, settle=char.SETTLE):
         self.runs.append(([case.label for case in cases], len(settings)))
+        self.settles.append(settle)
         found = {}
         for (number, case), (at, (slew, load)) in itertools.product(enumerate(cases), enumerate(settings)):
             delays = {}
@@ -182,7 +187,8 @@ class Scripted:
                 if before != after:
                     a, b = self.scripts.get((case.label, output), self.scripts.get(case.label, (1.0, 1.0)))
                     delays[output] = a * slew + b * load
-            found[number, at] = Result(delays, dict(delays), delays.get(case.output, 0.0), 0.0)
+            found[number, at] = Result(delays, dict(delays), delays.get(case.output, 0.0), 0.0,
+                                       max(settle, self.windows.get((case.label, at), settle)))
         return found
 
 
@@ -253,6 +259,22 @@ def test_slowest_side_state_of_each_sense(grid, corners, slow, fast):
     assert len(sweeps(run)) == len({tuple(labels) for labels in sweeps(run)})
     assert [settings for _, settings in run.runs[:3]] == [2, 2, 2]
     assert all(len(labels) == 8 for labels, _ in run.runs[:3])
+
+
+@pytest.mark.parametrize("small, large", [(1200e-12, 600e-12), (600e-12, 1200e-12), (1200e-12, 2400e-12),
+                                          (2400e-12, 1200e-12)])
+def test_first_window_follows_the_extremes(grid, corners, small, large):
+    """b1_f_a11a20 settled in a longer run at one extreme or both; the sweep of b1_r_a10a21 settled in the first."""
+    arc = next(arc for arc in char.arcs(aoi21()) if arc.pin == "B1")
+    scripts = {case.label: (1.0, 1.0) for case in arc.cases}
+    scripts["b1_f_a11a20"] = (2.0, 2.0)
+    scripts["b1_r_a10a21"] = (1.5, 1.5)
+    run = Scripted(scripts, {("b1_f_a11a20", 0): small, ("b1_f_a11a20", 1): large})
+    char.characterise_timing(aoi21(), corners["tt"], grid, "unused", PDK_ROOT, run)
+    first = {tuple(labels): settle for (labels, settings), settle in zip(run.runs, run.settles) if settings == 49}
+    assert first[("b1_f_a11a20",)] == max(small, large)
+    assert first[("b1_r_a10a21",)] == 600e-12
+    assert all(settle == 600e-12 for (_, settings), settle in zip(run.runs, run.settles) if settings == 2)
 
 
 # transients
@@ -419,13 +441,144 @@ def test_output_that_never_switches_fails(tmp_path, corners, grid):
 
 @pytest.mark.parametrize("name, runs", [("slow_x1", 2), ("late_x1", 3)])
 def test_slow_output_settles_in_a_longer_run(tmp_path, corners, grid, name, runs):
-    """The settling time doubles from 600 ps at each run; late_x1 needs the last of the three."""
+    """The settling time doubles from 600 ps at each run; late_x1 needs the last of the three. The largest
+    grid point settles in the first run, so only the smallest runs again."""
     cell = inverter(name)
     extremes = [char.seconds(grid, *point) for point in grid.extremes]
     found = char.simulate(cell, corners["tt"], char.input_edges(cell), extremes, tmp_path, PDK_ROOT)
     assert found[0, 0].delay["Y"] > 0
-    assert sorted(path.name for path in tmp_path.glob("run*.sp")) == ["run.sp", "run2.sp", "run3.sp"][:runs]
-    assert f"tran {char.span(*extremes[0], 600e-12 * 2 ** (runs - 1))[1]:.4g} " in (tmp_path / ["run.sp", "run2.sp", "run3.sp"][runs - 1]).read_text()
+    assert [found[number, 0].settle for number in (0, 1)] == [600e-12 * 2 ** (runs - 1)] * 2
+    assert [found[number, 1].settle for number in (0, 1)] == [600e-12] * 2
+    decks = ["run.sp", "run2.sp", "run3.sp"][:runs]
+    assert sorted(path.name for path in tmp_path.glob("run*.sp")) == decks
+    last = (tmp_path / decks[-1]).read_text()
+    assert f"tran {char.span(*extremes[0], 600e-12 * 2 ** (runs - 1))[1]:.4g} " in last
+    for deck in decks[1:]:
+        assert len(re.findall(r"(?m)^tran ", (tmp_path / deck).read_text())) == 1
+
+
+@pytest.mark.parametrize("name, settle", [("quick_x1", 600e-12), ("slow_x1", 1200e-12)])
+def test_sweep_starts_with_the_window_of_its_extremes(tmp_path, corners, grid, name, settle):
+    """slow_x1 needs a second run at the smallest grid point, so its sweeps start there and run once."""
+    cell = inverter(name)
+    char.characterise_timing(cell, corners["tt"], grid, tmp_path, PDK_ROOT)
+    for label in ("a_r_none", "a_f_none"):
+        folder = tmp_path / "sweep" / label
+        assert sorted(path.name for path in folder.glob("run*.sp")) == ["run.sp"]
+        assert f"tran {char.span(*char.seconds(grid, 0, 0), settle)[1]:.4g} " in (folder / "run.sp").read_text()
+
+
+RISING = {"vend": 1.19, "t50": 200e-12, "t20": 150e-12, "t80": 260e-12, "qdd": -20e-15, "idd": -1e-9,
+          "iddearly": -1e-9, "qin": 3e-15, "iin": 0.0}
+
+
+class Printed:
+    """A stand-in for run_ngspice that prints every measure of a deck with the figures of RISING, each as
+    lines gives it for (deck name, measure name, figure): a figure, None for no line, or "failed" for
+    ngspice's line of a failed measure."""
+
+    def __init__(self, lines=lambda deck, name, figure: figure):
+        self.lines = lines
+        self.decks = {}
+
+    def __call__(self, deck, folder):
+        text = Path(deck).read_text()
+        self.decks[Path(deck).name] = text
+        printed = []
+        for name in re.findall(r"(?m)^meas tran (\S+)", text):
+            figure = self.lines(Path(deck).name, name, RISING[name.split("_")[0]])
+            if figure == "failed":
+                printed.append(f"Error: measure {name} failed")
+            elif figure is not None:
+                printed.append(f"{name} = {figure}")
+        return "\n".join(printed) + "\n"
+
+
+def rising_cases():
+    """Y of aoi21_x1 rising on A1 and on B1."""
+    return [next(case for case in char.input_edges(aoi21()) if case.label == label)
+            for label in ("a1_f_a21b10", "b1_f_a10a20")]
+
+
+TWO_POINTS = [(60e-12, 10e-15), (2.5074e-9, 300e-15)]
+
+
+def test_only_the_unsettled_point_runs_again(tmp_path, corners, monkeypatch):
+    def lines(deck, name, figure):
+        return 0.5 if deck == "run.sp" and name == "vend_0_1" else figure
+
+    printed = Printed(lines)
+    monkeypatch.setattr(char, "run_ngspice", printed)
+    found = char.simulate(aoi21(), corners["tt"], rising_cases()[:1], TWO_POINTS, tmp_path, "/kit")
+    assert sorted(printed.decks) == ["run.sp", "run2.sp"]
+    rerun = printed.decks["run2.sp"]
+    assert len(re.findall(r"(?m)^tran ", rerun)) == 1
+    assert f"tran {char.span(*TWO_POINTS[1], 1200e-12)[1]:.4g} " in rerun
+    assert (found[0, 0].settle, found[0, 1].settle) == (600e-12, 1200e-12)
+    assert found[0, 1].delay["Y"] == pytest.approx(200e-12 - (10e-12 + 2.5074e-9 / 0.6 / 2))
+
+
+def test_settled_points_keep_their_first_figures(tmp_path, corners, monkeypatch):
+    """A1 is off its rail at the first setting and B1's supply current still moves at the second, so both
+    cases run again at both settings. The two points that had settled keep the figures of the first run."""
+    def lines(deck, name, figure):
+        if deck == "run.sp" and name == "vend_0_0":
+            return 0.5
+        if deck == "run.sp" and name == "iddearly_1_1":
+            return -1e-6
+        return figure * 1.1 if deck == "run2.sp" and name.startswith("t50") else figure
+
+    printed = Printed(lines)
+    monkeypatch.setattr(char, "run_ngspice", printed)
+    found = char.simulate(aoi21(), corners["tt"], rising_cases(), TWO_POINTS, tmp_path, "/kit")
+    assert len(re.findall(r"(?m)^tran ", printed.decks["run2.sp"])) == 2
+    assert {point: result.settle for point, result in found.items()} == {
+        (0, 0): 1200e-12, (1, 0): 600e-12, (0, 1): 600e-12, (1, 1): 1200e-12}
+    middle = 10e-12 + 60e-12 / 0.6 / 2
+    assert found[1, 0].delay["Y"] == pytest.approx(200e-12 - middle)
+    assert found[0, 0].delay["Y"] == pytest.approx(220e-12 - middle)
+
+
+@pytest.mark.parametrize("failed", [False, True])
+def test_point_unsettled_after_the_last_run_fails(tmp_path, corners, monkeypatch, failed):
+    """The second setting is off its rail, or its delay measure fails, in every run. From run2.sp on it is
+    alone in the deck, as point 0."""
+    def lines(deck, name, figure):
+        if name == ("vend_0_1" if deck == "run.sp" else "vend_0_0") and not failed:
+            return 0.5
+        if name == ("t50_0_1" if deck == "run.sp" else "t50_0_0") and failed:
+            return "failed"
+        return figure
+
+    printed = Printed(lines)
+    monkeypatch.setattr(char, "run_ngspice", printed)
+    reason = r"measure t50_0_0 \(a1_f_a21b10 at slew 2507 ps, load 300 fF\) failed" if failed else \
+        r"Y of case a1_f_a21b10 is 0\.500 V .* slew 2507 ps, load 300 fF"
+    with pytest.raises(char.Unsettled, match=rf"run3\.log, settling time 2400 ps\): {reason}"):
+        char.simulate(aoi21(), corners["tt"], rising_cases()[:1], TWO_POINTS, tmp_path, "/kit")
+    assert sorted(printed.decks) == ["run.sp", "run2.sp", "run3.sp"]
+    assert all(len(re.findall(r"(?m)^tran ", printed.decks[deck])) == 1 for deck in ("run2.sp", "run3.sp"))
+
+
+@pytest.mark.parametrize("deck, figure, reason", [
+    ("run.sp", "2.0e-1O", "t50_0_0 = '2.0e-1O' is not a number"),
+    ("run2.sp", "2.0e-1O", "t50_0_0 = '2.0e-1O' is not a number"),
+    ("run.sp", None, "no line 't50_0_0 = number'"),
+    ("run2.sp", None, "no line 't50_0_0 = number'"),
+])
+def test_garbled_or_missing_figure_fails_without_a_rerun(tmp_path, corners, monkeypatch, deck, figure, reason):
+    """The second setting is off its rail in the first run, so run2.sp holds it alone, as t50_0_0."""
+    def lines(name_of_deck, name, value):
+        if name_of_deck == "run.sp" and name == "vend_0_1":
+            return 0.5
+        return figure if (name_of_deck, name) == (deck, "t50_0_0") else value
+
+    printed = Printed(lines)
+    monkeypatch.setattr(char, "run_ngspice", printed)
+    with pytest.raises(CharacteriseError, match=re.escape(reason)) as raised:
+        char.simulate(aoi21(), corners["tt"], rising_cases()[:1], TWO_POINTS, tmp_path, "/kit")
+    assert not isinstance(raised.value, char.Unsettled)
+    assert sorted(printed.decks) == ["run.sp", "run2.sp"][:1 + (deck == "run2.sp")]
 
 
 def test_output_that_does_not_settle_fails(tmp_path, corners, grid):
