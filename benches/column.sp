@@ -7,7 +7,9 @@ column: extracted column8 beside the kit-cell reference column
 .param ramp=161p
 .param lead=100p
 
-.subckt column_stage a_in0 a_in1 a_in2 a_in3 a_in4 a_in5 a_in6 a_in7 b_in0 b_in1 b_in2 b_in3 b_in4 b_in5 b_in6 b_in7 ci_in a0 s7 co vdd vss
+.subckt column_stage a_in0 a_in1 a_in2 a_in3 a_in4 a_in5 a_in6 a_in7 b_in0 b_in1 b_in2 b_in3 b_in4 b_in5 b_in6 b_in7 ci_in ci a0 s0 s1 s2 s3 s4 s5 s6 s7 co vdd vss
+* column8's settling is timed from the 50% crossing of the stepping pin, CI or A0, to the last entry of
+* any S or CO into 10% of its final rail
 * operands
 xa_inverter0 a0 a_in0 vdd vss sg13g2_inv_1
 xa_inverter1 a1 a_in1 vdd vss sg13g2_inv_1

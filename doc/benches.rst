@@ -220,6 +220,11 @@ of A ^ B in a propagating bit.
      - 50% crossing of A0 at the column's pin to the last 50% crossing of S7,
        named by S7's edge. A0 steps alone, with B0 = 0, CI = 1 and A = 1,
        B = 0 in bits 1 to 7
+   * - ``settle_ns``
+     - 50% crossing of the stepping pin (CI or A0) at the column's pin to the
+       last time that any of S0 to S7 and CO enters 10% of its final rail,
+       the slowest of the four carry runs and the two sum runs. Every output
+       switches in each of them
 
 C0 has no pin, so the bench probes it inside the column (``xNAME.xcolumn.c0``).
 This relies on ``signoff extract`` keeping the schematic's net name C0, and a
@@ -227,20 +232,31 @@ netlist whose column8 has no net C0 fails the run before ngspice starts.
 
 The time step is 1/32 of the ramp, and the run stops 31 ramps (5.0 ns) after
 the sources start to move. Eight slices at ss take about 3 ns, and a column
-that is slower fails on the settling rule below rather than giving a figure. A
+that is slower fails on the settling rules below rather than giving a figure. A
 run fails, and prints why, when ngspice reports an error or exits non-zero, a
 measure fails or is missing, a timed output (CO, the reference's carry out or
 S7) is not within 10% of its rail when the sources start to move and at the end
-of the run, or an output crosses before its source.
+of the run, or an output crosses before its source. In the column copies every
+S and CO must also be within 10% of its rail at both times, and must enter that
+band after the pin's crossing and at least four ramps (644 ps) before the end
+of the run, so that the last output is seen settled for good. The last output
+may therefore settle up to about 4.2 ns after the pin.
+
+``settle_ns`` at ss sets ``step_ns`` of column8 in the sign-off configuration,
+which is the time that signoff's logic check gives each input vector. The
+logic check asks for every output within 10% of a rail, the bench's own band.
 
 The second simulation in ``tests/test_column_hand.py`` is a plain ngspice deck,
 written apart from ``fastcarrysizer.column_bench``, that rebuilds both columns
 gate by gate on the extracted netlists in ``build/extracted`` and measures
 C0 to CO and the reference's carry at tt with ``.meas`` trig and targ. The
 test requires the column's rise and fall and the reference's rise and fall to
-agree with the bench within 2 ps. The sum figures have no second simulation.
-They are checked, with the carry figures, on a stand-in column of ideal delay
-lines (``tests/cases/column``), where the bench must give the lines' delays
-within 1 ps. The wiring of the reference bits is checked on the kit's own
+agree with the bench within 2 ps. The same deck times every output of column8
+from the CI or A0 pin with ``.meas`` trig and targ at ``cross=last``, in the
+four carry copies and two copies that step A0, and its slowest settling must
+agree with ``settle_ns`` within 5 ps. The sum delays have no second simulation.
+They are checked, with the carry figures and the settling, on a stand-in
+column of ideal delay lines (``tests/cases/column``), where the bench must give
+the lines' delays within 1 ps. The wiring of the reference bits is checked on the kit's own
 cells against the carry over the eight (A, B, CI) states, and the whole
 reference column against A + B + CI for six operand vectors.

@@ -4,8 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from fastcarrysizer.measure import (MeasureError, command_arguments, read_figures, run_command, run_ngspice,
-                                    skew_pct)
+from fastcarrysizer.measure import (MeasureError, command_arguments, failed_measures, read_figures, run_command,
+                                    run_ngspice, skew_pct)
 
 BITS = 8
 EDGES = ("rise", "fall")
@@ -13,11 +13,16 @@ CARRY_SIDES = {"ab10": (1, 0), "ab01": (0, 1)}
 KIT_SIDE = (1, 0)
 CARRY_NET = "c0"
 STEPS_PER_RAMP = 32
-# eight slices take about 3 ns at ss, and a column that has not settled 4.8 ns after the ramp fails the run
+# eight slices take about 3 ns at ss, and a column whose outputs have not settled about 4.2 ns after the ramp
+# fails the run
 TAIL_RAMPS = 30
 RAIL_MARGIN = 0.1
+# the last output must stay within its rail's band this long before the end of the run, so that it is
+# seen settled for good and not caught on a late swing
+QUIET_RAMPS = 4
 
 PINS = tuple(f"a{bit}" for bit in range(BITS)) + tuple(f"b{bit}" for bit in range(BITS)) + ("ci",)
+OUTPUTS = tuple(f"s{bit}" for bit in range(BITS)) + ("co",)
 
 
 def levels(a, b, ci):
@@ -31,7 +36,8 @@ def logic(node, pins):
     """Level of a timed node for these pin levels, from the 8-bit sum A + B + CI."""
     total = sum((pins[f"a{bit}"] + pins[f"b{bit}"]) << bit for bit in range(BITS)) + pins["ci"]
     carry = total >> BITS & 1
-    return {"c0": pins["ci"], "a0": pins["a0"], "co": carry, "c8": carry, "s7": total >> (BITS - 1) & 1}[node]
+    sums = {f"s{bit}": total >> bit & 1 for bit in range(BITS)}
+    return (sums | {"c0": pins["ci"], "a0": pins["a0"], "co": carry, "c8": carry})[node]
 
 
 @dataclass(frozen=True)
@@ -47,6 +53,18 @@ class Run:
 
     def edge(self, node):
         return "rise" if logic(node, self.end) else "fall"
+
+    @property
+    def settles(self):
+        return self.stage == "column_stage"
+
+    @property
+    def pin(self):
+        """The column pin that steps."""
+        stepping = [pin for pin in PINS if self.start[pin] != self.end[pin]]
+        if len(stepping) != 1:
+            raise MeasureError(f"{self.name}: pins {', '.join(stepping) or 'none'} step, not exactly one")
+        return stepping[0]
 
 
 def carry_runs():
@@ -83,6 +101,12 @@ def window(setup):
     return step, setup.lead + setup.ramp + TAIL_RAMPS * setup.ramp
 
 
+def deadline(setup):
+    """Latest time at which the last output of a column copy may settle."""
+    step, stop = window(setup)
+    return stop - step - QUIET_RAMPS * setup.ramp
+
+
 def inside(run, node):
     return run.stage == "column_stage" and node == "c0"
 
@@ -114,6 +138,8 @@ def sources(setup, run):
 def instance(setup, run):
     ports = setup.ports(run.stage)
     timed = [node for node in (run.source, run.target) if not inside(run, node)]
+    if run.settles:
+        timed += [node for node in (run.pin, *OUTPUTS) if node not in timed]
     if missing := [port for port in [input_port(pin) for pin in PINS] + timed if port not in ports]:
         raise MeasureError(f"{setup.bench}: {run.stage} has no port {', '.join(missing)}")
     nodes = {"vdd": "vdd", "vss": "0"}
@@ -130,6 +156,36 @@ def measures(run, half, start, end):
 
 def measure_names(run):
     return [f"{run.name}_{what}" for what in ("from", "to", "start", "end")]
+
+
+def band_edge(output, run, vdd):
+    return (1 - RAIL_MARGIN) * vdd if logic(output, run.end) else RAIL_MARGIN * vdd
+
+
+def settle_measures(run, vdd, start, end):
+    """The pin's 50% crossing, and the last time that each output crosses into its final rail's band."""
+    edge = "rise" if run.end[run.pin] else "fall"
+    lines = [f".meas tran {run.name}_pin when v({run.pin}_{run.name})={vdd / 2:g} {edge}=1"]
+    for output in OUTPUTS:
+        node = f"{output}_{run.name}"
+        lines += [f".meas tran {run.name}_{output}_settled when v({node})={band_edge(output, run, vdd):g} cross=last",
+                  f".meas tran {run.name}_{output}_start find v({node}) at={start:.6g}",
+                  f".meas tran {run.name}_{output}_end find v({node}) at={end:.6g}"]
+    return lines
+
+
+def settle_names(run):
+    return [f"{run.name}_pin"] + [f"{run.name}_{output}_{what}" for output in OUTPUTS
+                                  for what in ("settled", "start", "end")]
+
+
+def read_settle_values(text, names):
+    """Like read_figures, but a settling time whose measure failed, because the output never came within its
+    band, reads as None so that the output's level at the end of the run can say why."""
+    failed = set(failed_measures(text))
+    unsettled = [name for name in names if name.endswith("_settled") and name.lower() in failed]
+    values = read_figures(text, [name for name in names if name not in unsettled])
+    return values | dict.fromkeys(unsettled)
 
 
 def deck_text(setup, items):
@@ -149,6 +205,8 @@ def deck_text(setup, items):
 
     for run in items:
         lines += measures(run, setup.vdd / 2, setup.lead, stop - step)
+        if run.settles:
+            lines += settle_measures(run, setup.vdd, setup.lead, stop - step)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -167,6 +225,31 @@ def delay_of(run, values, vdd):
     if delay <= 0:
         raise MeasureError(f"{run.name}: {run.target.upper()} crossed {abs(delay):.1f} ps before {run.source.upper()}")
     return delay
+
+
+def settling_of(run, values, vdd, latest):
+    """Settling of one column copy in ns, from the 50% crossing of its stepping pin to the time that the last
+    of column8's outputs came within RAIL_MARGIN of its rail for good, and that output. Every output must
+    start and end at its rail, and the last must settle no later than `latest`, in seconds."""
+    for output in OUTPUTS:
+        for when, pins in (("start", run.start), ("end", run.end)):
+            level = values[f"{run.name}_{output}_{when}"]
+            wanted = logic(output, pins) * vdd
+            if abs(level - wanted) > RAIL_MARGIN * vdd:
+                raise MeasureError(f"{run.name}: {output.upper()} is {level:.3f} V at the {when} of the run, "
+                                   f"not within {RAIL_MARGIN:.0%} of VDD from {wanted:g} V, so it has not settled")
+
+    pin = values[f"{run.name}_pin"]
+    settled = {output: values[f"{run.name}_{output}_settled"] for output in OUTPUTS}
+    if never := [output.upper() for output, time in settled.items() if time is None]:
+        raise MeasureError(f"{run.name}: {', '.join(never)} never crossed into {RAIL_MARGIN:.0%} of its rail")
+    if early := [output.upper() for output, time in settled.items() if time <= pin]:
+        raise MeasureError(f"{run.name}: {', '.join(early)} settled before {run.pin.upper()} crossed half VDD")
+    last = max(settled, key=settled.get)
+    if settled[last] > latest:
+        raise MeasureError(f"{run.name}: {last.upper()} settled at {settled[last] * 1e9:.3f} ns, after "
+                           f"{latest * 1e9:.3f} ns, too close to the end of the run to be seen settled for good")
+    return (settled[last] - pin) * 1e9, last
 
 
 def column_figures(delays):
@@ -189,6 +272,13 @@ def column_figures(delays):
     return figures
 
 
+def settle_figure(settling):
+    """The slowest settling in ns, from {run name: (ns, output)}."""
+    if not settling:
+        raise MeasureError("no column copy was timed for settling")
+    return max(ns for ns, _ in settling.values())
+
+
 def check_netlist(path):
     """column8 must be defined in the netlist and hold the net that carries bit 0's CI."""
     text = Path(path).read_text()
@@ -207,12 +297,15 @@ def column_bench(setup):
     deck = setup.folder / f"{setup.name}.sp"
     deck.write_text(deck_text(setup, items))
     log = run_ngspice(deck, setup.folder)
+    names = [name for run in items for name in measure_names(run)]
+    names += [name for run in items if run.settles for name in settle_names(run)]
     try:
-        values = read_figures(log, [name for run in items for name in measure_names(run)])
+        values = read_settle_values(log, names)
         delays = {run.name: delay_of(run, values, setup.vdd) for run in items}
+        settling = {run.name: settling_of(run, values, setup.vdd, deadline(setup)) for run in items if run.settles}
     except MeasureError as error:
         raise MeasureError(f"{error} (see {deck.with_suffix('.log')})") from None
-    return column_figures(delays)
+    return column_figures(delays) | {"settle_ns": settle_figure(settling)}
 
 
 def main(argv=None):

@@ -123,11 +123,157 @@ def test_output_at_or_before_its_source_fails(target, words):
         assert column_bench.delay_of(run, values, VDD) == pytest.approx(0.1)
 
 
+# settling of the column's outputs
+
+COLUMN_RUNS = {run.name: run for run in column_bench.runs() if run.settles}
+LATEST = 4.4e-9
+
+
+def settle_values(run, settled, pin=0.2):
+    """Every output at its rail before and after, the pin crossing at `pin` and the outputs settled at the times
+    of `settled`, else at 1, all in ns."""
+    values = {f"{run.name}_pin": pin * 1e-9}
+    for output in column_bench.OUTPUTS:
+        values[f"{run.name}_{output}_start"] = column_bench.logic(output, run.start) * VDD
+        values[f"{run.name}_{output}_end"] = column_bench.logic(output, run.end) * VDD
+        values[f"{run.name}_{output}_settled"] = settled.get(output, 1.0) * 1e-9
+    return values
+
+
+def test_every_column_run_steps_one_pin_and_switches_every_output():
+    assert sorted(COLUMN_RUNS) == sorted(["carry_rise_ab10", "carry_rise_ab01", "carry_fall_ab10", "carry_fall_ab01",
+                                          "sum_rise", "sum_fall"])
+    for run in COLUMN_RUNS.values():
+        assert run.pin == ("a0" if run.name.startswith("sum") else "ci")
+        for output in column_bench.OUTPUTS:
+            assert column_bench.logic(output, run.start) != column_bench.logic(output, run.end), (run.name, output)
+    assert not any(run.settles for run in column_bench.runs() if run.stage == "kit_stage")
+
+
+def test_run_with_two_stepping_pins_fails():
+    run = COLUMN_RUNS["sum_rise"]
+    both = column_bench.Run("both", run.stage, run.start, run.end | {"ci": 1 - run.end["ci"]}, "a0", "s7")
+    with pytest.raises(MeasureError, match="pins a0, ci step, not exactly one"):
+        both.pin
+
+
+@pytest.mark.parametrize("s3, co, last", [(2.0, 2.5, "co"), (2.5, 2.0, "s3")])
+def test_settling_is_that_of_the_latest_output_in_both_orders(s3, co, last):
+    run = COLUMN_RUNS["carry_rise_ab10"]
+    ns, output = column_bench.settling_of(run, settle_values(run, {"s3": s3, "co": co}), VDD, LATEST)
+    assert output == last
+    assert ns == pytest.approx(2.3)
+
+
+@pytest.mark.parametrize("first, second", [(2.1, 1.9), (1.9, 2.1)])
+def test_settle_figure_is_the_slowest_run_in_both_orders(first, second):
+    assert column_bench.settle_figure({"carry_rise_ab10": (first, "co"), "sum_fall": (second, "s7")}) == 2.1
+
+
+def test_settle_figure_of_no_run_fails():
+    with pytest.raises(MeasureError, match="no column copy"):
+        column_bench.settle_figure({})
+
+
+@pytest.mark.parametrize("past, fails", [(-1e-12, False), (1e-12, True)])
+def test_settling_just_past_the_latest_time_fails(past, fails):
+    run = COLUMN_RUNS["sum_rise"]
+    values = settle_values(run, {"s5": (LATEST + past) * 1e9})
+    if fails:
+        with pytest.raises(MeasureError, match=r"sum_rise: S5 settled at 4\.401 ns, after 4\.400 ns, too close"):
+            column_bench.settling_of(run, values, VDD, LATEST)
+    else:
+        assert column_bench.settling_of(run, values, VDD, LATEST) == (pytest.approx(4.2 + past * 1e9), "s5")
+
+
+def test_deck_leaves_room_after_the_settling(tmp_path):
+    setup = measure.Setup(BENCH, header(tmp_path), netlist(tmp_path, "delay_line_column8.spice"), tmp_path / "run")
+    step, stop = column_bench.window(setup)
+    assert column_bench.deadline(setup) == pytest.approx(stop - step - 4 * 161e-12)
+    assert column_bench.deadline(setup) - setup.lead - setup.ramp > 4e-9
+
+
+@pytest.mark.parametrize("output", ["s4", "co"])
+@pytest.mark.parametrize("when", ["start", "end"])
+@pytest.mark.parametrize("offset, fails", [(0.119, False), (0.121, True)])
+def test_every_output_must_be_at_its_rail_at_both_ends(output, when, offset, fails):
+    run = COLUMN_RUNS["carry_fall_ab01"]
+    values = settle_values(run, {})
+    name = f"{run.name}_{output}_{when}"
+    values[name] += offset if values[name] == 0 else -offset
+    if fails:
+        with pytest.raises(MeasureError, match=f"{output.upper()} is .* V at the {when} of the run"):
+            column_bench.settling_of(run, values, VDD, LATEST)
+    else:
+        assert column_bench.settling_of(run, values, VDD, LATEST)[0] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("settled, fails", [(0.2, True), (0.201, False)])
+def test_output_settled_by_the_pin_crossing_fails(settled, fails):
+    run = COLUMN_RUNS["carry_rise_ab01"]
+    values = settle_values(run, {"s0": settled})
+    if fails:
+        with pytest.raises(MeasureError, match="S0 settled before CI crossed half VDD"):
+            column_bench.settling_of(run, values, VDD, LATEST)
+    else:
+        assert column_bench.settling_of(run, values, VDD, LATEST)[0] == pytest.approx(0.8)
+
+
+def test_output_that_never_came_within_its_band_fails():
+    run = COLUMN_RUNS["sum_fall"]
+    values = settle_values(run, {}) | {f"{run.name}_co_settled": None}
+    with pytest.raises(MeasureError, match="sum_fall: CO never crossed into 10% of its rail"):
+        column_bench.settling_of(run, values, VDD, LATEST)
+
+
+def settle_log(run):
+    lines = [f"{name} = {value:.6e}" for name, value in settle_values(run, {"s2": 2.0}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_settle_log_reads_every_value():
+    run = COLUMN_RUNS["sum_fall"]
+    values = column_bench.read_settle_values(settle_log(run), column_bench.settle_names(run))
+    assert column_bench.settling_of(run, values, VDD, LATEST) == (pytest.approx(1.8), "s2")
+
+
+def test_failed_settling_measure_reads_as_never_settled():
+    run = COLUMN_RUNS["sum_fall"]
+    log = settle_log(run).replace("sum_fall_s2_settled = 2.000000e-09\n",
+                                  "Error: measure  sum_fall_s2_settled  when(WHEN) : out of interval\n"
+                                  " .meas tran sum_fall_s2_settled when v(s2_sum_fall)=1.08 cross=  last  failed!\n")
+    values = column_bench.read_settle_values(log, column_bench.settle_names(run))
+    assert values["sum_fall_s2_settled"] is None
+    with pytest.raises(MeasureError, match="S2 never crossed"):
+        column_bench.settling_of(run, values, VDD, LATEST)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("sum_fall_s2_settled = 2.000000e-09\n", "", "no line 'sum_fall_s2_settled = number'"),
+    ("sum_fall_s2_settled = 2.000000e-09\n", "sum_fall_s2_settled = 2.0O0000e-09\n", "is not a number"),
+    ("sum_fall_co_end = 1.200000e+00\n", "sum_fall_co_end = \n", "is not a number"),
+    ("sum_fall_pin = 2.000000e-10\n", "sum_fall_pin = 2.000000e-10\nsum_fall_pin = 3.000000e-10\n",
+     "printed 2 times"),
+    ("sum_fall_pin = 2.000000e-10\n", "Error: measure  sum_fall_pin  when(WHEN) : out of interval\n",
+     "measure sum_fall_pin failed"),
+])
+def test_missing_or_garbled_settling_value_fails(old, new, words):
+    log = settle_log(COLUMN_RUNS["sum_fall"])
+    assert old in log
+    with pytest.raises(MeasureError, match=words):
+        column_bench.read_settle_values(log.replace(old, new), column_bench.settle_names(COLUMN_RUNS["sum_fall"]))
+
+
 # netlists
 
-def netlist(tmp_path, column):
+def netlist(tmp_path, column, s3_delay=None):
+    texts = [(CASES / name).read_text() for name in (column, "column_sums.spice", "kit_logic.spice")]
+    if s3_delay:
+        assert "late_complement td=150p" in texts[1]
+        texts[1] = texts[1].replace("xs3 carry S3 VDD VSS late_complement td=150p",
+                                    f"xs3 carry S3 VDD VSS late_complement td={s3_delay}")
     path = tmp_path / "cells.spice"
-    path.write_text((CASES / column).read_text() + "\n" + (CASES / "kit_logic.spice").read_text())
+    path.write_text("\n".join(texts))
     return path
 
 
@@ -160,7 +306,9 @@ def test_column8_without_its_carry_net_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    (" a0 s7 co vdd vss\n", " a0 co vdd vss\n", "column_stage has no port s7"),
+    (" s6 s7 co vdd vss\n", " s6 co vdd vss\n", "column_stage has no port s7"),
+    (" ci_in ci a0 s0 s1 s2 s3 ", " ci_in ci a0 s0 s1 s2 ", "column_stage has no port s3"),
+    (" ci_in ci a0 ", " ci_in a0 ", "column_stage has no port ci"),
     (".subckt kit_stage ", ".subckt kit_block ", "defines no subcircuit kit_stage"),
 ])
 def test_deck_without_a_stage_or_port_fails(tmp_path, old, new, words):
@@ -191,6 +339,9 @@ def test_delays_of_a_column_of_ideal_delays(tmp_path):
     assert figures["cout_skew_pct"] == pytest.approx(100 * 100 / 550, abs=0.3)
     assert figures["sum_rise_ps"] == pytest.approx(300.0, abs=1.0)
     assert figures["sum_fall_ps"] == pytest.approx(300.0, abs=1.0)
+    # CO is the last output, 600 ps after bit 0's carry, which lags CI by two stand-in inverters, and it then
+    # needs about 16 ps from half VDD to 90%
+    assert 0.600 < figures["settle_ns"] < 0.650
     slower_kit = max(figures["kit_rise_ps"], figures["kit_fall_ps"])
     assert figures["carry_vs_kit"] == pytest.approx(figures["carry_rise_ps"] / slower_kit)
 
@@ -200,6 +351,22 @@ def test_delays_of_a_column_of_ideal_delays(tmp_path):
     step, stop = map(float, re.search(r"(?m)^\.tran (\S+) (\S+) 0 \S+$", deck).groups())
     assert step == pytest.approx(161e-12 / 32, rel=1e-3)
     assert stop == pytest.approx(100e-12 + 31 * 161e-12, rel=1e-3)
+
+
+def test_settling_follows_a_later_sum(tmp_path):
+    setup = measure.Setup(BENCH, header(tmp_path), netlist(tmp_path, "delay_line_column8.spice", s3_delay="900p"),
+                          tmp_path / "run")
+    assert 0.900 < column_bench.column_bench(setup)["settle_ns"] < 0.950
+
+
+def test_sum_settling_too_close_to_the_end_fails(tmp_path, capsys):
+    path = netlist(tmp_path, "delay_line_column8.spice", s3_delay="4.4n")
+    arguments = ["benches/column.sp", "--header", str(header(tmp_path)), "--netlist", str(path),
+                 "--folder", str(tmp_path / "run")]
+    assert column_bench.main(arguments) == 1
+    output = capsys.readouterr()
+    assert re.search(r"carry_rise_ab10: S3 settled at 4\.\d+ ns, after 4\.442 ns, too close to the end", output.err)
+    assert "settle_ns" not in output.out
 
 
 @pytest.mark.parametrize("column, words", [

@@ -17,6 +17,9 @@ HALF = VDD / 2
 # the deck differs from the bench in time step, start time and stop time, which moved the delays by less than 1 ps
 # on a stand-in column
 TOLERANCE_PS = 2.0
+SETTLE_TOLERANCE_PS = 5.0
+OUTPUTS = tuple(f"s{bit}" for bit in range(8)) + ("co",)
+STOP_NS = 5.0
 
 HEADER = PLAIN_HEADER
 
@@ -50,7 +53,37 @@ def column_copy(name, a, b, rising):
               f"xload_{name} 0 vdd co_{name} load_s_{name} load_co_{name} vdd 0 fa_slice"]
     edge = "rise" if rising else "fall"
     lines.append(f".meas tran {name} trig v(xcol_{name}.c0) val={HALF} {edge}=1 targ v(co_{name}) val={HALF} {edge}=1")
+    return lines + settle_lines(name, f"ci_{name}", rising)
+
+
+def settle_lines(name, pin, rising):
+    """From the pin's 50% crossing to the last entry of each output into 10% of its final rail. Every copy ends
+    at 0x100 when the pin rises and at 0xff when it falls, so CO ends high and every S low, or the reverse."""
+    edge = "rise" if rising else "fall"
+    lines = []
+    for output in OUTPUTS:
+        high = rising if output == "co" else not rising
+        level = 0.9 * VDD if high else 0.1 * VDD
+        lines += [f".meas tran {name}_{output}_settle trig v({pin}) val={HALF} {edge}=1 "
+                  f"targ v({output}_{name}) val={level:g} cross=last",
+                  f".meas tran {name}_{output}_level find v({output}_{name}) at={STOP_NS - 0.01}n"]
     return lines
+
+
+def sum_copy(name, rising):
+    """column8 with A0 stepping, B0 low, CI high and A high, B low in bits 1 to 7."""
+    lines = [ramp(f"a0_{name}", f"a0_in_{name}", rising), f"xa0_{name} a0_{name} a0_in_{name} vdd 0 sg13g2_inv_1",
+             f"xci_{name} ci_{name} one_in vdd 0 sg13g2_inv_1"]
+    for bit in range(8):
+        if bit:
+            lines.append(f"xa{bit}_{name} a{bit}_{name} one_in vdd 0 sg13g2_inv_1")
+        lines += [f"xb{bit}_{name} b{bit}_{name} zero_in vdd 0 sg13g2_inv_1",
+                  f"xs{bit}_{name} s_load{bit}_{name} s{bit}_{name} vdd 0 sg13g2_inv_1"]
+    pins = ([f"a{bit}_{name}" for bit in range(8)] + [f"b{bit}_{name}" for bit in range(8)] + [f"ci_{name}"]
+            + [f"s{bit}_{name}" for bit in range(8)] + [f"co_{name}", "vdd", "0"])
+    lines += [f"xcol_{name} {' '.join(pins)} column8",
+              f"xload_{name} 0 vdd co_{name} load_s_{name} load_co_{name} vdd 0 fa_slice"]
+    return lines + settle_lines(name, f"a0_{name}", rising)
 
 
 def kit_copy(name, rising):
@@ -85,23 +118,32 @@ def snapshot(paths, folder):
 
 
 def hand_delays(netlist, folder):
-    """CI0 to CO7 of every copy in ps, from a deck written gate by gate."""
+    """CI0 to CO7 of every copy in ps, and the settling of every output of column8 in ps with its level at the end
+    of the run, from a deck written gate by gate."""
     lines = ["hand check of the column carry at tt", HEADER, f'.include "{netlist}"',
              f"vdd vdd 0 {VDD}", "vone one_in 0 0", f"vzero zero_in 0 {VDD}"]
     names = []
+    settling = []
     for a, b in ((0, 1), (1, 0)):
         for rising in (True, False):
             name = f"{'rise' if rising else 'fall'}{a}{b}"
             lines += column_copy(name, a, b, rising)
             names.append(name)
+            settling.append(name)
     for rising in (True, False):
         name = f"kit_{'rise' if rising else 'fall'}"
         lines += kit_copy(name, rising)
         names.append(name)
-    lines += ["vmark mark 0 pwl(0 0 3.498n 0 3.5n 0)", "rmark mark 0 1", ".tran 4p 3.5n 0 4p", ".end"]
+    for rising in (True, False):
+        name = f"sum_{'rise' if rising else 'fall'}"
+        lines += sum_copy(name, rising)
+        settling.append(name)
+    names += [f"{name}_{output}_{what}" for name in settling for output in OUTPUTS for what in ("settle", "level")]
+    lines += [f"vmark mark 0 pwl(0 0 {STOP_NS - 0.002}n 0 {STOP_NS}n 0)", "rmark mark 0 1",
+              f".tran 4p {STOP_NS}n 0 4p", ".end"]
 
     values = run_plain_deck("\n".join(lines) + "\n", folder, names)
-    return {name: value * 1e12 for name, value in values.items()}
+    return {name: value if name.endswith("_level") else value * 1e12 for name, value in values.items()}
 
 
 def bench_figures(netlist, folder):
@@ -125,6 +167,33 @@ def compare(bench, hand):
     assert (bench["cout_skew_pct"] > 0) == (rise > fall)
 
 
+def hand_settling(hand):
+    """The slowest settling in ps, once every output has ended within 10% of its rail."""
+    for name, value in hand.items():
+        if name.endswith("_level"):
+            assert min(value, VDD - value) < 0.1 * VDD, f"{name[:-len('_level')]} ends at {value:.3f} V"
+    return max(value for name, value in hand.items() if name.endswith("_settle"))
+
+
+def check(netlist, folder):
+    bench = bench_figures(netlist, folder / "bench")
+    hand = hand_delays(netlist, folder)
+    compare(bench, hand)
+    assert bench["settle_ns"] * 1e3 == pytest.approx(hand_settling(hand), abs=SETTLE_TOLERANCE_PS)
+    return hand
+
+
 def test_column_carry_against_the_bench(tmp_path):
-    netlist = snapshot(extracted(), tmp_path)
-    compare(bench_figures(netlist, tmp_path / "bench"), hand_delays(netlist, tmp_path))
+    check(snapshot(extracted(), tmp_path), tmp_path)
+
+
+def test_hand_deck_on_a_column_of_ideal_delays(tmp_path):
+    cases = ROOT / "tests" / "cases" / "column"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((cases / name).read_text()
+                                 for name in ("delay_line_column8.spice", "column_sums.spice", "kit_logic.spice")))
+    hand = check(netlist, tmp_path)
+
+    # CO rises 600 ps after bit 0's carry out, and the pins reach it through stand-in inverters
+    assert 600 < hand_settling(hand) < 650
+    assert max(hand, key=hand.get) in ("rise01_co_settle", "rise10_co_settle")
