@@ -615,11 +615,17 @@ below were found while building the column and checking it with
        input steps at each corner, which took 397 s of the signoff run on 8
        cores (CI run of 10ee376).
      - medium
-     - None in the project, because the check is signoff's. Its time is in
-       the README's CI budget.
-     - The timed CI runs
-     - Measured: 397 s on 8 cores and 760 s on 2 in the CI runs of 10ee376
-       (README, CI time).
+     - column8 sets ``step_ns`` to 4.5 ns, from the column bench's
+       ``settle_ns`` at ss (3.222 ns) with 25% margin, in place of signoff's
+       default of 6 ns. signoff also sets its largest time step to a sixth of
+       ``step_ns``, so the transient takes about as many time points (41,855
+       against 42,206 at tt) and the check is hardly shorter.
+     - The timed CI runs, and ``settle_ns`` in the column bench
+     - Open. 397 s on 8 cores and 760 s on 2 in the CI runs of 10ee376
+       (README, CI time). With 4.5 ns, the logic check of every cell took
+       1322 s on one core, of which column8's decks took 675 s at tt and
+       about 600 s at ss, and every column8 item passed. column8's tt deck
+       at 6 ns, run alone in ngspice on one core, took 629 s.
    * - K5. A test can read a built file older than its sources
      - Tests now take drawn and extracted cells from build/, where a stale
        GDS or netlist would pass a test of code that no longer draws it.
