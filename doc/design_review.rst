@@ -597,10 +597,19 @@ below were found while building the column and checking it with
        side in one diffusion run. The wider finger's Activ stepped 0.04 um
        from the narrower gate, and DRC found two Gat.d errors (0.07 um).
      - medium
-     - slice_end draws its second inverter as two fingers of the first's
-       width. The generator itself is not changed yet.
-     - drc of slice_end, and an expected failure in ``tests/test_blocks.py``
-     - Open. Pending as ``fastcarry-plan:unequal_fingers``.
+     - A contacted gap whose Activ is taller than a finger beside it is
+       widened on that side until the gate keeps Gat.d. A gap without
+       contacts keeps the pitch, and the wider finger's Activ stops Gat.d
+       past the narrower gate, which leaves it the kit's Act.c extension
+       (Row cells, Layout). slice_end's second inverter is one finger of
+       0.74 and 1.12 um again.
+     - ``tests/test_fingers.py`` (both orders, nmos and pmos, contacted and
+       plain gaps, least beside widest and beside 10 nm wider), the slice_end
+       case in ``tests/test_blocks.py``, ``make fingers``, and the four
+       sizings of ``make sizings`` in CI
+     - Fixed. ``make fingers`` passed DRC and LVS on all 12 drawn cases. The
+       least sizing of fa_slice passes DRC and LVS in CI. The other three
+       fail for other reasons (L3 to L5).
    * - K3. Joining upside down is slower
      - fa_slice_m joins fa_slice's routed modules in 63.9 s at 4.32 um
        against 28.3 s for all of fa_slice, and in 12.7 s at 4.80 um (CI run
@@ -635,3 +644,89 @@ below were found while building the column and checking it with
        older than its GDS.
      - ``tests/test_built.py``
      - Fixed.
+
+Review of the unequal fingers
+-----------------------------
+
+The generator now widens a contacted gap where its Activ steps. fa_slice was
+drawn from four sizings at the corners of the loop's space
+(tests/cases/sizings): every finger at the kit's least width (0.15 um), every
+finger at the widest that both rows of the slice hold (1.47 um), and the two
+alternations of least and widest from group to group within each kind. Each
+was checked with ``signoff run signoff/sizing.toml --only drc,lvs``. The cases
+below were found that way. The committed cells were drawn again with the
+changed generator and compared shape by shape with the layouts of 1f1f2c3.
+Every layer of aoi21_x1, oai21_x1, carry_direct_x1, fa_slice and fa_slice_m is
+the same, and only slice_end, whose sizing changed, and column8, which holds
+it, differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1. Gate contacts of one net face each other across a widened gap
+     - In the least sizing, two gates of one net stand 0.06 um further apart,
+       and their poly pads faced each other 0.04 um apart. DRC found one
+       Gat.b error. The router never checks the spacing within a net.
+     - high
+     - Spaces within one net's poly under Gat.b are filled. A space of
+       exactly Gat.b is left open, so no committed layout changed.
+     - ``tests/test_generator.py`` (0.175 um filled, 0.18 um not), and drc of
+       the least sizing
+     - Fixed.
+   * - L2. Metal1 runs along a rail closer than M1.e
+     - With 0.15 um fingers the router ran a 1.12 um wire 0.21 um from the
+       VSS rail. It keeps M1.b (0.18 um), but the kit asks 0.22 um beside a
+       line over 0.3 um wide for a run over 1 um (one M1.e error).
+     - high
+     - After routing, Metal1 is checked against M1.e as the kit's deck does
+       it, and a fault ends the attempt, so that the next net order is
+       tried.
+     - ``tests/test_generator.py`` (0.215 um over 1.2 um fails, 0.22 um
+       passes, and a run of 1.0 um passes while 1.01 um fails), and drc of
+       the least sizing
+     - Fixed.
+   * - L3. Module pin bars shorter than the pin length
+     - A pin bar spans three rows of its module's grid, and the rows that
+       wide fingers add through their middles crowd those steps. Bars of
+       0.37 um were drawn, and the joining found no row within a via's
+       reach of one ("A: no free node for its bar terminal").
+     - high
+     - A bar runs on over further rows until it is 0.5 um long. The joining
+       grid gets a bar's own module rows where it has none within reach.
+     - ``tests/test_generator.py`` (every bar of the widest xor module is at
+       least 0.5 um), and the sizings in CI
+     - Fixed.
+   * - L4. The band between wide rows cannot hold the pins
+     - At 1.47 um both rows fill the slice and the band for gate contacts is
+       0.18 um tall. The xor module left its pins and gate nets in conflict
+       after 12 net orders, in 308 s of one core.
+     - high
+     - Module pins may stand on any site line or diffusion gap, anywhere
+       between the outer Activ edges. A module whose band is shorter than a
+       pin tries this first, every other module after its band placement
+       fails. The xor module then routed in 103 s.
+     - ``tests/test_generator.py`` (the order of the two placements, and the
+       open placement's lines and span)
+     - Fixed for the modules. The widest and least_widest sizings still fail
+       at the joining (L5).
+   * - L5. Joining at the corners of the space
+     - In the widest and least_widest sizings, joining leaves A and B in
+       conflict after 24 passes and four net orders. In the widest_least
+       sizing, the joining passes, but the drawing's own check finds Metal2
+       under its width or spacing at (1.320, 0.250) um, at the left end
+       beside the carry column, and refuses the layout.
+     - medium
+     - A joining that leaves a piece under the least Metal2 area is tried
+       again with the next net order. The crowding of the left end is the
+       case of G4 at 3.84 um, and is not fixed yet.
+     - ``make sizings`` in CI
+     - Open. Pending as ``fastcarry-widest``, ``fastcarry-least_widest`` and
+       ``fastcarry-widest_least``.
+

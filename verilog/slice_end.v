@@ -10,7 +10,7 @@ module slice_end (CO, CI);
   assign CO = CI;
 
   specify
-    (CI +=> CO) = (0.0590816, 0.0649284);
+    (CI +=> CO) = (0.0555797, 0.0607782);
   endspecify
 endmodule
 `endcelldefine
