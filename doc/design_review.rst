@@ -645,6 +645,77 @@ below were found while building the column and checking it with
      - ``tests/test_built.py``
      - Fixed.
 
+Fourth review
+-------------
+
+The plan was read again after its budgets were restated from a 2-core run on
+a slower host, with both timed CI logs, the signoff report and the next issues
+at hand. The reviewer worked by reading and arithmetic. This gave five more
+cases, F1 to F5, each fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1. The levers of the repair issue could not meet its goal
+     - Two cores were busy 95% of the run, so a lever saves about half its
+       core-seconds, not the stage time it shortens. A 6-minute net cut would
+       have needed nearly all of pytest from the duplicate benches.
+     - high
+     - Every lever is priced in core-seconds, the corner sizings are drawn
+       as fa_slice only, and the reruns at ss join the levers. The goal is
+       0.85 of the reference's 2-core time on the same host.
+     - The timed runs of 1f1f2c3 and of this issue's last commit (README, CI
+       time)
+     - F1_STATUS
+   * - F2. The loop's own tests fell outside its budget
+     - The order test of E5 benched one vector twice more, and the
+       pre-layout fault's test drew, gated and extracted a candidate of its
+       own, 5.5 minutes together on 2 cores.
+     - high
+     - Every loop test and fault is budgeted by its evaluations. The order
+       test reuses the CI run's two vectors in the same pool, and the fault's
+       test starts from the cells already drawn and extracted in build/.
+     - The loop issue's timed 2-core run
+     - Not built yet, for the loop issue. Pending as
+       ``fastcarry-plan:loop``.
+   * - F3. make size was priced at tt, while the row it must move misses only at ss
+     - slice_sum_delay misses only at ss, where the slice bench takes about
+       1.5 times as long, so a candidate costs about 10 minutes and a
+       population of 42 on 8 workers takes 6 rounds a generation.
+     - medium
+     - The time of make size is (generations + 1) times the population over
+       the workers, rounded up, times the candidate's cost at the loop's
+       corners, with the population a multiple of the workers.
+     - make size's report of the median cost by step and the run's wall time
+     - Not built yet, for the loop issue. Pending as
+       ``fastcarry-plan:loop``.
+   * - F4. The finished library ran past 60 minutes on 2 cores
+     - The cells and structures still to come bring the 2-core run to about
+       78 minutes, and the plan let a 2-core miss stand.
+     - high
+     - Only a 2-core run between 54 and 60 minutes may stand on the pending
+       list, and the next issue pays it back before it adds a cell. A run past
+       60 minutes is a fault of the landing. The carry study signs off only
+       its winner.
+     - The timed runs of each landing
+     - F4_STATUS
+   * - F5. Landings were timed on one host against another host's budget
+     - Stage ratios between the hosts differ (characterisation 1.49, whole
+       run 1.31), so a landing timed on the faster host hid most of the slower
+       host's margin.
+     - medium
+     - Each landing times a reference commit and itself on the same host, and
+       scales by the reference's ratio to the slower host's 50 min 36 s.
+     - The README's CI table, which gives both
+     - F5_STATUS
+
 Review of the unequal fingers
 -----------------------------
 

@@ -4,8 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from fastcarrysizer.measure import (MeasureError, command_arguments, failed_measures, read_figures, run_command,
-                                    run_ngspice, skew_pct)
+from fastcarrysizer.measure import (RAIL_MARGIN, MeasureError, command_arguments, failed_measures, read_figures,
+                                    require_rail, run_command, run_ngspice, skew_pct)
 
 BITS = 8
 EDGES = ("rise", "fall")
@@ -16,7 +16,6 @@ STEPS_PER_RAMP = 32
 # eight slices take about 3 ns at ss, and a column whose outputs have not settled about 4.2 ns after the ramp
 # fails the run
 TAIL_RAMPS = 30
-RAIL_MARGIN = 0.1
 # the last output must stay within its rail's band this long before the end of the run, so that it is
 # seen settled for good and not caught on a late swing
 QUIET_RAMPS = 4
@@ -216,11 +215,7 @@ def deck_text(setup, items):
 def delay_of(run, values, vdd):
     """Delay of one copy in ps, once its timed output has been seen settled at the right rail before and after."""
     for when, pins in (("start", run.start), ("end", run.end)):
-        level = values[f"{run.name}_{when}"]
-        wanted = logic(run.target, pins) * vdd
-        if abs(level - wanted) > RAIL_MARGIN * vdd:
-            raise MeasureError(f"{run.name}: {run.target.upper()} is {level:.3f} V at the {when} of the run, "
-                               f"not within {RAIL_MARGIN:.0%} of VDD from {wanted:g} V, so it has not settled")
+        require_rail(run.name, run.target, when, values[f"{run.name}_{when}"], logic(run.target, pins) * vdd, vdd)
     delay = (values[f"{run.name}_to"] - values[f"{run.name}_from"]) * 1e12
     if delay <= 0:
         raise MeasureError(f"{run.name}: {run.target.upper()} crossed {abs(delay):.1f} ps before {run.source.upper()}")
@@ -233,11 +228,7 @@ def settling_of(run, values, vdd, latest):
     start and end at its rail, and the last must settle no later than `latest`, in seconds."""
     for output in OUTPUTS:
         for when, pins in (("start", run.start), ("end", run.end)):
-            level = values[f"{run.name}_{output}_{when}"]
-            wanted = logic(output, pins) * vdd
-            if abs(level - wanted) > RAIL_MARGIN * vdd:
-                raise MeasureError(f"{run.name}: {output.upper()} is {level:.3f} V at the {when} of the run, "
-                                   f"not within {RAIL_MARGIN:.0%} of VDD from {wanted:g} V, so it has not settled")
+            require_rail(run.name, output, when, values[f"{run.name}_{output}_{when}"], logic(output, pins) * vdd, vdd)
 
     pin = values[f"{run.name}_pin"]
     settled = {output: values[f"{run.name}_{output}_settled"] for output in OUTPUTS}

@@ -550,15 +550,19 @@ def deck_text(setup, chains, number, extra=None, stop=None):
     return "\n".join(lines) + "\n"
 
 
+def require_rail(name, output, when, level, wanted, vdd):
+    """An output's level at the start or end of a run, which must lie within RAIL_MARGIN of its rail."""
+    if abs(level - wanted) > RAIL_MARGIN * vdd:
+        raise MeasureError(f"{name}: {output.upper()} is {level:.3f} V at the {when} of the run, "
+                           f"not within {RAIL_MARGIN:.0%} of VDD from {wanted:g} V, so it has not settled")
+
+
 def crossings_of(chain, values, vdd):
     """The chain's crossings in ps, once its output has been seen settled before and after the step."""
     output = chain.output
     for when, levels in (("start", chain.start), ("end", chain.end)):
-        level = values[f"{chain.name}_{output}_{when}"]
-        wanted = logic(output, levels) * vdd
-        if abs(level - wanted) > RAIL_MARGIN * vdd:
-            raise MeasureError(f"{chain.name}: {output.upper()} is {level:.3f} V at the {when} of the run, "
-                               f"not within {RAIL_MARGIN:.0%} of VDD from {wanted:g} V, so it has not settled")
+        require_rail(chain.name, output, when, values[f"{chain.name}_{output}_{when}"], logic(output, levels) * vdd,
+                     vdd)
     return {pin: values[f"{chain.name}_{pin}"] * 1e12 for pin in (*chain.switching, output)}
 
 
