@@ -92,6 +92,7 @@ Metal2 of its own net or overlaps it by a full width both ways, because a nearer
 piece of one net merges with a neck under the least width. Where joining fails,
 it is tried again with the failed net first, up to four net orders, and so is
 a joining that leaves a piece under the least area with no room to grow. The
+joining is deterministic, so an order that comes round again ends the tries. The
 joining grid has the rows of the first module and the Metal3 tracks, and a
 module pin with none of those rows within a via's reach gets its own module's
 rows there. The drawing

@@ -155,3 +155,26 @@ def test_neck_between_pieces_of_one_net_fails():
 def test_pieces_just_under_the_spacing_fail():
     assert slice.metal_faults(_boxes((0, 0, 0.2, 1), (0.41, 0, 0.61, 1)), 0.2, 0.21) == []
     assert slice.metal_faults(_boxes((0, 0, 0.2, 1), (0.405, 0, 0.605, 1)), 0.2, 0.21)
+
+
+@pytest.mark.parametrize("nets", [["CO"], ["CI"], ["CO", "CI"], ["CI", "CO"]])
+def test_joining_stops_when_an_order_comes_round_again(template, monkeypatch, nets):
+    from fastcarrysizer import build
+    from fastcarrysizer.layout.router import RouteError, Router
+
+    joins = []
+
+    class Failing(Router):
+        def negotiate(self, order, terminals, trees, passes=12, start=0.5, growth=1.5):
+            joins.append(list(order))
+            raise RouteError("stand-in conflict", nets[(len(joins) - 1) % len(nets)])
+
+    cell = topology.load("slice_end", template)
+    rows = slice.slice_rows(template, template.slice.pitch)
+    routed = [slice._routed((part, template, rows)) for part in slice.module_cells(cell, build.modules("slice_end"))]
+    monkeypatch.setattr(slice, "Router", Failing)
+    with pytest.raises(rowcell.LayoutError, match="could not be joined"):
+        slice.Slice(cell, template, build.modules("slice_end"), end=True, mirror=True, routed=routed)
+    # two nets give two orders at most, and none is joined twice
+    assert 1 <= len(joins) <= 2
+    assert len({tuple(order) for order in joins}) == len(joins)

@@ -342,6 +342,8 @@ class Slice:
             if not any(bar.bottom + reach - 1e-6 <= y <= bar.top - reach + 1e-6 for y in ys):
                 ys |= {y for y in wiring.plan.ys if bar.bottom + reach - 1e-6 <= y <= bar.top - reach + 1e-6}
         ys = sorted(ys)
+        attempts = []
+
         def join(order):
             router = Router(sorted(xs), ys, router_rules, bounds, layers=(M2, M3), window=WINDOW)
             router.solid_joins = True
@@ -399,6 +401,7 @@ class Slice:
                 terminals.setdefault(net, []).append(Terminal(net, "pin", nodes, pads))
 
             nets = order or sorted(terminals, key=lambda net: (-len(terminals[net]), net))
+            attempts.append(tuple(nets))
             trees = {net: [node for node in router.fixed_nodes if router.nodes[node] == net] for net in nets}
             for net in nets:
                 for node in terminals[net][0].nodes:
@@ -406,18 +409,21 @@ class Slice:
             router.negotiate(nets, terminals, trees, passes=24)
             return router, [terminal for net in nets for terminal in terminals[net]]
 
-        # a failed net goes first in the next try
-        order, failures = None, []
+        # a failed net goes first in the next try; an order tried before would fail the same way
+        order, failures, joined = None, [], False
         for _ in range(4):
             try:
                 router, self.terminals = join(order)
                 fill(router, {M2: (rules["Mn_d"], rules["Mn_b"], 1), M3: (rules["Mn_d"], rules["Mn_b"], 2)})
+                joined = True
                 break
             except RouteError as error:
                 failures.append(str(error))
                 nets = order or sorted({net for net, _ in bars} | set(self.pin_columns()) | set(self.carry_boxes()))
                 order = [error.net] + [net for net in nets if net != error.net]
-        else:
+                if tuple(order) in attempts:
+                    break
+        if not joined:
             raise LayoutError(f"{self.cell.name}: the modules could not be joined at {height} um; "
                               f"last reasons: {failures[-2:]}")
         self.router = router
