@@ -62,7 +62,7 @@ def level(name, node, high):
     return f"v{name} {node} 0 {0 if high else VDD}"
 
 
-pytestmark = pytest.mark.shared_fixtures("cells", "bench", "aligned")
+pytestmark = pytest.mark.shared_fixtures("cells", "aligned")
 
 
 @pytest.fixture(scope="module")

@@ -19,7 +19,7 @@ These tools come with the machine image and are used where they lie: `signoff`, 
 
     make signoff
 
-This builds the views of every built cell, characterises them into build/lib, places and routes the block, draws the slices, slice_end and column8 at the other bit pitch and checks them, and runs `signoff run signoff/fastcarry.toml`. `signoff` is the project's sign-off tool, and the project needs it. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on signoff/pending. `make pending` prints that list.
+This builds the views of every built cell, characterises them into build/lib, places and routes the block, draws the slices, slice_end and column8 at the other bit pitch and fa_slice from the four sizings at the corners of the loop's space and checks them, and runs `signoff run signoff/fastcarry.toml`. `signoff` is the project's sign-off tool, and the project needs it. The last line of its output is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands on signoff/pending. `make pending` prints that list.
 
 ## Tests
 
@@ -50,6 +50,10 @@ The committed CDL, LEF, Liberty and Verilog must equal the rebuilt ones (signoff
 
 The generator draws with klayout.db (the KLayout module of the venv) and takes the layer numbers from the kit's own layer table (sg13g2.lyp) and every rule value from the kit's rule table (drc_rules in sg13g2_tech_default.json), both read at run time. ihp-gdsfactory is installed and imports, but the import takes about 27 s on this machine, so the generator does not import it for its layer map. Devices use the kit's device names sg13_lv_nmos and sg13_lv_pmos.
 
+Neighbouring fingers of unequal width share a diffusion run. Where a contacted gap is taller than a finger beside it, the gap is widened by 0.03 um on that side, so that the step of the Activ keeps the kit's Gat.d (0.07 um) from the gate. Across a gap without contacts the wider finger's Activ stops Gat.d past the narrower gate (Row cells, in the reference manual). A cell of equal fingers is drawn as before: with this generator every layer of aoi21_x1, oai21_x1, carry_direct_x1, fa_slice and fa_slice_m is the same as at 1f1f2c3. tests/test_fingers.py draws two test cells (tests/cases/fingers) with unequal widths in both orders, on nmos and pmos, across contacted and plain gaps, from a finger at the kit's least width beside the widest of the row or beside one 10 nm wider, and checks every Activ step against Gat.d and every gate's diffusion against Act.c. `make fingers` passed `signoff run --only drc,lvs` on all 12 drawn cells.
+
+tests/cases/sizings holds four sizings of fa_slice at the corners of the loop's space, written by `python -m fastcarrysizer.corners`: every finger at the kit's least width (0.15 um), every finger at the widest that both rows of the slice hold (1.47 um at 4.32 um), and least and widest alternating from group to group within each kind, both ways round. `make sizings` draws fa_slice from each and runs `signoff run signoff/sizing.toml --only drc,lvs` on it. SIZINGS_RESULT
+
 ## Row cells
 
 The figures below are from the CI run of commit f9ce5aa on a clean clone, 2026-12-20 (`bash .ci/run` with an empty HOME on 8 cores): areas and wiring capacitances from signoff 1.6c (build/signoff/fastcarry/report.json). The kit's areas are from its typical Liberty file.
@@ -70,7 +74,7 @@ fa_slice is the full adder of A New Structural Carry-out Circuit in Full Adder (
 
 fa_slice_m is fa_slice mirrored about x, VDD at its bottom edge, for the odd bits of a column. It takes fa_slice's topology, sizing and routed modules, and only the joining is routed again, with CI and CO exchanged on the carry column before the slice is flipped, so that CI still enters at the bottom edge. It has the same size and pins as fa_slice.
 
-slice_end is the bottom cap of a column: two inverters drive the column's carry in (CO = CI) from a Metal3 pin to bit 0's CI, with ptap and ntap ties at both ends and VSS on its top edge. It is as wide as fa_slice, 18.72 x 4.32 um, and its second inverter has the total width of fa_slice's CO inverter, so that bit 0's CI has the slew of every other bit's. The Kit comparison page sets it beside sg13g2_buf_1: at tt its worst delay at the page's grid point is 157.4 ps against 149.2 ps, with 2.37 against 2.26 fF of input capacitance, and it takes 80.87 um2 against 7.26 um2 because it fills the column's width.
+slice_end is the bottom cap of a column: two inverters drive the column's carry in (CO = CI) from a Metal3 pin to bit 0's CI, with ptap and ntap ties at both ends and VSS on its top edge. It is as wide as fa_slice, 18.72 x 4.32 um, and its second inverter is one finger of the width of fa_slice's CO inverter, beside the narrower first inverter in one diffusion run, so that bit 0's CI has the slew of every other bit's. The Kit comparison page sets it beside sg13g2_buf_1: at tt its worst delay at the page's grid point is 154.0 ps against 149.2 ps, with 2.31 against 2.26 fF of input capacitance, and it takes 80.87 um2 against 7.26 um2 because it fills the column's width.
 
 In the CI run of 10ee376, drc, lvs, pex, lef, original, logic, liberty and arcs of all three pass at tt and ss. `make pitches` draws the three at 4.80 um, with column8 of them, and DRC and LVS pass there too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs: in the CI run of 10ee376, `make cells` printed 28.3 s for fa_slice and 63.9 s for fa_slice_m's joining, and `make pitches` 27.3 s and 12.7 s at 4.80 um. This stands on the pending list.
 
