@@ -634,7 +634,9 @@ below were found while building the column and checking it with
        (README, CI time). With 4.5 ns, the logic check of every cell took
        1322 s on one core, of which column8's decks took 675 s at tt and
        about 600 s at ss, and every column8 item passed. column8's tt deck
-       at 6 ns, run alone in ngspice on one core, took 629 s.
+       at 6 ns, run alone in ngspice on one core, took 629 s. In the 2-core
+       CI runs of 1f1f2c3 and 64e5f86, side by side, the logic check took
+       1087 s and 932 s, beside the other checks of the signoff run.
    * - K5. A test can read a built file older than its sources
      - Tests now take drawn and extracted cells from build/, where a stale
        GDS or netlist would pass a test of code that no longer draws it.
@@ -673,7 +675,12 @@ cases, F1 to F5, each fixed in the plan.
        0.85 of the reference's 2-core time on the same host.
      - The timed runs of 1f1f2c3 and of this issue's last commit (README, CI
        time)
-     - F1_STATUS
+     - Missed. On this host, CI runs of 1f1f2c3 and 64e5f86 under ``taskset``
+       side by side (cores 0 and 1, 2 and 3) took 58 min 21 s and 59 min 2 s,
+       a ratio of 1.01. Characterisation fell from 1466 s to 984 s (the reruns
+       at ss) and pytest from 539 s to 371 s (the hand checks), the column's
+       logic step saved little (K4), and the four sizings took 630 s. Pending
+       as ``fastcarry-plan:ci_time_goal``.
    * - F2. The loop's own tests fell outside its budget
      - The order test of E5 benched one vector twice more, and the
        pre-layout fault's test drew, gated and extracted a candidate of its
@@ -705,7 +712,8 @@ cases, F1 to F5, each fixed in the plan.
        60 minutes is a fault of the landing. The carry study signs off only
        its winner.
      - The timed runs of each landing
-     - F4_STATUS
+     - Met for this issue. The 2-core run of 64e5f86, scaled by 1f1f2c3's
+       ratio to 50 min 36 s, is 51 min 11 s, inside 54 minutes.
    * - F5. Landings were timed on one host against another host's budget
      - Stage ratios between the hosts differ (characterisation 1.49, whole
        run 1.31), so a landing timed on the faster host hid most of the slower
@@ -714,7 +722,9 @@ cases, F1 to F5, each fixed in the plan.
      - Each landing times a reference commit and itself on the same host, and
        scales by the reference's ratio to the slower host's 50 min 36 s.
      - The README's CI table, which gives both
-     - F5_STATUS
+     - Done for this issue: 1f1f2c3 and 64e5f86 were timed on the same host,
+       side by side on 2 cores and one after the other on 8 (README, CI
+       time).
 
 Review of the unequal fingers
 -----------------------------

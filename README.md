@@ -52,7 +52,7 @@ The generator draws with klayout.db (the KLayout module of the venv) and takes t
 
 Neighbouring fingers of unequal width share a diffusion run. Where a contacted gap is taller than a finger beside it, the gap is widened by 0.03 um on that side, so that the step of the Activ keeps the kit's Gat.d (0.07 um) from the gate. Across a gap without contacts the wider finger's Activ stops Gat.d past the narrower gate (Row cells, in the reference manual). A cell of equal fingers is drawn as before: with this generator every layer of aoi21_x1, oai21_x1, carry_direct_x1, fa_slice and fa_slice_m is the same as at 1f1f2c3. tests/test_fingers.py draws two test cells (tests/cases/fingers) with unequal widths in both orders, on nmos and pmos, across contacted and plain gaps, from a finger at the kit's least width beside the widest of the row or beside one 10 nm wider, and checks every Activ step against Gat.d and every gate's diffusion against Act.c. `make fingers` passed `signoff run --only drc,lvs` on all 12 drawn cells.
 
-tests/cases/sizings holds four sizings of fa_slice at the corners of the loop's space, written by `python -m fastcarrysizer.corners`: every finger at the kit's least width (0.15 um), every finger at the widest that both rows of the slice hold (1.47 um at 4.32 um), and least and widest alternating from group to group within each kind, both ways round. `make sizings` draws fa_slice from each and runs `signoff run signoff/sizing.toml --only drc,lvs` on it. SIZINGS_RESULT
+tests/cases/sizings holds four sizings of fa_slice at the corners of the loop's space, written by `python -m fastcarrysizer.corners`: every finger at the kit's least width (0.15 um), every finger at the widest that both rows of the slice hold (1.47 um at 4.32 um), and least and widest alternating from group to group within each kind, both ways round. `make sizings` draws fa_slice from each and runs `signoff run signoff/sizing.toml --only drc,lvs` on it. In the CI run of 64e5f86, the least sizing passes DRC and LVS (fa_slice is 20.16 um wide, because its contacted gaps beside 0.15 um fingers are widened). The other three stand on the pending list with their reasons: in the widest and least_widest sizings the modules route, but joining them leaves A and B in conflict, and in the widest_least sizing the drawing's own check refuses a Metal2 width or spacing fault of the joining at the left end. On 2 cores the stage took 630 s, most of it in the joinings that fail.
 
 ## Row cells
 
@@ -78,7 +78,7 @@ slice_end is the bottom cap of a column: two inverters drive the column's carry 
 
 In the CI run of 10ee376, drc, lvs, pex, lef, original, logic, liberty and arcs of all three pass at tt and ss. `make pitches` draws the three at 4.80 um, with column8 of them, and DRC and LVS pass there too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs: in the CI run of 10ee376, `make cells` printed 28.3 s for fa_slice and 63.9 s for fa_slice_m's joining, and `make pitches` 27.3 s and 12.7 s at 4.80 um. This stands on the pending list.
 
-The slice bench (Benches, in the reference manual) measures each slice as it sits in the column, on the extracted netlists: fa_slice between a driver and a load fa_slice_m, and fa_slice_m between a driver and a load fa_slice, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. The specification rows judge the worse of the two. These figures are from the CI run of 10ee376 on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log). Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
+The slice bench (Benches, in the reference manual) measures each slice as it sits in the column, on the extracted netlists: fa_slice between a driver and a load fa_slice_m, and fa_slice_m between a driver and a load fa_slice, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. The specification rows judge the worse of the two. These figures are from the CI run of 10ee376 on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log), and the CI runs of 3875758 and 64e5f86, with the same slices, printed the same. Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
 
 | Slice, corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -100,14 +100,14 @@ Every pattern aligned within 1 ps in one to three passes. The swing meets the sp
 
 column8 is the 8-bit ripple-carry column: slice_end at y = 0, then fa_slice and fa_slice_m alternating, placed as instances that abut, with no wire added between them (Column, in the reference manual). It is 18.72 x 38.88 um, with A0 to A7, B0 to B7, S0 to S7 and CI on Metal3, CO on Metal2 at bit 7's top edge, and a VDD or VSS rail on every edge between cells. Its CDL and Verilog instantiate the slices and are written from cells/column8/cell.toml. It has no Liberty (design review R1), and it is never placed as one macro in a timed block. In the CI run of 10ee376, its drc, lvs, pex, lef, original and logic items pass at tt and ss, so the kit's rules hold across every abutted edge, and at 4.80 um its DRC and LVS pass too. tests/test_icarus_column.py runs its Verilog against A + B + CI over every carry-propagate run length from 0 to 8 with both carry-in values and 256 vectors from seed 8.
 
-The column bench (Benches, in the reference manual) simulates the extracted column8 beside the kit-cell reference column in one deck: sg13g2_a21oi_1 on even bits and sg13g2_o21ai_1 on odd bits, one inverting stage a bit, its bit-0 carry driven by sg13g2_buf_1. Carry delays run from the 50% crossing of C0 (slice_end's CO, bit 0's CI) to that of CO with every bit propagating, the slower of A = 1, B = 0 and A = 0, B = 1 in every bit, and the reference's from its bit-0 carry to its bit-7 carry out. The sum runs from A0 to S7 with B0 = 0, CI = 1 and the higher bits propagating. These figures are from the CI run of 10ee376 (build/signoff/fastcarry/spec/column/CORNER/command.log), in ps.
+The column bench (Benches, in the reference manual) simulates the extracted column8 beside the kit-cell reference column in one deck: sg13g2_a21oi_1 on even bits and sg13g2_o21ai_1 on odd bits, one inverting stage a bit, its bit-0 carry driven by sg13g2_buf_1. Carry delays run from the 50% crossing of C0 (slice_end's CO, bit 0's CI) to that of CO with every bit propagating, the slower of A = 1, B = 0 and A = 0, B = 1 in every bit, and the reference's from its bit-0 carry to its bit-7 carry out. The sum runs from A0 to S7 with B0 = 0, CI = 1 and the higher bits propagating. The settling is the time from the stepping pin's 50% crossing until the last of column8's outputs stays within 10% of its rail, the slowest over those runs, and sets column8's `step_ns` for signoff's logic check (4.5 ns). These figures are from the CI run of 64e5f86 (build/signoff/fastcarry/spec/column/CORNER/command.log), in ps, with slice_end's second inverter as one finger.
 
-| Corner | Carry rise | Carry fall | Skew | Kit rise | Kit fall | Carry over kit | Sum rise | Sum fall |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1600.4 | 1867.4 | -15.4% | 905.0 | 799.1 | 2.06 | 1786.5 | 1597.7 |
-| ss | 2598.4 | 2992.4 | -14.1% | 1410.1 | 1282.3 | 2.12 | 2872.0 | 2602.0 |
+| Corner | Carry rise | Carry fall | Skew | Kit rise | Kit fall | Carry over kit | Sum rise | Sum fall | Settling |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1600.9 | 1866.5 | -15.3% | 905.0 | 799.1 | 2.06 | 1786.5 | 1597.8 | 2005.8 |
+| ss | 2598.9 | 2990.4 | -14.0% | 1410.1 | 1282.3 | 2.12 | 2871.9 | 2602.1 | 3210.1 |
 
-The column's mismatch of 15.4% at tt and 14.1% at ss misses the specification's 10% (column_mismatch), because every bit's CO falls slower than it rises, and its slower edge takes 2.06 times the kit column's at tt against the stretch goal of 1.0 (column_vs_kit). Both stand on the pending list for the sizing loop and the carry study. A plain ngspice deck in tests/test_column_hand.py agrees with the bench's carry rise and fall and the kit column's at tt within 2 ps.
+The column's mismatch of 15.3% at tt and 14.0% at ss misses the specification's 10% (column_mismatch), because every bit's CO falls slower than it rises, and its slower edge takes 2.06 times the kit column's at tt against the stretch goal of 1.0 (column_vs_kit). Both stand on the pending list for the sizing loop and the carry study. A plain ngspice deck in tests/test_column_hand.py agrees with the bench's carry rise and fall and the kit column's at tt within 2 ps, and with its settling within 5 ps. It reads the bench's figures from the sign-off run instead of running the bench again.
 
 ## Carry of carry_direct_x1
 
@@ -128,19 +128,22 @@ block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places f
 
 ## CI time
 
-.ci/run prints the time on every line of `make test`, from which these stages are taken.
+.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets, and 64e5f86 is this landing's last change to code; both were run on clean clones on the same host.
 
-| Stage | 8 cores | 2 cores |
-|---|---|---|
-| packages and venv | 23 s | 23 s |
-| cells (draw and views) | 94 s | 118 s |
-| extraction and characterisation | 275 s | 886 s |
-| pytest | 209 s | 323 s |
-| routed block | 86 s | 65 s |
-| blocks at 4.80 um, drawn and checked | 53 s | 54 s |
-| signoff run | 436 s | 844 s |
-| whole run | 19 min 37 s | 38 min 34 s |
+| Stage | 1f1f2c3, 8 cores | 64e5f86, 8 cores | 1f1f2c3, 2 cores | 64e5f86, 2 cores |
+|---|---|---|---|---|
+| packages and venv | 30 s | 34 s | 31 s | 32 s |
+| cells (draw and views) | 132 s | 159 s | 103 s | 156 s |
+| extraction and characterisation | 405 s | 366 s | 1466 s | 984 s |
+| routed block | 111 s | 117 s | 83 s | 106 s |
+| blocks at 4.80 um, drawn and checked | 80 s | 86 s | 81 s | 85 s |
+| fa_slice at the four corner sizings, drawn and checked | none | 320 s | none | 630 s |
+| signoff run | 696 s | 662 s | 1198 s | 1175 s |
+| pytest | 306 s | 199 s | 539 s | 371 s |
+| whole run | 29 min 22 s | 32 min 24 s | 58 min 21 s | 59 min 2 s |
 
-Both columns are from CI runs of commit 10ee376 on clean clones, the 2-core one under `taskset -c 0,1` (`WORKERS` is then 2), each with the machine otherwise idle. The 2-core run ends 21 minutes inside the 60 minutes and keeps more than the 10% to spare that the budget asks.
+The two 2-core runs ran side by side under `taskset -c 0,1` and `taskset -c 2,3` (`WORKERS` is then 2), so that both met the same load, and the rest of the machine was idle. The 8-core runs ran one after the other on an otherwise idle machine. 1f1f2c3 runs pytest before the sign-off run and 64e5f86 after it, so the rows are stages, not lines of the log in one order.
 
-Characterisation is the largest stage on two cores, and the two slices are most of it: their two outputs, three non-unate inputs and the runs that wait for the supply current to settle. The signoff run is next. Its logic check simulates the extracted column8 at transistor level over 225 input steps at each corner, which took 397 s on 8 cores and 760 s on 2, and the spec stage, with both slices benched and the column bench, took 172 s and 355 s. pytest runs on the workers with pytest-xdist and takes every drawn and extracted cell from build/, so it fell from 380 s (CI run of 72e3f2d) to 209 s on 8 cores with 179 more tests. A fault's build now draws only the cell that its patch touches, and the faults took 39 s and 53 s.
+The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. Scaled by 1f1f2c3's ratio to that, 64e5f86 takes 51 min 11 s there, inside the 54 minutes. This landing was meant to take at most 0.85 of the reference's time on 2 cores, and it takes 1.01 of it, which stands on the pending list (`fastcarry-plan:ci_time_goal`). The levers worked: characterisation fell by 482 s, because each sweep at ss starts with the settling time that its edge needed at the extreme grid points and only unsettled points run again, and pytest fell by 168 s, because the hand checks compare with the figures of signoff's benches instead of running the benches again. The four corner sizings took 630 s, most of it in the two joinings that fail, each after its net orders of 24 passes. column8's `step_ns` of 4.5 ns makes its logic check stricter, but signoff's largest time step follows `step_ns`, so the check is hardly shorter (1087 s and 932 s in the 2-core runs, beside the other checks). On 8 cores, 64e5f86 takes 32 min 24 s against 29 min 22 s, with the sizings at 320 s. Drawing the cells took 27 s longer on 8 cores and 53 s longer on 2, although every committed layout but slice_end's is the same, and the cause was not measured.
+
+The signoff run is the largest stage on two cores. Its logic check simulates the extracted column8 at transistor level over 225 input steps at each corner, and runs beside the arcs and spec checks. Characterisation is next, and the two slices are most of it.
