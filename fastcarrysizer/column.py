@@ -97,7 +97,12 @@ def _wired_ports(cell, wired, where, root):
 
 def load(name="column8", root=ROOT):
     where, table = _description(name, root)
-    end, slices, bits = (table[key] for key in KEYS)
+    return make(name, *(table[key] for key in KEYS), root=root, where=where)
+
+
+def make(name, end, slices, bits, root=ROOT, where=None):
+    """A column of `bits` slices alternating from `slices` on the end cap `end`."""
+    where = where or name
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise ColumnError(f"{where}: bits must be a positive whole number, not {bits!r}")
     if not isinstance(slices, list) or len(slices) < 2:
@@ -153,4 +158,4 @@ def verilog(column):
     return "\n".join(lines)
 
 
-__all__ = ["Column", "ColumnError", "Instance", "cdl", "load", "subcircuit_ports", "verilog"]
+__all__ = ["Column", "ColumnError", "Instance", "cdl", "load", "make", "subcircuit_ports", "verilog"]

@@ -180,19 +180,47 @@ def _sizing(table):
     return Sizing(width_grid=grid, length=_number(table, "length_um", "sizing"), max_fingers=fingers)
 
 
+def _count(table, key):
+    value = table.get(key)
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise TemplateError(f"loop.{key} is not a whole number: {value!r}")
+    return value
+
+
+def _kinds(table, key):
+    value = table.get(key)
+    if not isinstance(value, dict) or set(value) != {"n", "p"}:
+        raise TemplateError(f"loop.{key} must give n and p, not {value!r}")
+    return {kind: _number(value, kind, f"loop.{key}") for kind in ("n", "p")}
+
+
 def _loop(table):
-    counts = {}
-    for key in ("seed", "population", "generations", "evaluations", "ci_population", "ci_generations"):
-        value = table.get(key)
-        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
-            raise TemplateError(f"loop.{key} is not a whole number: {value!r}")
-        counts[key] = value
-    implied = counts["population"] * (counts["generations"] + 1)
+    counts = {key: _count(table, key) for key in ("seed", "popsize", "variables", "generations", "evaluations",
+                                                   "ci_population", "ci_generations")}
+    implied = counts["popsize"] * counts["variables"] * (counts["generations"] + 1)
     if counts["evaluations"] != implied:
-        raise TemplateError(f"loop.evaluations = {counts['evaluations']}, but a population of "
-                            f"{counts['population']} over {counts['generations']} generations "
+        raise TemplateError(f"loop.evaluations = {counts['evaluations']}, but a popsize of {counts['popsize']} "
+                            f"over {counts['variables']} variables and {counts['generations']} generations "
                             f"makes {implied}")
-    return counts
+    if counts["popsize"] * counts["variables"] < 5 or counts["ci_population"] < 5:
+        raise TemplateError("a population of differential evolution has at least five members")
+    corners = table.get("corners")
+    if not isinstance(corners, list) or not corners or not all(isinstance(name, str) for name in corners):
+        raise TemplateError(f"loop.corners must list corner names, not {corners!r}")
+    weights = _section(table, "weights", "loop")
+    missing = {"skew", "spread", "area", "energy"} - set(weights)
+    if missing or set(weights) - {"skew", "spread", "area", "energy"}:
+        raise TemplateError(f"loop.weights must give exactly skew, spread, area and energy, not {sorted(weights)}")
+    loop = counts | {"corners": list(corners),
+                     "weights": {key: _number(weights, key, "loop.weights") for key in weights},
+                     "finger_max_um": _kinds(table, "finger_max_um"),
+                     "total_max_um": _kinds(table, "total_max_um"),
+                     "total_min_um": _number(table, "total_min_um", "loop"),
+                     "restorer_ratio_max": _number(table, "restorer_ratio_max", "loop")}
+    for kind in ("n", "p"):
+        if not loop["total_min_um"] <= loop["finger_max_um"][kind] <= loop["total_max_um"][kind]:
+            raise TemplateError(f"loop: the {kind} bounds are out of order")
+    return loop
 
 
 def load(path=DEFAULT, pdk_root=None):

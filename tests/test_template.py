@@ -49,7 +49,13 @@ def test_missing_file(tmp_path):
     ("height_um = 3.78\n", "", "row.height_um is missing"),
     ("nwell_bottom_um = 1.75", "nwell_bottom_um = 1.752", "nwell_bottom_um"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
-    ("evaluations = 960", "evaluations = 900", "makes 960"),
+    ("evaluations = 70", "evaluations = 69", "makes 70"),
+    ("evaluations = 70", "evaluations = 71", "makes 70"),
+    ("ci_population = 5", "ci_population = 4", "at least five"),
+    ('corners = ["tt"]', "corners = []", "loop.corners"),
+    ("spread = 1.0\n", "", "skew, spread, area and energy"),
+    ("finger_max_um = { n = 0.74, p = 1.12 }", "finger_max_um = { n = 0.74 }", "must give n and p"),
+    ("total_min_um = 0.15", "total_min_um = 0.8", "out of order"),
 ])
 def test_edited_template_refused(template_copy, old, new, words):
     edit(template_copy, old, new)
