@@ -17,7 +17,7 @@ WORKERS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells views liberty lib block pitches sizings fingers signoff test pytest pending clean
+.PHONY: all venv cells views liberty lib block pitches sizings fingers size signoff test pytest pending clean
 
 all: signoff
 
@@ -77,6 +77,13 @@ fingers: venv
 			--sizing tests/cases/fingers/sizings/$$case.json --output build/fingers/$$case || exit 1; \
 		signoff run signoff/fingers.toml --only drc,lvs -D case=$$case || exit 1; \
 	done
+
+# the sizing loop: differential evolution over fa_slice's group widths with the template's counts, every
+# candidate drawn, gated, extracted and benched in build/runs/$(RUN). It resumes from build/cache after a
+# stop, writes the best sizing when its J beats the committed one's, and writes the run's report
+RUN ?= size
+size: venv
+	$(PY) -m fastcarrysizer.optimise --run $(RUN) --workers $(WORKERS) --write --report doc/sizing.rst
 
 # copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two.
 # The Verilog takes its delays from the committed Liberty, so run it after lib.
