@@ -273,18 +273,22 @@ def ci_population(template, found, start, other):
     """ci_population members that snap to two vectors alone: start and other, each nudged by less than the
     sizing grid's half, alternating."""
     grid = template.sizing.width_grid
+    # the nudges start from the snapped totals, which they cannot carry over a rounding boundary
+    bases = [candidate.totals(candidate.snap(vector, template, found), found) for vector in (start, other)]
     members = []
     for number in range(template.loop["ci_population"]):
-        base = start if number % 2 == 0 else other
+        base = bases[number % 2]
         nudge = (number // 2) * grid / 8
         members.append([value + nudge for value in base])
     return numpy.array(members)
 
 
-def seeded_vector(template, found, seed):
-    """A vector drawn from the bounds with the loop's seed, the second vector of the CI run."""
+def seeded_vector(template, found, seed, start, reach=0.25):
+    """The second vector of the CI run: each total of start moved by up to reach of itself, drawn with the
+    loop's seed and held inside the bounds."""
     generator = numpy.random.default_rng(seed)
-    return [float(generator.uniform(low, high)) for low, high in candidate.bounds(template, found)]
+    return [float(min(max(value * generator.uniform(1 - reach, 1 + reach), low), high))
+            for value, (low, high) in zip(start, candidate.bounds(template, found))]
 
 
 def optimise(evaluator, template, workers=None, init="latinhypercube", generations=None, stream=sys.stdout):

@@ -43,7 +43,7 @@ def test_fingers_are_the_fewest_that_fit(template, groups):
     vector = candidate.totals(committed(), groups)
     index = [group.name for group in groups].index("nc")
     widest = template.loop["finger_max_um"]["n"]
-    for total, fingers in ((widest, 1), (widest + 0.01, 2), (2 * widest, 2), (2 * widest + 0.01, 3)):
+    for total, fingers in ((widest - 0.01, 1), (widest, 1), (widest + 0.01, 2), (2 * widest, 2)):
         vector[index] = total
         sizing = candidate.snap(vector, template, groups)
         assert sizing["fnc"] == fingers
@@ -59,7 +59,7 @@ def test_width_per_finger_on_the_grid(template, groups):
         assert abs(steps - round(steps)) < 1e-6
 
 
-@pytest.mark.parametrize("total, expected", [(0.01, 0.15), (0.149, 0.15), (0.151, 0.15), (9.0, 2.22)])
+@pytest.mark.parametrize("total, expected", [(0.01, 0.15), (0.149, 0.15), (0.151, 0.15), (1.48, 1.48), (1.49, 1.48), (9.0, 1.48)])
 def test_totals_held_to_the_bounds(template, groups, total, expected):
     vector = candidate.totals(committed(), groups)
     index = [group.name for group in groups].index("ni")
@@ -284,7 +284,7 @@ def test_key_follows_the_snapped_sizing(template, groups, base_context):
 
 def test_ci_population_snaps_to_two_vectors(template, groups, base_context):
     start = candidate.totals(committed(), groups)
-    other = optimise.seeded_vector(template, groups, template.loop["seed"])
+    other = optimise.seeded_vector(template, groups, template.loop["seed"], start)
     members = optimise.ci_population(template, groups, start, other)
     assert members.shape == (template.loop["ci_population"], len(groups))
     keys = {candidate.key_of(candidate.snap(member, template, groups), base_context) for member in members}
@@ -292,10 +292,12 @@ def test_ci_population_snaps_to_two_vectors(template, groups, base_context):
 
 
 def test_seeded_vector_is_fixed(template, groups):
-    first = optimise.seeded_vector(template, groups, 1)
-    assert first == optimise.seeded_vector(template, groups, 1)
-    assert first != optimise.seeded_vector(template, groups, 2)
+    start = candidate.totals(committed(), groups)
+    first = optimise.seeded_vector(template, groups, 1, start)
+    assert first == optimise.seeded_vector(template, groups, 1, start)
+    assert first != optimise.seeded_vector(template, groups, 2, start)
     assert all(low <= value <= high for value, (low, high) in zip(first, candidate.bounds(template, groups)))
+    assert all(0.75 * old - 1e-9 <= max(new, 0.15) and new <= 1.25 * old + 1e-9 for old, new in zip(start, first))
 
 
 # the pool

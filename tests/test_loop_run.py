@@ -25,7 +25,8 @@ def ci_run():
     template = templatemod.load()
     evaluator = optimise.evaluator_for(RUN / "candidates", cache=RUN / "cache")
     found = candidate.groups()
-    vectors = [optimise.committed_vector(), optimise.seeded_vector(template, found, template.loop["seed"])]
+    start = optimise.committed_vector()
+    vectors = [start, optimise.seeded_vector(template, found, template.loop["seed"], start)]
     with optimise.Pool(min(2, len(os.sched_getaffinity(0)))) as pool:
         values = pool(evaluator, vectors)
     return evaluator, template, vectors, [value.record for value in values]

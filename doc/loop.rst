@@ -1,0 +1,169 @@
+Sizing loop
+===========
+
+The loop sizes fa_slice by differential evolution over the total width of
+each of its 14 device groups. Every candidate is drawn, passed through the
+kit's DRC and LVS by ``signoff``, extracted, and benched on its extracted
+netlists before it is scored. fa_slice_m and slice_end follow from the same
+sizing, so a candidate is the pair of slices that a column would use.
+
+Candidate
+---------
+
+A vector holds one total width a group, in the order of
+``cells/fa_slice/sizing.json``. It is snapped to a sizing as follows, and the
+CDL and the layout are both written from the snapped numbers.
+
+#. Each total is held between ``loop.total_min_um`` and the kind's
+   ``loop.total_max_um``, and snapped to the 10 nm sizing grid.
+#. The restorer group (pr) is held under ``loop.restorer_ratio_max`` times
+   the pass group (nx), so that module I can still pull H and HN low.
+#. The finger count is the fewest fingers whose width is at most the kind's
+   ``loop.finger_max_um``, and the width per finger is the total split over
+   them, rounded down to the grid.
+
+Vectors that snap to the same sizing are one candidate. Each candidate runs
+in its own folder, ``build/runs/RUN/KEY``, where KEY is the start of its cache
+key.
+
+.. list-table:: Steps of a candidate
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Step
+     - Tool
+     - Result
+   * - netlist
+     - fastcarrysizer.topology
+     - CDL of fa_slice, fa_slice_m, slice_end and the stack
+   * - layout
+     - fastcarrysizer.layout, one module after another in the worker's
+       own process
+     - GDS and LEF of fa_slice, fa_slice_m (from fa_slice's routed modules),
+       slice_end (at fa_slice's width) and slice_stack, the column of
+       slice_end, fa_slice, fa_slice_m and fa_slice assembled from their GDS
+   * - gate
+     - ``signoff run candidate.toml --only drc,lvs,pex``, with the folder as
+       the project root
+     - gate.json, the report of the run
+   * - extract
+     - ``signoff extract candidate.toml fa_slice fa_slice_m sg13g2_inv_1``
+     - the netlists under build/extracted of the folder, and extracted.json,
+       which records their hashes beside the hashes of the GDS they came from
+   * - bench
+     - fastcarrysizer.measure, the slice bench's own decks, at each corner
+       that ``loop.corners`` names
+     - the raw figures of both slices
+
+The gate passes a candidate only when the report has the drc, lvs and pex
+sections, every item in them passed, drc and lvs have items for fa_slice,
+fa_slice_m and slice_stack, pex has items for both slices, and the report's
+input hashes of the GDS are those that the loop recorded after drawing. A
+missing section, a failed item, a crash or a run past 30 minutes fails the
+candidate.
+
+The bench is fed one netlist built from the extracted files. It refuses the
+candidate unless extracted.json exists, the GDS in the folder still has the
+recorded hashes, and each netlist is the file that signoff extract wrote, by
+its hash. A pre-layout netlist can therefore never be scored. The bench starts
+from a calibration run of the candidate itself, so its figures do not depend
+on the candidates that a worker met before.
+
+A failed step ends the candidate. Its record names the step and the reason,
+and the loop goes on with a J of 1e9.
+
+Objective
+---------
+
+J is computed from the raw figures every time a record is read.
+
+.. math::
+
+   J = t_{worst} \left(1 + w_{skew} \frac{|skew|}{100}
+       + w_{spread} \frac{spread}{100}\right) p_{area} \, p_{energy}
+
+.. list-table:: Terms of J
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Term
+     - Definition
+   * - t_worst
+     - the slowest of the eight pattern delays d(p), over both slices and
+       every corner benched
+   * - skew
+     - 100 (rise - fall) / mean(rise, fall) of CI to CO, in percent, positive
+       when the rise is slower. The slice and corner of largest magnitude is
+       taken, and J uses the magnitude
+   * - spread
+     - 100 (max d - min d) / mean d over the eight patterns, the worse slice
+       and corner
+   * - p_area, p_energy
+     - 1 + w (value / target - 1) past the target in ``[targets]``, and 1
+       under it. The area is the slice's footprint (width times pitch), the
+       energy the worse slice's energy per operation
+
+The weights are ``[loop.weights]``. The targets are the committed sizing's
+area and energy before the first run, rounded up, so that a candidate pays
+for growing the slice.
+
+Cache
+-----
+
+A record is stored in ``build/cache`` under a key that hashes the snapped
+sizing with everything else its raw figures depend on:
+
+* the topology and cell files of fa_slice, fa_slice_m and slice_end, and
+  slice_end's own sizing,
+* the template without ``[loop]`` and ``[targets]``, plus the loop's corners,
+* the source of every module that turns a vector into figures, and the slice
+  bench deck,
+* the specification's corners and spice settings,
+* the kit's rule and layer tables and its ngspice models,
+* the versions of signoff, ngspice, Magic, KLayout and Python.
+
+Weights, targets, bounds and counts are not in the key. A new weight gives a
+new J from the same records, and a longer run reuses every evaluation. Two
+vectors that snap alike wait on one lock, so only one of them is evaluated.
+
+Optimiser
+---------
+
+``scipy.optimize.differential_evolution`` runs with the template's seed,
+``popsize`` and ``generations``, polish off, deferred updating and no
+convergence tolerance, so it always runs the counted generations. The
+committed sizing is the first member of the initial population. The
+evaluation count, popsize times variables times (generations + 1), is stated
+in the template, which refuses counts that do not agree.
+
+The pool is a map-like callable for scipy's ``workers`` argument. Its
+processes are daemonic and as many as the process's CPU affinity allows, or
+``--workers``. An evaluation draws its modules one after another in its own
+process, because a daemonic process cannot open a pool.
+
+``make size`` runs the loop with the template's counts and prints one line a
+candidate: its number, J, the figures that make J, pass or the failed step and
+its reason, whether it came from the cache, and the seconds of each step. It
+ends with a table of the starting and the best candidate and the median
+seconds of a candidate by step, writes the best sizing to
+``cells/fa_slice/sizing.json`` when its J beats the start's, and writes the
+run's report to ``doc/sizing.rst``. After a stop it resumes from the cache.
+
+Tests
+-----
+
+tests/test_loop.py tests the snapping, the gate's reading of a report, the
+bench's refusal of netlists, the cache key and the pool without drawing. Its
+test_bench_takes_the_extracted_netlists extracts the cells of ``make cells``
+in a candidate folder and checks that the bench is fed those netlists. The
+planted fault objective_prelayout_netlist feeds the bench the pre-layout CDL
+of both slices, and that test fails on it.
+
+tests/test_loop_run.py is the loop's CI run. The committed sizing and one
+vector drawn with the loop's seed are evaluated through every step at tt in
+the pool of ``make size``. Their records must pass, and their figures must
+come from the netlists extracted in their own folders. The committed sizing's
+delays must agree with those of signoff's slice bench within 1 ps. Differential
+evolution then runs twice with scipy's least population, which snaps to the
+two vectors, and no generation. Every member must come from the cache, and
+both runs must choose the same vector.
