@@ -39,11 +39,14 @@ def test_fourteen_groups_in_the_sizing_order(groups):
     assert len(groups) == 14
 
 
-def test_fingers_are_the_fewest_that_fit(template, groups):
+def test_fingers_are_the_fewest_that_fit(tmp_path, groups):
+    wide = copied_template(tmp_path, "total_max_um = { n = 0.74, p = 1.12 }", "total_max_um = { n = 2.22, p = 3.36 }")
+    template = templatemod.load(wide)
     vector = candidate.totals(committed(), groups)
     index = [group.name for group in groups].index("nc")
     widest = template.loop["finger_max_um"]["n"]
-    for total, fingers in ((widest - 0.01, 1), (widest, 1), (widest + 0.01, 2), (2 * widest, 2)):
+    for total, fingers in ((widest - 0.01, 1), (widest, 1), (widest + 0.01, 2), (2 * widest, 2),
+                           (2 * widest + 0.01, 3)):
         vector[index] = total
         sizing = candidate.snap(vector, template, groups)
         assert sizing["fnc"] == fingers
@@ -59,7 +62,7 @@ def test_width_per_finger_on_the_grid(template, groups):
         assert abs(steps - round(steps)) < 1e-6
 
 
-@pytest.mark.parametrize("total, expected", [(0.01, 0.15), (0.149, 0.15), (0.151, 0.15), (1.48, 1.48), (1.49, 1.48), (9.0, 1.48)])
+@pytest.mark.parametrize("total, expected", [(0.01, 0.15), (0.149, 0.15), (0.151, 0.15), (0.74, 0.74), (0.75, 0.74), (9.0, 0.74)])
 def test_totals_held_to_the_bounds(template, groups, total, expected):
     vector = candidate.totals(committed(), groups)
     index = [group.name for group in groups].index("ni")
@@ -69,7 +72,7 @@ def test_totals_held_to_the_bounds(template, groups, total, expected):
 
 
 @pytest.mark.parametrize("restorer, pass_width, expected", [
-    (0.84, 0.42, 0.84), (0.85, 0.42, 0.84), (0.85, 0.4249, 0.84), (0.30, 0.42, 0.30), (2.0, 0.60, 1.20)])
+    (0.84, 0.42, 0.84), (0.85, 0.42, 0.84), (0.85, 0.4249, 0.84), (0.30, 0.42, 0.30), (1.0, 0.45, 0.90)])
 def test_restorer_under_twice_the_pass_width(template, groups, restorer, pass_width, expected):
     vector = candidate.totals(committed(), groups)
     names = [group.name for group in groups]
