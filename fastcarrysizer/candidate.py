@@ -7,6 +7,7 @@ import os
 import shutil
 import subprocess
 import time
+import tomllib
 import traceback
 from dataclasses import dataclass
 from pathlib import Path
@@ -287,8 +288,17 @@ def bench_netlist(folder):
     return netlist
 
 
+def swing_floor(limits=LIMITS):
+    """The least swing of H, HN, S and CO that the specification allows, in percent of VDD."""
+    rows = [row for row in tomllib.loads(Path(limits).read_text()).get("spec", [])
+            if row.get("figure") == "slice.h_swing_pct"]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
+        raise CandidateError(f"{limits} has no single minimum of slice.h_swing_pct")
+    return float(rows[0]["min"])
+
+
 def bench(folder, corner, netlist):
-    """The slice bench's figures of both slices at one corner."""
+    """The slice bench's figures of both slices at one corner; a swing under the specification's fails."""
     work = folder / "bench" / corner.name
     work.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT")
@@ -298,9 +308,21 @@ def bench(folder, corner, netlist):
     header.write_text("\n".join([f"* {corner.name}", *characterise.header_lines(corner, pdk_root)]) + "\n")
     try:
         setup = measure.Setup(BENCH, header, netlist, work, corner.name)
-        return measure.slice_bench(measure.slice_simulator(setup))
+        figures = measure.slice_bench(measure.slice_simulator(setup))
     except measure.MeasureError as error:
         raise CandidateError(f"bench at {corner.name}: {error}") from None
+    check_swing(figures, corner.name, swing_floor())
+    return figures
+
+
+def check_swing(figures, corner, floor):
+    """A restorer that holds H or HN, or an output short of its rails, fails the candidate."""
+    for cell in SLICES:
+        swing = figures.get(f"{cell}_h_swing_pct")
+        if isinstance(swing, bool) or not isinstance(swing, (int, float)) or not math.isfinite(swing):
+            raise CandidateError(f"bench at {corner}: no swing of {cell}")
+        if swing < floor:
+            raise CandidateError(f"bench at {corner}: {cell} swings {swing:.2f}% of VDD, under {floor:g}%")
 
 
 @dataclass(frozen=True)

@@ -262,12 +262,12 @@ def test_kit_change_misses_the_cache(tmp_path, base_context):
 
 
 @pytest.mark.parametrize("old, new", [("skew = 1.0", "skew = 2.0"), ("area_um2 = 81.0", "area_um2 = 70.0"),
-                                      ("generations = 4\nevaluations = 70", "generations = 9\nevaluations = 140"),
+                                      ("generations = 3\nevaluations = 56", "generations = 9\nevaluations = 140"),
                                       ("popsize = 1\n", "popsize = 2\n")])
 def test_weights_targets_and_counts_keep_the_cache(tmp_path, base_context, old, new):
     text = templatemod.DEFAULT.read_text().replace(old, new)
     if old == "popsize = 1\n":
-        text = text.replace("evaluations = 70", "evaluations = 140")
+        text = text.replace("evaluations = 56", "evaluations = 112")
     path = tmp_path / "slice.toml"
     path.write_text(text)
     assert optimise.context(path) == base_context
@@ -355,3 +355,22 @@ def test_bench_takes_the_extracted_netlists(extracted_candidate):
         assert netlist.startswith(f"* {name}, extracted by Magic")
         assert netlist in text
     assert "fastcarrysizer.topology" not in text
+
+
+# swing
+
+def test_swing_floor_is_the_specifications():
+    assert candidate.swing_floor() == 90.0
+
+
+@pytest.mark.parametrize("first, second, words", [
+    (89.99, 99.0, "fa_slice swings 89.99%"), (99.0, 89.99, "fa_slice_m swings 89.99%"),
+    (None, 99.0, "no swing of fa_slice"), (99.0, float("nan"), "no swing of fa_slice_m")])
+def test_swing_under_the_floor_fails(first, second, words):
+    figures = {"fa_slice_h_swing_pct": first, "fa_slice_m_h_swing_pct": second}
+    with pytest.raises(candidate.CandidateError, match=words):
+        candidate.check_swing(figures, "tt", 90.0)
+
+
+def test_swing_at_the_floor_passes():
+    candidate.check_swing({"fa_slice_h_swing_pct": 90.0, "fa_slice_m_h_swing_pct": 99.9}, "tt", 90.0)
