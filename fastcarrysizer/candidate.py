@@ -214,14 +214,15 @@ def judge_gate(report, recorded):
         section = checks.get(check)
         if not isinstance(section, dict) or not isinstance(section.get("items"), list):
             return f"the report has no {check} section"
-        status = {item.get("name"): item.get("status") for item in section["items"] if isinstance(item, dict)}
-        for cell in GATE_CELLS[check]:
-            if cell not in status:
-                return f"{check} has no item {cell}"
-        failed = sorted(name for name, state in status.items() if state != "pass")
+        items = [item for item in section["items"] if isinstance(item, dict)]
+        # a cell's failures are items of their own, CELL/RULE, in place of the item CELL
+        failed = [item for item in items if item.get("status") != "pass"]
         if failed:
-            item = next(item for item in section["items"] if item.get("name") == failed[0])
-            return f"{check}:{failed[0]} {item.get('status')}: {item.get('text', '')}".strip()
+            return f"{check}:{failed[0].get('name')} {failed[0].get('status')}: {failed[0].get('text', '')}".strip()
+        names = {item.get("name") for item in items}
+        for cell in GATE_CELLS[check]:
+            if cell not in names:
+                return f"{check} has no item {cell}"
     inputs = report.get("inputs")
     if not isinstance(inputs, dict):
         return "the report records no input hashes"

@@ -149,6 +149,17 @@ def test_gate_refuses(edit, words):
     assert words in candidate.judge_gate(gate_report(edit=edit), RECORDED)
 
 
+def rule_items(report):
+    report["checks"]["drc"]["items"] = [item for item in report["checks"]["drc"]["items"] if item["name"] != "fa_slice"]
+    report["checks"]["drc"]["items"] += [{"name": "fa_slice/Gat.a", "status": "fail", "text": "KLayout: 4 of Gat.a"},
+                                         {"name": "fa_slice/Gat.b", "status": "fail", "text": "KLayout: 2 of Gat.b"}]
+    return report
+
+
+def test_gate_names_the_first_failed_rule():
+    assert candidate.judge_gate(gate_report(edit=rule_items), RECORDED) == "drc:fa_slice/Gat.a fail: KLayout: 4 of Gat.a"
+
+
 def test_gate_refuses_report_without_checks_or_inputs():
     assert "no checks" in candidate.judge_gate({}, RECORDED)
     report = gate_report()
