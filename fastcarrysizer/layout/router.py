@@ -24,6 +24,8 @@ KEPT = "#keepout"
 
 BUCKET = 0.3
 
+MISSING = object()
+
 
 class RouteError(RuntimeError):
     def __init__(self, message, net=None):
@@ -108,10 +110,14 @@ class Router:
         self.layers = tuple(layers)
         self.bounds = bounds                  # layer -> Box the layer's shapes must stay inside
         self.placed = []                      # Shape, in the order added
+        self.wires = {}                       # (layer, node, node) -> wire box and node -> via boxes, on wires_on
+        self.wires_on = (self.xs, self.ys)
         self.index = {layer: {} for layer in LAYERS}          # routed shapes by bucket
         self.fixed_index = {layer: {} for layer in LAYERS}    # fixed shapes by bucket
         self.fixed_found = {}                 # (net, layer, box) -> True where a fixed shape blocks it
+        self.found = {layer: {} for layer in LAYERS}          # layer -> net -> box -> what clashes gave
         self.vias = []                        # (net, x, y)
+        self.via_index = {}                   # bucket -> vias in it
         self.nodes = {}                       # (layer, ix, iy) -> net
         self.fixed_nodes = set()
         self.reserved = {}                    # (ix, iy) -> nets whose terminals may use it
@@ -127,6 +133,16 @@ class Router:
         self.solid_joins = False
 
     @property
+    def solid_joins(self):
+        return self._solid_joins
+
+    @solid_joins.setter
+    def solid_joins(self, value):
+        self._solid_joins = value
+        self.fixed_found = {}
+        self.forget()
+
+    @property
     def shapes(self):
         result = {layer: [] for layer in LAYERS}
         for shape in self.placed:
@@ -139,19 +155,34 @@ class Router:
         layer, ix, iy = node
         return self.xs[ix], self.ys[iy]
 
+    def grid_boxes(self):
+        """The wire and via boxes kept for the grid, none where the grid was given after the router was made."""
+        if self.wires_on[0] is not self.xs or self.wires_on[1] is not self.ys:
+            self.wires, self.wires_on = {}, (self.xs, self.ys)
+        return self.wires
+
     def wire_box(self, layer, a, b):
-        (xa, ya), (xb, yb) = self.point(a), self.point(b)
-        half = self.rules.width[layer] / 2
-        return Box(round(min(xa, xb) - half, 4), round(min(ya, yb) - half, 4),
-                   round(max(xa, xb) + half, 4), round(max(ya, yb) + half, 4))
+        wires = self.grid_boxes()
+        key = (layer, a, b)
+        box = wires.get(key)
+        if box is None:
+            (xa, ya), (xb, yb) = self.point(a), self.point(b)
+            half = self.rules.width[layer] / 2
+            box = wires[key] = Box(round(min(xa, xb) - half, 4), round(min(ya, yb) - half, 4),
+                                   round(max(xa, xb) + half, 4), round(max(ya, yb) + half, 4))
+        return box
 
     def via_boxes(self, node):
-        x, y = self.point(node)
-        boxes = []
-        for layer in self.layers:
-            half_width, half_height = self.rules.via_pad[layer]
-            boxes.append((layer, Box.around(x, y, half_width, half_height)))
-        return boxes
+        wires = self.grid_boxes()
+        boxes = wires.get(node)
+        if boxes is None:
+            x, y = self.point(node)
+            boxes = []
+            for layer in self.layers:
+                half_width, half_height = self.rules.via_pad[layer]
+                boxes.append((layer, Box.around(x, y, half_width, half_height)))
+            wires[node] = boxes
+        return list(boxes)
 
     def _keys(self, box, margin):
         columns = range(math.floor((box.left - margin) / BUCKET), math.floor((box.right + margin) / BUCKET) + 1)
@@ -164,7 +195,31 @@ class Router:
                              box.bottom >= bound.bottom - 1e-6 and box.top <= bound.top + 1e-6)
 
     def clashes(self, net, layer, box, skip=None):
-        """None where the box breaks a hard limit, else the routed nets it comes too close to."""
+        """None where the box breaks a hard limit, else the routed nets it comes too close to.
+
+        The answer is kept until a shape that can change it is added or ripped (see forget), and
+        the caller must not change the set it gets.
+        """
+        if skip is not None:
+            return self._clashes(net, layer, box, skip)
+        kept = self.found[layer].setdefault(net, {})
+        if box in kept:
+            return kept[box]
+        found = kept[box] = self._clashes(net, layer, box)
+        return found
+
+    def forget(self, layer=None, net=None):
+        """Drop the kept answers of clashes that a shape of net on layer can change.
+
+        A routed shape of the asking net itself is passed over on a layer without cuts, so the
+        answers to that net stay. Without a net every answer of the layer goes, and without a
+        layer all of them.
+        """
+        for name in (LAYERS if layer is None else (layer,)):
+            kept = self.found[name].get(net) if net is not None and name not in CUTS else None
+            self.found[name] = {net: kept} if kept is not None else {}
+
+    def _clashes(self, net, layer, box, skip=None):
         if not self._inside(layer, box):
             return None
         space = self.rules.space[layer] - 1e-6
@@ -201,7 +256,6 @@ class Router:
             return None
 
         others = set()
-        seen = set()
         buckets = self.index[layer]
         for key in keys:
             for shape in buckets.get(key, ()):
@@ -214,9 +268,7 @@ class Router:
                     continue
                 if shape.fixed or shape.net == net:
                     return None
-                if id(shape) not in seen:
-                    seen.add(id(shape))
-                    others.add(shape.net)
+                others.add(shape.net)
         return others
 
     def fits(self, net, layer, box):
@@ -226,11 +278,12 @@ class Router:
         x, y = self.point(node)
         limit = self.rules.via_size + self.rules.via_space - 1e-6
         others = set()
-        for owner, vx, vy in self.vias:
-            if abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
-                if owner == net:
-                    return None
-                others.add(owner)
+        for key in self._keys(Box(x, y, x, y), limit):
+            for owner, vx, vy in self.via_index.get(key, ()):
+                if abs(vx - x) < limit and abs(vy - y) < limit and (vx, vy) != (x, y):
+                    if owner == net:
+                        return None
+                    others.add(owner)
         found = self.clashes_of(net, self.via_boxes(node))
         return None if found is None else others | found
 
@@ -247,12 +300,15 @@ class Router:
     def add(self, net, layer, box, fixed=False):
         shape = Shape(net, layer, box, fixed)
         self.placed.append(shape)
+        if fixed:
+            self.fixed_found = {}
+            self.forget(layer)
+        else:
+            self.forget(layer, net)
         self._file(shape)
 
     def _file(self, shape):
         index = self.fixed_index if shape.fixed else self.index
-        if shape.fixed:
-            self.fixed_found = {}
         for key in self._keys(shape.box, 0.0):
             index[shape.layer].setdefault(key, []).append(shape)
 
@@ -269,13 +325,21 @@ class Router:
         self.placed = [shape for shape in self.placed
                        if shape.net not in (net, net + KEPT) or shape.fixed]
         self.index = {layer: {} for layer in LAYERS}
+        self.forget()
         for shape in self.placed:
             if not shape.fixed:
                 self._file(shape)
         self.vias = [via for via in self.vias if via[0] != net]
+        self.via_index = {}
+        for via in self.vias:
+            self._file_via(via)
         for node in [node for node, owner in self.nodes.items() if owner == net]:
             if node not in self.fixed_nodes:
                 del self.nodes[node]
+
+    def _file_via(self, via):
+        _, x, y = via
+        self.via_index.setdefault(self._keys(Box(x, y, x, y), 0.0)[0], []).append(via)
 
     def pad_clashes(self, terminal, node):
         pads = terminal.pads.get(node, [])
@@ -332,15 +396,18 @@ class Router:
 
     def via_behind(self, node, came):
         """True when the path that reaches node has a via closer than the via spacing."""
-        x, y = self.point(node)
+        xs, ys = self.xs, self.ys
+        _, ix, iy = node
+        x, y = xs[ix], ys[iy]
         limit = self.rules.via_size + self.rules.via_space - 1e-6
-        walk = node
-        while came.get(walk) is not None:
-            previous, via = came[walk]
-            px, py = self.point(previous)
-            if via and abs(px - x) < limit and abs(py - y) < limit and previous[1:] != node[1:]:
-                return True
-            walk = previous
+        step = came.get(node)
+        while step is not None:
+            previous, via = step
+            if via:
+                _, px, py = previous
+                if abs(xs[px] - x) < limit and abs(ys[py] - y) < limit and (px, py) != (ix, iy):
+                    return True
+            step = came.get(previous)
         return False
 
     def search(self, net, sources, goals):
@@ -355,15 +422,26 @@ class Router:
                 return max(0.0, left - x, x - right) + max(0.0, bottom - y, y - top)
             return min(abs(x - gx) + abs(y - gy) for gx, gy in goal_points)
 
+        # the moves of neighbours, move, step_cost and price, written out here because this loop
+        # takes most of the routing time; they must stay the same as those methods
+        xs, ys, nodes, fixed_nodes = self.xs, self.ys, self.nodes, self.fixed_nodes
+        reserved, history, present, against = self.reserved, self.history, self.present, self.against
+        lower, upper = self.layers
+        window = self.window
+        last_x, last_y = len(xs) - 1, len(ys) - 1
+        wires = self.grid_boxes()
+        kept = {layer: self.found[layer].setdefault(net, {}) for layer in self.layers}
+        push, pop, infinity = heapq.heappush, heapq.heappop, math.inf
+
         frontier = []
         came = {}
         cost = {}
         for node in sources:
             cost[node] = 0.0
             came[node] = None
-            heapq.heappush(frontier, (estimate(node), 0.0, node, False))
+            push(frontier, (estimate(node), 0.0, node, False))
         while frontier:
-            _, spent, node, done = heapq.heappop(frontier)
+            _, spent, node, done = pop(frontier)
             if done:
                 path = [node]
                 vias = set()
@@ -374,19 +452,51 @@ class Router:
                     path.append(previous)
                 path.reverse()
                 return path, vias
-            if spent > cost.get(node, math.inf) + 1e-9:
+            if spent > cost.get(node, infinity) + 1e-9:
                 continue
             if node in goals:
-                heapq.heappush(frontier, (spent + goals[node], spent + goals[node], node, True))
-            for nxt, via in self.neighbours(node):
-                found = self.move(net, node, nxt, via, came)
-                if found is None:
+                push(frontier, (spent + goals[node], spent + goals[node], node, True))
+            layer, ix, iy = node
+            steps = []
+            for jx, jy in ((ix + 1, iy), (ix - 1, iy), (ix, iy + 1), (ix, iy - 1)):
+                if 0 <= jx <= last_x and 0 <= jy <= last_y:
+                    if window is None or window.left <= xs[jx] <= window.right and \
+                            window.bottom <= ys[jy] <= window.top:
+                        steps.append(((layer, jx, jy), False))
+            steps.append((((upper if layer == lower else lower), ix, iy), True))
+            for nxt, via in steps:
+                owner = nodes.get(nxt)
+                if owner is not None and owner != net and (nxt in fixed_nodes or present is None):
                     continue
-                total = spent + self.step_cost(net, node, nxt, via) + self.price(found, nxt)
-                if total < cost.get(nxt, math.inf) - 1e-9:
+                if via:
+                    if self.via_behind(node, came):
+                        continue
+                    found = self.via_clashes(net, node)
+                else:
+                    box = wires.get((layer, node, nxt))
+                    if box is None:
+                        box = self.wire_box(layer, node, nxt)
+                    found = kept[layer].get(box, MISSING)
+                    if found is MISSING:
+                        found = self.clashes(net, layer, box)
+                if found is None or (found and present is None):
+                    continue
+                if via:
+                    step = 1.2
+                else:
+                    xa, ya, xb, yb = xs[ix], ys[iy], xs[nxt[1]], ys[nxt[2]]
+                    preferred, crossing = (abs(ya - yb), abs(xa - xb)) if layer == lower else \
+                        (abs(xa - xb), abs(ya - yb))
+                    step = preferred + crossing * against
+                    nets = reserved.get(nxt[1:])
+                    if nets and (len(nets) > 1 or net not in nets):
+                        step += 0.6
+                price = 0.0 if present is None else present * len(found) + history.get(nxt, 0.0)
+                total = spent + step + price
+                if total < cost.get(nxt, infinity) - 1e-9:
                     cost[nxt] = total
                     came[nxt] = (node, via)
-                    heapq.heappush(frontier, (total + estimate(nxt), total, nxt, False))
+                    push(frontier, (total + estimate(nxt), total, nxt, False))
         return None
 
     def windowed_search(self, net, sources, goals):
@@ -425,6 +535,7 @@ class Router:
             node = (self.layers[0],) + spot
             x, y = self.point(node)
             self.vias.append((net, x, y))
+            self._file_via(self.vias[-1])
             for layer, box in self.via_boxes(node):
                 self.add(net, layer, box)
 
