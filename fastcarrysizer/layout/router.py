@@ -262,9 +262,16 @@ class Router:
                 if shape is skip or (shape.net == net and not cut):
                     continue
                 other = shape.box
-                dx = max(0.0, other.left - right, left - other.right)
-                dy = max(0.0, other.bottom - top, bottom - other.top)
-                if dx >= space or dy >= space or dx * dx + dy * dy >= space * space:
+                # the same test as above, the far shapes passed over first
+                before, after = other.left - right, left - other.right
+                if before >= space or after >= space:
+                    continue
+                below, above = other.bottom - top, bottom - other.top
+                if below >= space or above >= space:
+                    continue
+                dx = max(0.0, before, after)
+                dy = max(0.0, below, above)
+                if dx * dx + dy * dy >= space * space:
                     continue
                 if shape.fixed or shape.net == net:
                     return None
