@@ -213,6 +213,21 @@ Planted faults
        of the pull-down's A, BN, CI branch. The fault's build (``make cells``)
        draws the layout again and leaves the committed CDL whole.
      - lvs of carry_direct_x1
+   * - ``objective_prelayout_netlist``
+     - ``tests/faults/objective_prelayout_netlist.patch`` makes the loop feed
+       the slice bench the pre-layout CDL of fa_slice and fa_slice_m in place
+       of the netlists that signoff extract wrote for the candidate.
+     - the loop's own test test_bench_takes_the_extracted_netlists, because
+       the bench refuses a netlist that the extraction record does not name
+   * - ``objective_rise_fall_swapped``
+     - ``tests/faults/objective_rise_fall_swapped.patch`` swaps rise and fall
+       in the objective's skew.
+     - the objective's own test test_liberty_arc_gives_the_skew_its_sense,
+       because the signed skew then has the opposite sense of the CI to CO
+       arc's cell_rise and cell_fall in the Liberty
+
+The last two are own tests in signoff's faults check: the command passes on a
+clean copy of the project and fails on the patched one.
 
 ``tests/test_faults.py`` applies the second patch to a copy and checks that the
 drain of MN_P2_BN is the only device terminal that changes, and that no other

@@ -34,6 +34,8 @@ cells. Every other part of the plan stands on the pending list
    column
    characterisation
    kit_comparison
+   loop
+   sizing
    block
    benches
    design_review

@@ -4,7 +4,6 @@ import argparse
 import fcntl
 import hashlib
 import json
-import math
 import multiprocessing
 import os
 import platform
@@ -16,6 +15,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db
 import numpy
 from scipy.optimize import differential_evolution
 
@@ -76,7 +76,6 @@ def tool_versions():
         if not lines:
             raise LoopError(f"{' '.join(command)} printed no version")
         versions[command[0]] = lines[0].strip("* ").strip()
-    import klayout.db
     versions["klayout"] = klayout.db.__version__
     versions["python"] = platform.python_version()
     return versions

@@ -145,3 +145,12 @@ def test_bug_keeps_its_traceback(tmp_path, module, patch, arguments):
     assert done.returncode == 1
     assert "Traceback" in done.stderr
     assert done.stderr.splitlines()[-1] == "ZeroDivisionError: a bug"
+
+
+# optimise
+
+def test_optimise_refuses_a_template(template_copy):
+    edit(template_copy, "evaluations = 56", "evaluations = 57")
+    done = command("optimise", "--template", template_copy, "--run", "refused")
+    assert_refused(done, f"optimise: {template_copy}: loop.evaluations = 57")
+    assert not (ROOT / "build" / "runs" / "refused").exists()

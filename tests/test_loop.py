@@ -2,7 +2,6 @@ import json
 import shutil
 from pathlib import Path
 
-import numpy
 import pytest
 
 from conftest import built_gds

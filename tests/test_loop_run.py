@@ -1,29 +1,27 @@
 import json
 import os
-import shutil
 from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, SPEC_RUNS, extracted_netlist, printed_figures
+from conftest import SPEC_RUNS, extracted_netlist, printed_figures
 from fastcarrysizer import candidate, measure, optimise
 from fastcarrysizer import template as templatemod
 
 pytestmark = pytest.mark.shared_fixtures("ci_run")
 
-RUN = BUILD / "runs" / "ci"
 # the bench figures of the committed sizing that the loop and signoff's slice bench must agree on
 DELAYS = [f"{cell}_d_{pattern}_ps" for cell in measure.SLICES for pattern in measure.PATTERNS] + \
          [f"{cell}_ci_co_{edge}_ps" for cell in measure.SLICES for edge in ("rise", "fall")]
 
 
 @pytest.fixture(scope="module")
-def ci_run():
+def ci_run(tmp_path_factory):
     """The committed sizing and one vector from the loop's seed, each through every step at the loop's corners,
     in the pool that make size uses."""
-    shutil.rmtree(RUN, ignore_errors=True)
+    run = tmp_path_factory.mktemp("loop")
     template = templatemod.load()
-    evaluator = optimise.evaluator_for(RUN / "candidates", cache=RUN / "cache")
+    evaluator = optimise.evaluator_for(run / "candidates", cache=run / "cache")
     found = candidate.groups()
     start = optimise.committed_vector()
     vectors = [start, optimise.seeded_vector(template, found, template.loop["seed"], start)]
