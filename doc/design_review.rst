@@ -96,8 +96,12 @@ this table.
        ``fastcarry:spec:slice_sum_delay``. fa_slice's restorers are 0.30 um
        against 0.42 um pass devices. With restorers 16 times the pass width
        (``tests/cases/slice/strong_restorer``) H does not settle and the bench
-       fails (``tests/test_slice_restorer.py``). The loop test is pending as
-       ``fastcarry-plan:loop``.
+       fails (``tests/test_slice_restorer.py``). In the loop, a vector's
+       restorer is held under twice its pass width when it is snapped
+       (``tests/test_loop.py``, test_restorer_under_twice_the_pass_width, with
+       a case just past the bound and one past it after rounding), and a
+       candidate whose swing falls under the specification's 90% fails
+       (test_swing_under_the_floor_fails, both slices in both orders).
    * - R6. Carry measured at the wrong slew
      - CI was driven by a 329 ps ramp, but a slice's CO has about 60 ps slew
        at tt and 90 ps at ss. On a stand-in carry gate the skew moved from
@@ -129,8 +133,12 @@ this table.
      - ``tests/test_widths.py`` (snapping, every finger under 0.30 um on the
        10 nm grid, no split below the kit's minimum) and the lvs item of
        aoi21_x1 and oai21_x1
-     - Covered for the row cells. The gate's LVS is not built yet and is
-       pending as ``fastcarry-plan:gate``.
+     - Covered for the row cells and the loop. A vector's totals are snapped
+       to the 10 nm grid before they are split, and every width per finger
+       lies on it (``tests/test_loop.py``). The gate's LVS passed fa_slice,
+       fa_slice_m and slice_stack of every candidate that reached it in the
+       first sizing run (doc/sizing.rst), and of both candidates of the loop's
+       CI run.
    * - R8. Gate DRC misses the mirrored edges
      - A slice faces its own mirror image at both rails. NWell ending 0.05 to
        0.30 um short of the VDD edge, or pSD within 0.155 um or Activ within
@@ -143,8 +151,8 @@ this table.
      - The gate's DRC on the stack, and the drc item of column8
      - Covered for the library. The bottom of column8 is that stack, and its
        drc item passes at 4.32 um in ``signoff run`` and at 4.80 um in
-       ``make pitches``. The gate is not built yet and is pending as
-       ``fastcarry-plan:gate``.
+       ``make pitches``. The loop's gate runs DRC on slice_stack, the same
+       stack drawn from each candidate's sizing, and requires its drc item.
    * - R9. ngspice runs unconfigured and failed measures pass
      - The machine's PDK variable names another kit, so the kit's .spiceinit
        finds neither model files nor OSDI models. A failed ``meas`` prints an
@@ -166,7 +174,11 @@ this table.
        fault.
      - Test of the objective with unequal rise and fall in both orders, and
        the planted fault
-     - Not built yet. Pending as ``fastcarry-plan:loop``.
+     - Built. ``tests/test_objective.py`` takes unequal rise and fall in both
+       orders and compares the signed skew with the CI to CO arc of fa_slice
+       in the typical Liberty, at the first slew and the load nearest the
+       slice's CI capacitance. The planted fault objective_rise_fall_swapped
+       fails that test on signoff's copy of the project.
    * - R11. Lock would freeze the pending list
      - Locking a file in ``signoff/`` would lock the pending list beside it
        while still empty, and parts not yet built could not be listed.
@@ -184,7 +196,11 @@ this table.
        passed, and the GDS input hash must equal the hash recorded in the run
        folder.
      - Tests of the gate, written with it
-     - Not built yet. Pending as ``fastcarry-plan:gate``.
+     - Built. ``tests/test_loop.py`` refuses reports without each section,
+       with a failed or missing item of each cell, with another GDS hash, and
+       without checks or input hashes, and names the first failed rule of a
+       cell. The gate ran on every candidate of the first sizing run, and
+       refused one on the kit's DRC.
    * - R13. Carry gate needs both AN and BN
      - Module III of A New Structural Carry-out Circuit in Full Adder
        (section IV) takes AN and BN. With one input inverter the gate lacks an
@@ -228,7 +244,11 @@ this table.
        generation.
      - The loop test in CI, and the evaluation count printed by
        ``make size``
-     - Not built yet. Pending as ``fastcarry-plan:loop``.
+     - Built, with 14 variables (E2). The template states popsize,
+       generations and the evaluation count and refuses counts that disagree.
+       The first sizing (popsize 1, 3 generations, 56 evaluations) took 54
+       minutes on 6 workers. CI runs scipy's least population of five, all
+       from the cache, with no generation.
    * - R16. ngspice takes two threads a run
      - With the kit's .spiceinit, ngspice 45 starts two threads (187% CPU on
        one sweep) whatever OMP_NUM_THREADS says. Every parallel stage then
@@ -313,8 +333,10 @@ case is run.
      - The slice bench
      - Built. The slice bench runs fa_slice between a driver and a load
        fa_slice_m and fa_slice_m between two fa_slice, and the bare figures
-       are the worse of the two (figures of both in the README). J is not
-       built yet and is pending as ``fastcarry-plan:loop``.
+       are the worse of the two (figures of both in the README). J takes the
+       worst of both slices over every corner benched, and
+       ``tests/test_objective.py`` puts each worst in either slice and corner,
+       both ways round.
    * - C4. The loop's cache outlives the layout
      - The cache is keyed by the snapped vector alone. After a change to the
        pitch, the generator, a bench or a topology with the same vector
@@ -326,7 +348,9 @@ case is run.
        cache keeps raw figures and J is computed again from them.
      - A loop test that changes the template between two runs, when the loop
        is built
-     - Not built yet. Pending as ``fastcarry-plan:cache_key``.
+     - Built. ``tests/test_loop.py`` changes the pitch, a routing pitch, the
+       corners, a layout, measurement and candidate source, the bench deck and
+       a kit model file, and each gives another key.
    * - C5. column8 placed as a macro has no timing model
      - With no Liberty, a path from a register through A0, eight carries and
        S7 to a register is not timed, and operand drivers see no load. A
@@ -367,7 +391,10 @@ fixed in the plan. The stand-in figures are the reviewer's, not the project's.
        lvs and pex of both cells and of the stack, with every GDS hash
        recorded, and both netlists are extracted.
      - The loop's gate test with a candidate whose fa_slice_m fails LVS
-     - Not built yet. Pending as ``fastcarry-plan:gate``.
+     - Built. Each candidate draws fa_slice_m from fa_slice's routed modules
+       and the stack from the slices' GDS, and both slices are extracted. The
+       gate's test refuses a report whose fa_slice_m failed LVS. In the first
+       sizing run, 16 of the 32 layout failures were fa_slice_m's own.
    * - D2. One alignment pass cannot meet 1 ps
      - CI's arrival moves by up to 14 ps once the sources are delayed,
        because CON then switches with CI and changes the Miller charge on the
@@ -398,7 +425,8 @@ fixed in the plan. The stand-in figures are the reviewer's, not the project's.
        characterisation the largest stage (864 s). With the column and both
        slices benched, the CI run of 10ee376 took 38 min 34 s on 2 cores, with
        characterisation (886 s) and the signoff run (844 s) the largest
-       stages. The loop test is not built yet and is timed when it is.
+       stages. The loop's CI run is timed in the README's CI table, where the
+       2-core figure and its miss stand.
    * - D4. The cache key was too broad and too narrow
      - Hashing the whole template made a new weight or a longer run miss
        every cached evaluation, and leaving out the measurement code let a
@@ -409,7 +437,9 @@ fixed in the plan. The stand-in figures are the reviewer's, not the project's.
        weights or counts.
      - A loop test that changes a weight (all hits) and then the measurement
        source (all misses)
-     - Not built yet. Pending as ``fastcarry-plan:cache_key``.
+     - Built. A changed weight, target, generation count or popsize keeps the
+       key, and a changed measurement source misses (``tests/test_loop.py``).
+       J is computed from the stored raw figures on every read.
 
 Review of the slice generator
 -----------------------------
@@ -514,8 +544,10 @@ each fixed in the plan.
      - Built for the column: pytest-xdist, tests on build/, and fault builds
        of one cell. With fa_slice_m, slice_end, column8 and both benches, the
        CI run of 10ee376 took 19 min 37 s on 8 cores and 38 min 34 s on 2
-       (README, CI time), 21 minutes inside the budget. The loop is not built
-       yet and is pending as ``fastcarry-plan:loop``.
+       (README, CI time), 21 minutes inside the budget. The loop's CI run
+       (``tests/test_loop_run.py``) evaluates the two vectors on two workers,
+       and its differential evolution takes all five members from the cache
+       twice and chooses the same vector.
    * - E2. The make size estimate was about three times too low
      - The template has 14 width and 14 finger variables. A population of 4 a
        variable over 10 generations is 1232 evaluations, about 13 hours on 8
@@ -527,8 +559,11 @@ each fixed in the plan.
        fa_slice's routed modules, a spatial index for the joining) and the
        bench.
      - make size's report of the median cost by step
-     - fa_slice_m is drawn from fa_slice's routed modules. The loop is not
-       built yet and is pending as ``fastcarry-plan:loop``.
+     - Built. The first sizing's median candidate took 387 s (147 s of layout,
+       233 s of bench at tt). The router's kept spacing answers then took a
+       committed candidate's layout from 148 to 75 s and the candidate from
+       421 to 305 s on one core. The goal of half is missed, because the
+       bench was not changed (``fastcarry-plan:candidate_cost``).
    * - E3. The generator's pool crashes inside the loop's pool
      - The slice generator opens a fork pool for its modules, and scipy's
        pool workers are daemonic, so every candidate would fail at its layout
@@ -537,8 +572,9 @@ each fixed in the plan.
      - An evaluation draws its modules in its own process, one after
        another, and the CI run uses the same pool as make size.
      - The loop's CI run, which draws through the pool
-     - Not built yet. Pending as ``fastcarry-plan:loop``. The module pool is
-       now sized by the process's CPU affinity.
+     - Built. ``candidate.draw`` routes the modules with ``workers=1`` in the
+       pool's worker, and the loop's CI run and ``make size`` both draw through
+       ``optimise.Pool``.
    * - E4. A per-slice objective mis-sizes the alternating-polarity column
      - Each slice of that column is one inverting stage, so every slice shows
        about 21% mismatch while the two-bit path's edges are equal. J would
@@ -558,8 +594,12 @@ each fixed in the plan.
      - A loop test that evaluates one vector after two different
        predecessors
      - The slice bench starts each slice's alignment from that slice's own
-       calibration run. The loop test is not built yet and is pending as
-       ``fastcarry-plan:loop``.
+       calibration run, and a candidate keeps no state from one to the next.
+       The loop's CI run requires the committed sizing's delays to equal
+       those of signoff's slice bench, run in another process on another
+       drawing, within 1 ps. The test in the plan's form is not built,
+       because it costs one more bench, and is pending as
+       ``fastcarry-plan:order_test``.
 
 Review of the column
 --------------------
@@ -690,8 +730,11 @@ cases, F1 to F5, each fixed in the plan.
        test reuses the CI run's two vectors in the same pool, and the fault's
        test starts from the cells already drawn and extracted in build/.
      - The loop issue's timed 2-core run
-     - Not built yet, for the loop issue. Pending as
-       ``fastcarry-plan:loop``.
+     - Built in part. The pre-layout fault's test extracts the slices of
+       ``make cells`` in a folder of its own (about 4 s) and draws nothing. The
+       order test in the plan's form is not built (``fastcarry-plan:order_test``).
+       The loop's CI run costs two candidates on two workers, timed in the
+       README.
    * - F3. make size was priced at tt, while the row it must move misses only at ss
      - slice_sum_delay misses only at ss, where the slice bench takes about
        1.5 times as long, so a candidate costs about 10 minutes and a
@@ -701,8 +744,11 @@ cases, F1 to F5, each fixed in the plan.
        the workers, rounded up, times the candidate's cost at the loop's
        corners, with the population a multiple of the workers.
      - make size's report of the median cost by step and the run's wall time
-     - Not built yet, for the loop issue. Pending as
-       ``fastcarry-plan:loop``.
+     - Built. The loop benches at tt (``loop.corners``), because J does not
+       weigh the sum delay and its other terms move together at tt and ss,
+       and the sum delay is judged by signoff's bench. The first sizing's 56
+       evaluations took 54 minutes on 6 workers, 4 generations of 14 in three
+       rounds each, against about 12 rounds of 387 s estimated.
    * - F4. The finished library ran past 60 minutes on 2 cores
      - The cells and structures still to come bring the 2-core run to about
        78 minutes, and the plan let a 2-core miss stand.
@@ -811,3 +857,115 @@ it, differ.
      - Open. Pending as ``fastcarry-widest``, ``fastcarry-least_widest`` and
        ``fastcarry-widest_least``.
 
+
+Review of the sizing loop
+-------------------------
+
+The loop added the candidate's own run folder, its gate, the cache and the
+pool to the architecture. The cases below were found while building it,
+running its CI test and running the first sizing (doc/sizing.rst), and while
+timing the router for the candidate's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1. Workers share one extraction
+     - ``signoff extract`` writes build/extracted/CELL.spice under the project
+       root, whatever the configuration. Two workers would overwrite each
+       other's netlists and the project's own, and a bench could simulate
+       another candidate's slice.
+     - high
+     - Each candidate's folder is the project root of its gate and its
+       extraction, with a copy of the specification's limits file, so every
+       netlist and report stays in the folder. The bench checks the netlist's
+       hash against the folder's extraction record.
+     - ``tests/test_loop_run.py`` (two candidates on two workers, each
+       benched on its own folder's netlists)
+     - Fixed.
+   * - M2. A failed rule read as a missing cell
+     - When a cell fails the kit's DRC, signoff reports items CELL/RULE in
+       place of the item CELL. The gate first named the missing item, so the
+       log of the first sizing run said "drc has no item fa_slice" for a
+       GatPoly fault.
+     - low
+     - The gate names the first failed item before it looks for the items of
+       each cell. The candidate failed either way.
+     - ``tests/test_loop.py`` (test_gate_names_the_first_failed_rule)
+     - Fixed after the first sizing run, which ran with the old message.
+   * - M3. Snapping split a total before rounding it
+     - Splitting each total into fingers before rounding it let two vectors a
+       fraction of a grid step apart become different candidates across a
+       finger boundary, and the restorer bound, applied before rounding,
+       could let the restorer round above twice its pass width.
+     - medium
+     - Totals are clamped and rounded to the grid first, the restorer bound
+       is applied to the rounded pass width, and the fingers follow.
+     - ``tests/test_loop.py`` (the key of a vector nudged by an eighth of the
+       grid, and the restorer after rounding)
+     - Fixed.
+   * - M4. Two-finger carry modules take minutes to route
+     - A vector drawn from bounds of two or three fingers a group gave a
+       module III of two-finger groups that had not finished routing after
+       10 minutes on one core.
+     - high
+     - The bounds allow one finger a group of the committed sizing's widest
+       (0.74 um nmos, 1.12 um pmos). The finger count still follows from the
+       total, and a test with wider bounds checks it.
+     - ``tests/test_loop.py`` (test_fingers_are_the_fewest_that_fit)
+     - Worked round in the bounds. The router's speed is pending as
+       ``fastcarry-plan:generator_speed``.
+   * - M5. Most candidates fail before they are scored
+     - In the first sizing run, 45 of 56 candidates failed: 32 in the layout
+       step (joining, and the drawing's own Metal2 and Metal3 checks), 1 on
+       the kit's DRC (GatPoly under Gat.a and Gat.b with 45-degree edges),
+       and 12 in the bench (outputs not settled in the 1.45 ns step,
+       crossings not aligned within 1 ps).
+     - high
+     - None in this issue. Each failure is logged with its step and reason,
+       and the loop goes on with a J of 1e9.
+     - ``make size``'s log
+     - Open. Pending as ``fastcarry-plan:loop_yield``.
+   * - M6. A fault's copy holds no bench run
+     - signoff copies only the report and its own files of a run folder into
+       a fault's copy, so a test that reads the slice bench's printed figures
+       fails on the clean copy too.
+     - medium
+     - The rise and fall fault's command runs the objective's Liberty test,
+       which takes rise and fall from the committed Liberty. The bench test
+       runs in ``make pytest``.
+     - signoff's faults check (objective_rise_fall_swapped)
+     - Fixed.
+   * - M7. The Liberty's sense depends on the point
+     - At the first input slew, fa_slice's CI to CO cell_rise is under
+       cell_fall up to the fifth load index (0.108 pF) and over it at the
+       sixth and seventh (0.18 and 0.3 pF), loads far above the next slice's
+       CI.
+     - low
+     - The sense test reads the load index nearest the CI capacitance of the
+       next slice, the load that the bench drives.
+     - ``tests/test_objective.py``
+     - Fixed.
+   * - M8. fa_slice_m at the least sizing
+     - fa_slice_m drawn from tests/cases/sizings/least.json is refused by the
+       drawing's own check (Metal2 under its width or spacing near (1.320,
+       0.387) um), with the old and the new router. ``make sizings`` draws
+       fa_slice alone, so CI does not see it.
+     - medium
+     - None in this issue.
+     - A drawing of fa_slice_m from the least sizing, run once outside CI
+     - Open. Pending as ``fastcarry-plan:least_mirror``.
+   * - M9. The router's blocked record outlived solid_joins
+     - The router kept its record of what fixed shapes block when
+       ``solid_joins`` changed. The joining sets it before any check, so no
+       drawing changed.
+     - low
+     - The record is cleared when ``solid_joins`` is set.
+     - ``tests/test_router.py``
+     - Fixed.

@@ -191,7 +191,7 @@ def test_bench_netlist_joins_the_extracted_netlists(tmp_path):
 
 def test_bench_refuses_a_changed_netlist(tmp_path):
     folder = extracted_folder(tmp_path)
-    (folder / "build" / "extracted" / "fa_slice_m.spice").write_text("* fa_slice_m written by hand\n")
+    (folder / "build" / "extracted" / "fa_slice_m.spice").write_text("* fa_slice_m, not extracted\n")
     with pytest.raises(candidate.CandidateError, match="fa_slice_m.spice is not a netlist that signoff extract"):
         candidate.bench_netlist(folder)
 

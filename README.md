@@ -39,6 +39,7 @@ This runs the whole sign-off run, then the pytest tests, and prints the pending 
 | block | cells, then block/adder_rows placed and routed by OpenROAD-flow-scripts into build/block |
 | pitches | cells, then fa_slice, fa_slice_m, slice_end and column8 drawn at each pitch of `PITCHES` (4.80 um) into build/pitch_P, and `signoff run --only drc,lvs` on them |
 | sizings | fa_slice drawn from each sizing of tests/cases/sizings (the corners of the loop's space) into build/sizings/NAME, and `signoff run signoff/sizing.toml --only drc,lvs -D sizing=NAME` on each |
+| size | the sizing loop: differential evolution over fa_slice with the template's counts, every candidate in build/runs/$(RUN)/KEY, records in build/cache; writes cells/fa_slice/sizing.json when the best J beats the committed sizing's, and doc/sizing.rst; not part of test |
 | fingers | the unequal-finger test cells of tests/cases/fingers drawn with each of their sizings into build/fingers/NAME and judged by `signoff run signoff/fingers.toml --only drc,lvs`; not part of test |
 | signoff | cells, liberty, block, pitches and sizings, then `signoff run signoff/fastcarry.toml` |
 | pytest | the tests under tests/ on `WORKERS` processes, on what `make signoff` built |
@@ -76,7 +77,7 @@ fa_slice_m is fa_slice mirrored about x, VDD at its bottom edge, for the odd bit
 
 slice_end is the bottom cap of a column: two inverters drive the column's carry in (CO = CI) from a Metal3 pin to bit 0's CI, with ptap and ntap ties at both ends and VSS on its top edge. It is as wide as fa_slice, 18.72 x 4.32 um, and its second inverter is one finger of the width of fa_slice's CO inverter, beside the narrower first inverter in one diffusion run, so that bit 0's CI has the slew of every other bit's. The Kit comparison page sets it beside sg13g2_buf_1: at tt its worst delay at the page's grid point is 154.0 ps against 149.2 ps, with 2.31 against 2.26 fF of input capacitance, and it takes 80.87 um2 against 7.26 um2 because it fills the column's width.
 
-In the CI run of 10ee376, drc, lvs, pex, lef, original, logic, liberty and arcs of all three pass at tt and ss. `make pitches` draws the three at 4.80 um, with column8 of them, and DRC and LVS pass there too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs: in the CI run of 10ee376, `make cells` printed 28.3 s for fa_slice and 63.9 s for fa_slice_m's joining, and `make pitches` 27.3 s and 12.7 s at 4.80 um. This stands on the pending list.
+In the CI run of 10ee376, drc, lvs, pex, lef, original, logic, liberty and arcs of all three pass at tt and ss. `make pitches` draws the three at 4.80 um, with column8 of them, and DRC and LVS pass there too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs. The router now keeps its spacing answers until a shape that can change them is placed, and fa_slice and fa_slice_m take 84.3 s together on one core against 136.0 s before (median of three runs of each, paired, 3b31352 against 779e2fb), with every committed layout the same shape for shape (compared layer by layer with a KLayout XOR script that is not committed). This stands on the pending list.
 
 The slice bench (Benches, in the reference manual) measures each slice as it sits in the column, on the extracted netlists: fa_slice between a driver and a load fa_slice_m, and fa_slice_m between a driver and a load fa_slice, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. The specification rows judge the worse of the two. These figures are from the CI run of 10ee376 on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log), and the CI runs of 3875758 and 64e5f86, with the same slices, printed the same. Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
 
@@ -95,6 +96,16 @@ The slice bench (Benches, in the reference manual) measures each slice as it sit
 | fa_slice_m, ss | 674.3 ps | 99.79% | 41.1% | 35.8 fJ |
 
 Every pattern aligned within 1 ps in one to three passes. The swing meets the specification (at least 90%), and the sum delay meets it at tt (at most 500 ps) but not at ss. The spread (at most 15%) and the mismatch (at most 10%) miss at both corners. fa_slice_m is the worse slice in spread, mismatch and sum delay, by up to 5.6 points of spread (its 010 pattern is slower and its 111 faster), so the judged figures are 80.1% and 81.0% of spread, 15.3% and 14.0% of mismatch, and 407.6 and 674.3 ps of sum delay. As in carry_direct_x1, the four patterns that wait on AN or BN are the slowest, and CO falls slower than it rises. These misses stand on the pending list with their values, for the sizing loop.
+
+## Sizing loop
+
+`make size` sizes fa_slice by differential evolution over the total width of its 14 device groups (Sizing loop, in the reference manual). Every candidate is drawn as fa_slice, fa_slice_m, slice_end and a stack of slice_end, fa_slice, fa_slice_m and fa_slice in a folder of its own, which is also the project root of its gate, `signoff run candidate.toml --only drc,lvs,pex`, and of `signoff extract`, so that no two workers share an extracted netlist. The slice bench then runs on those netlists alone, refusing any netlist that the extraction record does not name, and the objective J is computed from the raw figures each time a record is read. Records are cached under a key of the snapped sizing and everything else that makes its figures, so a stopped run resumes and a new weight reuses every evaluation. The loop benches at tt only (`loop.corners`): J weighs the pattern delays, the skew and the spread, which at the committed sizing move together at tt and ss (spread 74.4% and 75.8%, mismatch 15.2% and 13.9% on fa_slice), while ss would double a candidate's bench. The sum delay, which misses at ss only, is not in J and is judged by signoff's slice bench on the committed sizing.
+
+The first sizing ran with popsize 1 over 3 generations (56 evaluations) on 6 workers at d244fda and took 54 minutes (doc/sizing.rst, written by the run). No candidate beat the committed sizing's J of 602.9 ps, so the committed sizing stays and no view was rebuilt, and the slice rows of the specification keep their values. 11 of the 56 candidates passed every step. 32 failed in the layout step, 26 of them because the joining of the modules left nets in conflict and 6 on the drawing's own Metal2 or Metal3 check, 1 failed the gate on a GatPoly fault that the kit's DRC found (Gat.a, Gat.b and 45-degree edges), and 12 failed the bench, 7 with an output that had not settled within the 1.45 ns step and 5 with crossings that did not align within 1 ps. The failures stand on the pending list (`fastcarry-plan:loop_yield`). One candidate reached a skew of +1.5% against -15.3% and another a spread of 58.8% against 80.1%, but each paid more in t_worst or energy than it gained.
+
+A candidate of the committed sizing costs 305 s on one core at tt after this issue's levers, against 421 s before (median of three runs each, at 3b31352 and b322416). The layout step fell from 148 to 75 s with the router's kept spacing answers. The slice bench, about 190 to 230 s, is the same deck that signoff runs and was not changed, so the goal of half the cost is missed and stands on the pending list (`fastcarry-plan:candidate_cost`). The first sizing ran before the levers were merged, and its median candidate took 387 s, with 147 s of layout and 233 s of bench beside five other workers.
+
+The loop's CI run (tests/test_loop_run.py) evaluates the committed sizing and one vector drawn with the loop's seed through every step at tt in the pool of `make size`, checks that each one's figures came from its own extracted netlists, and requires the committed sizing's pattern and carry delays to equal those of signoff's slice bench within 1 ps. Differential evolution then runs twice with scipy's least population, snapping to the two vectors, and no generation: every member must come from the cache, and both runs must choose the same vector. Two planted faults are own tests of signoff's faults check: the loop fed the pre-layout CDL (caught by tests/test_loop.py, because the bench refuses it) and rise and fall swapped in the objective's skew (caught by tests/test_objective.py against the Liberty's cell_rise and cell_fall of CI to CO).
 
 ## Column
 
