@@ -79,7 +79,7 @@ slice_end is the bottom cap of a column: two inverters drive the column's carry 
 
 In the CI run of 10ee376, drc, lvs, pex, lef, original, logic, liberty and arcs of all three pass at tt and ss. `make pitches` draws the three at 4.80 um, with column8 of them, and DRC and LVS pass there too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs. The router now keeps its spacing answers until a shape that can change them is placed, and fa_slice and fa_slice_m take 84.3 s together on one core against 136.0 s before (median of three runs of each, paired, 3b31352 against 779e2fb), with every committed layout the same shape for shape (compared layer by layer with a KLayout XOR script that is not committed). This stands on the pending list.
 
-The slice bench (Benches, in the reference manual) measures each slice as it sits in the column, on the extracted netlists: fa_slice between a driver and a load fa_slice_m, and fa_slice_m between a driver and a load fa_slice, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. The specification rows judge the worse of the two. These figures are from the CI run of 10ee376 on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log), and the CI runs of 3875758 and 64e5f86, with the same slices, printed the same. Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
+The slice bench (Benches, in the reference manual) measures each slice as it sits in the column, on the extracted netlists: fa_slice between a driver and a load fa_slice_m, and fa_slice_m between a driver and a load fa_slice, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. The specification rows judge the worse of the two. These figures are from the CI run of 10ee376 on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log), and the CI runs of 3875758, 64e5f86 and 0bc316a, with the same slices, printed the same. Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
 
 | Slice, corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The loop's CI run (tests/test_loop_run.py) evaluates the committed sizing and on
 
 column8 is the 8-bit ripple-carry column: slice_end at y = 0, then fa_slice and fa_slice_m alternating, placed as instances that abut, with no wire added between them (Column, in the reference manual). It is 18.72 x 38.88 um, with A0 to A7, B0 to B7, S0 to S7 and CI on Metal3, CO on Metal2 at bit 7's top edge, and a VDD or VSS rail on every edge between cells. Its CDL and Verilog instantiate the slices and are written from cells/column8/cell.toml. It has no Liberty (design review R1), and it is never placed as one macro in a timed block. In the CI run of 10ee376, its drc, lvs, pex, lef, original and logic items pass at tt and ss, so the kit's rules hold across every abutted edge, and at 4.80 um its DRC and LVS pass too. tests/test_icarus_column.py runs its Verilog against A + B + CI over every carry-propagate run length from 0 to 8 with both carry-in values and 256 vectors from seed 8.
 
-The column bench (Benches, in the reference manual) simulates the extracted column8 beside the kit-cell reference column in one deck: sg13g2_a21oi_1 on even bits and sg13g2_o21ai_1 on odd bits, one inverting stage a bit, its bit-0 carry driven by sg13g2_buf_1. Carry delays run from the 50% crossing of C0 (slice_end's CO, bit 0's CI) to that of CO with every bit propagating, the slower of A = 1, B = 0 and A = 0, B = 1 in every bit, and the reference's from its bit-0 carry to its bit-7 carry out. The sum runs from A0 to S7 with B0 = 0, CI = 1 and the higher bits propagating. The settling is the time from the stepping pin's 50% crossing until the last of column8's outputs stays within 10% of its rail, the slowest over those runs, and sets column8's `step_ns` for signoff's logic check (4.5 ns). These figures are from the CI run of 64e5f86 (build/signoff/fastcarry/spec/column/CORNER/command.log), in ps, with slice_end's second inverter as one finger.
+The column bench (Benches, in the reference manual) simulates the extracted column8 beside the kit-cell reference column in one deck: sg13g2_a21oi_1 on even bits and sg13g2_o21ai_1 on odd bits, one inverting stage a bit, its bit-0 carry driven by sg13g2_buf_1. Carry delays run from the 50% crossing of C0 (slice_end's CO, bit 0's CI) to that of CO with every bit propagating, the slower of A = 1, B = 0 and A = 0, B = 1 in every bit, and the reference's from its bit-0 carry to its bit-7 carry out. The sum runs from A0 to S7 with B0 = 0, CI = 1 and the higher bits propagating. The settling is the time from the stepping pin's 50% crossing until the last of column8's outputs stays within 10% of its rail, the slowest over those runs, and sets column8's `step_ns` for signoff's logic check (4.5 ns). These figures are from the CI run of 64e5f86, and the CI run of 0bc316a printed the same (build/signoff/fastcarry/spec/column/CORNER/command.log), in ps, with slice_end's second inverter as one finger.
 
 | Corner | Carry rise | Carry fall | Skew | Kit rise | Kit fall | Carry over kit | Sum rise | Sum fall | Settling |
 |---|---|---|---|---|---|---|---|---|---|
@@ -139,22 +139,22 @@ block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places f
 
 ## CI time
 
-.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets, and 64e5f86 is this landing's last change to code; both were run on clean clones on the same host.
+.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets. 0bc316a is this landing's last change to code, and 739bcba adds only documents, the pending list's reasons and one test string to it. All were run on clean clones on the same host, the 8-core run of 1f1f2c3 in the previous landing.
 
-| Stage | 1f1f2c3, 8 cores | 64e5f86, 8 cores | 1f1f2c3, 2 cores | 64e5f86, 2 cores |
+| Stage | 1f1f2c3, 8 cores | 0bc316a, 8 cores | 1f1f2c3, 2 cores | 739bcba, 2 cores |
 |---|---|---|---|---|
-| packages and venv | 30 s | 34 s | 31 s | 32 s |
-| cells (draw and views) | 132 s | 159 s | 103 s | 156 s |
-| extraction and characterisation | 405 s | 366 s | 1466 s | 984 s |
-| routed block | 111 s | 117 s | 83 s | 106 s |
-| blocks at 4.80 um, drawn and checked | 80 s | 86 s | 81 s | 85 s |
-| fa_slice at the four corner sizings, drawn and checked | none | 320 s | none | 630 s |
-| signoff run | 696 s | 662 s | 1198 s | 1175 s |
-| pytest | 306 s | 199 s | 539 s | 371 s |
-| whole run | 29 min 22 s | 32 min 24 s | 58 min 21 s | 59 min 2 s |
+| packages and venv | 30 s | 31 s | 32 s | 33 s |
+| cells (draw and views) | 132 s | 75 s | 142 s | 81 s |
+| extraction and characterisation | 405 s | 305 s | 1571 s | 1207 s |
+| routed block | 111 s | 99 s | 125 s | 117 s |
+| blocks at 4.80 um, drawn and checked | 80 s | 45 s | 105 s | 69 s |
+| fa_slice at the four corner sizings, drawn and checked | none | 163 s | none | 356 s |
+| signoff run | 696 s | 931 s | 945 s | 1209 s |
+| pytest | 306 s | 348 s | 566 s | 467 s |
+| whole run | 29 min 22 s | 33 min 17 s | 58 min 6 s | 58 min 59 s |
 
-The two 2-core runs ran side by side under `taskset -c 0,1` and `taskset -c 2,3` (`WORKERS` is then 2), so that both met the same load, and the rest of the machine was idle. The 8-core runs ran one after the other on an otherwise idle machine. 1f1f2c3 runs pytest before the sign-off run and 64e5f86 after it, so the rows are stages, not lines of the log in one order.
+The two 2-core runs ran side by side under `taskset -c 2,3` and `taskset -c 0,1` (`WORKERS` is then 2), so that both met the same load, and the rest of the machine was idle. The 8-core run of 0bc316a ran alone on an otherwise idle machine. 1f1f2c3 runs pytest before the sign-off run and the later commits after it, so the rows are stages, not lines of the log in one order. pytest passed 887 tests in both runs of this landing, and signoff's faults check caught all four planted faults.
 
-The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. Scaled by 1f1f2c3's ratio to that, 64e5f86 takes 51 min 11 s there, inside the 54 minutes. This landing was meant to take at most 0.85 of the reference's time on 2 cores, and it takes 1.01 of it, which stands on the pending list (`fastcarry-plan:ci_time_goal`). The levers worked: characterisation fell by 482 s, because each sweep at ss starts with the settling time that its edge needed at the extreme grid points and only unsettled points run again, and pytest fell by 168 s, because the hand checks compare with the figures of signoff's benches instead of running the benches again. The four corner sizings took 630 s, most of it in the two joinings that fail, each after its net orders of 24 passes. column8's `step_ns` of 4.5 ns makes its logic check stricter, but signoff's largest time step follows `step_ns`, so the check is hardly shorter (1087 s and 932 s in the 2-core runs, beside the other checks). On 8 cores, 64e5f86 takes 32 min 24 s against 29 min 22 s, with the sizings at 320 s. Drawing the cells took 27 s longer on 8 cores and 53 s longer on 2, although every committed layout but slice_end's is the same, and the cause was not measured.
+The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. Scaled by 1f1f2c3's ratio to that, 739bcba takes 51 min 22 s there, inside the 54 minutes. The loop's CI run adds two candidates drawn, gated, extracted and benched on two workers, about 7 minutes of pytest on 2 cores beside the other tests, and the router's kept spacing answers paid most of it back: the cells took 81 s against 156 s at 64e5f86, the four corner sizings 356 s against 630 s, and the blocks at 4.80 um 69 s against 85 s. The repair issue's goal of at most 0.85 of the reference's time is still missed (1.02) and stands on the pending list (`fastcarry-plan:ci_time_goal`). Characterisation took 1207 s against 984 s at 64e5f86, with the same cells and characteriser, and the cause was not measured.
 
-The signoff run is the largest stage on two cores. Its logic check simulates the extracted column8 at transistor level over 225 input steps at each corner, and runs beside the arcs and spec checks. Characterisation is next, and the two slices are most of it.
+The signoff run is the largest stage on two cores. Its logic check simulates the extracted column8 at transistor level over 225 input steps at each corner, and runs beside the arcs and spec checks (875 s of logic on 8 cores). Characterisation is next, and the two slices are most of it.
