@@ -10,14 +10,16 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_and2_1 sg13g2_or2_1 sg13g2_a21oi_1
 	sg13g2_nor2_1 sg13g2_o21ai_1 sg13g2_xnor2_1
 # bit pitches other than the template's at which the blocks must also pass DRC and LVS
 PITCHES := 4.80
-# sizings of fa_slice at the corners of the loop's space, each drawn and checked by DRC and LVS alone
-SIZINGS := $(basename $(notdir $(wildcard tests/cases/sizings/*.json)))
+# sizings of fa_slice at the corners of the loop's earlier space, and the sizing whose routing once drew
+# GatPoly under Gat.a, each routed afresh and checked by DRC and LVS alone
+SIZING_FILES := $(wildcard tests/cases/sizings/*.json) tests/cases/gat_a/gat_a.json
+SIZINGS := $(basename $(notdir $(SIZING_FILES)))
 CONFIG := signoff/fastcarry.toml
 WORKERS ?= $(shell nproc)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells views liberty lib block pitches sizings fingers size signoff test pytest pending clean
+.PHONY: all venv cells views liberty lib block pitches sizings reach fingers size signoff test pytest pending clean
 
 all: signoff
 
@@ -39,7 +41,7 @@ cells: venv
 cell-%: venv
 	$(PY) -m fastcarrysizer.build $*
 
-# fa_slice_m is drawn from fa_slice's routed modules in the same process
+# fa_slice and fa_slice_m are stretched from one kept skeleton, which this process routes when none is kept
 cell-fa_slice: venv
 	$(PY) -m fastcarrysizer.build fa_slice fa_slice_m
 
@@ -63,9 +65,23 @@ sizings: venv
 
 sizing-%: venv
 	rm -rf build/sizings/$*
-	$(PY) -m fastcarrysizer.build fa_slice --no-verilog --sizing tests/cases/sizings/$*.json --output build/sizings/$* \
-		|| echo "fa_slice was not drawn from tests/cases/sizings/$*.json"
+	$(PY) -m fastcarrysizer.build fa_slice --no-verilog --sizing $(filter %/$*.json,$(SIZING_FILES)) --output build/sizings/$* \
+		|| echo "fa_slice was not drawn from $(filter %/$*.json,$(SIZING_FILES))"
 	signoff run signoff/sizing.toml --only drc,lvs -D sizing=$*
+
+# the corners and the first four hypercube cases of tests/cases/reach, stretched from fa_slice's kept skeleton
+# and checked by DRC and LVS alone; a case that cannot be drawn leaves no GDS, which signoff then fails
+REACH := least widest least_widest widest_least lhs_01 lhs_02 lhs_03 lhs_04
+
+# make cells keeps the skeleton that every case is stretched from
+reach: cells
+	$(MAKE) -j $(WORKERS) $(addprefix reach-,$(REACH))
+
+reach-%: venv
+	rm -rf build/reach/$*
+	$(PY) -m fastcarrysizer.build fa_slice fa_slice_m --no-verilog --sizing tests/cases/reach/$*.json --output build/reach/$* \
+		|| echo "fa_slice and fa_slice_m were not drawn from tests/cases/reach/$*.json"
+	signoff run signoff/reach.toml --only drc,lvs -D case=$*
 
 # the unequal-finger cases of tests/test_fingers.py, drawn and judged by signoff's DRC and LVS; not part of test
 FINGERS := $(basename $(notdir $(wildcard tests/cases/fingers/sizings/*.json)))
@@ -108,7 +124,7 @@ block: cells $(LIBERTY)
 	$(ORFS_BLOCK) finish
 	$(ORFS_BLOCK) run RUN_SCRIPT=$(CURDIR)/block/slack.tcl RUN_LOG_NAME_STEM=slack
 
-signoff: cells liberty block pitches sizings
+signoff: cells liberty block pitches sizings reach
 	signoff run $(CONFIG)
 
 pending:

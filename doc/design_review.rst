@@ -915,12 +915,12 @@ timing the router for the candidate's cost.
        module III of two-finger groups that had not finished routing after
        10 minutes on one core.
      - high
-     - The bounds allow one finger a group of the committed sizing's widest
-       (0.74 um nmos, 1.12 um pmos). The finger count still follows from the
-       total, and a test with wider bounds checks it.
-     - ``tests/test_loop.py`` (test_fingers_are_the_fewest_that_fit)
-     - Worked round in the bounds. The router's speed is pending as
-       ``fastcarry-plan:generator_speed``.
+     - The bounds allowed one finger a group of the committed sizing's
+       widest (0.74 um nmos, 1.12 um pmos). The finger counts are now the
+       finger plan's, and the one-finger plan reaches 0.90 and 1.35 um (N1).
+     - ``tests/test_loop.py`` (test_finger_counts_are_the_plans)
+     - Worked round in the plan. The two-finger plan is N4, and the router's
+       speed is pending as ``fastcarry-plan:generator_speed``.
    * - M5. Most candidates fail before they are scored
      - In the first sizing run, 45 of 56 candidates failed: 32 in the layout
        step (joining, and the drawing's own Metal2 and Metal3 checks), 1 on
@@ -969,3 +969,136 @@ timing the router for the candidate's cost.
      - The record is cleared when ``solid_joins`` is set.
      - ``tests/test_router.py``
      - Fixed.
+
+Fifth review
+------------
+
+The first sizing run found no candidate better than the committed sizing, and
+most of its candidates failed before they were scored. The plan then changed:
+a candidate's layout is stretched from a kept skeleton, the variables are
+widths per finger under a finger plan, and the bench measures slow
+candidates. The rows below are the fifth review's G1, G3 and G7, which the
+skeleton answers. They are not the slice generator's G rows above. G2, G4,
+G5, G6 and G8 belong to the bench and the objective and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1. Routing every candidate afresh failed most of them
+     - In the run size at d244fda, 45 of 56 candidates failed before they
+       were scored, 32 in the layout step (the joining of the modules, or the
+       drawing's own Metal2 and Metal3 checks). The bounds held 6 of the 14
+       groups at the committed sizing.
+     - high
+     - The modules are placed, routed and joined once for each topology,
+       pitch and finger plan, with every finger at the widest of its bounds,
+       and a candidate is stretched from that skeleton, so any width inside
+       the bounds draws when the skeleton does. More total width comes from a
+       plan with more fingers.
+     - ``tests/test_skeleton.py`` (every corner of the spans drawn from one
+       wiring and checked against Gat.d and Act.c), ``tests/test_reach.py``
+       (16 vectors stretched), ``make reach`` (eight of them through the
+       kit's DRC and LVS) and the yield run in doc/sizing.rst
+     - Fixed for the plan one_finger. The yield run is in doc/sizing.rst.
+   * - G3. A changed finger plan could hit the old plan's cache entries
+     - A cache keyed by the widths alone would return a first plan's figures
+       to a second plan resumed with the same seed, and a miss would be
+       stretched from the wrong skeleton.
+     - high
+     - The cache key holds the whole snapped sizing with its finger counts,
+       plan and sides, and the key of its skeleton, which hashes the plan,
+       its bounds, the pitch, the topology, the generator's source and the
+       kit's rules.
+     - ``tests/test_loop.py`` (a changed plan alone gives another cache key
+       and another skeleton key, and so does a changed widest finger)
+     - Fixed.
+   * - G7. A skeleton for the whole range would have given every candidate
+       the worst case
+     - With the least width under 0.30 um, every contacted gap takes the
+       dogbone widening, and fa_slice would grow from 18.72 to about
+       20.16 um.
+     - medium
+     - The plan puts each group's fingers on one side of the dogbone width.
+       Only a gap between two groups, or beside a group under the dogbone
+       width, takes the room of Gat.d. ``make cells`` draws the committed
+       slices by the same stretch.
+     - ``tests/test_skeleton.py`` (rooms between groups, within a tied group
+       and under the dogbone), the committed fa_slice's width (18.72 um) and
+       signoff's rebuilt check of its LEF
+     - Fixed. fa_slice stays 18.72 x 4.32 um.
+
+Review of the skeleton
+----------------------
+
+The skeleton changed how fa_slice and fa_slice_m are drawn: they are routed
+once for their finger plan at its widest fingers and stretched for every
+sizing, the committed slices too. The cases below were found while finding
+the widest fingers, reproducing the gate's GatPoly fault of the first runs and
+rebuilding the views from the stretched slices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 24 18 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1. The xor module does not join at the kinds' widest fingers
+     - With nx and pr at 0.74 and 1.12 um, joining left a piece of H on
+       Metal2 under the kit's least area, and at 0.62/0.96 and 0.56/0.86 um
+       it left H, AI, AN or CI in conflict. The other modules joined at those
+       widths.
+     - medium
+     - The plan's bounds name the widest of a group apart from its kind's
+       (``group_max_um``): nx and pr reach 0.54 and 0.82 um, the other groups
+       0.90 and 1.35 um. The routing is not monotonic in the width (0.80/1.20
+       fails where 0.84 to 0.90 route), so the widest is the widest of a
+       ladder of tries, recorded with them in the template.
+     - The skeleton routed in every CI run by ``make cells``, and
+       ``make reach``
+     - Worked round in the bounds.
+   * - N2. Gate pads of one net a row apart draw a slanted neck
+     - Candidate 6 of a run with seed 7 at 1977520 failed the kit's DRC with
+       GatPoly under Gat.a and Gat.b and off-angle edges near
+       (4.32, 1.53) um. Two gates of CI had their contact pads one routing
+       row apart with 0.02 um of overlap in x, because the router passes over
+       its own net's shapes. The fill of the gap under Gat.b joined them with
+       a quadrilateral whose edges slope 13 degrees and whose neck is 0.04 um.
+     - high
+     - Pads of one net on GatPoly keep the poly spacing from each other
+       unless they span the same rows or columns, so every fill between them
+       is a rectangle. The committed cells' layouts are unchanged by it.
+     - ``tests/test_generator.py``
+       (test_gate_pads_of_one_net_line_up_or_keep_gat_b), and the case
+       ``tests/cases/gat_a/gat_a.json`` routed and checked by signoff's DRC
+       and LVS in ``make sizings``
+     - Fixed.
+   * - N3. The skeleton's wiring loads CI more
+     - The committed sizing stretched from the skeleton of its plan carries
+       wiring made for the widest fingers. The typical Liberty gives CI of
+       fa_slice 10.5 fF when the slice was routed at its own widths and more
+       when it is stretched (README, Slices), so every bit's carry drives a
+       heavier CI.
+     - medium
+     - None in this issue. The shipped slice is the one that the loop scores,
+       so the sizing loop weighs the load in J.
+     - The committed Liberty's pin capacitance and the slice bench
+     - Open. The slice rows of the specification carry the new figures.
+   * - N4. The two-finger plan has no skeleton
+     - The carry module of two-finger groups found no net order after 12
+       orders of 12 passes, in about half an hour of one core.
+     - high
+     - None in this issue. The loop runs on the one-finger plan.
+     - ``python -m fastcarrysizer.skeleton --sizing
+       tests/cases/plans/two_finger.json``, run outside CI
+     - Open. Pending as ``fastcarry-plan:two_finger_plan``.

@@ -1,26 +1,58 @@
 Sizing loop
 ===========
 
-The loop sizes fa_slice by differential evolution over the total width of
-each of its 14 device groups. Every candidate is drawn, passed through the
+The loop sizes fa_slice by differential evolution over the width per finger
+of each of its 14 device groups. Every candidate is drawn, passed through the
 kit's DRC and LVS by ``signoff``, extracted, and benched on its extracted
 netlists before it is scored. fa_slice_m and slice_end follow from the same
 sizing, so a candidate is the pair of slices that a column would use.
 
+Finger plan
+-----------
+
+The finger count of every group is not a variable. It is the finger plan,
+which ``cells/fa_slice/sizing.json`` holds beside the widths. The plan has a
+name (``plan``), and for each group a side (``sides``): ``over`` for fingers
+at or above the dogbone width, and ``under`` for fingers below it. The dogbone
+width is the least Activ that holds a contact, Cnt.a plus twice Cnt.c
+(0.30 um). A contacted gap beside a finger under it steps its Activ up, and the
+gate beside the step must move away by the room that Gat.d needs, so the sides
+keep that widening to the groups that need it.
+
+.. list-table:: Bounds of a group's width per finger
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Side
+     - Least
+     - Widest
+   * - over
+     - the dogbone width, 0.30 um
+     - the plan's ``finger_max_um`` of the group's kind, or its
+       ``group_max_um`` where the template names the group, in
+       ``[loop.plans.NAME]``
+   * - under
+     - the kit's least width, Act.a (0.15 um)
+     - one grid step under the dogbone width, 0.29 um
+
+The widest finger of a plan is the widest whose skeleton routes at the
+template's pitch. It is found once for each plan by routing skeletons with
+``python -m fastcarrysizer.skeleton --finger-max N P`` and recorded in the
+template. A new plan is a run of its own.
+
 Candidate
 ---------
 
-A vector holds one total width a group, in the order of
+A vector holds one width per finger a group, in the order of
 ``cells/fa_slice/sizing.json``. It is snapped to a sizing as follows, and the
 CDL and the layout are both written from the snapped numbers.
 
-#. Each total is held between ``loop.total_min_um`` and the kind's
-   ``loop.total_max_um``, and snapped to the 10 nm sizing grid.
+#. Each width is held inside its group's bounds and snapped to the 10 nm
+   sizing grid.
 #. The restorer group (pr) is held under ``loop.restorer_ratio_max`` times
-   the pass group (nx), so that module I can still pull H and HN low.
-#. The finger count is the fewest fingers whose width is at most the kind's
-   ``loop.finger_max_um``, and the width per finger is the total split over
-   them, rounded down to the grid.
+   the pass group (nx) in total width, so that module I can still pull H and
+   HN low.
+#. The finger counts, the plan's name and the sides are the plan's.
 
 Vectors that snap to the same sizing are one candidate. Each candidate runs
 in its own folder, ``build/runs/RUN/KEY``, where KEY is the start of its cache
@@ -37,11 +69,11 @@ key.
      - fastcarrysizer.topology
      - CDL of fa_slice, fa_slice_m, slice_end and the stack
    * - layout
-     - fastcarrysizer.layout, one module after another in the worker's
-       own process
-     - GDS and LEF of fa_slice, fa_slice_m (from fa_slice's routed modules),
-       slice_end (at fa_slice's width) and slice_stack, the column of
-       slice_end, fa_slice, fa_slice_m and fa_slice assembled from their GDS
+     - fastcarrysizer.skeleton, which stretches the kept skeleton of the
+       plan (see Skeleton)
+     - GDS and LEF of fa_slice, fa_slice_m, slice_end (at fa_slice's width)
+       and slice_stack, the column of slice_end, fa_slice, fa_slice_m and
+       fa_slice assembled from their GDS
    * - gate
      - ``signoff run candidate.toml --only drc,lvs,pex``, with the folder as
        the project root
@@ -71,6 +103,43 @@ on the candidates that a worker met before.
 
 A failed step ends the candidate. Its record names the step and the reason,
 and the loop goes on with a J of 1e9.
+
+Skeleton
+--------
+
+A candidate's layout is stretched, never routed. For each topology, pitch
+and finger plan, the modules of fa_slice are placed, routed and joined once
+with every finger at the widest of its bounds, and fa_slice_m is joined from
+the same routed modules. The result is kept in
+``build/skeletons/KEY/skeleton.pickle``, where KEY hashes the topology and
+cell files, the pitch, the plan and its bounds, the template's geometry, the
+kit's rule and layer tables and the generator's source. The skeleton is made
+so that any width inside the bounds draws without moving a wire:
+
+* Every gap is as wide as any pair of widths inside the bounds needs. A
+  contacted gap between two groups takes the room of Gat.d on both sides,
+  because either finger can be the narrower. Between fingers of one group
+  the widths are always equal, and only a group under the dogbone width
+  steps its Activ.
+* Each diffusion is joined to its wiring at a routing row inside the Activ
+  of the least widths, and its Metal1 strap then grows over the rows of the
+  widest Activ. Every finger has a routing row through the middle of its
+  least Activ.
+* The rows, the band between them, the NWell and pSD edges and every wire,
+  gate line and pin come from the widest fingers.
+
+A candidate is drawn by setting each finger's Activ to its width from the
+rail side, with the gap's Activ the wider neighbour or the dogbone, and
+contacts wherever the net's strap covers that Activ. The rooms that the
+candidate's own widths need are checked against the skeleton's, and a width
+outside the bounds is refused. The drawing's own checks of metal width,
+spacing and area then run as for a routed slice.
+
+``make cells`` draws the committed fa_slice and fa_slice_m by the same
+stretch, so the shipped layout is the one that the loop scores. A skeleton
+that does not route fails with its reason, which is kept beside its key, and
+no candidate falls back to routing of its own. The loop routes the skeleton
+once before its pool starts, with the modules side by side.
 
 Objective
 ---------
@@ -111,7 +180,8 @@ Cache
 -----
 
 A record is stored in ``build/cache`` under a key that hashes the snapped
-sizing with everything else its raw figures depend on:
+sizing, finger counts and plan included, and the key of its skeleton, with
+everything else its raw figures depend on:
 
 * the topology and cell files of fa_slice, fa_slice_m and slice_end, and
   slice_end's own sizing,
@@ -122,7 +192,8 @@ sizing with everything else its raw figures depend on:
 * the kit's rule and layer tables and its ngspice models,
 * the versions of signoff, ngspice, Magic, KLayout and Python.
 
-Weights, targets, bounds and counts are not in the key. A new weight gives a
+Weights, targets and counts are not in the key. The bounds reach it through
+the skeleton's key, because the widest finger shapes the skeleton. A new weight gives a
 new J from the same records, and a longer run reuses every evaluation. Two
 vectors that snap alike wait on one lock, so only one of them is evaluated.
 

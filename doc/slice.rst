@@ -99,6 +99,15 @@ rows there. The drawing
 checks the width and spacing of all its Metal1, Metal2 and Metal3 and fails on
 any fault, before signoff sees it.
 
+fa_slice and fa_slice_m are routed this way once for each finger plan, as a
+skeleton with every finger at the widest of its bounds, and every sizing of
+the plan is stretched from it (Skeleton, on the Sizing loop page). The
+committed slices are drawn by the same stretch. Because the skeleton is wired
+for the widest fingers, a sizing stretched from it carries that wiring: at the
+committed sizing, CI of fa_slice loads its driver with 12.0 fF against 10.5 fF
+when the slice was routed at its own widths, and CI of fa_slice_m with 12.0
+against 11.1 fF (typical Liberty).
+
 =======================  ===========================================================
 Item                     Drawn as
 =======================  ===========================================================
@@ -132,8 +141,8 @@ its top edge, so that the odd bits of a column share each rail with their
 neighbours. A slice that was only flipped would put CI on its top edge, so the
 carry wiring is drawn again. fa_slice_m takes fa_slice's topology, sizing and
 modules (cells/fa_slice_m/cell.toml names fa_slice with ``mirror_of``) and
-reuses fa_slice's routed modules when both are drawn in one process, as
-``make cells`` does. Only the joining is routed again, upside down and with CI
+reuses fa_slice's routed modules, which the skeleton of their plan holds for
+both. Only the joining is routed again, upside down and with CI
 and CO exchanged on the carry column, and the whole slice is then flipped about
 x. CI therefore still enters on Metal2 at the bottom edge and CO leaves at the
 top edge, at x = 0.96 um as in fa_slice, and A, B and S keep their columns.

@@ -107,8 +107,11 @@ Sizing and loop
 ---------------
 
 Widths per finger are snapped to ``sizing.width_grid_um`` (10 nm, review finding
-R7) and a total width split over fingers never falls below the kit's Act.a. The
-channel length (``sizing.length_um``, 0.13 um) must equal the kit's Gat.a. The
-loop's seed, population and generation count are in ``[loop]``; ``evaluations``
-must equal the population times one more than the generation count, and the
-reader refuses a file where it does not.
+R7) and never fall below the kit's Act.a. The channel length
+(``sizing.length_um``, 0.13 um) must equal the kit's Gat.a. The loop's seed,
+population and generation count are in ``[loop]``; ``evaluations`` must equal
+the population times one more than the generation count, and the reader
+refuses a file where it does not. Each finger plan of fa_slice has a table
+``[loop.plans.NAME]`` with the widest finger of each kind
+(``finger_max_um``) and of any group that differs (``group_max_um``), which
+the Sizing loop page explains.

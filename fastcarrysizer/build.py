@@ -1,13 +1,14 @@
 """Builds the views of the row cells: GDS, CDL, LEF and Verilog."""
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
 
 from fastcarrysizer import column as columnmod
 from fastcarrysizer import template as templatemod
-from fastcarrysizer import kit, lef, topology, verilog
+from fastcarrysizer import kit, lef, skeleton, topology, verilog
 from fastcarrysizer.layout import column as columnlayout
 from fastcarrysizer.layout import rowcell, slice
 from fastcarrysizer.layout.placement import PlacementError
@@ -42,16 +43,41 @@ def block_options(name, template, root=ROOT, pitch=None):
     if topology.source(name, root) != name:
         options["mirror"] = True
     if other := table.get("width_of"):
-        options["width"] = slice.planned_width(topology.load(other, template, root), template,
-                                               modules(other, root), pitch)
+        options["width"] = planned_width(other, template, root, pitch)
     return options
+
+
+def sizing_file(name, root=ROOT, sizing=None):
+    return Path(sizing) if sizing else Path(root) / "cells" / topology.source(name, root) / "sizing.json"
+
+
+def kept_skeleton(name, template, root=ROOT, pitch=None, sizing=None):
+    """The skeleton of a block whose sizing names a finger plan, or None for a block routed as it is sized."""
+    path = sizing_file(name, root, sizing)
+    try:
+        planned = skeleton.planned(json.loads(path.read_text()))
+    except (FileNotFoundError, json.JSONDecodeError) as error:
+        raise topology.TopologyError(f"{name}: {error}") from None
+    if not planned:
+        return None
+    return skeleton.load(topology.source(name, root), template, path, root, pitch)
+
+
+def planned_width(name, template, root=ROOT, pitch=None):
+    """The width of a block, from its kept skeleton or from its module plans before any routing."""
+    if kept := kept_skeleton(name, template, root, pitch):
+        return kept.slices[name].width
+    return slice.planned_width(topology.load(name, template, root), template, modules(name, root), pitch)
 
 
 # routed modules of the blocks drawn in this process, so that a mirror reuses its source's
 ROUTED = {}
 
 
-def draw_block(cell, template, table, root, pitch):
+def draw_block(cell, template, table, root, pitch, sizing=None):
+    """A block stretched from the skeleton of its finger plan, or routed as it is sized."""
+    if kept := kept_skeleton(cell.name, template, root, pitch, sizing):
+        return skeleton.stretch(kept, cell)
     options = block_options(cell.name, template, root, pitch)
     key = (topology.source(cell.name, root), pitch)
     layout, drawing = slice.draw(cell, template, table, pitch, routed=ROUTED.get(key), **options)
@@ -86,7 +112,7 @@ def build(name, template, root=ROOT, pitch=None, output=None, sizing=None, with_
     cell = topology.load(name, template, root, sizing)
     table = modules(name, root)
     if table:
-        layout, drawing = draw_block(cell, template, table, root, pitch)
+        layout, drawing = draw_block(cell, template, table, root, pitch, sizing)
     else:
         layout, drawing = rowcell.draw(cell, template)
     folder = Path(output) if output else Path(root) / "build"
@@ -114,7 +140,7 @@ def size(drawing):
 
 
 # faults of the inputs, which end the command with one line; any other exception is a bug and keeps its traceback
-REFUSED = (templatemod.TemplateError, kit.KitError, topology.TopologyError, columnmod.ColumnError,
+REFUSED = (templatemod.TemplateError, kit.KitError, topology.TopologyError, columnmod.ColumnError, skeleton.PlanError,
            rowcell.LayoutError, RouteError, PlacementError, lef.LefError, verilog.VerilogError, LibertyError)
 
 

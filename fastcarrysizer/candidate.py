@@ -12,7 +12,7 @@ import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
-from fastcarrysizer import characterise, column, corners, lef, measure, topology
+from fastcarrysizer import characterise, column, corners, lef, measure, skeleton, topology
 from fastcarrysizer import template as templatemod
 from fastcarrysizer.build import modules as module_table
 from fastcarrysizer.build import pins
@@ -64,50 +64,63 @@ def groups(root=ROOT):
     return found
 
 
+def plan_of(found, root=ROOT, sizing=None):
+    """The finger plan of the committed sizing, or of another sizing."""
+    if sizing is None:
+        sizing = json.loads((Path(root) / "cells" / CELL / "sizing.json").read_text())
+    try:
+        return skeleton.plan_of(sizing, {group.name: group.kind for group in found}, f"cells/{CELL}/sizing.json")
+    except skeleton.PlanError as error:
+        raise CandidateError(str(error)) from None
+
+
 def check_groups(template, found):
     if len(found) != template.loop["variables"]:
         raise CandidateError(f"{CELL} has {len(found)} device groups, but loop.variables is "
                              f"{template.loop['variables']}")
 
 
-def bounds(template, found):
-    loop = template.loop
-    return [(loop["total_min_um"], loop["total_max_um"][group.kind]) for group in found]
+def bounds(template, found, plan):
+    """Least and widest width a finger of every group, in the order of found."""
+    try:
+        limits = skeleton.bounds(template, plan, {group.name: group.kind for group in found})
+    except skeleton.PlanError as error:
+        raise CandidateError(str(error)) from None
+    return [limits[group.name] for group in found]
 
 
-def totals(sizing, found):
-    """The total width of every group of a sizing, which is the loop's vector."""
-    return [round(sizing[group.width] * sizing[group.fingers], 6) for group in found]
+def widths(sizing, found):
+    """The width per finger of every group, which is the loop's vector."""
+    return [sizing[group.width] for group in found]
 
 
-def snap(vector, template, found):
-    """The sizing that a vector of total widths stands for.
+def snap(vector, template, found, plan):
+    """The sizing that a vector of widths per finger stands for, under a finger plan.
 
-    Each total is held inside its bounds, the restorer under its multiple of the pass width, and split into
-    the fewest fingers no wider than the kind's widest, each on the sizing grid."""
+    Each width is held inside its group's bounds and snapped to the sizing grid, and the restorer's total
+    is held under its multiple of the pass group's total. The finger counts are the plan's."""
     if len(vector) != len(found):
         raise CandidateError(f"a vector of {len(vector)} widths for {len(found)} groups")
-    loop, grid = template.loop, template.sizing.width_grid
-    least = max(loop["total_min_um"], template.rules["Act_a"])
-    # totals are snapped first, so that vectors within half a grid step of each other are one candidate
-    wanted = {}
-    for group, total in zip(found, vector):
-        total = float(total)
-        if not math.isfinite(total):
-            raise CandidateError(f"group {group.name}: width {total!r}")
-        total = min(max(total, least), loop["total_max_um"][group.kind])
-        wanted[group.name] = max(templatemod.snap_width(total, grid), templatemod.snap_width(least, grid))
+    grid = template.sizing.width_grid
+    limits = dict(zip((group.name for group in found), bounds(template, found, plan)))
+    sizing = {}
+    for group, width in zip(found, vector):
+        width = float(width)
+        if not math.isfinite(width):
+            raise CandidateError(f"group {group.name}: width {width!r}")
+        least, widest = limits[group.name]
+        sizing[group.width] = templatemod.snap_width(min(max(width, least), widest), grid)
+        sizing[group.fingers] = plan.fingers[group.name]
     names = {group.name for group in found}
     if {RESTORER, PASS} <= names:
-        most = math.floor(loop["restorer_ratio_max"] * wanted[PASS] / grid + 1e-9) * grid
-        wanted[RESTORER] = round(min(wanted[RESTORER], most), 6)
-
-    sizing = {}
-    for group in found:
-        total, widest = wanted[group.name], loop["finger_max_um"][group.kind]
-        fingers = max(1, math.ceil(total / widest - 1e-9))
-        sizing[group.width] = templatemod.split_width(total, fingers, grid, least)
-        sizing[group.fingers] = fingers
+        total = template.loop["restorer_ratio_max"] * sizing[f"w{PASS}"] * sizing[f"f{PASS}"]
+        most = round(math.floor(total / sizing[f"f{RESTORER}"] / grid + 1e-9) * grid, 6)
+        if most < limits[RESTORER][0] - 1e-9:
+            raise CandidateError(f"the least restorer of {limits[RESTORER][0]} um a finger is stronger than "
+                                 f"{template.loop['restorer_ratio_max']} times the pass group")
+        sizing[f"w{RESTORER}"] = min(sizing[f"w{RESTORER}"], most)
+    sizing["plan"] = plan.name
+    sizing["sides"] = dict(plan.sides)
     return sizing
 
 
@@ -136,18 +149,22 @@ def write_netlists(folder, template, sizing_file, root):
     return cells, stack
 
 
-def draw(folder, template, cells, stack, root):
-    """fa_slice, fa_slice_m from its routed modules, slice_end at its width, and the stack of their GDS.
+def draw(folder, template, cells, stack, root, sizing_file):
+    """fa_slice and fa_slice_m stretched from the skeleton of their plan, slice_end at their width, and the
+    stack of their GDS.
 
-    The modules are routed one after another in this process, because a worker of the loop's pool may
-    open no pool of its own."""
+    A skeleton that no process has kept yet is routed here with its modules one after another, because a
+    worker of the loop's pool may open no pool of its own."""
     gds, views = folder / "gds", folder / "lef"
     gds.mkdir(parents=True, exist_ok=True)
     views.mkdir(parents=True, exist_ok=True)
-    table = module_table(CELL, root)
-    layout, drawing = slice.draw(cells[CELL], template, table, workers=1)
+    try:
+        kept = skeleton.load(CELL, template, sizing_file, root, workers=1)
+    except skeleton.PlanError as error:
+        raise CandidateError(str(error)) from None
+    layout, drawing = skeleton.stretch(kept, cells[CELL])
     layout.write(str(gds / f"{CELL}.gds"))
-    layout, mirrored = slice.draw(cells[MIRROR], template, table, workers=1, routed=drawing.modules, mirror=True)
+    layout, mirrored = skeleton.stretch(kept, cells[MIRROR])
     layout.write(str(gds / f"{MIRROR}.gds"))
     layout, _ = slice.draw(cells[END], template, module_table(END, root), workers=1, mirror=True, end=True,
                            width=drawing.width)
@@ -358,7 +375,7 @@ def evaluate(job):
         lap = _lap(record, step, start)
 
         step = "layout"
-        record["figures"].update(draw(folder, template, cells, stack, job.root))
+        record["figures"].update(draw(folder, template, cells, stack, job.root, sizing_file))
         recorded = {f"gds/{name}.gds": file_hash(folder / "gds" / f"{name}.gds") for name in (*SLICES, END, STACK)}
         write_config(folder)
         lap = _lap(record, step, lap)

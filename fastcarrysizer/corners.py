@@ -54,7 +54,9 @@ def corner_sizings(cell_name, template, root=ROOT, pitch=None):
                "widest": lambda name: most,
                "least_widest": lambda name: least if position[name] % 2 == 0 else most,
                "widest_least": lambda name: most if position[name] % 2 == 0 else least}
-    return {corner: {key: (choose(key) if key in groups else value) for key, value in own.items()}
+    # the corners lie outside every finger plan's bounds, so they are routed afresh and name no plan
+    return {corner: {key: (choose(key) if key in groups else value) for key, value in own.items()
+                     if key not in ("plan", "sides")}
             for corner, choose in choices.items()}
 
 

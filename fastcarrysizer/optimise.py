@@ -7,6 +7,7 @@ import json
 import multiprocessing
 import os
 import platform
+import re
 import statistics
 import subprocess
 import sys
@@ -19,7 +20,7 @@ import klayout.db
 import numpy
 from scipy.optimize import differential_evolution
 
-from fastcarrysizer import candidate, kit, objective
+from fastcarrysizer import candidate, kit, objective, skeleton
 from fastcarrysizer import template as templatemod
 from fastcarrysizer.template import ROOT
 
@@ -33,7 +34,7 @@ SAME_J = 1e-9
 
 # every module that turns a vector into raw figures, by its source
 SOURCES = ("fastcarrysizer/candidate.py", "fastcarrysizer/topology.py", "fastcarrysizer/template.py",
-           "fastcarrysizer/kit.py", "fastcarrysizer/column.py", "fastcarrysizer/corners.py",
+           "fastcarrysizer/kit.py", "fastcarrysizer/column.py", "fastcarrysizer/corners.py", "fastcarrysizer/skeleton.py",
            "fastcarrysizer/lef.py", "fastcarrysizer/build.py", "fastcarrysizer/measure.py",
            "fastcarrysizer/characterise.py", "fastcarrysizer/layout/*.py", "benches/slice.sp")
 TOPOLOGY = ("cells/fa_slice/topology.sp", "cells/fa_slice/cell.toml", "cells/fa_slice_m/cell.toml",
@@ -158,8 +159,11 @@ class Evaluator:
     def job(self, vector, number=0):
         template = templatemod.load(self.template_path)
         found = candidate.groups(self.root)
-        sizing = candidate.snap(vector, template, found)
-        key = candidate.key_of(sizing, self.context)
+        plan = candidate.plan_of(found, self.root)
+        sizing = candidate.snap(vector, template, found, plan)
+        # the skeleton's hash joins the key, so that a changed plan or widest finger draws anew
+        kept = skeleton.key(candidate.CELL, template, plan, root=self.root)
+        key = candidate.key_of(sizing, self.context | {"skeleton": kept})
         return candidate.Job(number, key, sizing, Path(self.run) / key[:12], Path(self.template_path),
                              Path(self.root), tuple(self.corners))
 
@@ -265,15 +269,15 @@ def evaluator_for(run, template_path=templatemod.DEFAULT, root=ROOT, cache=CACHE
 
 def committed_vector(root=ROOT):
     sizing = json.loads((Path(root) / "cells" / candidate.CELL / "sizing.json").read_text())
-    return candidate.totals(sizing, candidate.groups(root))
+    return candidate.widths(sizing, candidate.groups(root))
 
 
-def ci_population(template, found, start, other):
+def ci_population(template, found, plan, start, other):
     """ci_population members that snap to two vectors alone: start and other, each nudged by less than the
     sizing grid's half, alternating."""
     grid = template.sizing.width_grid
-    # the nudges start from the snapped totals, which they cannot carry over a rounding boundary
-    bases = [candidate.totals(candidate.snap(vector, template, found), found) for vector in (start, other)]
+    # the nudges start from the snapped widths, which they cannot carry over a rounding boundary
+    bases = [candidate.widths(candidate.snap(vector, template, found, plan), found) for vector in (start, other)]
     members = []
     for number in range(template.loop["ci_population"]):
         base = bases[number % 2]
@@ -282,24 +286,28 @@ def ci_population(template, found, start, other):
     return numpy.array(members)
 
 
-def seeded_vector(template, found, seed, start, reach=0.25):
-    """The second vector of the CI run: each total of start moved by up to reach of itself, drawn with the
+def seeded_vector(template, found, plan, seed, start, reach=0.25):
+    """The second vector of the CI run: each width of start moved by up to reach of itself, drawn with the
     loop's seed and held inside the bounds."""
     generator = numpy.random.default_rng(seed)
     return [float(min(max(value * generator.uniform(1 - reach, 1 + reach), low), high))
-            for value, (low, high) in zip(start, candidate.bounds(template, found))]
+            for value, (low, high) in zip(start, candidate.bounds(template, found, plan))]
 
 
 def optimise(evaluator, template, workers=None, init="latinhypercube", generations=None, stream=sys.stdout):
     """Differential evolution with the template's seed and counts; returns (result, log)."""
     found = candidate.groups(evaluator.root)
+    plan = candidate.plan_of(found, evaluator.root)
     log = Log(template, evaluator, stream)
     start = committed_vector(evaluator.root)
+    # the skeleton is routed once here, its modules side by side, before the pool's workers stretch it
+    skeleton.load(candidate.CELL, template, Path(evaluator.root) / "cells" / candidate.CELL / "sizing.json",
+                  evaluator.root, workers=workers)
     options = dict(maxiter=template.loop["generations"] if generations is None else generations,
                    popsize=template.loop["popsize"], rng=template.loop["seed"], polish=False, tol=0, atol=0,
                    updating="deferred", init=init, x0=start)
     with Pool(workers, report=log) as pool:
-        result = differential_evolution(evaluator, candidate.bounds(template, found), workers=pool, **options)
+        result = differential_evolution(evaluator, candidate.bounds(template, found, plan), workers=pool, **options)
     return result, log
 
 
@@ -324,9 +332,25 @@ def summary(log, template):
     start_key = log.evaluator.job(committed_vector(log.evaluator.root)).key
     start = unique.get(start_key)
     best = min(passed, key=lambda entry: entry[2].j) if passed else None
+    benched = [record for _, record, _ in unique.values()
+               if any(step.startswith("bench_") for step in record["seconds"])]
+    reasons = {}
+    for _, record, score in unique.values():
+        if score is None:
+            reason = failure_kind(record.get("reason") or "no reason recorded")
+            reasons[reason] = reasons.get(reason, 0) + 1
     return {"evaluations": len(scored), "unique": len(unique), "passed": len(passed),
             "failed": len(unique) - len(passed), "cached": sum(1 for _, record, _ in scored if record.get("cached")),
+            "benched": len(benched), "reasons": sorted(reasons.items(), key=lambda item: (-item[1], item[0])),
             "best": best, "start": start, "median_seconds": median_seconds(log.records, corners)}
+
+
+def failure_kind(reason):
+    """A failure's reason without its places, figures and last tries, so that like failures count together."""
+    reason = reason.split("; last reasons")[0]
+    reason = re.sub(r"\(-?[\d.]+, -?[\d.]+\) um", "(x, y) um", reason)
+    reason = re.sub(r"\d+\.\d+", "N", reason)
+    return reason[:160]
 
 
 def print_summary(found, stream=sys.stdout):
@@ -374,8 +398,9 @@ def main(argv=None):
     if arguments.report:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 cwd=ROOT).stdout.strip() or "unknown"
+        plan = candidate.plan_of(candidate.groups()).name
         Path(arguments.report).write_text(report_text(arguments.run, template, found,
-                                                      time.perf_counter() - started, commit))
+                                                      time.perf_counter() - started, commit, plan))
     if arguments.write and better:
         target = ROOT / "cells" / candidate.CELL / "sizing.json"
         target.write_text(json.dumps(best[1]["sizing"], indent=2) + "\n")
@@ -393,18 +418,22 @@ def _table(header, rows):
     return lines + [rule, ""]
 
 
-def report_text(run, template, found, seconds, commit):
+def report_text(run, template, found, seconds, commit, plan="one_finger"):
     """doc/sizing.rst: the run's counts, the best candidate beside the starting one, and the cost by step."""
     loop = template.loop
     lines = [f".. written by python -m fastcarrysizer.optimise --report from the run {run} at commit {commit}",
              "", "Sizing of fa_slice", "==================", "",
-             f"The loop ran differential evolution over the {loop['variables']} group widths of fa_slice with seed "
-             f"{loop['seed']}, popsize {loop['popsize']} and {loop['generations']} generations, benching every "
-             f"candidate at {', '.join(loop['corners'])}. The run took {seconds / 60:.0f} minutes.", "",
+             f"The loop ran differential evolution over the widths per finger of the {loop['variables']} groups of "
+             f"fa_slice under the finger plan {plan}, with seed {loop['seed']}, popsize {loop['popsize']} and "
+             f"{loop['generations']} generations, benching every candidate at {', '.join(loop['corners'])}. "
+             f"The run took {seconds / 60:.0f} minutes.", "",
              *_table(("Count", "Value"),
                      [("evaluations", found["evaluations"]), ("distinct candidates", found["unique"]),
-                      ("passed", found["passed"]), ("failed", found["failed"]),
-                      ("taken from the cache", found["cached"])])]
+                      ("reached the bench", found["benched"]), ("passed", found["passed"]),
+                      ("failed", found["failed"]), ("taken from the cache", found["cached"])])]
+    if found["reasons"]:
+        lines += ["Failed candidates by step and reason, with places and figures left out.", "",
+                  *_table(("Candidates", "Reason"), [(count, reason) for reason, count in found["reasons"]])]
     rows = []
     for name in ("start", "best"):
         entry = found[name]

@@ -187,11 +187,11 @@ def _count(table, key):
     return value
 
 
-def _kinds(table, key):
+def _kinds(table, key, where="loop"):
     value = table.get(key)
     if not isinstance(value, dict) or set(value) != {"n", "p"}:
-        raise TemplateError(f"loop.{key} must give n and p, not {value!r}")
-    return {kind: _number(value, kind, f"loop.{key}") for kind in ("n", "p")}
+        raise TemplateError(f"{where}.{key} must give n and p, not {value!r}")
+    return {kind: _number(value, kind, f"{where}.{key}") for kind in ("n", "p")}
 
 
 def _loop(table):
@@ -211,16 +211,23 @@ def _loop(table):
     missing = {"skew", "spread", "area", "energy"} - set(weights)
     if missing or set(weights) - {"skew", "spread", "area", "energy"}:
         raise TemplateError(f"loop.weights must give exactly skew, spread, area and energy, not {sorted(weights)}")
-    loop = counts | {"corners": list(corners),
+    plans = _section(table, "plans", "loop")
+    if not plans:
+        raise TemplateError("loop.plans names no finger plan")
+    widest = {}
+    for name, plan in plans.items():
+        where = f"loop.plans.{name}"
+        if not isinstance(plan, dict) or not {"finger_max_um"} <= set(plan) <= {"finger_max_um", "group_max_um"}:
+            raise TemplateError(f"{where} must give finger_max_um, and group_max_um where a group differs")
+        groups = plan.get("group_max_um", {})
+        if not isinstance(groups, dict):
+            raise TemplateError(f"{where}.group_max_um must give a width for each group it names")
+        widest[name] = _kinds(plan, "finger_max_um", where) | \
+            {group: _number(groups, group, f"{where}.group_max_um") for group in groups}
+    return counts | {"corners": list(corners),
                      "weights": {key: _number(weights, key, "loop.weights") for key in weights},
-                     "finger_max_um": _kinds(table, "finger_max_um"),
-                     "total_max_um": _kinds(table, "total_max_um"),
-                     "total_min_um": _number(table, "total_min_um", "loop"),
+                     "plans": widest,
                      "restorer_ratio_max": _number(table, "restorer_ratio_max", "loop")}
-    for kind in ("n", "p"):
-        if not loop["total_min_um"] <= loop["finger_max_um"][kind] <= loop["total_max_um"][kind]:
-            raise TemplateError(f"loop: the {kind} bounds are out of order")
-    return loop
 
 
 def load(path=DEFAULT, pdk_root=None):

@@ -27,6 +27,8 @@ class Device:
     model: str
     width: float
     fingers: int
+    # the width parameter, which every device of one group shares
+    group: str = ""
 
     @property
     def kind(self):
@@ -96,7 +98,7 @@ def parse_topology(text, sizing, grid, length, where="topology", sizing_name="th
                 raise TopologyError(f"{place}: finger count {fingers_name} = {fingers!r} of {sizing_name} "
                                     f"is not a positive whole number")
             devices.append(Device(words[0].upper(), words[1], words[2], words[3], words[4], words[5],
-                                  snap_width(width, grid), fingers))
+                                  snap_width(width, grid), fingers, width_name))
         else:
             raise TopologyError(f"{place}: cannot read {line!r}")
     if subckt is None:

@@ -19,7 +19,7 @@ SIGNOFF_CONFIG = ROOT / "signoff" / "fastcarry.toml"
 # what a drawn cell and its views are made from, besides the kit's tables
 DRAWING_SOURCES = (ROOT / "templates" / "slice.toml",
                    *(ROOT / "fastcarrysizer" / f"{name}.py"
-                     for name in ("build", "column", "kit", "lef", "template", "topology", "verilog")),
+                     for name in ("build", "column", "kit", "lef", "skeleton", "template", "topology", "verilog")),
                    *sorted((ROOT / "fastcarrysizer" / "layout").glob("*.py")))
 
 

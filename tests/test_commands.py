@@ -65,7 +65,8 @@ def test_build_refuses_a_pin_column_past_the_slice(tmp_path, template_copy):
     # the template cannot know the slice's width, so the drawing refuses it, from the module plans alone
     edit(template_copy, "x_um = [1.44, 1.92, 2.40]", "x_um = [1.44, 1.92, 200.0]")
     done = command("build", "fa_slice", "--template", template_copy, "--output", tmp_path)
-    assert_refused(done, "build: fa_slice: a pin column of the template lies outside 0.21 to 18.51 um")
+    assert_refused(done, "build: the skeleton of plan one_finger at 4.32 um cannot be drawn: fa_slice: a pin column "
+                         "of the template lies outside 0.21 to 18.51 um")
 
 
 def test_build_refuses_a_negative_width(tmp_path):

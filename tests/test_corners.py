@@ -38,10 +38,11 @@ def test_groups_alternate_within_each_kind(template):
             [least if number % 2 == 0 else widest for number in range(len(names))]
         assert [sizings["widest_least"][name] for name in names] == \
             [widest if number % 2 == 0 else least for number in range(len(names))]
+    # the corners keep the cell's finger counts, and name no finger plan, whose bounds they leave
     own = json.loads((ROOT / "cells" / "fa_slice" / "sizing.json").read_text())
     for sizing in sizings.values():
         assert {key: value for key, value in sizing.items() if key not in groups} == \
-            {key: value for key, value in own.items() if key not in groups}
+            {key: value for key, value in own.items() if key not in groups and key not in ("plan", "sides")}
     assert set(sizings["least"][name] for name in groups) == {least}
     assert set(sizings["widest"][name] for name in groups) == {widest}
 

@@ -6,7 +6,7 @@ import pytest
 
 from fastcarrysizer import build, topology, verilog
 from fastcarrysizer.layout import placement, rowcell, slice
-from fastcarrysizer.layout.router import M1, M2, Box, RouteError, Router, Rules, Terminal
+from fastcarrysizer.layout.router import M1, M2, POLY, Box, RouteError, Router, Rules, Terminal
 
 from conftest import ROOT
 
@@ -249,6 +249,22 @@ def test_poly_of_one_net_closer_than_gat_b_is_filled(template, gap, filled):
     region.insert(db.DBox(0.3 + gap, 0, 0.6 + gap, 0.3).to_itype(dbu))
     result = rowcell._fill_spacing(region, template.rules["Gat_b"])
     assert result.count() == (1 if filled else 2)
+
+
+@pytest.mark.parametrize("rows_apart, fits", [(0.0, True), (0.17, False), (0.34, False), (0.51, True)])
+def test_gate_pads_of_one_net_line_up_or_keep_gat_b(template, rows_apart, fits):
+    # pads of two neighbouring gates of one net, each moved toward the other, as CI's in fa_slice_carry
+    rules, dbu = template.rules, rowcell.DBU
+    pads = [Box.around(0.115, 1.0, 0.15, 0.15), Box.around(0.395, 1.0 - rows_apart, 0.15, 0.15)]
+    router = Router([0.0], [0.0], rowcell._router_rules(template), {})
+    assert router.fits("CI", POLY, pads[1])
+    router.add("CI", POLY, pads[0])
+    assert router.fits("CI", POLY, pads[1]) is fits
+    if fits:
+        lines = [Box(-0.065, 0.0, 0.065, 2.0), Box(0.445, 0.0, 0.575, 2.0)]
+        poly = rowcell._fill_spacing(rowcell._region(lines + pads), rules["Gat_b"])
+        assert poly.width_check(round(rules["Gat_a"] / dbu)).is_empty()
+        assert poly.space_check(round(rules["Gat_b"] / dbu)).is_empty()
 
 
 def module_plan(template, name, sizing=None):

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import shutil
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import built_gds
-from fastcarrysizer import candidate, optimise
+from fastcarrysizer import candidate, optimise, skeleton
 from fastcarrysizer import template as templatemod
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,9 +29,14 @@ def committed():
 
 # snapping
 
-def test_committed_sizing_snaps_to_itself(template, groups):
+@pytest.fixture(scope="module")
+def plan(groups):
+    return candidate.plan_of(groups)
+
+
+def test_committed_sizing_snaps_to_itself(template, groups, plan):
     candidate.check_groups(template, groups)
-    assert candidate.snap(candidate.totals(committed(), groups), template, groups) == committed()
+    assert candidate.snap(candidate.widths(committed(), groups), template, groups, plan) == committed()
 
 
 def test_fourteen_groups_in_the_sizing_order(groups):
@@ -38,52 +44,72 @@ def test_fourteen_groups_in_the_sizing_order(groups):
     assert len(groups) == 14
 
 
-def test_fingers_are_the_fewest_that_fit(tmp_path, groups):
-    wide = copied_template(tmp_path, "total_max_um = { n = 0.74, p = 1.12 }", "total_max_um = { n = 2.22, p = 3.36 }")
-    template = templatemod.load(wide)
-    vector = candidate.totals(committed(), groups)
-    index = [group.name for group in groups].index("nc")
-    widest = template.loop["finger_max_um"]["n"]
-    for total, fingers in ((widest - 0.01, 1), (widest, 1), (widest + 0.01, 2), (2 * widest, 2),
-                           (2 * widest + 0.01, 3)):
-        vector[index] = total
-        sizing = candidate.snap(vector, template, groups)
-        assert sizing["fnc"] == fingers
-        assert sizing["wnc"] <= widest + 1e-9
-        assert sizing["wnc"] * fingers <= total + 1e-9
+def test_finger_counts_are_the_plans(template, groups):
+    other = json.loads((ROOT / "tests" / "cases" / "plans" / "two_finger.json").read_text())
+    two = candidate.plan_of(groups, sizing=other)
+    sizing = candidate.snap(candidate.widths(committed(), groups), template, groups, two)
+    assert sizing["plan"] == "two_finger"
+    assert {group.name: sizing[group.fingers] for group in groups} == two.fingers
+    assert sizing["fnc"] == 2 and sizing["fni"] == 1
 
 
-def test_width_per_finger_on_the_grid(template, groups):
-    vector = [0.437 + 0.1113 * number for number in range(len(groups))]
-    sizing = candidate.snap(vector, template, groups)
+def test_width_per_finger_on_the_grid(template, groups, plan):
+    vector = [0.337 + 0.0313 * number for number in range(len(groups))]
+    sizing = candidate.snap(vector, template, groups, plan)
     for group in groups:
         steps = sizing[group.width] / template.sizing.width_grid
         assert abs(steps - round(steps)) < 1e-6
 
 
-@pytest.mark.parametrize("total, expected", [(0.01, 0.15), (0.149, 0.15), (0.151, 0.15), (0.74, 0.74), (0.75, 0.74), (9.0, 0.74)])
-def test_totals_held_to_the_bounds(template, groups, total, expected):
-    vector = candidate.totals(committed(), groups)
-    index = [group.name for group in groups].index("ni")
-    vector[index] = total
-    sizing = candidate.snap(vector, template, groups)
-    assert sizing["wni"] * sizing["fni"] == pytest.approx(expected)
+@pytest.mark.parametrize("side, width, expected", [
+    ("over", 0.01, 0.30), ("over", 0.299, 0.30), ("over", 0.30, 0.30), ("over", 0.90, 0.90), ("over", 0.91, 0.90),
+    ("over", 9.0, 0.90), ("under", 0.01, 0.15), ("under", 0.149, 0.15), ("under", 0.29, 0.29),
+    ("under", 0.30, 0.29), ("under", 0.74, 0.29)])
+def test_widths_held_to_the_side_of_the_plan(template, groups, plan, side, width, expected):
+    sides = dict(plan.sides) | {"ni": side}
+    vector = candidate.widths(committed(), groups)
+    vector[[group.name for group in groups].index("ni")] = width
+    sizing = candidate.snap(vector, template, groups, dataclasses.replace(plan, sides=sides))
+    assert sizing["wni"] == pytest.approx(expected)
+    assert sizing["sides"]["ni"] == side
+
+
+def test_group_bound_of_the_template(template, groups, plan):
+    vector = candidate.widths(committed(), groups)
+    names = [group.name for group in groups]
+    vector[names.index("nx")], vector[names.index("pr")] = 0.74, 0.60
+    sizing = candidate.snap(vector, template, groups, plan)
+    assert sizing["wnx"] == template.loop["plans"][plan.name]["nx"]
+    assert sizing["wnx"] < template.loop["plans"][plan.name]["n"]
 
 
 @pytest.mark.parametrize("restorer, pass_width, expected", [
-    (0.84, 0.42, 0.84), (0.85, 0.42, 0.84), (0.85, 0.4249, 0.84), (0.30, 0.42, 0.30), (1.0, 0.45, 0.90)])
-def test_restorer_under_twice_the_pass_width(template, groups, restorer, pass_width, expected):
-    vector = candidate.totals(committed(), groups)
+    (0.80, 0.42, 0.80), (0.70, 0.34, 0.68), (0.69, 0.3449, 0.68), (0.30, 0.42, 0.30), (0.80, 0.30, 0.60)])
+def test_restorer_under_twice_the_pass_width(template, groups, plan, restorer, pass_width, expected):
+    vector = candidate.widths(committed(), groups)
     names = [group.name for group in groups]
     vector[names.index("pr")], vector[names.index("nx")] = restorer, pass_width
-    sizing = candidate.snap(vector, template, groups)
+    sizing = candidate.snap(vector, template, groups, plan)
     assert sizing["wpr"] * sizing["fpr"] == pytest.approx(expected)
+    assert sizing["wpr"] * sizing["fpr"] <= 2 * sizing["wnx"] * sizing["fnx"] + 1e-9
 
 
 @pytest.mark.parametrize("vector", [[0.4] * 13, [0.4] * 13 + [float("nan")]])
-def test_garbled_vector_refused(template, groups, vector):
+def test_garbled_vector_refused(template, groups, plan, vector):
     with pytest.raises(candidate.CandidateError):
-        candidate.snap(vector, template, groups)
+        candidate.snap(vector, template, groups, plan)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda sizing: sizing.pop("plan"), "names no finger plan"),
+    (lambda sizing: sizing["sides"].pop("ni"), "sides must give exactly"),
+    (lambda sizing: sizing["sides"].update(ni="wide"), "neither under nor over"),
+    (lambda sizing: sizing.update(plan="no_such_plan"), "no plan no_such_plan")])
+def test_garbled_plan_refused(template, groups, change, words):
+    sizing = committed()
+    change(sizing)
+    with pytest.raises(candidate.CandidateError, match=words):
+        candidate.bounds(template, groups, candidate.plan_of(groups, sizing=sizing))
 
 
 def test_variable_count_must_match(template, groups):
@@ -283,34 +309,57 @@ def test_weights_targets_and_counts_keep_the_cache(tmp_path, base_context, old, 
     assert optimise.context(path) == base_context
 
 
-def test_key_follows_the_snapped_sizing(template, groups, base_context):
-    vector = candidate.totals(committed(), groups)
+def test_key_follows_the_snapped_sizing(template, groups, plan, base_context):
+    vector = candidate.widths(committed(), groups)
     nudged = [value + template.sizing.width_grid / 8 for value in vector]
-    same = candidate.snap(vector, template, groups), candidate.snap(nudged, template, groups)
+    same = candidate.snap(vector, template, groups, plan), candidate.snap(nudged, template, groups, plan)
     assert candidate.key_of(same[0], base_context) == candidate.key_of(same[1], base_context)
     vector[0] += 0.05
-    assert candidate.key_of(candidate.snap(vector, template, groups), base_context) != \
+    assert candidate.key_of(candidate.snap(vector, template, groups, plan), base_context) != \
         candidate.key_of(same[0], base_context)
+
+
+def test_a_changed_plan_alone_misses_the_cache_and_its_skeleton(tmp_path, template, groups, plan):
+    other = candidate.plan_of(groups, sizing=json.loads((ROOT / "tests" / "cases" / "plans" /
+                                                         "two_finger.json").read_text()))
+    evaluator = optimise.evaluator_for(tmp_path / "run")
+    job = evaluator.job(candidate.widths(committed(), groups))
+    assert job.sizing == committed()
+    assert job.key == candidate.key_of(committed(), evaluator.context | {"skeleton": skeleton.key("fa_slice", template,
+                                                                                                   plan)})
+    changed = candidate.snap(candidate.widths(committed(), groups), template, groups, other)
+    assert [changed[group.width] for group in groups] == [committed()[group.width] for group in groups]
+    assert skeleton.key("fa_slice", template, other) != skeleton.key("fa_slice", template, plan)
+    assert candidate.key_of(changed, evaluator.context | {"skeleton": skeleton.key("fa_slice", template, other)}) != \
+        job.key
+
+
+def test_a_changed_widest_changes_the_skeleton(tmp_path, template, plan):
+    wider = templatemod.load(copied_template(tmp_path, "group_max_um = { nx = 0.54, pr = 0.82 }",
+                                             "group_max_um = { nx = 0.53, pr = 0.82 }"))
+    assert skeleton.key("fa_slice", wider, plan) != skeleton.key("fa_slice", template, plan)
 
 
 # the CI population
 
-def test_ci_population_snaps_to_two_vectors(template, groups, base_context):
-    start = candidate.totals(committed(), groups)
-    other = optimise.seeded_vector(template, groups, template.loop["seed"], start)
-    members = optimise.ci_population(template, groups, start, other)
+def test_ci_population_snaps_to_two_vectors(template, groups, plan, base_context):
+    start = candidate.widths(committed(), groups)
+    other = optimise.seeded_vector(template, groups, plan, template.loop["seed"], start)
+    members = optimise.ci_population(template, groups, plan, start, other)
     assert members.shape == (template.loop["ci_population"], len(groups))
-    keys = {candidate.key_of(candidate.snap(member, template, groups), base_context) for member in members}
+    keys = {candidate.key_of(candidate.snap(member, template, groups, plan), base_context) for member in members}
     assert len(keys) == 2
 
 
-def test_seeded_vector_is_fixed(template, groups):
-    start = candidate.totals(committed(), groups)
-    first = optimise.seeded_vector(template, groups, 1, start)
-    assert first == optimise.seeded_vector(template, groups, 1, start)
-    assert first != optimise.seeded_vector(template, groups, 2, start)
-    assert all(low <= value <= high for value, (low, high) in zip(first, candidate.bounds(template, groups)))
-    assert all(0.75 * old - 1e-9 <= max(new, 0.15) and new <= 1.25 * old + 1e-9 for old, new in zip(start, first))
+def test_seeded_vector_is_fixed(template, groups, plan):
+    start = candidate.widths(committed(), groups)
+    first = optimise.seeded_vector(template, groups, plan, 1, start)
+    assert first == optimise.seeded_vector(template, groups, plan, 1, start)
+    assert first != optimise.seeded_vector(template, groups, plan, 2, start)
+    bounds = candidate.bounds(template, groups, plan)
+    assert all(low <= value <= high for value, (low, high) in zip(first, bounds))
+    assert all(min(0.75 * old, high) - 1e-9 <= max(new, low) and new <= 1.25 * old + 1e-9
+               for old, new, (low, high) in zip(start, first, bounds))
 
 
 # the pool
@@ -384,3 +433,26 @@ def test_swing_under_the_floor_fails(first, second, words):
 
 def test_swing_at_the_floor_passes():
     candidate.check_swing({"fa_slice_h_swing_pct": 90.0, "fa_slice_m_h_swing_pct": 99.9}, "tt", 90.0)
+
+
+# the run's report
+
+@pytest.mark.parametrize("first, second, same", [
+    ("layout: LayoutError: fa_slice: Metal2 under its width or spacing near (1.320, 0.250) um",
+     "layout: LayoutError: fa_slice: Metal2 under its width or spacing near (4.105, 2.005) um", True),
+    ("layout: LayoutError: fa_slice: the modules could not be joined at 4.32 um; last reasons: ['A']",
+     "layout: LayoutError: fa_slice: the modules could not be joined at 4.32 um; last reasons: ['B', 'S']", True),
+    ("bench_tt: bench at tt: fa_slice swings 89.10% of VDD", "bench_tt: bench at tt: fa_slice_m swings 89.10% of VDD",
+     False),
+    ("gate: drc:fa_slice/Gat.a fail", "gate: drc:fa_slice/Gat.b fail", False)])
+def test_like_failures_count_together(first, second, same):
+    assert (optimise.failure_kind(first) == optimise.failure_kind(second)) is same
+
+
+def test_report_counts_the_bench_and_the_reasons(template):
+    found = {"evaluations": 3, "unique": 3, "benched": 2, "passed": 1, "failed": 2, "cached": 0,
+             "reasons": [("bench_tt: output not settled", 1), ("layout: joining", 1)], "best": None, "start": None,
+             "median_seconds": {"layout": 1.0}}
+    text = optimise.report_text("yield", template, found, 600, "abc1234")
+    assert "reached the bench     2" in text and "under the finger plan one_finger" in text
+    assert "1           bench_tt: output not settled" in text and "1           layout: joining" in text

@@ -24,7 +24,7 @@ def ci_run(tmp_path_factory):
     evaluator = optimise.evaluator_for(run / "candidates", cache=run / "cache")
     found = candidate.groups()
     start = optimise.committed_vector()
-    vectors = [start, optimise.seeded_vector(template, found, template.loop["seed"], start)]
+    vectors = [start, optimise.seeded_vector(template, found, candidate.plan_of(found), template.loop["seed"], start)]
     with optimise.Pool(min(2, len(os.sched_getaffinity(0)))) as pool:
         values = pool(evaluator, vectors)
     return evaluator, template, vectors, [value.record for value in values]
@@ -73,13 +73,13 @@ def test_differential_evolution_from_the_cache(ci_run, tmp_path):
     and a second invocation with the same seed chooses the same best vector."""
     evaluator, template, vectors, records = ci_run
     found = candidate.groups()
-    init = optimise.ci_population(template, found, *vectors)
+    init = optimise.ci_population(template, found, candidate.plan_of(found), *vectors)
     choices = []
     for _ in range(2):
         result, log = optimise.optimise(evaluator, template, workers=2, init=init,
                                         generations=template.loop["ci_generations"], stream=open(os.devnull, "w"))
         assert len(log.records) == template.loop["ci_population"]
         assert all(record["cached"] for _, record in log.records)
-        choices.append(candidate.key_of(candidate.snap(result.x, template, found), evaluator.context))
+        choices.append(evaluator.job(result.x).key)
     assert choices[0] == choices[1]
     assert choices[0] in {record["key"] for record in records}

@@ -54,8 +54,12 @@ def test_missing_file(tmp_path):
     ("ci_population = 5", "ci_population = 4", "at least five"),
     ('corners = ["tt"]', "corners = []", "loop.corners"),
     ("spread = 1.0\n", "", "skew, spread, area and energy"),
-    ("finger_max_um = { n = 0.74, p = 1.12 }", "finger_max_um = { n = 0.74 }", "must give n and p"),
-    ("total_min_um = 0.15", "total_min_um = 0.8", "out of order"),
+    ("finger_max_um = { n = 0.90, p = 1.35 }", "finger_max_um = { n = 0.90 }", "must give n and p"),
+    ("group_max_um = { nx = 0.54, pr = 0.82 }", 'group_max_um = { nx = "wide", pr = 0.82 }',
+     "group_max_um.nx is not a number"),
+    ("[loop.plans.two_finger]\nfinger_max_um", "[loop.plans.two_finger]\nwidest_um = 1.0\nfinger_max_um",
+     "must give finger_max_um"),
+    ("group_max_um = { nx = 0.54, pr = 0.82 }", "group_max_um = 0.5", "group_max_um must give a width"),
 ])
 def test_edited_template_refused(template_copy, old, new, words):
     edit(template_copy, old, new)

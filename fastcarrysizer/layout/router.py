@@ -3,8 +3,8 @@
 Every wire, pad and via is a box of its net, and spacing is judged between boxes. Nets are
 routed by negotiation: a net may cross another net's routed shapes at a price that grows with
 every pass, and the nets still in conflict are ripped up and routed again until none is left.
-Rails, gate lines and same-net cuts are hard limits. The result keeps the kit's spacing and
-needs no repair beyond closing notches inside a net.
+Rails, gate lines, same-net cuts and same-net gate pads that do not line up are hard limits. The
+result keeps the kit's spacing and needs no repair beyond closing notches inside a net.
 """
 
 import heapq
@@ -16,6 +16,11 @@ LAYERS = (M1, M2, M3, POLY, CONT)
 
 # cuts keep their spacing within one net too
 CUTS = (CONT,)
+
+# pads of one net on these layers keep their spacing too unless they span the same rows or columns.
+# The drawing fills the gap between pads that line up with a rectangle, but between offset pads
+# the fill has slanted edges and a neck under the kit's width.
+SQUARE = (POLY,)
 
 # a pad of this layer keeps every net's Metal2 away, its own too, so that a block's router
 # can land a via on the pin
@@ -48,6 +53,10 @@ class Box:
     def overlaps(self, other):
         return self.distance(other) == 0.0
 
+    def lines_up(self, other):
+        return (self.bottom, self.top) == (other.bottom, other.top) or \
+            (self.left, self.right) == (other.left, other.right)
+
     @staticmethod
     def around(x, y, half_width, half_height):
         return Box(round(x - half_width, 4), round(y - half_height, 4),
@@ -62,6 +71,8 @@ class Terminal:
     nodes: list
     pads: dict = field(default_factory=dict)   # node -> [(layer, Box)], layer M1, M2, POLY, CONT or KEEPOUT
     chosen: tuple | None = None
+    # grid rows that a diffusion strap may grow over, where they differ from the nodes' own
+    rows: frozenset | None = None
 
 
 @dataclass
@@ -211,12 +222,12 @@ class Router:
     def forget(self, layer=None, net=None):
         """Drop the kept answers of clashes that a shape of net on layer can change.
 
-        A routed shape of the asking net itself is passed over on a layer without cuts, so the
-        answers to that net stay. Without a net every answer of the layer goes, and without a
-        layer all of them.
+        A routed shape of the asking net itself is passed over on a layer without cuts or square
+        pads, so the answers to that net stay. Without a net every answer of the layer goes, and
+        without a layer all of them.
         """
         for name in (LAYERS if layer is None else (layer,)):
-            kept = self.found[name].get(net) if net is not None and name not in CUTS else None
+            kept = self.found[name].get(net) if net is not None and name not in CUTS + SQUARE else None
             self.found[name] = {net: kept} if kept is not None else {}
 
     def _clashes(self, net, layer, box, skip=None):
@@ -224,6 +235,7 @@ class Router:
             return None
         space = self.rules.space[layer] - 1e-6
         cut = layer in CUTS
+        square = layer in SQUARE
         left, bottom, right, top = box.left, box.bottom, box.right, box.top
         keys = self._keys(box, space)
 
@@ -259,7 +271,7 @@ class Router:
         buckets = self.index[layer]
         for key in keys:
             for shape in buckets.get(key, ()):
-                if shape is skip or (shape.net == net and not cut):
+                if shape is skip or (shape.net == net and not cut and not square):
                     continue
                 other = shape.box
                 # the same test as above, the far shapes passed over first
@@ -272,6 +284,8 @@ class Router:
                 dx = max(0.0, before, after)
                 dy = max(0.0, below, above)
                 if dx * dx + dy * dy >= space * space:
+                    continue
+                if square and shape.net == net and box.lines_up(other):
                     continue
                 if shape.fixed or shape.net == net:
                     return None

@@ -1,5 +1,7 @@
 """Row cells on the kit's CoreSite: one nmos row over VSS, one pmos row under VDD."""
 
+import copy
+import dataclasses
 import math
 import random
 from dataclasses import dataclass
@@ -70,14 +72,30 @@ def rows(template):
     return result
 
 
-class Plan:
-    """Columns of one ordering placed on x, with the Activ of every gap and finger."""
+@dataclass(frozen=True)
+class Span:
+    """The widths that the fingers of one device group may take in a kept skeleton."""
+    group: str
+    least: float
+    widest: float
 
-    def __init__(self, cell, columns, template, frame=None):
+
+class Plan:
+    """Columns of one ordering placed on x, with the Activ of every gap and finger.
+
+    With spans (device name to Span), the plan is a skeleton's: its fingers are drawn at their widest,
+    every gap is as wide as any width inside the spans needs, and a diffusion joins its wiring inside
+    the Activ of the least widths, so that stretched() can set any width of the spans without moving
+    a wire.
+    """
+
+    def __init__(self, cell, columns, template, frame=None, spans=None):
         rules = template.rules
         self.cell = cell
         self.columns = columns
         self.template = template
+        self.spans = spans
+        self.dogbone = snap(rules["Cnt_a"] + 2 * rules["Cnt_c"])
         self.frame = frame or RowFrame(template)
         self.rows = self.frame.rows
         self.cont = rules["Cnt_a"]
@@ -100,6 +118,10 @@ class Plan:
         self.nets = {kind: placement.gap_nets(columns, kind) for kind in "np"}
         self.gap_height = {kind: [self._gap_height(kind, index) for index in range(len(columns) + 1)]
                            for kind in "np"}
+        if spans is not None:
+            self._check_spans()
+            self.least_height = {kind: [self._gap_height(kind, index, least=True)
+                                        for index in range(len(columns) + 1)] for kind in "np"}
         self._space_gaps()
         self.width, self.x0 = self.frame.span(self.offsets[-1], self.reach)
 
@@ -126,32 +148,116 @@ class Plan:
         is moved away instead until it keeps the poly to Activ spacing. A gap without contacts has
         its step placed between the gates (see finger_span) and grows only if both rules cannot fit.
         """
-        rules = self.template.rules
-        half_gate = self.gate_length / 2
-        room = snap(self.pitch / 2 - half_gate - self.reach)
-        between = snap(self.pitch - self.gate_length)
         count = len(self.columns)
         self.room = {"left": [0.0] * (count + 1), "right": [0.0] * (count + 1)}
         for index in range(count + 1):
             for kind in "np":
-                height = self.gap_height[kind][index]
-                sides = (("left", index - 1), ("right", index))
-                widths = {side: self.columns[position].slot(kind).finger.width for side, position in sides
-                          if 0 <= position < count and self.columns[position].slot(kind)}
-                if self.contacts[kind][index]:
-                    need = {side: _grid_up(rules["Gat_d"] - room) for side, width in widths.items()
-                            if width < height - 1e-9}
-                elif len(widths) == 2 and abs(widths["left"] - widths["right"]) > 1e-9:
-                    narrow = min(widths, key=widths.get)
-                    need = {narrow: _grid_up(rules["Gat_d"] + rules["Act_c"] - between)}
-                else:
-                    need = {}
+                need = self._need(kind, index) if self.spans is None else self._need_in_spans(kind, index)
                 for side, extra in need.items():
                     self.room[side][index] = max(self.room[side][index], extra, 0.0)
         self.offsets = [0.0]
         for index in range(count):
             self.offsets.append(snap(self.offsets[-1] + self.room["right"][index] + self.pitch
                                      + self.room["left"][index + 1]))
+
+    def _neighbours(self, kind, index):
+        sides = (("left", index - 1), ("right", index))
+        return {side: self.columns[position].slot(kind) for side, position in sides
+                if 0 <= position < len(self.columns) and self.columns[position].slot(kind)}
+
+    def _need(self, kind, index):
+        """Room that each side of a gap needs for the widths drawn."""
+        rules = self.template.rules
+        room = snap(self.pitch / 2 - self.gate_length / 2 - self.reach)
+        between = snap(self.pitch - self.gate_length)
+        height = self.gap_height[kind][index]
+        widths = {side: slot.finger.width for side, slot in self._neighbours(kind, index).items()}
+        if self.contacts[kind][index]:
+            return {side: _grid_up(rules["Gat_d"] - room) for side, width in widths.items()
+                    if width < height - 1e-9}
+        if len(widths) == 2 and abs(widths["left"] - widths["right"]) > 1e-9:
+            narrow = min(widths, key=widths.get)
+            return {narrow: _grid_up(rules["Gat_d"] + rules["Act_c"] - between)}
+        return {}
+
+    def _need_in_spans(self, kind, index):
+        """Room that each side of a gap needs for any widths inside the spans.
+
+        Fingers of one group always have one width, so only a contact's dogbone can step their
+        Activ, while a finger beside another group's may be the narrower one whatever its side.
+        """
+        rules = self.template.rules
+        room = snap(self.pitch / 2 - self.gate_length / 2 - self.reach)
+        between = snap(self.pitch - self.gate_length)
+        spans = {side: self.spans[slot.finger.device] for side, slot in self._neighbours(kind, index).items()}
+        need = {}
+        for side, span in spans.items():
+            others = [other for name, other in spans.items() if name != side and other.group != span.group]
+            if self.contacts[kind][index]:
+                taller = max([self.dogbone] + [other.widest for other in others])
+                if span.least < taller - 1e-9:
+                    need[side] = _grid_up(rules["Gat_d"] - room)
+            elif others and span.least < others[0].widest - 1e-9:
+                need[side] = _grid_up(rules["Gat_d"] + rules["Act_c"] - between)
+        return need
+
+    def _check_spans(self):
+        for column in self.columns:
+            for slot in (column.nmos, column.pmos):
+                if not slot:
+                    continue
+                span = self.spans.get(slot.finger.device)
+                if span is None:
+                    raise LayoutError(f"{self.cell.name}: {slot.finger.device} has no span of widths")
+                if abs(slot.finger.width - span.widest) > 1e-9 or span.least > span.widest + 1e-9:
+                    raise LayoutError(f"{self.cell.name}: {slot.finger.device} is drawn at {slot.finger.width} um, "
+                                      f"not at the widest of {span.least} to {span.widest} um")
+
+    def stretched(self, widths):
+        """The plan with every finger at its width of widths (device name to um); no gap or row moves."""
+        if self.spans is None:
+            raise LayoutError(f"{self.cell.name}: only a skeleton's plan can be stretched")
+        plan = copy.copy(self)
+        columns = []
+        for column in self.columns:
+            slots = []
+            for slot in (column.nmos, column.pmos):
+                if slot:
+                    device, span = slot.finger.device, self.spans[slot.finger.device]
+                    width = widths.get(device)
+                    if width is None:
+                        raise LayoutError(f"{self.cell.name}: no width for {device}")
+                    if not span.least - 1e-9 <= width <= span.widest + 1e-9:
+                        raise LayoutError(f"{self.cell.name}: {device} at {width} um lies outside its "
+                                          f"skeleton's {span.least} to {span.widest} um")
+                    slot = dataclasses.replace(slot, finger=dataclasses.replace(slot.finger, width=width))
+                slots.append(slot)
+            columns.append(placement.Column(*slots))
+        plan.columns = tuple(columns)
+        plan.gap_height = {kind: [plan._stretched_height(kind, index) for index in range(len(columns) + 1)]
+                           for kind in "np"}
+        for kind in "np":
+            for index in range(len(columns) + 1):
+                if plan.gap_height[kind][index] < self.least_height[kind][index] - 1e-9:
+                    raise LayoutError(f"{self.cell.name}: gap {index} of the {kind}mos row is lower than "
+                                      f"its skeleton's least")
+                for side, extra in plan._need(kind, index).items():
+                    if extra > self.room[side][index] + 1e-9:
+                        raise LayoutError(f"{self.cell.name}: gap {index} of the {kind}mos row needs "
+                                          f"{extra} um on its {side}, and its skeleton has {self.room[side][index]}")
+        if plan.rows.nmos_bottom + max(plan.gap_height["n"] + [plan._widest("n")]) > self.nmos_top + 1e-9 or \
+                plan.rows.pmos_top - max(plan.gap_height["p"] + [plan._widest("p")]) < self.pmos_bottom - 1e-9:
+            raise LayoutError(f"{self.cell.name}: a stretched finger leaves its skeleton's row")
+        return plan
+
+    def _stretched_height(self, kind, index):
+        """Activ height at a gap of a stretched plan: the wider neighbour, or the dogbone of a contact."""
+        widths = [slot.finger.width for slot in self._neighbours(kind, index).values()]
+        if not widths:
+            return 0.0
+        if not self.contacts[kind][index]:
+            return min(widths)
+        return max(max(widths), self.dogbone)
 
     def gap_x(self, index):
         return snap(self.x0 + self.offsets[index])
@@ -191,11 +297,15 @@ class Plan:
         widths = [column.slot(kind).finger.width for column in self.columns if column.slot(kind)]
         return max(widths, default=0.0)
 
-    def _gap_height(self, kind, index):
-        """Activ height at a gap: the wider neighbour, grown where a contact needs a routing node."""
+    def _gap_height(self, kind, index, least=False):
+        """Activ height at a gap: the wider neighbour, grown where a contact needs a routing node.
+
+        least takes every neighbour at the least width of its span.
+        """
         neighbours = [self.columns[position].slot(kind) for position in (index - 1, index)
                       if 0 <= position < len(self.columns)]
-        widths = [slot.finger.width for slot in neighbours if slot]
+        widths = [self.spans[slot.finger.device].least if least else slot.finger.width
+                  for slot in neighbours if slot]
         if not widths:
             return 0.0
         height = max(widths)
@@ -327,12 +437,15 @@ class Wiring:
                     continue
                 x = plan.gap_x(index)
                 nodes, pads = [], {}
-                for y in plan._contact_nodes(kind, plan.gap_height[kind][index]):
+                # a skeleton joins a diffusion where the Activ of the least widths still reaches
+                height = plan.gap_height[kind][index] if plan.spans is None else plan.least_height[kind][index]
+                for y in plan._contact_nodes(kind, height):
                     node = (M1, xs[x], plan.ys.index(y))
                     nodes.append(node)
                     pads[node] = [(M1, Box.around(x, y, m1_half, pad_half)),
                                   (CONT, Box.around(x, y, cont_half, cont_half))]
-                terminals.append(Terminal(net, "diffusion", nodes, pads))
+                rows = frozenset(plan.ys.index(y) for y in plan._contact_nodes(kind, plan.gap_height[kind][index]))
+                terminals.append(Terminal(net, "diffusion", nodes, pads, rows=rows))
         low, high = plan.band
         for index, column in enumerate(plan.columns):
             if not column.gate:
@@ -401,7 +514,7 @@ class Wiring:
         # straps run over every free contact node of their gap, for more contacts
         for terminal in self.terminals:
             if terminal.kind == "diffusion":
-                router.grow(terminal.net, terminal.chosen, rows={node[2] for node in terminal.nodes})
+                router.grow(terminal.net, terminal.chosen, rows=terminal.rows or {node[2] for node in terminal.nodes})
         self.fill_small_pieces()
         self.check_wide_spacing()
 
@@ -540,7 +653,8 @@ def _fill_spacing(region, space):
     """Fill every space of one net under the spacing rule.
 
     Gate contacts of one net on the two gates of a widened gap can face each other closer than the
-    poly spacing. Unlike _close, a space of exactly the rule is left open.
+    poly spacing. The router lets such pads come that close only where they line up (router.SQUARE),
+    so every fill is a rectangle. Unlike _close, a space of exactly the rule is left open.
     """
     faults = region.space_check(round(space / DBU))
     return (region + faults.polygons()).merged()

@@ -1,5 +1,6 @@
 """Slices of a bit column: one diffusion row at the bit pitch, modules side by side."""
 
+import copy
 import dataclasses
 import math
 import multiprocessing
@@ -99,8 +100,12 @@ class ModuleFrame(rowcell.RowFrame):
         for column in plan.columns:
             for kind in "np":
                 if slot := column.slot(kind):
-                    low, high = plan.activ_span(kind, slot.finger.width)
-                    ys.add(snap((low + high) / 2))
+                    widths = [slot.finger.width]
+                    if plan.spans is not None:
+                        widths.append(max(plan.spans[slot.finger.device].least, plan.dogbone))
+                    for width in widths:
+                        low, high = plan.activ_span(kind, width)
+                        ys.add(snap((low + high) / 2))
         return sorted(ys)
 
     def fit(self, nmos_top, pmos_bottom):
@@ -168,8 +173,8 @@ def route_module(plan):
     raise LayoutError(f"{plan.cell.name}: no net order routed; last reasons: {failures[-3:]}")
 
 
-def _plan(part, template, rows):
-    return rowcell.Plan(part, placement.euler_columns(part), template, ModuleFrame(template, rows))
+def _plan(part, template, rows, spans=None):
+    return rowcell.Plan(part, placement.euler_columns(part), template, ModuleFrame(template, rows), spans)
 
 
 def _routed(job):
@@ -212,10 +217,10 @@ def tap_width(rules):
     return snap(rules["Cnt_a"] + 2 * rules["Cnt_c"])
 
 
-def planned_width(cell, template, modules, pitch=None):
+def planned_width(cell, template, modules, pitch=None, spans=None):
     """The width that a slice of these modules will have, from the module plans alone, before any routing."""
     rows = slice_rows(template, template.slice.pitch if pitch is None else pitch)
-    return extent(template, [_plan(part, template, rows).width for part in module_cells(cell, modules)])[1]
+    return extent(template, [_plan(part, template, rows, spans).width for part in module_cells(cell, modules)])[1]
 
 
 class Slice:
@@ -224,10 +229,12 @@ class Slice:
     A mirrored slice is drawn upside down and flipped about x at the end, with CI and CO swapped in the
     joining, so that CI still enters at the bottom edge. The column end has only CO on the carry column
     and its CI on Metal3. routed takes the module wirings of another slice of the same cell and pitch.
+    With spans, the slice is a skeleton drawn at the widest of every span, and stretched() gives the
+    slice at any widths inside them.
     """
 
     def __init__(self, cell, template, modules, pitch=None, workers=None, mirror=False, end=False,
-                 width=None, routed=None):
+                 width=None, routed=None, spans=None):
         self.cell = cell
         self.template = template
         self.rules = template.rules
@@ -239,7 +246,7 @@ class Slice:
 
         # the width comes from the module plans, so that a pin column it cannot hold fails before any routing
         if routed is None:
-            widths = [_plan(part, template, rows).width for part in parts]
+            widths = [_plan(part, template, rows, spans).width for part in parts]
         else:
             widths = [wiring.plan.width for wiring in routed]
         self.offsets, self.width = extent(template, widths)
@@ -255,7 +262,7 @@ class Slice:
 
         # modules are routed apart, each in its own process
         if routed is None:
-            jobs = [(part, template, rows) for part in parts]
+            jobs = [(part, template, rows, spans) for part in parts]
             count = min(len(jobs), workers or workers_here())
             if count > 1:
                 with multiprocessing.get_context("fork").Pool(count) as pool:
@@ -268,6 +275,20 @@ class Slice:
         pmos_bottom = min(wiring.plan.pmos_bottom for wiring in self.modules)
         self.rows = wells(template, rows, nmos_top, pmos_bottom)
         self.route()
+
+    def stretched(self, cell):
+        """This skeleton with every finger at its width in cell; no wire, gap or row moves."""
+        widths = {device.name: device.width for device in cell.devices}
+        if set(widths) != {device.name for device in self.cell.devices}:
+            raise LayoutError(f"{cell.name}: its devices are not those of the skeleton of {self.cell.name}")
+        result = copy.copy(self)
+        result.cell = cell
+        result.modules = []
+        for wiring in self.modules:
+            stretched = copy.copy(wiring)
+            stretched.plan = wiring.plan.stretched(widths)
+            result.modules.append(stretched)
+        return result
 
     def pin_columns(self):
         """x of each Metal3 pin of the cell."""

@@ -32,16 +32,17 @@ This runs the whole sign-off run, then the pytest tests, and prints the pending 
 | Target | Makes |
 |---|---|
 | venv | .venv |
-| cells | build/gds/CELL.gds and build/views/{cdl,lef,verilog} for every built cell and column8, the cells drawn in parallel (fa_slice_m in fa_slice's process, from its routed modules, and column8 last, from the drawn slices) |
+| cells | build/gds/CELL.gds and build/views/{cdl,lef,verilog} for every built cell and column8, the cells drawn in parallel (fa_slice and fa_slice_m stretched from the kept skeleton of their finger plan in build/skeletons, which the first process to need it routes, and column8 last, from the drawn slices) |
 | views | cells, then copies build/views over the committed cdl/, lef/ and verilog/ |
 | liberty | cells, `signoff extract` of each cell, of column8 and of the kit cells that the tests' plain decks use, and the characterisation of the cells of `CELLS` into build/lib |
 | lib | liberty, then copies build/lib over the committed lib/ |
 | block | cells, then block/adder_rows placed and routed by OpenROAD-flow-scripts into build/block |
 | pitches | cells, then fa_slice, fa_slice_m, slice_end and column8 drawn at each pitch of `PITCHES` (4.80 um) into build/pitch_P, and `signoff run --only drc,lvs` on them |
-| sizings | fa_slice drawn from each sizing of tests/cases/sizings (the corners of the loop's space) into build/sizings/NAME, and `signoff run signoff/sizing.toml --only drc,lvs -D sizing=NAME` on each |
+| sizings | fa_slice routed afresh from each sizing of tests/cases/sizings (the corners of the loop's earlier space, which name no finger plan) into build/sizings/NAME, and `signoff run signoff/sizing.toml --only drc,lvs -D sizing=NAME` on each |
+| reach | cells, then fa_slice and fa_slice_m stretched from the kept skeleton with the four corners and lhs_01 to lhs_04 of tests/cases/reach into build/reach/NAME, and `signoff run signoff/reach.toml --only drc,lvs -D case=NAME` on each |
 | size | the sizing loop: differential evolution over fa_slice with the template's counts, every candidate in build/runs/$(RUN)/KEY, records in build/cache; writes cells/fa_slice/sizing.json when the best J beats the committed sizing's, and doc/sizing.rst; not part of test |
 | fingers | the unequal-finger test cells of tests/cases/fingers drawn with each of their sizings into build/fingers/NAME and judged by `signoff run signoff/fingers.toml --only drc,lvs`; not part of test |
-| signoff | cells, liberty, block, pitches and sizings, then `signoff run signoff/fastcarry.toml` |
+| signoff | cells, liberty, block, pitches, sizings and reach, then `signoff run signoff/fastcarry.toml` |
 | pytest | the tests under tests/ on `WORKERS` processes, on what `make signoff` built |
 | test | signoff, then pytest and the pending list |
 
@@ -53,7 +54,9 @@ The generator draws with klayout.db (the KLayout module of the venv) and takes t
 
 Neighbouring fingers of unequal width share a diffusion run. Where a contacted gap is taller than a finger beside it, the gap is widened by 0.03 um on that side, so that the step of the Activ keeps the kit's Gat.d (0.07 um) from the gate. Across a gap without contacts the wider finger's Activ stops Gat.d past the narrower gate (Row cells, in the reference manual). A cell of equal fingers is drawn as before: with this generator every layer of aoi21_x1, oai21_x1, carry_direct_x1, fa_slice and fa_slice_m is the same as at 1f1f2c3. tests/test_fingers.py draws two test cells (tests/cases/fingers) with unequal widths in both orders, on nmos and pmos, across contacted and plain gaps, from a finger at the kit's least width beside the widest of the row or beside one 10 nm wider, and checks every Activ step against Gat.d and every gate's diffusion against Act.c. `make fingers` passed `signoff run --only drc,lvs` on all 12 drawn cells.
 
-tests/cases/sizings holds four sizings of fa_slice at the corners of the loop's space, written by `python -m fastcarrysizer.corners`: every finger at the kit's least width (0.15 um), every finger at the widest that both rows of the slice hold (1.47 um at 4.32 um), and least and widest alternating from group to group within each kind, both ways round. `make sizings` draws fa_slice from each and runs `signoff run signoff/sizing.toml --only drc,lvs` on it. In the CI run of 64e5f86, the least sizing passes DRC and LVS (fa_slice is 20.16 um wide, because its contacted gaps beside 0.15 um fingers are widened). The other three stand on the pending list with their reasons: in the widest and least_widest sizings the modules route, but joining them leaves A and B in conflict, and in the widest_least sizing the drawing's own check refuses a Metal2 width or spacing fault of the joining at the left end. On 2 cores the stage took 630 s, most of it in the joinings that fail.
+fa_slice and fa_slice_m are stretched from a kept skeleton, never routed for a sizing (Sizing loop, in the reference manual). cells/fa_slice/sizing.json names its finger plan (`one_finger`, one finger a group) and the side of the 0.30 um dogbone width on which each group's fingers lie (every group over it). The skeleton of a plan is routed once with every finger at the widest of its bounds and every gap as wide as any width inside the bounds needs, and kept under build/skeletons/KEY, where KEY hashes the topology, the pitch, the plan and its bounds, the template's geometry, the kit's rules and the generator's source. A sizing is drawn from it by setting each finger's Activ and contacts to its width from the rail side, so no wire moves. `python -m fastcarrysizer.skeleton` routes or reads the skeleton of a sizing and prints its width and routing time. sizings without a plan (the row cells, slice_end, tests/cases/sizings) are routed as before.
+
+tests/cases/sizings holds four sizings of fa_slice at the corners of the loop's earlier space (total widths split into fingers of up to 1.47 um), written by `python -m fastcarrysizer.corners`: every finger at the kit's least width (0.15 um), every finger at the widest that both rows of the slice hold (1.47 um at 4.32 um), and least and widest alternating from group to group within each kind, both ways round. `make sizings` draws fa_slice from each and runs `signoff run signoff/sizing.toml --only drc,lvs` on it. In the CI run of 64e5f86, the least sizing passes DRC and LVS (fa_slice is 20.16 um wide, because its contacted gaps beside 0.15 um fingers are widened). The other three stand on the pending list with their reasons: in the widest and least_widest sizings the modules route, but joining them leaves A and B in conflict, and in the widest_least sizing the drawing's own check refuses a Metal2 width or spacing fault of the joining at the left end. On 2 cores the stage took 630 s, most of it in the joinings that fail.
 
 ## Row cells
 
