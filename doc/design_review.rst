@@ -1102,3 +1102,18 @@ rebuilding the views from the stretched slices.
      - ``python -m fastcarrysizer.skeleton --sizing
        tests/cases/plans/two_finger.json``, run outside CI
      - Open. Pending as ``fastcarry-plan:two_finger_plan``.
+   * - N5. A strap ends near its own net without meeting it
+     - The first CI run of the skeleton stopped at the 4.80 um pitch: the
+       drawing's own check found Metal1 of AN under its spacing near
+       (7.255, 1.157) um. A diffusion strap, grown to the top of the widest
+       Activ, ended 0.07 um across and 0.115 um below a pad of AN, a
+       diagonal gap that closing the notches inside a net cannot fill.
+     - high
+     - The straps are grown as before, and where that leaves a fault in a
+       net's own Metal1, they are grown again one step at a time, each step
+       kept only where it leaves none. Every committed layout is unchanged by
+       this (compared layer by layer). The skeleton now also draws itself at
+       its widest before it is kept, so a wiring fault fails the skeleton.
+     - ``tests/test_generator.py`` (test_own_faults_of_a_net_near_itself,
+       test_grow_stops_where_accept_refuses), ``make pitches``
+     - Fixed. DRC and LVS pass at 4.80 um.

@@ -171,6 +171,10 @@ def route(cell, template, table, plan, pitch=None, workers=None, root=ROOT):
         mirrored = dataclasses.replace(wide, name=other)
         drawn[other] = slice.Slice(mirrored, template, table, pitch, workers, mirror=True,
                                    routed=drawn[cell.name].modules, spans=spans_of)
+
+    # the drawing's own checks of the wiring do not depend on the widths, so one stretch proves them
+    for name, kept in drawn.items():
+        kept.stretched(dataclasses.replace(wide, name=name)).draw()
     return drawn, round(time.perf_counter() - start, 1)
 
 

@@ -304,3 +304,29 @@ def test_a_band_shorter_than_a_pin_tries_open_pins_first(template, monkeypatch, 
     assert tried[0] == first and len(tried) == 2
     low, high = plan.band
     assert (high - low < template.row.pin_min_length) == (first == "OpenPinWiring")
+
+
+def own_wiring(template, tmp_path):
+    shutil.copytree(ROOT / "tests" / "cases" / "fingers" / "cells" / "fingers_nand2",
+                    tmp_path / "cells" / "fingers_nand2")
+    cell = topology.load("fingers_nand2", template, tmp_path)
+    return rowcell.Wiring(rowcell.Plan(cell, placement.euler_columns(cell), template))
+
+
+@pytest.mark.parametrize("second, faults", [
+    (Box(0.23, 1.215, 0.44, 1.5), True),     # diagonal, 0.07 um across and 0.115 um up, as AN at 4.80 um
+    (Box(0.0, 1.215, 0.16, 1.5), False),     # straight above, closed by a full-width fill
+    (Box(0.10, 1.215, 0.31, 1.5), True),     # above by less than a width, closed with a neck
+    (Box(0.35, 1.215, 0.56, 1.5), False)])   # a spacing away
+def test_own_faults_of_a_net_near_itself(template, tmp_path, second, faults):
+    wiring = own_wiring(template, tmp_path)
+    wiring.router.add("X", M1, Box(0.0, 0.77, 0.16, 1.1))
+    assert bool(wiring.own_faults("X", second)) is faults
+
+
+def test_grow_stops_where_accept_refuses(template):
+    router = Router([0.0], [0.0, 0.2, 0.4, 0.6, 0.8], rowcell._router_rules(template),
+                    {M1: Box(-1.0, -1.0, 1.0, 2.0), M2: Box(-1.0, -1.0, 1.0, 2.0)})
+    router.commit("X", [(M1, 0, 0)], set())
+    router.grow("X", (M1, 0, 0), rows={0, 1, 2, 3, 4}, accept=lambda box: box.top < 0.5)
+    assert {node[2] for node, net in router.nodes.items() if net == "X"} == {0, 1, 2}

@@ -672,8 +672,9 @@ class Router:
         self.present = None
         raise RouteError(f"nets still in conflict after {passes} passes: {sorted(left)}", todo[0])
 
-    def grow(self, net, start, rows):
-        """Extend a net's wire along its column from start over the given grid rows, as far as it can."""
+    def grow(self, net, start, rows, accept=None):
+        """Extend a net's wire along its column from start over the given grid rows, as far as it can, and
+        where accept, given the box of a step, allows it."""
         layer, ix, iy = start
         low = high = iy
         while True:
@@ -681,7 +682,8 @@ class Router:
                 edge = high if direction > 0 else low
                 nxt = (layer, ix, edge + direction)
                 if nxt[2] in rows and 0 <= nxt[2] < len(self.ys) and \
-                        self.legal(net, (layer, ix, edge), nxt, False):
+                        self.legal(net, (layer, ix, edge), nxt, False) and \
+                        (accept is None or accept(self.wire_box(layer, (layer, ix, edge), nxt))):
                     self.commit(net, [(layer, ix, edge), nxt], set())
                     if direction > 0:
                         high += 1

@@ -511,12 +511,42 @@ class Wiring:
                 router.reserved.setdefault(node[1:], set()).add(terminal.net)
         trees = {net: [node for node in router.fixed_nodes if router.nodes[node] == net] for net in order}
         router.negotiate(order, by_net, trees)
-        # straps run over every free contact node of their gap, for more contacts
-        for terminal in self.terminals:
-            if terminal.kind == "diffusion":
-                router.grow(terminal.net, terminal.chosen, rows=terminal.rows or {node[2] for node in terminal.nodes})
+        # straps run over every free contact node of their gap, for more contacts. A strap that ends
+        # near a piece of its own net without meeting it leaves a gap or neck that no notch fill mends,
+        # so the straps are then grown again one step at a time, each step kept only where it leaves none
+        before = copy.deepcopy(router)
+        self.grow_straps()
+        if self.own_faults():
+            self.router = router = before
+            self.grow_straps(careful=True)
         self.fill_small_pieces()
         self.check_wide_spacing()
+
+    def grow_straps(self, careful=False):
+        for terminal in self.terminals:
+            if terminal.kind != "diffusion":
+                continue
+            accept = None
+            if careful:
+                def accept(box, net=terminal.net):
+                    return not self.own_faults(net, box)
+            self.router.grow(terminal.net, terminal.chosen, rows=terminal.rows or {node[2] for node in terminal.nodes},
+                             accept=accept)
+
+    def own_faults(self, net=None, added=None):
+        """Places where a net's Metal1, its notches closed, is narrower or closer to itself than the kit allows,
+        with box added to the net's Metal1 when given."""
+        nets = {}
+        for owner, box in self.router.shapes[M1]:
+            nets.setdefault(owner, []).append(box)
+        if net is not None:
+            nets = {net: nets.get(net, []) + [added]}
+        found = []
+        for boxes in nets.values():
+            region = _close(_region(boxes), self.rules["M1_b"])
+            found += [*region.width_check(round(self.rules["M1_a"] / DBU)).each(),
+                      *region.space_check(round(self.rules["M1_b"] / DBU)).each()]
+        return found
 
     def check_wide_spacing(self):
         """Fail the attempt where Metal1 runs along a wide line, such as a rail, closer than the kit allows.
