@@ -140,8 +140,9 @@ def size(drawing):
 
 
 # faults of the inputs, which end the command with one line; any other exception is a bug and keeps its traceback
-REFUSED = (templatemod.TemplateError, kit.KitError, topology.TopologyError, columnmod.ColumnError, skeleton.PlanError,
-           rowcell.LayoutError, RouteError, PlacementError, lef.LefError, verilog.VerilogError, LibertyError)
+REFUSED = (templatemod.TemplateError, kit.KitError, topology.TopologyError, columnmod.ColumnError,
+           skeleton.PlanError, rowcell.LayoutError, RouteError, PlacementError, lef.LefError, verilog.VerilogError,
+           LibertyError)
 
 
 def main(argv=None):

@@ -60,18 +60,22 @@ def corner_sizings(cell_name, template, root=ROOT, pitch=None):
             for corner, choose in choices.items()}
 
 
+def write(folder, sizings):
+    """Each sizing as NAME.json in folder, one key a line."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, sizing in sizings.items():
+        path = folder / f"{name}.json"
+        path.write_text(json.dumps(sizing, indent=2) + "\n")
+        print(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fastcarrysizer.corners")
     parser.add_argument("--cell", default="fa_slice")
     parser.add_argument("--output", default=str(FOLDER))
     arguments = parser.parse_args(argv)
-    template = templatemod.load()
-    folder = Path(arguments.output)
-    folder.mkdir(parents=True, exist_ok=True)
-    for corner, sizing in corner_sizings(arguments.cell, template).items():
-        path = folder / f"{corner}.json"
-        path.write_text(json.dumps(sizing, indent=2) + "\n")
-        print(path)
+    write(arguments.output, corner_sizings(arguments.cell, templatemod.load()))
     return 0
 
 

@@ -381,6 +381,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         template = templatemod.load(arguments.template)
+        # the report that this run replaces is read first, so that a garbled one stops the run before it starts
+        previous = previous_run(arguments.report) if arguments.report else None
         evaluator = evaluator_for(RUNS / arguments.run, arguments.template)
         print(f"run {arguments.run}: popsize {template.loop['popsize']}, {template.loop['variables']} variables, "
               f"{template.loop['generations']} generations, {template.loop['evaluations']} evaluations, "
@@ -400,7 +402,7 @@ def main(argv=None):
                                 cwd=ROOT).stdout.strip() or "unknown"
         plan = candidate.plan_of(candidate.groups()).name
         Path(arguments.report).write_text(report_text(arguments.run, template, found,
-                                                      time.perf_counter() - started, commit, plan))
+                                                      time.perf_counter() - started, commit, plan, previous))
     if arguments.write and better:
         target = ROOT / "cells" / candidate.CELL / "sizing.json"
         target.write_text(json.dumps(best[1]["sizing"], indent=2) + "\n")
@@ -418,7 +420,21 @@ def _table(header, rows):
     return lines + [rule, ""]
 
 
-def report_text(run, template, found, seconds, commit, plan="one_finger"):
+def previous_run(path):
+    """The run, commit and counts of the report at path, or None where there is none yet."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    head = re.match(r"\.\. written by python -m fastcarrysizer\.optimise --report from the run (\S+) at commit (\S+)\n", text)
+    counts = {name: int(value) for name, value in
+              re.findall(r"^(evaluations|passed|reached the bench) +(\d+)$", text, re.MULTILINE)}
+    if not head or {"evaluations", "passed"} - set(counts):
+        raise LoopError(f"{path} is not a report of a sizing run, so the run it replaces cannot be named")
+    return {"run": head.group(1), "commit": head.group(2), **counts}
+
+
+def report_text(run, template, found, seconds, commit, plan="one_finger", previous=None):
     """doc/sizing.rst: the run's counts, the best candidate beside the starting one, and the cost by step."""
     loop = template.loop
     lines = [f".. written by python -m fastcarrysizer.optimise --report from the run {run} at commit {commit}",
@@ -431,6 +447,11 @@ def report_text(run, template, found, seconds, commit, plan="one_finger"):
                      [("evaluations", found["evaluations"]), ("distinct candidates", found["unique"]),
                       ("reached the bench", found["benched"]), ("passed", found["passed"]),
                       ("failed", found["failed"]), ("taken from the cache", found["cached"])])]
+    if previous:
+        benched = previous.get("reached the bench")
+        lines += [f"The report that this one replaces, of the run {previous['run']} at {previous['commit']}, counted "
+                  f"{previous['passed']} passed of {previous['evaluations']} evaluations"
+                  + (f", {benched} of them reaching the bench." if benched is not None else "."), ""]
     if found["reasons"]:
         lines += ["Failed candidates by step and reason, with places and figures left out.", "",
                   *_table(("Candidates", "Reason"), [(count, reason) for reason, count in found["reasons"]])]

@@ -1,13 +1,11 @@
 """Sizings of fa_slice spread over the bounds of its finger plan, written to tests/cases/reach."""
 
 import argparse
-import json
 import sys
-from pathlib import Path
 
 from scipy.stats import qmc
 
-from fastcarrysizer import candidate
+from fastcarrysizer import candidate, corners
 from fastcarrysizer import template as templatemod
 from fastcarrysizer.template import ROOT
 
@@ -16,7 +14,7 @@ SEED = 1
 SAMPLES = 12
 
 
-def corners(found, limits):
+def corner_vectors(found, limits):
     """Every width least, every width widest, and least and widest alternating from group to group within
     each kind, both ways round."""
     position = {group.name: [other.name for other in found if other.kind == group.kind].index(group.name)
@@ -40,7 +38,7 @@ def reach_sizings(template, root=ROOT):
     found = candidate.groups(root)
     plan = candidate.plan_of(found, root)
     limits = candidate.bounds(template, found, plan)
-    vectors = corners(found, limits)
+    vectors = corner_vectors(found, limits)
     vectors |= {f"lhs_{number:02d}": vector for number, vector in enumerate(samples(limits), start=1)}
     return {name: candidate.snap(vector, template, found, plan) for name, vector in vectors.items()}
 
@@ -49,13 +47,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fastcarrysizer.reach")
     parser.add_argument("--output", default=str(FOLDER))
     arguments = parser.parse_args(argv)
-    template = templatemod.load()
-    folder = Path(arguments.output)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, sizing in reach_sizings(template).items():
-        path = folder / f"{name}.json"
-        path.write_text(json.dumps(sizing, indent=2) + "\n")
-        print(path)
+    corners.write(arguments.output, reach_sizings(templatemod.load()))
     return 0
 
 

@@ -250,7 +250,8 @@ def main(argv=None):
                     widest[group] = float(width)
                 except ValueError:
                     raise PlanError(f"--group-max {item}: no width") from None
-            template = dataclasses.replace(template, loop=template.loop | {"plans": template.loop["plans"] | {name: widest}})
+            plans = template.loop["plans"] | {name: widest}
+            template = dataclasses.replace(template, loop=template.loop | {"plans": plans})
         start = time.perf_counter()
         skeleton = load(arguments.cell, template, sizing_path, pitch=pitch, workers=arguments.workers)
     except (templatemod.TemplateError, topology.TopologyError, PlanError, LayoutError) as error:

@@ -456,3 +456,49 @@ def test_report_counts_the_bench_and_the_reasons(template):
     text = optimise.report_text("yield", template, found, 600, "abc1234")
     assert "reached the bench     2" in text and "under the finger plan one_finger" in text
     assert "1           bench_tt: output not settled" in text and "1           layout: joining" in text
+
+
+class FakeEvaluator:
+    corners = ("tt",)
+    root = ROOT
+
+    def job(self, vector):
+        return candidate.Job(0, "start", {}, Path("."), Path("."), ROOT, ("tt",))
+
+
+def test_summary_counts_the_candidates_that_reached_the_bench(template):
+    def record(key, status, steps, reason=None):
+        return {"key": key, "status": status, "reason": reason, "sizing": {}, "figures": {},
+                "seconds": {step: 1.0 for step in steps}}
+    records = [record("a", "fail", ["netlist", "layout"], "layout: LayoutError: fa_slice: Metal2 near (1.0, 2.0) um"),
+               record("b", "fail", ["netlist", "layout", "gate", "extract", "bench_tt"], "bench_tt: bench at tt: late"),
+               record("c", "fail", ["netlist", "layout"], "layout: LayoutError: fa_slice: Metal2 near (3.0, 4.0) um"),
+               record("c", "fail", ["netlist", "layout"], "layout: LayoutError: fa_slice: Metal2 near (3.0, 4.0) um")]
+    log = optimise.Log(template, FakeEvaluator(), open("/dev/null", "w"))
+    log.records = [([0.0], entry) for entry in records]
+    found = optimise.summary(log, template)
+    assert (found["evaluations"], found["unique"], found["benched"], found["passed"]) == (4, 3, 1, 0)
+    assert found["reasons"] == [("layout: LayoutError: fa_slice: Metal2 near (x, y) um", 2),
+                                ("bench_tt: bench at tt: late", 1)]
+
+
+def test_previous_report_is_named(tmp_path, template):
+    path = tmp_path / "sizing.rst"
+    assert optimise.previous_run(path) is None
+    path.write_text((ROOT / "tests" / "cases" / "reports" / "size_d244fda.rst").read_text())
+    previous = optimise.previous_run(path)
+    assert previous == {"run": "size", "commit": "d244fda", "evaluations": 56, "passed": 11}
+    found = {"evaluations": 56, "unique": 56, "benched": 50, "passed": 40, "failed": 16, "cached": 0, "reasons": [],
+             "best": None, "start": None, "median_seconds": {}}
+    text = optimise.report_text("yield", template, found, 60, "abc1234", previous=previous)
+    assert f"of the run {previous['run']} at {previous['commit']}, counted {previous['passed']} passed of 56" in text
+    path.write_text(text)
+    assert optimise.previous_run(path) == {"run": "yield", "commit": "abc1234", "evaluations": 56, "passed": 40,
+                                           "reached the bench": 50}
+
+
+def test_garbled_previous_report_fails(tmp_path):
+    path = tmp_path / "sizing.rst"
+    path.write_text("Sizing of fa_slice\n")
+    with pytest.raises(optimise.LoopError, match="is not a report of a sizing run"):
+        optimise.previous_run(path)

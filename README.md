@@ -74,54 +74,60 @@ The Kit comparison page of the reference manual sets each cell beside its kit ce
 
 ## Slices
 
-fa_slice is the full adder of A New Structural Carry-out Circuit in Full Adder (section IV), with the input inverters and carry inverters of the plan, drawn as a block at the 4.32 um bit pitch (Full-adder slice, in the reference manual). Its 40 devices stand in four modules side by side, each routed on its own and then joined on Metal2 and Metal3. It is 18.72 x 4.32 um inside its prBoundary, 80.87 um2, or 89.11 um2 as signoff counts it with the halves of the rails beyond the boundary. One bit of the kit-cell reference column is 41.73 um2 on an even bit (sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_xnor2_1, from the kit's typical Liberty) and 38.10 um2 on an odd bit (sg13g2_o21ai_1, sg13g2_nor2_1, sg13g2_nand2_1 and sg13g2_xnor2_1), so the slice takes about twice the area of a kit bit.
+fa_slice is the full adder of A New Structural Carry-out Circuit in Full Adder (section IV), with the input inverters and carry inverters of the plan, drawn as a block at the 4.32 um bit pitch (Full-adder slice, in the reference manual). Its 40 devices stand in four modules side by side, each routed on its own and then joined on Metal2 and Metal3, once for its finger plan as a skeleton with every finger at the widest of the plan's bounds, and the committed sizing is stretched from that skeleton like any candidate of the loop. It is 18.72 x 4.32 um inside its prBoundary, 80.87 um2, or 89.11 um2 as signoff counts it with the halves of the rails beyond the boundary, the same as when it was routed at its own widths (18.72 um and 80.9 um2 at 1977520). The skeleton's wiring, made for the widest fingers, loads CI more: the typical Liberty gives fa_slice 12.0 fF on CI against 10.5 fF at 1977520, and fa_slice_m 12.0 against 11.1 fF (design review N3). One bit of the kit-cell reference column is 41.73 um2 on an even bit (sg13g2_a21oi_1, sg13g2_and2_1, sg13g2_or2_1 and sg13g2_xnor2_1, from the kit's typical Liberty) and 38.10 um2 on an odd bit (sg13g2_o21ai_1, sg13g2_nor2_1, sg13g2_nand2_1 and sg13g2_xnor2_1), so the slice takes about twice the area of a kit bit.
 
-fa_slice_m is fa_slice mirrored about x, VDD at its bottom edge, for the odd bits of a column. It takes fa_slice's topology, sizing and routed modules, and only the joining is routed again, with CI and CO exchanged on the carry column before the slice is flipped, so that CI still enters at the bottom edge. It has the same size and pins as fa_slice.
+fa_slice_m is fa_slice mirrored about x, VDD at its bottom edge, for the odd bits of a column. It takes fa_slice's topology, sizing and routed modules from the same skeleton, and only the joining is routed again, with CI and CO exchanged on the carry column before the slice is flipped, so that CI still enters at the bottom edge. It has the same size and pins as fa_slice.
 
 slice_end is the bottom cap of a column: two inverters drive the column's carry in (CO = CI) from a Metal3 pin to bit 0's CI, with ptap and ntap ties at both ends and VSS on its top edge. It is as wide as fa_slice, 18.72 x 4.32 um, and its second inverter is one finger of the width of fa_slice's CO inverter, beside the narrower first inverter in one diffusion run, so that bit 0's CI has the slew of every other bit's. The Kit comparison page sets it beside sg13g2_buf_1: at tt its worst delay at the page's grid point is 154.0 ps against 149.2 ps, with 2.31 against 2.26 fF of input capacitance, and it takes 80.87 um2 against 7.26 um2 because it fills the column's width.
 
-In the CI run of 10ee376, drc, lvs, pex, lef, original, logic, liberty and arcs of all three pass at tt and ss. `make pitches` draws the three at 4.80 um, with column8 of them, and DRC and LVS pass there too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Drawing takes tens of seconds, not the seconds that the sizing loop needs. The router now keeps its spacing answers until a shape that can change them is placed, and fa_slice and fa_slice_m take 84.3 s together on one core against 136.0 s before (median of three runs of each, paired, 3b31352 against 779e2fb), with every committed layout the same shape for shape (compared layer by layer with a KLayout XOR script that is not committed). This stands on the pending list.
+In the CI run of 9cf1ed3, drc, lvs, pex, lef, original, logic, liberty and arcs of all three pass at tt and ss. `make pitches` draws the three at 4.80 um from a skeleton of that pitch, with column8 of them, and DRC and LVS pass there too. At 3.84 um the modules route but cannot be joined, which stands on the pending list. Routing a skeleton takes 93.3 s on one core for fa_slice and fa_slice_m together (this landing, `python -m fastcarrysizer.skeleton` into an empty folder), not the seconds that the sizing loop needs, but it is done once for each plan and pitch, and the loop's candidates are stretched from it. This stands on the pending list (`fastcarry-plan:generator_speed`).
 
-The slice bench (Benches, in the reference manual) measures each slice as it sits in the column, on the extracted netlists: fa_slice between a driver and a load fa_slice_m, and fa_slice_m between a driver and a load fa_slice, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. The specification rows judge the worse of the two. These figures are from the CI run of 10ee376 on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log), and the CI runs of 3875758, 64e5f86 and 0bc316a, with the same slices, printed the same. Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
+The slice bench (Benches, in the reference manual) measures each slice as it sits in the column, on the extracted netlists: fa_slice between a driver and a load fa_slice_m, and fa_slice_m between a driver and a load fa_slice, A and B through sg13g2_inv_1 and S loaded by sg13g2_inv_1. The specification rows judge the worse of the two. These figures are from the CI run of 9cf1ed3 on a clean clone (build/signoff/fastcarry/spec/slice/CORNER/command.log), with both slices stretched from the skeleton of their plan. Delays are in ps, from the common 50% crossing of A, B and CI at the slice's pins.
 
 | Slice, corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | Spread | CI to CO rise | CI to CO fall | Skew |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fa_slice, tt | 143.0 | 166.5 | 302.9 | 266.8 | 289.0 | 268.0 | 161.3 | 141.1 | 74.4% | 200.5 | 233.4 | -15.2% |
-| fa_slice_m, tt | 138.9 | 160.2 | 308.6 | 257.3 | 278.7 | 271.5 | 155.0 | 137.6 | 80.1% | 199.1 | 232.2 | -15.3% |
-| fa_slice, ss | 230.9 | 273.8 | 491.4 | 433.0 | 467.5 | 437.0 | 263.5 | 224.2 | 75.8% | 325.4 | 373.9 | -13.9% |
-| fa_slice_m, ss | 223.9 | 263.4 | 499.1 | 418.3 | 451.2 | 442.3 | 252.7 | 218.7 | 81.0% | 323.4 | 372.0 | -14.0% |
+| fa_slice, tt | 149.5 | 168.1 | 311.0 | 279.6 | 306.4 | 273.1 | 162.2 | 147.6 | 72.7% | 213.5 | 250.1 | -15.8% |
+| fa_slice_m, tt | 147.4 | 167.2 | 317.7 | 271.5 | 294.0 | 278.7 | 161.7 | 145.7 | 77.2% | 211.1 | 245.0 | -14.9% |
+| fa_slice, ss | 242.1 | 278.6 | 502.4 | 454.6 | 496.1 | 444.1 | 265.2 | 234.6 | 73.4% | 346.5 | 400.8 | -14.5% |
+| fa_slice_m, ss | 238.7 | 275.2 | 514.5 | 441.1 | 475.1 | 454.9 | 264.5 | 231.9 | 78.1% | 343.0 | 392.7 | -13.5% |
 
 | Slice, corner | Sum delay | Swing (H, HN, S, CO) | Glitch of H and HN | Energy an operation |
 |---|---|---|---|---|
-| fa_slice, tt | 395.1 ps | 99.99% | 42.8% | 44.6 fJ |
-| fa_slice_m, tt | 407.6 ps | 99.99% | 41.4% | 44.5 fJ |
-| fa_slice, ss | 654.7 ps | 99.76% | 41.8% | 35.8 fJ |
-| fa_slice_m, ss | 674.3 ps | 99.79% | 41.1% | 35.8 fJ |
+| fa_slice, tt | 418.2 ps | 99.99% | 42.5% | 46.8 fJ |
+| fa_slice_m, tt | 415.2 ps | 99.99% | 41.1% | 46.5 fJ |
+| fa_slice, ss | 692.6 ps | 99.50% | 41.5% | 37.5 fJ |
+| fa_slice_m, ss | 687.2 ps | 99.45% | 40.0% | 37.3 fJ |
 
-Every pattern aligned within 1 ps in one to three passes. The swing meets the specification (at least 90%), and the sum delay meets it at tt (at most 500 ps) but not at ss. The spread (at most 15%) and the mismatch (at most 10%) miss at both corners. fa_slice_m is the worse slice in spread, mismatch and sum delay, by up to 5.6 points of spread (its 010 pattern is slower and its 111 faster), so the judged figures are 80.1% and 81.0% of spread, 15.3% and 14.0% of mismatch, and 407.6 and 674.3 ps of sum delay. As in carry_direct_x1, the four patterns that wait on AN or BN are the slowest, and CO falls slower than it rises. These misses stand on the pending list with their values, for the sizing loop.
+Every pattern aligned within 1 ps in two to four passes. The swing meets the specification (at least 90%), and the sum delay meets it at tt (at most 500 ps) but not at ss. The spread (at most 15%) and the mismatch (at most 10%) miss at both corners. The judged figures are 77.2% and 78.1% of spread (fa_slice_m, whose 010 pattern is the slowest), 15.8% and 14.5% of mismatch (fa_slice), and 418.2 and 692.6 ps of sum delay (fa_slice). As in carry_direct_x1, the four patterns that wait on AN or BN are the slowest, and CO falls slower than it rises. These misses stand on the pending list with their values, for the sizing loop.
+
+The stretched slices are slower than the same sizing routed at its own widths, as the CI run of 10ee376 measured it: CI to CO of fa_slice rises in 213.5 against 200.5 ps and falls in 250.1 against 233.4 ps at tt, and the sum takes 418.2 against 395.1 ps, because the skeleton's wiring, made for the widest fingers, is longer and CI carries 12.0 against 10.5 fF (design review N3). The spread fell a little (72.7% against 74.4% on fa_slice). The shipped slice is now the one that the loop scores.
 
 ## Sizing loop
 
-`make size` sizes fa_slice by differential evolution over the total width of its 14 device groups (Sizing loop, in the reference manual). Every candidate is drawn as fa_slice, fa_slice_m, slice_end and a stack of slice_end, fa_slice, fa_slice_m and fa_slice in a folder of its own, which is also the project root of its gate, `signoff run candidate.toml --only drc,lvs,pex`, and of `signoff extract`, so that no two workers share an extracted netlist. The slice bench then runs on those netlists alone, refusing any netlist that the extraction record does not name, and the objective J is computed from the raw figures each time a record is read. Records are cached under a key of the snapped sizing and everything else that makes its figures, so a stopped run resumes and a new weight reuses every evaluation. The loop benches at tt only (`loop.corners`): J weighs the pattern delays, the skew and the spread, which at the committed sizing move together at tt and ss (spread 74.4% and 75.8%, mismatch 15.2% and 13.9% on fa_slice), while ss would double a candidate's bench. The sum delay, which misses at ss only, is not in J and is judged by signoff's slice bench on the committed sizing.
+`make size` sizes fa_slice by differential evolution over the width per finger of its 14 device groups, under the finger plan that cells/fa_slice/sizing.json names (Sizing loop, in the reference manual). Every candidate is stretched from the plan's kept skeleton as fa_slice, fa_slice_m, slice_end and a stack of slice_end, fa_slice, fa_slice_m and fa_slice in a folder of its own, which is also the project root of its gate, `signoff run candidate.toml --only drc,lvs,pex`, and of `signoff extract`, so that no two workers share an extracted netlist. The slice bench then runs on those netlists alone, refusing any netlist that the extraction record does not name, and the objective J is computed from the raw figures each time a record is read. Records are cached under a key of the snapped sizing (finger counts and plan included), the skeleton's key and everything else that makes its figures, so a stopped run resumes, a new weight reuses every evaluation, and a changed plan or widest finger evaluates anew. The loop benches at tt only (`loop.corners`), because ss would double a candidate's bench. The sum delay, which misses at ss only, is not in J and is judged by signoff's slice bench on the committed sizing.
 
-The first sizing ran with popsize 1 over 3 generations (56 evaluations) on 6 workers at d244fda and took 54 minutes (doc/sizing.rst, written by the run). No candidate beat the committed sizing's J of 602.9 ps, so the committed sizing stays and no view was rebuilt, and the slice rows of the specification keep their values. 11 of the 56 candidates passed every step. 32 failed in the layout step, 26 of them because the joining of the modules left nets in conflict and 6 on the drawing's own Metal2 or Metal3 check, 1 failed the gate on a GatPoly fault that the kit's DRC found (Gat.a, Gat.b and 45-degree edges), and 12 failed the bench, 7 with an output that had not settled within the 1.45 ns step and 5 with crossings that did not align within 1 ps. The failures stand on the pending list (`fastcarry-plan:loop_yield`). One candidate reached a skew of +1.5% against -15.3% and another a spread of 58.8% against 80.1%, but each paid more in t_worst or energy than it gained.
+Under the plan one_finger every group lies over the dogbone width, so each width per finger runs from 0.30 um to 0.90 um (nmos) or 1.35 um (pmos), and nx and pr, whose xor module does not join any wider, to 0.54 and 0.82 um (design review N1). Those are the widest of a ladder of skeletons routed on this landing's tree, recorded in templates/slice.toml: 0.92/1.38, 0.94/1.41 and 0.96/1.44 um do not route, nor does 0.80/1.20, so the routing is not monotonic in the width. The committed sizing's sum, carry and output groups, which sat at the old bound of 0.74 and 1.12 um, can now grow. The plan two_finger (tests/cases/plans/two_finger.json), with two fingers in ns, ps, nc, pc, no and po, has no skeleton: its carry module found no net order in about half an hour of one core, so its corners are not drawn and it stands on the pending list (`fastcarry-plan:two_finger_plan`).
 
-A candidate of the committed sizing costs 305 s on one core at tt after this issue's levers, against 421 s before (median of three runs each, at 3b31352 and b322416). The layout step fell from 148 to 75 s with the router's kept spacing answers. The slice bench, about 190 to 230 s, is the same deck that signoff runs and was not changed, so the goal of half the cost is missed and stands on the pending list (`fastcarry-plan:candidate_cost`). The first sizing ran before the levers were merged, and its median candidate took 387 s, with 147 s of layout and 233 s of bench beside five other workers.
+tests/cases/reach holds 16 sizings of the plan, written by `python -m fastcarrysizer.reach`: the four corners of the bounds (every width least, every width widest, and the two alternations from group to group) and 12 vectors of a Latin hypercube with seed 1. tests/test_reach.py stretches fa_slice and fa_slice_m from all 16 and runs the drawing's own checks, and all 32 draw. `make reach` runs `signoff run signoff/reach.toml --only drc,lvs` on both slices of the four corners and of lhs_01 to lhs_04, and in the CI run of 9cf1ed3 all 16 cells pass DRC and LVS. The sizing of the first runs' GatPoly fault (Gat.a and Gat.b with off-angle edges near (4.32, 1.53) um, candidate 6 of a run with seed 7 at 1977520) is tests/cases/gat_a/gat_a.json. Its cause was two gate pads of CI one routing row apart, which the router now refuses (design review N2), and `make sizings` routes the case afresh and passes it through signoff's DRC and LVS.
+
+The layout step of a candidate of the committed sizing, with the skeleton already kept, takes 2.9 s on one core as a whole process, of which the drawing of fa_slice, fa_slice_m, slice_end and the stack is 2.1 s (median of three runs on this landing's tree), against 72.8 s at 1977520 (median of three runs, one core, the same script run from a worktree of 1977520). That meets the goal of at most 5 s a candidate. The skeleton is routed once for each plan and pitch: 93.3 s on one core for both slices, and 86 s in the 8-core CI run of 9cf1ed3, where `make cells` routes its modules side by side beside the row cells. With the layout step gone, a candidate of the committed sizing costs the 305 s that 3b31352 measured less about 70 s, about 235 s on one core, three quarters of it the slice bench, which the next issue cuts (`fastcarry-plan:candidate_cost`).
+
+YIELD_RUN
 
 The loop's CI run (tests/test_loop_run.py) evaluates the committed sizing and one vector drawn with the loop's seed through every step at tt in the pool of `make size`, checks that each one's figures came from its own extracted netlists, and requires the committed sizing's pattern and carry delays to equal those of signoff's slice bench within 1 ps. Differential evolution then runs twice with scipy's least population, snapping to the two vectors, and no generation: every member must come from the cache, and both runs must choose the same vector. Two planted faults are own tests of signoff's faults check: the loop fed the pre-layout CDL (caught by tests/test_loop.py, because the bench refuses it) and rise and fall swapped in the objective's skew (caught by tests/test_objective.py against the Liberty's cell_rise and cell_fall of CI to CO).
 
 ## Column
 
-column8 is the 8-bit ripple-carry column: slice_end at y = 0, then fa_slice and fa_slice_m alternating, placed as instances that abut, with no wire added between them (Column, in the reference manual). It is 18.72 x 38.88 um, with A0 to A7, B0 to B7, S0 to S7 and CI on Metal3, CO on Metal2 at bit 7's top edge, and a VDD or VSS rail on every edge between cells. Its CDL and Verilog instantiate the slices and are written from cells/column8/cell.toml. It has no Liberty (design review R1), and it is never placed as one macro in a timed block. In the CI run of 10ee376, its drc, lvs, pex, lef, original and logic items pass at tt and ss, so the kit's rules hold across every abutted edge, and at 4.80 um its DRC and LVS pass too. tests/test_icarus_column.py runs its Verilog against A + B + CI over every carry-propagate run length from 0 to 8 with both carry-in values and 256 vectors from seed 8.
+column8 is the 8-bit ripple-carry column: slice_end at y = 0, then fa_slice and fa_slice_m alternating, placed as instances that abut, with no wire added between them (Column, in the reference manual). It is 18.72 x 38.88 um, with A0 to A7, B0 to B7, S0 to S7 and CI on Metal3, CO on Metal2 at bit 7's top edge, and a VDD or VSS rail on every edge between cells. Its CDL and Verilog instantiate the slices and are written from cells/column8/cell.toml. It has no Liberty (design review R1), and it is never placed as one macro in a timed block. In the CI run of 9cf1ed3, its drc, lvs, pex, lef, original and logic items pass at tt and ss, so the kit's rules hold across every abutted edge, and at 4.80 um its DRC and LVS pass too. tests/test_icarus_column.py runs its Verilog against A + B + CI over every carry-propagate run length from 0 to 8 with both carry-in values and 256 vectors from seed 8.
 
-The column bench (Benches, in the reference manual) simulates the extracted column8 beside the kit-cell reference column in one deck: sg13g2_a21oi_1 on even bits and sg13g2_o21ai_1 on odd bits, one inverting stage a bit, its bit-0 carry driven by sg13g2_buf_1. Carry delays run from the 50% crossing of C0 (slice_end's CO, bit 0's CI) to that of CO with every bit propagating, the slower of A = 1, B = 0 and A = 0, B = 1 in every bit, and the reference's from its bit-0 carry to its bit-7 carry out. The sum runs from A0 to S7 with B0 = 0, CI = 1 and the higher bits propagating. The settling is the time from the stepping pin's 50% crossing until the last of column8's outputs stays within 10% of its rail, the slowest over those runs, and sets column8's `step_ns` for signoff's logic check (4.5 ns). These figures are from the CI run of 64e5f86, and the CI run of 0bc316a printed the same (build/signoff/fastcarry/spec/column/CORNER/command.log), in ps, with slice_end's second inverter as one finger.
+The column bench (Benches, in the reference manual) simulates the extracted column8 beside the kit-cell reference column in one deck: sg13g2_a21oi_1 on even bits and sg13g2_o21ai_1 on odd bits, one inverting stage a bit, its bit-0 carry driven by sg13g2_buf_1. Carry delays run from the 50% crossing of C0 (slice_end's CO, bit 0's CI) to that of CO with every bit propagating, the slower of A = 1, B = 0 and A = 0, B = 1 in every bit, and the reference's from its bit-0 carry to its bit-7 carry out. The sum runs from A0 to S7 with B0 = 0, CI = 1 and the higher bits propagating. The settling is the time from the stepping pin's 50% crossing until the last of column8's outputs stays within 10% of its rail, the slowest over those runs, and sets column8's `step_ns` for signoff's logic check (4.5 ns). These figures are from the CI run of 9cf1ed3 (build/signoff/fastcarry/spec/column/CORNER/command.log), in ps, with the slices stretched from their skeleton.
 
 | Corner | Carry rise | Carry fall | Skew | Kit rise | Kit fall | Carry over kit | Sum rise | Sum fall | Settling |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1600.9 | 1866.5 | -15.3% | 905.0 | 799.1 | 2.06 | 1786.5 | 1597.8 | 2005.8 |
-| ss | 2598.9 | 2990.4 | -14.0% | 1410.1 | 1282.3 | 2.12 | 2871.9 | 2602.1 | 3210.1 |
+| tt | 1702.6 | 1988.7 | -15.5% | 905.0 | 799.1 | 2.20 | 1887.6 | 1682.8 | 2132.9 |
+| ss | 2764.8 | 3187.9 | -14.2% | 1410.1 | 1282.3 | 2.26 | 3035.8 | 2740.7 | 3416.7 |
 
-The column's mismatch of 15.3% at tt and 14.0% at ss misses the specification's 10% (column_mismatch), because every bit's CO falls slower than it rises, and its slower edge takes 2.06 times the kit column's at tt against the stretch goal of 1.0 (column_vs_kit). Both stand on the pending list for the sizing loop and the carry study. A plain ngspice deck in tests/test_column_hand.py agrees with the bench's carry rise and fall and the kit column's at tt within 2 ps, and with its settling within 5 ps. It reads the bench's figures from the sign-off run instead of running the bench again.
+The column's mismatch of 15.5% at tt and 14.2% at ss misses the specification's 10% (column_mismatch), because every bit's CO falls slower than it rises, and its slower edge takes 2.20 times the kit column's at tt against the stretch goal of 1.0 (column_vs_kit), against 2.06 with the slices routed at their own widths (CI run of 64e5f86). Both stand on the pending list for the sizing loop and the carry study. The settling at ss, 3.42 ns with 25% margin, still rounds up to column8's step_ns of 4.5 ns. A plain ngspice deck in tests/test_column_hand.py agrees with the bench's carry rise and fall and the kit column's at tt within 2 ps, and with its settling within 5 ps. It reads the bench's figures from the sign-off run instead of running the bench again.
 
 ## Carry of carry_direct_x1
 
