@@ -928,10 +928,13 @@ timing the router for the candidate's cost.
        and 12 in the bench (outputs not settled in the 1.45 ns step,
        crossings not aligned within 1 ps).
      - high
-     - None in this issue. Each failure is logged with its step and reason,
-       and the loop goes on with a J of 1e9.
-     - ``make size``'s log
-     - Open. Pending as ``fastcarry-plan:loop_yield``.
+     - Each failure is logged with its step and reason, and the loop goes on
+       with a J of 1e9. Candidates are now stretched from a kept skeleton
+       (fifth review, G1), and the run's report counts them by reason.
+     - ``make size``'s log and doc/sizing.rst
+     - Open. In the yield run at 760bb58 all 56 candidates reached the bench
+       and 28 passed. The other 28 failed at the bench, which the next issue
+       changes. Pending as ``fastcarry-plan:loop_yield``.
    * - M6. A fault's copy holds no bench run
      - signoff copies only the report and its own files of a run folder into
        a fault's copy, so a test that reads the slice bench's printed figures
@@ -1006,7 +1009,9 @@ G5, G6 and G8 belong to the bench and the objective and are not built yet.
        wiring and checked against Gat.d and Act.c), ``tests/test_reach.py``
        (16 vectors stretched), ``make reach`` (eight of them through the
        kit's DRC and LVS) and the yield run in doc/sizing.rst
-     - Fixed for the plan one_finger. The yield run is in doc/sizing.rst.
+     - Fixed for the plan one_finger. In the yield run at 760bb58
+       (doc/sizing.rst) no candidate failed in the layout step or at the
+       gate, against 33 of 56 in the run at d244fda.
    * - G3. A changed finger plan could hit the old plan's cache entries
      - A cache keyed by the widths alone would return a first plan's figures
        to a second plan resumed with the same seed, and a miss would be
@@ -1117,3 +1122,16 @@ rebuilding the views from the stretched slices.
      - ``tests/test_generator.py`` (test_own_faults_of_a_net_near_itself,
        test_grow_stops_where_accept_refuses), ``make pitches``
      - Fixed. DRC and LVS pass at 4.80 um.
+   * - N6. The 2-core CI run passes 54 minutes
+     - The 2-core run of f313b99 took 1.099 times as long as 1f1f2c3 beside
+       it, 55 min 37 s on the slower host. The reach cases (136 s on 2 cores)
+       and the gat_a case are new stages, and the skeleton and reach tests
+       add to pytest. The loop's CI run and the cells stage saved their
+       routing.
+     - high
+     - None in this landing. The next issue pays it back before it adds a
+       cell. The levers left are the three corner sizings that never draw,
+       whose joinings fail after 24 passes and four net orders, and
+       characterisation, the largest stage.
+     - The timed runs in the README (CI time)
+     - Open. Pending as ``fastcarry-plan:ci_time_goal``.

@@ -218,7 +218,11 @@ its reason, whether it came from the cache, and the seconds of each step. It
 ends with a table of the starting and the best candidate and the median
 seconds of a candidate by step, writes the best sizing to
 ``cells/fa_slice/sizing.json`` when its J beats the start's, and writes the
-run's report to ``doc/sizing.rst``. After a stop it resumes from the cache.
+run's report to ``doc/sizing.rst``. The report counts the candidates that
+reached the bench and the failed ones by reason, with places and figures left
+out so that like failures count together, and names the run of the report it
+replaces, which is read before the run starts. After a stop it resumes from
+the cache.
 
 Tests
 -----

@@ -110,9 +110,9 @@ Under the plan one_finger every group lies over the dogbone width, so each width
 
 tests/cases/reach holds 16 sizings of the plan, written by `python -m fastcarrysizer.reach`: the four corners of the bounds (every width least, every width widest, and the two alternations from group to group) and 12 vectors of a Latin hypercube with seed 1. tests/test_reach.py stretches fa_slice and fa_slice_m from all 16 and runs the drawing's own checks, and all 32 draw. `make reach` runs `signoff run signoff/reach.toml --only drc,lvs` on both slices of the four corners and of lhs_01 to lhs_04, and in the CI run of 9cf1ed3 all 16 cells pass DRC and LVS. The sizing of the first runs' GatPoly fault (Gat.a and Gat.b with off-angle edges near (4.32, 1.53) um, candidate 6 of a run with seed 7 at 1977520) is tests/cases/gat_a/gat_a.json. Its cause was two gate pads of CI one routing row apart, which the router now refuses (design review N2), and `make sizings` routes the case afresh and passes it through signoff's DRC and LVS.
 
-The layout step of a candidate of the committed sizing, with the skeleton already kept, takes 2.9 s on one core as a whole process, of which the drawing of fa_slice, fa_slice_m, slice_end and the stack is 2.1 s (median of three runs on this landing's tree), against 72.8 s at 1977520 (median of three runs, one core, the same script run from a worktree of 1977520). That meets the goal of at most 5 s a candidate. The skeleton is routed once for each plan and pitch: 93.3 s on one core for both slices, and 86 s in the 8-core CI run of 9cf1ed3, where `make cells` routes its modules side by side beside the row cells. With the layout step gone, a candidate of the committed sizing costs the 305 s that 3b31352 measured less about 70 s, about 235 s on one core, three quarters of it the slice bench, which the next issue cuts (`fastcarry-plan:candidate_cost`).
+The layout step of a candidate of the committed sizing, with the skeleton already kept, takes 2.9 s on one core as a whole process, of which the drawing of fa_slice, fa_slice_m, slice_end and the stack is 2.1 s (median of three runs on this landing's tree), against 72.8 s at 1977520 (median of three runs, one core, the same script run from a worktree of 1977520). That meets the goal of at most 5 s a candidate. The skeleton is routed once for each plan and pitch: 93.3 s on one core for both slices, and 86 s in the 8-core CI run of 9cf1ed3, where `make cells` routes its modules side by side beside the row cells. With the layout step gone, the slice bench is most of a candidate's cost (see the yield run below), and the goal of half of 305 s stands on the pending list (`fastcarry-plan:candidate_cost`).
 
-YIELD_RUN
+The yield run, `python -m fastcarrysizer.optimise --run yield --workers 8 --report doc/sizing.rst` at 760bb58 with the committed counts (popsize 1 over 3 generations, 56 evaluations) and seed 1, took 39 minutes on 8 workers and is reported in doc/sizing.rst, which the run wrote. It was run without `--write`, so it committed no sizing: the bench is the next issue's. Every one of its 56 candidates drew and passed the gate and reached the bench, against 23 of 56 in the run size at d244fda, and 28 passed against 11. All 28 failures are the bench's: 17 because CO had not settled at the end of the bench's fixed step (8 of them in the p011 pattern) and 11 because A, B and CI did not align within 1 ps in four passes (design review G2 of the plan, `fastcarry-plan:loop_yield`). The layout step of a candidate took a median of 4 s beside seven other workers, against 147 s in the run at d244fda, and a candidate 287 s in all, 240 s of it the slice bench. The best candidate's J was 568.3 ps against 638.1 ps for the committed sizing stretched from the same skeleton, with the spread at 58.0% against 77.2% and the skew at +10.3% against -15.8%, but its CI to CO was not part of J, and it is not committed.
 
 The loop's CI run (tests/test_loop_run.py) evaluates the committed sizing and one vector drawn with the loop's seed through every step at tt in the pool of `make size`, checks that each one's figures came from its own extracted netlists, and requires the committed sizing's pattern and carry delays to equal those of signoff's slice bench within 1 ps. Differential evolution then runs twice with scipy's least population, snapping to the two vectors, and no generation: every member must come from the cache, and both runs must choose the same vector. Two planted faults are own tests of signoff's faults check: the loop fed the pre-layout CDL (caught by tests/test_loop.py, because the bench refuses it) and rise and fall swapped in the objective's skew (caught by tests/test_objective.py against the Liberty's cell_rise and cell_fall of CI to CO).
 
@@ -148,22 +148,21 @@ block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places f
 
 ## CI time
 
-.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets. 0bc316a is this landing's last change to code, and 739bcba adds only documents, the pending list's reasons and one test string to it. All were run on clean clones on the same host, the 8-core run of 1f1f2c3 in the previous landing.
+.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets. All three runs below are this landing's, on clean clones on one host: 9cf1ed3 on 8 cores alone on an otherwise idle machine, and 1f1f2c3 and f313b99 side by side under `taskset -c 2,3` and `taskset -c 0,1` (`WORKERS` is then 2), the rest of the machine idle. f313b99 adds to 9cf1ed3 the loop's report, its tests and documents, and no change to a drawn cell, a bench or a check. 1f1f2c3 runs pytest before the sign-off run and the later commits after it, so the rows are stages, not lines of the log in one order.
 
-| Stage | 1f1f2c3, 8 cores | 0bc316a, 8 cores | 1f1f2c3, 2 cores | 739bcba, 2 cores |
-|---|---|---|---|---|
-| packages and venv | 30 s | 31 s | 32 s | 33 s |
-| cells (draw and views) | 132 s | 75 s | 142 s | 81 s |
-| extraction and characterisation | 405 s | 305 s | 1571 s | 1207 s |
-| routed block | 111 s | 99 s | 125 s | 117 s |
-| blocks at 4.80 um, drawn and checked | 80 s | 45 s | 105 s | 69 s |
-| fa_slice at the four corner sizings, drawn and checked | none | 163 s | none | 356 s |
-| signoff run | 696 s | 931 s | 945 s | 1209 s |
-| pytest | 306 s | 348 s | 566 s | 467 s |
-| whole run | 29 min 22 s | 33 min 17 s | 58 min 6 s | 58 min 59 s |
+| Stage | 9cf1ed3, 8 cores | 1f1f2c3, 2 cores | f313b99, 2 cores |
+|---|---|---|---|
+| packages and venv | 39 s | 36 s | 41 s |
+| cells (draw and views) | 92 s | 153 s | 91 s |
+| extraction and characterisation | 412 s | 1501 s | 1373 s |
+| routed block | 99 s | 99 s | 104 s |
+| blocks at 4.80 um, drawn and checked | 38 s | 61 s | 59 s |
+| corner sizings and the gat_a case, routed and checked | 153 s | none | 223 s |
+| reach cases, stretched and checked | 64 s | none | 136 s |
+| signoff run | 835 s | 893 s | 948 s |
+| pytest | 322 s | 453 s | 537 s |
+| whole run | 34 min 11 s | 53 min 16 s | 58 min 32 s |
 
-The two 2-core runs ran side by side under `taskset -c 2,3` and `taskset -c 0,1` (`WORKERS` is then 2), so that both met the same load, and the rest of the machine was idle. The 8-core run of 0bc316a ran alone on an otherwise idle machine. 1f1f2c3 runs pytest before the sign-off run and the later commits after it, so the rows are stages, not lines of the log in one order. pytest passed 887 tests in both runs of this landing, and signoff's faults check caught all four planted faults.
+pytest passed 962 tests in the 8-core run and 965 in the 2-core run of f313b99, and 555 with one expected failure in that of 1f1f2c3. Every run ended SIGNOFF OPEN, and signoff's faults check caught all four planted faults.
 
-The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. Scaled by 1f1f2c3's ratio to that, 739bcba takes 51 min 22 s there, inside the 54 minutes. The loop's CI run adds two candidates drawn, gated, extracted and benched on two workers, about 7 minutes of pytest on 2 cores beside the other tests, and the router's kept spacing answers paid most of it back: the cells took 81 s against 156 s at 64e5f86, the four corner sizings 356 s against 630 s, and the blocks at 4.80 um 69 s against 85 s. The repair issue's goal of at most 0.85 of the reference's time is still missed (1.02) and stands on the pending list (`fastcarry-plan:ci_time_goal`). Characterisation took 1207 s against 984 s at 64e5f86, with the same cells and characteriser, and the cause was not measured.
-
-The signoff run is the largest stage on two cores. Its logic check simulates the extracted column8 at transistor level over 225 input steps at each corner, and runs beside the arcs and spec checks (875 s of logic on 8 cores). Characterisation is next, and the two slices are most of it.
+The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. f313b99 took 1.099 times as long as 1f1f2c3 beside it, which is 55 min 37 s on that host, past the 54 minutes and inside the 60. The run stands on the pending list (`fastcarry-plan:ci_time_goal`) for the next issue to pay back before it adds a cell. This landing added the reach cases (136 s on 2 cores, eight signoff runs of two slices each), the gat_a case in the sizings stage and the skeleton and reach tests in pytest, and saved the layout steps of the loop's CI run and the routing of fa_slice in the cells stage. The largest stage is still extraction and characterisation, and the three corner sizings that cannot be drawn still spend most of their stage in joinings that fail. This host ran the 8-core run of 9cf1ed3 in 34 min 11 s, where the previous landing's host took 33 min 17 s for 0bc316a and the previous session's final run 18 min 37 s, so hosts still differ by a factor of up to two.
