@@ -38,7 +38,7 @@ This runs the whole sign-off run, then the pytest tests, and prints the pending 
 | lib | liberty, then copies build/lib over the committed lib/ |
 | block | cells, then block/adder_rows placed and routed by OpenROAD-flow-scripts into build/block |
 | pitches | cells, then fa_slice, fa_slice_m, slice_end and column8 drawn at each pitch of `PITCHES` (4.80 um) into build/pitch_P, and `signoff run --only drc,lvs` on them |
-| sizings | fa_slice routed afresh from each sizing of tests/cases/sizings (the corners of the loop's earlier space, which name no finger plan) into build/sizings/NAME, and `signoff run signoff/sizing.toml --only drc,lvs -D sizing=NAME` on each |
+| sizings | fa_slice routed afresh from each sizing of tests/cases/sizings (the corners of the loop's earlier space, which name no finger plan) and from tests/cases/gat_a/gat_a.json into build/sizings/NAME, and `signoff run signoff/sizing.toml --only drc,lvs -D sizing=NAME` on each |
 | reach | cells, then fa_slice and fa_slice_m stretched from the kept skeleton with the four corners and lhs_01 to lhs_04 of tests/cases/reach into build/reach/NAME, and `signoff run signoff/reach.toml --only drc,lvs -D case=NAME` on each |
 | size | the sizing loop: differential evolution over fa_slice with the template's counts, every candidate in build/runs/$(RUN)/KEY, records in build/cache; writes cells/fa_slice/sizing.json when the best J beats the committed sizing's, and doc/sizing.rst; not part of test |
 | fingers | the unequal-finger test cells of tests/cases/fingers drawn with each of their sizings into build/fingers/NAME and judged by `signoff run signoff/fingers.toml --only drc,lvs`; not part of test |
