@@ -47,11 +47,16 @@ lists exactly the side states of its sense (for A to S, ``!B&!CI|B&CI`` and
 a side state gives fewer timing groups, and OpenSTA and Yosys read the pair
 without warning.
 
-Every side state is first simulated at the smallest and the largest grid point.
-The slowest state at each is then swept over all 49 points, and where the two
-points disagree both states are swept and the larger value is kept point by
-point. One transient times every output that an input edge switches, so the S
-and CO arcs of fa_slice share their runs.
+Every side state is first simulated at the four corners of the grid. For each
+table of an arc, the state with the greatest value at each corner is chosen
+(the longest delay, the longest transition or the largest energy), and every
+state chosen for any table of the arc is swept over all 49 points. Each table
+keeps the greatest value of those states point by point. The delay and the
+transition of one arc can come from different states: at ss, CI to CO of
+carry_direct_x1 rises slower with A = 0 and B = 1, but its output edge is
+slower with A = 1 and B = 0 at a large input slew and a light load. One
+transient times every output that an input edge switches, so the S and CO arcs
+of fa_slice share their runs.
 
 Each transient stops after 10 ps, the ramp, a settling time and 40 ps for
 every fF of load, with a largest step of a two-hundredth of that. Every output
@@ -62,10 +67,10 @@ the edge's energy and 0.1 fJ, the point counts as unsettled. In fa_slice, H and
 HN still drew 26 to 44 uA at ss when S had settled, and the A to S energy came
 out a third low until this rule was added.
 
-The extreme grid points run with a settling time of 600 ps. Only the points
+The corners of the grid run with a settling time of 600 ps. Only the points
 that have not settled are run again, in a smaller deck with twice the settling
 time, up to three runs (600, 1200 and 2400 ps). Each sweep starts with the
-longer settling time that its own edge needed at the two extreme points. At ss
+longest settling time that its own edge needed at the corners. At ss
 the A to S path of fa_slice takes about 625 ps even at 1 fF, so the A edges
 and the falling B edges of fa_slice are swept at 1200 ps from the start. Every
 point keeps the figures of the first run in which it settled. Because the step
@@ -110,3 +115,10 @@ CI to CO arc at tt, 18.6 ps and 64.8 fF, in a plain ngspice deck written apart
 from the characteriser, and requires the table to agree within 1% on both
 edges. It also requires rise and fall to differ by more than four times that
 tolerance, so a swapped edge fails it.
+
+``tests/test_carry_transition_hand.py`` simulates the CI to CO arcs of
+carry_direct_x1, fa_slice and fa_slice_m at ss in plain decks, with A and B
+at 1, 0 and at 0, 1, each from its own operating point, at the first and the
+last input slew and 1 fF. It requires the ss Liberty's delay and transition
+tables of both edges to hold the greater of the two states within 5% or 2 ps,
+the tolerance of signoff's arcs check.

@@ -224,10 +224,11 @@ this table.
        points at 2 to 12 s each). CI would run past 60 minutes on a 2-core
        machine.
      - high
-     - Each arc's side states are compared at the two extreme grid points and
-       only the slowest is swept. Stop time and step of every transient scale
-       with its slew and load. The budget has a 2-core column, and a whole CI
-       run is timed under ``taskset -c 0,1``.
+     - Each arc's side states are compared at the four corners of the grid,
+       and only those with the greatest figure of a table there are swept.
+       Stop time and step of every transient scale with its slew and load.
+       The budget has a 2-core column, and a whole CI run is timed under
+       ``taskset -c 0,1``.
      - The timed CI runs, recorded in the README
      - Built for the three row cells, and CI timed on 8 and on 2 cores (figures
        in the README). The budget for 13 cells is not measured yet.
@@ -1135,3 +1136,10 @@ rebuilding the views from the stretched slices.
        characterisation, the largest stage.
      - The timed runs in the README (CI time)
      - Open. Pending as ``fastcarry-plan:ci_time_goal``.
+   * - N7. A transition table held the faster side state
+     - At ss, the CI to CO rise_transition of carry_direct_x1 and both slices
+       was up to 15% short.
+     - medium
+     - Side states are chosen for each table at the four grid corners.
+     - ``tests/test_carry_transition_hand.py``
+     - Fixed.

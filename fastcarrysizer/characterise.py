@@ -134,7 +134,9 @@ class Grid:
 
     @property
     def extremes(self):
-        return [(0, 0), (len(self.slews) - 1, len(self.loads) - 1)]
+        """The four corners of the grid."""
+        last_slew, last_load = len(self.slews) - 1, len(self.loads) - 1
+        return [(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load)]
 
 
 def kit_grid(path):
@@ -320,11 +322,18 @@ def input_edges(cell):
     return list(found.values())
 
 
-def chosen_states(small, large):
-    """The side states to sweep: the slowest at the smallest and at the largest grid point, once if they agree."""
-    if not small or set(small) != set(large):
+def chosen_states(points):
+    """The side states to sweep: the greatest of each {side state: figure} in points, once each, in the order chosen."""
+    points = list(points)
+    if not points or not points[0] or any(set(point) != set(points[0]) for point in points):
         raise CharacteriseError("the extreme grid points were not simulated for the same side states")
-    return list(dict.fromkeys([max(small, key=small.get), max(large, key=large.get)]))
+    return list(dict.fromkeys(max(point, key=point.get) for point in points))
+
+
+# the figures of an arc's tables, each of which must hold the greatest over the side states that the arc allows
+FIGURES = (lambda result, output: result.delay[output],
+           lambda result, output: result.slew[output],
+           lambda result, output: result.energy)
 
 
 def slowest(tables):
@@ -566,10 +575,11 @@ def sequential(calls):
 def characterise_timing(cell, corner, grid, folder, pdk_root, run=simulate, each=sequential):
     """The tables of every arc. Each input edge is one transient for all the outputs it switches.
 
-    Every switching edge of an input is first run at the two extreme grid points, one run an input.
-    The slowest side states of each arc at those points are then swept over the grid, one run an edge,
-    so an edge that two arcs choose (S and CO of a full adder) is simulated once. each runs a list of
-    calls, in parallel where the caller has a pool.
+    Every switching edge of an input is first run at the four corners of the grid, one run an input.
+    The side states of each arc with the greatest delay, slew or energy at any corner are then swept
+    over the grid, one run an edge, and each table keeps the greatest of them point by point. An edge
+    that two arcs choose (S and CO of a full adder) is simulated once. each runs a list of calls, in
+    parallel where the caller has a pool.
     """
     folder = Path(folder)
     extremes = [seconds(grid, *point) for point in grid.extremes]
@@ -577,7 +587,7 @@ def characterise_timing(cell, corner, grid, folder, pdk_root, run=simulate, each
     pins = [pin for pin in cell.inputs if edges[pin]]
     runs = each([functools.partial(run, cell, corner, edges[pin], extremes, folder / pin / "extremes", pdk_root)
                  for pin in pins])
-    first = {case.event: (found[number, 0], found[number, 1])
+    first = {case.event: [found[number, at] for at in range(len(extremes))]
              for pin, found in zip(pins, runs) for number, case in enumerate(edges[pin])}
     by_event = {case.event: case for pin in pins for case in edges[pin]}
 
@@ -586,11 +596,11 @@ def characterise_timing(cell, corner, grid, folder, pdk_root, run=simulate, each
     for arc in every:
         for edge in ("rise", "fall"):
             if own := arc.by_edge(edge):
-                small = {case.event: first[case.event][0].delay[arc.output] for case in own}
-                large = {case.event: first[case.event][1].delay[arc.output] for case in own}
-                chosen[arc.key, edge] = chosen_states(small, large)
+                points = [{case.event: figure(first[case.event][at], arc.output) for case in own}
+                          for figure in FIGURES for at in range(len(extremes))]
+                chosen[arc.key, edge] = chosen_states(points)
 
-    # a sweep starts with the longer of the settling times that its own edge needed at the two extremes,
+    # a sweep starts with the longest of the settling times that its own edge needed at the extremes,
     # so an edge that needed a second run there does not run the whole grid short first
     swept = list(dict.fromkeys(event for events in chosen.values() for event in events))
     settings = [seconds(grid, *point) for point in grid.points]
@@ -607,13 +617,12 @@ def characterise_timing(cell, corner, grid, folder, pdk_root, run=simulate, each
                 continue
             events = chosen[arc.key, edge]
 
-            def table(event, value):
-                return [[value(sweep[event][0, row * columns + column]) for column in range(columns)]
+            def table(event, figure):
+                return [[figure(sweep[event][0, row * columns + column], arc.output) for column in range(columns)]
                         for row in range(len(grid.slews))]
 
-            tables.delay[edge] = slowest(table(event, lambda result: result.delay[arc.output]) for event in events)
-            tables.slew[edge] = slowest(table(event, lambda result: result.slew[arc.output]) for event in events)
-            tables.energy[edge] = slowest(table(event, lambda result: result.energy) for event in events)
+            tables.delay[edge], tables.slew[edge], tables.energy[edge] = (
+                slowest(table(event, figure) for event in events) for figure in FIGURES)
             tables.swept[edge] = [by_event[event].label for event in events]
         found.append(tables)
     return found

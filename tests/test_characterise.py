@@ -65,7 +65,7 @@ def test_header_follows_the_corner(corners):
 def test_kit_grid(grid):
     assert grid.slews == (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
     assert grid.loads == (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-    assert grid.extremes == [(0, 0), (6, 6)]
+    assert grid.extremes == [(0, 0), (0, 6), (6, 0), (6, 6)]
     assert len(grid.points) == 49
 
 
@@ -145,19 +145,24 @@ def test_every_input_edge_once():
     assert sum(case.switches for case in row) == 10
 
 
-@pytest.mark.parametrize("small, large, chosen", [
-    ({"s1": 2.0, "s2": 1.0}, {"s1": 5.0, "s2": 4.0}, ["s1"]),
-    ({"s1": 1.0, "s2": 2.0}, {"s1": 4.0, "s2": 5.0}, ["s2"]),
-    ({"s1": 2.0, "s2": 1.0}, {"s1": 4.0, "s2": 5.0}, ["s1", "s2"]),
-    ({"s1": 1.0, "s2": 2.0}, {"s1": 5.0, "s2": 4.0}, ["s2", "s1"]),
+@pytest.mark.parametrize("points, chosen", [
+    ([{"s1": 2.0, "s2": 1.0}, {"s1": 5.0, "s2": 4.0}], ["s1"]),
+    ([{"s1": 1.0, "s2": 2.0}, {"s1": 4.0, "s2": 5.0}], ["s2"]),
+    ([{"s1": 2.0, "s2": 1.0}, {"s1": 4.0, "s2": 5.0}], ["s1", "s2"]),
+    ([{"s1": 1.0, "s2": 2.0}, {"s1": 5.0, "s2": 4.0}], ["s2", "s1"]),
+    # the greater at one point of four only
+    ([{"s1": 2.0, "s2": 1.0}, {"s1": 3.0, "s2": 1.0}, {"s1": 3.0, "s2": 4.0}, {"s1": 5.0, "s2": 4.0}], ["s1", "s2"]),
+    ([{"s1": 1.0, "s2": 2.0}, {"s1": 1.0, "s2": 3.0}, {"s1": 4.0, "s2": 3.0}, {"s1": 4.0, "s2": 5.0}], ["s2", "s1"]),
+    ([{"s1": 1.0, "s2": 2.0, "s3": 3.0}, {"s1": 3.0, "s2": 2.0, "s3": 1.0}], ["s3", "s1"]),
 ])
-def test_side_state_choice(small, large, chosen):
-    assert char.chosen_states(small, large) == chosen
+def test_side_state_choice(points, chosen):
+    assert char.chosen_states(points) == chosen
 
 
-def test_side_states_must_match():
+@pytest.mark.parametrize("points", [[], [{}], [{"s1": 1.0}, {"s2": 1.0}], [{"s1": 1.0, "s2": 2.0}, {"s1": 1.0}]])
+def test_side_states_must_match(points):
     with pytest.raises(CharacteriseError):
-        char.chosen_states({"s1": 1.0}, {"s2": 1.0})
+        char.chosen_states(points)
 
 
 @pytest.mark.parametrize("first, second", [([[1, 5]], [[2, 4]]), ([[2, 4]], [[1, 5]])])
@@ -167,13 +172,16 @@ def test_slowest_point_by_point(first, second):
 
 class Scripted:
     """A stand-in for simulate: each output's delay is a * slew + b * load, with (a, b) from the script
-    of (case label, output), else of the case label, else (1, 1); the energy is the delay in J per s.
-    A point settles in the settling time that windows gives for (case label, setting number), else in
-    the one it was asked for."""
+    of (case label, output), else of the case label, else (1, 1). Each output's slew and the edge's
+    energy are the same sum with (a, b) from slews and energies by case label, else the delay (of the
+    case's own output for the energy). A point settles in the settling time that windows gives for
+    (case label, setting number), else in the one it was asked for."""
 
-    def __init__(self, scripts, windows=None):
+    def __init__(self, scripts, windows=None, slews=None, energies=None):
         self.scripts = scripts
         self.windows = windows or {}
+        self.slews = slews or {}
+        self.energies = energies or {}
         self.runs = []
         self.settles = []
 
@@ -187,7 +195,15 @@ class Scripted:
                 if before != after:
                     a, b = self.scripts.get((case.label, output), self.scripts.get(case.label, (1.0, 1.0)))
                     delays[output] = a * slew + b * load
-            found[number, at] = Result(delays, dict(delays), delays.get(case.output, 0.0), 0.0,
+            slews = dict(delays)
+            if case.label in self.slews:
+                a, b = self.slews[case.label]
+                slews = dict.fromkeys(delays, a * slew + b * load)
+            energy = delays.get(case.output, 0.0)
+            if case.label in self.energies:
+                a, b = self.energies[case.label]
+                energy = a * slew + b * load
+            found[number, at] = Result(delays, slews, energy, 0.0,
                                        max(settle, self.windows.get((case.label, at), settle)))
         return found
 
@@ -207,8 +223,8 @@ def test_sweep_of_one_state_where_the_extremes_agree(grid, corners):
     scripts["b1_r_a10a21"] = (1.5, 1.5)
     run = Scripted(scripts)
     tables = arc_tables(char.characterise_timing(aoi21(), corners["tt"], grid, "unused", PDK_ROOT, run), "B1", "Y", "negative_unate")
-    assert run.runs[:3] == [(["a1_r_a21b10", "a1_f_a21b10"], 2), (["a2_r_a11b10", "a2_f_a11b10"], 2),
-                            ([case.label for case in arc.cases], 2)]
+    assert run.runs[:3] == [(["a1_r_a21b10", "a1_f_a21b10"], 4), (["a2_r_a11b10", "a2_f_a11b10"], 4),
+                            ([case.label for case in arc.cases], 4)]
     assert ["b1_f_a11a20"] in sweeps(run) and ["b1_r_a10a21"] in sweeps(run)
     assert all(len(labels) == 1 for labels in sweeps(run))
     assert tables.swept == {"rise": ["b1_f_a11a20"], "fall": ["b1_r_a10a21"]}
@@ -234,6 +250,33 @@ def test_full_grid_sweep_of_both_where_the_extremes_disagree(grid, corners, ligh
     assert tables.delay["rise"][6][6] == pytest.approx(1.2e4 * 0.3e-12)
 
 
+@pytest.mark.parametrize("usual, other", [("b1_f_a10a20", "b1_f_a11a20"), ("b1_f_a11a20", "b1_f_a10a20")])
+@pytest.mark.parametrize("point, late", [((6, 0), (1.1, 0.0)), ((0, 6), (0.0, 2e4))])
+@pytest.mark.parametrize("figure", ["delay", "slew", "energy"])
+def test_side_state_greatest_at_one_corner_only(grid, corners, figure, point, late, usual, other):
+    """usual has the greatest delay, slew and energy everywhere but at one corner of the grid, where other
+    has the greatest of one figure. Both are swept, and only that figure's table takes other there."""
+    scripted = {name: {usual: (1.0, 1.2e4), other: (0.5, 0.5e4)} for name in ("delay", "slew", "energy")}
+    scripted[figure][other] = late
+    run = Scripted(scripted["delay"], slews=scripted["slew"], energies=scripted["energy"])
+    tables = arc_tables(char.characterise_timing(aoi21(), corners["tt"], grid, "unused", PDK_ROOT, run),
+                        "B1", "Y", "negative_unate")
+    assert tables.swept["rise"] == [usual, other]
+    assert [other] in sweeps(run)
+
+    def value(script, row, column):
+        a, b = script
+        return a * grid.slews[row] * 1e-9 + b * grid.loads[column] * 1e-12
+
+    found = {"delay": tables.delay["rise"], "slew": tables.slew["rise"], "energy": tables.energy["rise"]}
+    for name, table in found.items():
+        for row, column in grid.extremes + [(3, 3), (1, 5)]:
+            expected = max(value(scripted[name][usual], row, column), value(scripted[name][other], row, column))
+            assert table[row][column] == pytest.approx(expected), (name, row, column)
+        expected = late if name == figure else scripted[name][usual]
+        assert table[point[0]][point[1]] == pytest.approx(value(expected, *point)), name
+
+
 @pytest.mark.parametrize("slow, fast", [("a_r_b0ci1", "a_r_b1ci0"), ("a_r_b1ci0", "a_r_b0ci1")])
 def test_slowest_side_state_of_each_sense(grid, corners, slow, fast):
     """A to S falls in two side states (B ^ CI); the slower one makes the table of the negative arc alone."""
@@ -251,30 +294,33 @@ def test_slowest_side_state_of_each_sense(grid, corners, slow, fast):
     assert positive.delay["rise"][0][0] == pytest.approx(3.0 * (18.6e-12 + 1e-15))
     assert positive.delay["fall"][0][0] == pytest.approx(18.6e-12 + 1e-15)
     carry = arc_tables(found, "A", "CO", "positive_unate")
-    assert carry.swept["rise"] == [fast]
+    # the energy of an edge follows the delay of S here, so the carry arc sweeps slow for its energy table
+    assert carry.swept["rise"] == [fast, slow]
     assert carry.delay["rise"][0][0] == pytest.approx(0.7 * (18.6e-12 + 1e-15))
+    assert carry.energy["rise"][0][0] == pytest.approx(2.0 * (18.6e-12 + 1e-15))
     # one transient serves both outputs of an edge that two arcs choose
     assert negative.swept["rise"] == arc_tables(found, "A", "CO", "positive_unate").swept["fall"] == ["a_f_b0ci1"]
     assert sum(labels == ["a_f_b0ci1"] for labels in sweeps(run)) == 1
     assert len(sweeps(run)) == len({tuple(labels) for labels in sweeps(run)})
-    assert [settings for _, settings in run.runs[:3]] == [2, 2, 2]
+    assert [settings for _, settings in run.runs[:3]] == [4, 4, 4]
     assert all(len(labels) == 8 for labels, _ in run.runs[:3])
 
 
 @pytest.mark.parametrize("small, large", [(1200e-12, 600e-12), (600e-12, 1200e-12), (1200e-12, 2400e-12),
                                           (2400e-12, 1200e-12)])
 def test_first_window_follows_the_extremes(grid, corners, small, large):
-    """b1_f_a11a20 settled in a longer run at one extreme or both; the sweep of b1_r_a10a21 settled in the first."""
+    """b1_f_a11a20 settled in a longer run at the least or the largest grid point or both; the sweep of
+    b1_r_a10a21 settled in the first."""
     arc = next(arc for arc in char.arcs(aoi21()) if arc.pin == "B1")
     scripts = {case.label: (1.0, 1.0) for case in arc.cases}
     scripts["b1_f_a11a20"] = (2.0, 2.0)
     scripts["b1_r_a10a21"] = (1.5, 1.5)
-    run = Scripted(scripts, {("b1_f_a11a20", 0): small, ("b1_f_a11a20", 1): large})
+    run = Scripted(scripts, {("b1_f_a11a20", 0): small, ("b1_f_a11a20", 3): large})
     char.characterise_timing(aoi21(), corners["tt"], grid, "unused", PDK_ROOT, run)
     first = {tuple(labels): settle for (labels, settings), settle in zip(run.runs, run.settles) if settings == 49}
     assert first[("b1_f_a11a20",)] == max(small, large)
     assert first[("b1_r_a10a21",)] == 600e-12
-    assert all(settle == 600e-12 for (_, settings), settle in zip(run.runs, run.settles) if settings == 2)
+    assert all(settle == 600e-12 for (_, settings), settle in zip(run.runs, run.settles) if settings == 4)
 
 
 # transients
@@ -435,7 +481,7 @@ def test_missing_edge_of_the_other_output_fails():
 
 def test_output_that_never_switches_fails(tmp_path, corners, grid):
     cell = inverter("stuck_x1")
-    with pytest.raises(CharacteriseError, match=r"measure t50_0_0 \(a_r_none at slew 18\.6 ps, load 1 fF\).* and 9 more failed"):
+    with pytest.raises(CharacteriseError, match=r"measure t50_0_0 \(a_r_none at slew 18\.6 ps, load 1 fF\).* and 21 more failed"):
         char.characterise_timing(cell, corners["tt"], grid, tmp_path, PDK_ROOT)
 
 
@@ -444,7 +490,7 @@ def test_slow_output_settles_in_a_longer_run(tmp_path, corners, grid, name, runs
     """The settling time doubles from 600 ps at each run; late_x1 needs the last of the three. The largest
     grid point settles in the first run, so only the smallest runs again."""
     cell = inverter(name)
-    extremes = [char.seconds(grid, *point) for point in grid.extremes]
+    extremes = [char.seconds(grid, 0, 0), char.seconds(grid, 6, 6)]
     found = char.simulate(cell, corners["tt"], char.input_edges(cell), extremes, tmp_path, PDK_ROOT)
     assert found[0, 0].delay["Y"] > 0
     assert [found[number, 0].settle for number in (0, 1)] == [600e-12 * 2 ** (runs - 1)] * 2
