@@ -148,21 +148,23 @@ block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places f
 
 ## CI time
 
-.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets. All three runs below are this landing's, on clean clones on one host: 9cf1ed3 on 8 cores alone on an otherwise idle machine, and 1f1f2c3 and f313b99 side by side under `taskset -c 2,3` and `taskset -c 0,1` (`WORKERS` is then 2), the rest of the machine idle. f313b99 adds to 9cf1ed3 the loop's report, its tests and documents, and no change to a drawn cell, a bench or a check. 1f1f2c3 runs pytest before the sign-off run and the later commits after it, so the rows are stages, not lines of the log in one order.
+.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets. Every run below is on a clean clone. The first three ran on one host: 9cf1ed3 on 8 cores alone on an otherwise idle machine, and 1f1f2c3 and f313b99 side by side under `taskset -c 2,3` and `taskset -c 0,1` (`WORKERS` is then 2), the rest of the machine idle. The last two ran side by side on another host in the same way, 1f1f2c3 under `taskset -c 2,3` and e6da112 under `taskset -c 0,1`, while cores 4 to 7 ran the characterisation pair below. f313b99 adds to 9cf1ed3 the loop's report, its tests and documents, and no change to a drawn cell, a bench or a check. 1f1f2c3 runs pytest before the sign-off run and the later commits after it, so the rows are stages, not lines of the log in one order.
 
-| Stage | 9cf1ed3, 8 cores | 1f1f2c3, 2 cores | f313b99, 2 cores |
-|---|---|---|---|
-| packages and venv | 39 s | 36 s | 41 s |
-| cells (draw and views) | 92 s | 153 s | 91 s |
-| extraction and characterisation | 412 s | 1501 s | 1373 s |
-| routed block | 99 s | 99 s | 104 s |
-| blocks at 4.80 um, drawn and checked | 38 s | 61 s | 59 s |
-| corner sizings and the gat_a case, routed and checked | 153 s | none | 223 s |
-| reach cases, stretched and checked | 64 s | none | 136 s |
-| signoff run | 835 s | 893 s | 948 s |
-| pytest | 322 s | 453 s | 537 s |
-| whole run | 34 min 11 s | 53 min 16 s | 58 min 32 s |
+| Stage | 9cf1ed3, 8 cores | 1f1f2c3, 2 cores | f313b99, 2 cores | 1f1f2c3, 2 cores, second host | e6da112, 2 cores, second host |
+|---|---|---|---|---|---|
+| packages and venv | 39 s | 36 s | 41 s | 22 s | 30 s |
+| cells (draw and views) | 92 s | 153 s | 91 s | 136 s | 74 s |
+| extraction and characterisation | 412 s | 1501 s | 1373 s | 1182 s | 1228 s |
+| routed block | 99 s | 99 s | 104 s | 80 s | 90 s |
+| blocks at 4.80 um, drawn and checked | 38 s | 61 s | 59 s | 83 s | 48 s |
+| corner sizings and the gat_a case, routed and checked | 153 s | none | 223 s | none | 311 s |
+| reach cases, stretched and checked | 64 s | none | 136 s | none | 122 s |
+| signoff run | 835 s | 893 s | 948 s | 947 s | 940 s |
+| pytest | 322 s | 453 s | 537 s | 409 s | 460 s |
+| whole run | 34 min 11 s | 53 min 16 s | 58 min 32 s | 47 min 40 s | 55 min 4 s |
 
-pytest passed 962 tests in the 8-core run and 965 in the 2-core run of f313b99, and 555 with one expected failure in that of 1f1f2c3. Every run ended SIGNOFF OPEN, and signoff's faults check caught all four planted faults.
+pytest passed 962 tests in the 8-core run, 965 in the 2-core run of f313b99 and 986 in that of e6da112, and 555 with one expected failure in each run of 1f1f2c3. Every run ended SIGNOFF OPEN. signoff's faults check caught all four planted faults in the runs of 9cf1ed3, f313b99 and e6da112, and both of the two that 1f1f2c3 plants in its run beside e6da112.
 
-The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. f313b99 took 1.099 times as long as 1f1f2c3 beside it, which is 55 min 37 s on that host, past the 54 minutes and inside the 60. The run stands on the pending list (`fastcarry-plan:ci_time_goal`) for the next issue to pay back before it adds a cell. This landing added the reach cases (136 s on 2 cores, eight signoff runs of two slices each), the gat_a case in the sizings stage and the skeleton and reach tests in pytest, and saved the layout steps of the loop's CI run and the routing of fa_slice in the cells stage. The largest stage is still extraction and characterisation, and the three corner sizings that cannot be drawn still spend most of their stage in joinings that fail. This host ran the 8-core run of 9cf1ed3 in 34 min 11 s, where the previous landing's host took 33 min 17 s for 0bc316a and the previous session's final run 18 min 37 s, so hosts still differ by a factor of up to two.
+The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. f313b99, which added the reach cases (136 s on 2 cores), the gat_a case and the skeleton and reach tests, took 1.099 times as long as 1f1f2c3 beside it, or 55 min 37 s on that host. e6da112 took 1.155 times as long as 1f1f2c3 beside it, or 58 min 27 s on the slower host, past the 54 minutes and inside the 60, and it stands on the pending list (`fastcarry-plan:ci_time_goal`).
+
+e6da112 chooses the characteriser's side states for each table at the four corners of the grid (Characterisation, in the reference manual). It runs 148 sweeps of 49 points where a428c56 ran 132, and its corner runs have four points instead of two. Characterising the six cells took 2371 core-seconds against 2083 for a428c56 (median of two paired runs of each on four workers pinned to cores 4 to 7, from the same extracted netlists), 288 core-seconds more. The plain-deck test of the CI to CO tables at ss takes 30 core-seconds (median of three runs on one core). The change adds about 320 core-seconds, or about 160 s of a 2-core run, and it was not paid back in the same change. The largest stage is still extraction and characterisation, and the three corner sizings that cannot be drawn still spend most of their stage in joinings that fail. Hosts differ by up to a factor of two: on 8 cores 9cf1ed3 took 34 min 11 s, the previous landing's host took 33 min 17 s for 0bc316a, and an earlier session's final run took 18 min 37 s.
