@@ -133,9 +133,16 @@ from the kit's rule table. ``make fingers`` draws the same cases and runs
 Where two gates of one net are a widened gap apart, their gate contacts can
 face each other closer than the poly spacing (Gat.b), so notches inside a net
 are closed on GatPoly as on the metals. The router keeps the plain Metal1
-spacing (M1.b), and a drawing in which Metal1 runs for more than 1 um beside a
-line over 0.3 um wide (a rail) closer than M1.e (0.22 um) fails its attempt, so
-that the next net order is tried. Cells of narrow fingers first met that rule.
+spacing (M1.b). M1.e asks 0.22 um beside a line over 0.3 um wide, such as a
+rail or a net whose wire closes on itself, where the parallel run is over 1 um.
+After routing, the drawing's own check takes the wide lines as the kit's deck
+does (the parts that an opening by 0.3 um keeps) and counts the run along the
+whole stretch over which one neighbour stays closer than 0.22 um, over the
+steps of either line. A run over 1 um fails the attempt, so that the next net
+order is tried. The kit's KLayout deck, which signoff's DRC runs, counts each
+pair of facing edges on its own, so it passes a neighbour that steps part of
+the way along. ``tests/test_wide_spacing.py`` runs the drawing's check on the
+layout of every built cell and of the routed block.
 
 Wiring is found by a grid router on Metal1 and Metal2. The grid has a column at
 every gap, at every gate and at 0.115 um on either side of every gate, where a

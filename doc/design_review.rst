@@ -784,9 +784,9 @@ alternations of least and widest from group to group within each kind. Each
 was checked with ``signoff run signoff/sizing.toml --only drc,lvs``. The cases
 below were found that way. The committed cells were drawn again with the
 changed generator and compared shape by shape with the layouts of 1f1f2c3.
-Every layer of aoi21_x1, oai21_x1, carry_direct_x1, fa_slice and fa_slice_m is
+Every layer of aoi21_x1, oai21_x1, carry_direct_x1, fa_slice and fa_slice_m was
 the same, and only slice_end, whose sizing changed, and column8, which holds
-it, differ.
+it, differed.
 
 .. list-table::
    :header-rows: 1
@@ -813,9 +813,9 @@ it, differ.
        VSS rail. It keeps M1.b (0.18 um), but the kit asks 0.22 um beside a
        line over 0.3 um wide for a run over 1 um (one M1.e error).
      - high
-     - After routing, Metal1 is checked against M1.e as the kit's deck does
-       it, and a fault ends the attempt, so that the next net order is
-       tried.
+     - After routing, Metal1 is checked against M1.e, with the run counted
+       over the whole stretch as in row N8, and a fault ends the attempt,
+       so that the next net order is tried.
      - ``tests/test_generator.py`` (0.215 um over 1.2 um fails, 0.22 um
        passes, and a run of 1.0 um passes while 1.01 um fails), and drc of
        the least sizing
@@ -1142,4 +1142,21 @@ rebuilding the views from the stretched slices.
      - medium
      - Side states are chosen for each table at the four grid corners.
      - ``tests/test_carry_transition_hand.py``
+     - Fixed.
+   * - N8. A neighbour that steps beside a wide line passes M1.e
+     - In aoi21_x1, A1's wire to its pin closed on itself into Metal1
+       0.44 um wide. Y ran beside it 0.185 um away for 0.29 um, then 0.21 um
+       away for 0.745 um, 1.035 um in all. The kit's deck counts each pair of
+       facing edges on its own, so neither piece reached 1 um and DRC
+       passed. A report on 706be13 found the fault in aoi21_x1, 24 times in
+       the rows of signoff's abutment check and in the four aoi21_x1 of the
+       routed block.
+     - high
+     - The drawing's own check counts the run along the whole stretch of
+       one neighbour, over the steps of either line. aoi21_x1 takes the next
+       net order, and no other cell changed.
+     - ``tests/test_generator.py`` and ``tests/test_wide_spacing.py`` (a
+       stepped wire or line of 1.01 um fails and 1.00 um passes, in both
+       orders), and the check on every built cell and the routed block in
+       ``tests/test_wide_spacing.py``
      - Fixed.

@@ -241,6 +241,24 @@ def test_metal1_along_a_rail_keeps_m1_e(template, space, run, fails):
         wiring.check_wide_spacing()
 
 
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("second, fails", [(0.51, True), (0.5, False)])
+def test_metal1_stepping_along_a_rail_keeps_m1_e(template, order, second, fails):
+    # two pieces of one wire, 0.20 and 0.21 um from the rail, 1.01 or 1.00 um long together
+    wiring = rail_wiring(template)
+    rail = wiring.plan.rows.rail_half
+    spaces, lengths = [0.2, 0.21][::order], [0.5, second][::order]
+    left = 0.5
+    for space, length in zip(spaces, lengths):
+        wiring.router.add("probe", M1, Box(left, rail + space, left + length, rail + space + 0.16))
+        left += length
+    if fails:
+        with pytest.raises(RouteError, match="probe runs 1.010 um"):
+            wiring.check_wide_spacing()
+    else:
+        wiring.check_wide_spacing()
+
+
 @pytest.mark.parametrize("gap, filled", [(0.175, True), (0.18, False)])
 def test_poly_of_one_net_closer_than_gat_b_is_filled(template, gap, filled):
     dbu = rowcell.DBU

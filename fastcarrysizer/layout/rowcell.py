@@ -552,7 +552,8 @@ class Wiring:
         """Fail the attempt where Metal1 runs along a wide line, such as a rail, closer than the kit allows.
 
         The router keeps only the plain Metal1 spacing, and the wider spacing for a long parallel run
-        beside a line over M1_e_w wide is found here, so that the next net order is tried.
+        beside a line over M1_e_w wide is found here (wide_spacing_faults), so that the next net order
+        is tried.
         """
         nets = {}
         for net, box in self.router.shapes[M1]:
@@ -561,17 +562,12 @@ class Wiring:
         metal = db.Region()
         for region in regions.values():
             metal += region
-        metal.merge()
-        half = round(self.rules["M1_e_w"] / 2 / DBU)
-        wide = metal.sized(-half).sized(half)
-        faults = metal.separation_check(wide, round(self.rules["M1_e"] / DBU), False, db.Metrics.Projection,
-                                        None, round(self.rules["M1_e_cr"] / DBU) + 1, None)
-        for pair in faults.each():
-            probe = db.Region(pair.first.bbox().enlarged(1, 1))
+        for box, run in wide_spacing_faults(metal, self.rules):
+            probe = db.Region(box.to_itype(DBU).enlarged(1, 1))
             net = next((net for net, region in sorted(regions.items())
                         if net not in POWER and not (region & probe).is_empty()), None)
-            raise RouteError(f"{net or 'Metal1'} runs closer than {self.rules['M1_e']} um along a wide line "
-                             f"near ({pair.first.p1.x * DBU:.3f}, {pair.first.p1.y * DBU:.3f}) um", net)
+            raise RouteError(f"{net or 'Metal1'} runs {run:.3f} um closer than {self.rules['M1_e']} um "
+                             f"along a wide line near ({box.center().x:.3f}, {box.center().y:.3f}) um", net)
 
     def fill_small_pieces(self):
         """Lengthen pieces of metal under the kit's minimum area, such as a lone via landing."""
@@ -660,6 +656,60 @@ def route(cell, template, tries=12, seed=1):
         if wiring := route_plan(plan, failures, tries=tries, seed=seed):
             return wiring
     raise LayoutError(f"{cell.name}: no ordering routed; last reasons: {failures[-3:]}")
+
+
+def wide_spacing_faults(metal, rules):
+    """Every stretch where Metal1 runs beside a wide line closer than M1.e, as (DBox, run in um).
+
+    M1.e asks M1_e beside a line over M1_e_w wide where the parallel run is over M1_e_cr. As in the
+    kit's deck, the wide lines are the parts of the metal that an opening by M1_e_w keeps. The run is
+    the whole stretch of a wide line's side along which one neighbour stays closer than M1_e, over
+    the steps of either line. The kit's KLayout deck measures each pair of facing edges on its own,
+    so it passes a neighbour whose side steps part of the way along.
+    """
+    space, run_limit = rules["M1_e"], rules["M1_e_cr"]
+    metal = metal.merged()
+    half = round(rules["M1_e_w"] / 2 / DBU)
+    wide = metal.sized(-half).sized(half)
+    pairs = metal.separation_check(wide, round(space / DBU), False, db.Metrics.Projection,
+                                   None, None, None)
+    owners = list(metal.each())
+    lines = list(wide.each())
+    stretches = {}
+    for pair in pairs.each():
+        side, line = pair.first, pair.second
+        gcd = math.gcd(line.dx(), line.dy())
+        axis = (line.dx() // gcd, line.dy() // gcd)
+        if axis < (0, 0):
+            axis = (-axis[0], -axis[1])
+        # the neighbour's side of the line, and the stretch of both edges along the line's axis
+        facing = 1 if (side.p1.x - line.p1.x) * axis[1] - (side.p1.y - line.p1.y) * axis[0] > 0 else -1
+        along = [point.x * axis[0] + point.y * axis[1] for point in (side.p1, side.p2, line.p1, line.p2)]
+        low = max(min(along[:2]), min(along[2:]))
+        high = min(max(along[:2]), max(along[2:]))
+        if high <= low:
+            continue
+        owner = next((index for index, polygon in enumerate(owners) if polygon.touches(side)), None)
+        wide_line = next((index for index, polygon in enumerate(lines) if polygon.touches(line)), None)
+        if owner is None or wide_line is None:
+            raise LayoutError(f"M1.e: the edges at {pair.to_dtype(DBU)} lie on no Metal1 polygon")
+        stretches.setdefault((owner, wide_line, axis, facing), []).append((low, high, pair.bbox()))
+    faults = []
+    for (_, _, axis, _), pieces in sorted(stretches.items()):
+        scale = DBU / math.hypot(*axis)
+        pieces.sort(key=lambda piece: piece[:2])
+        merged = [list(pieces[0])]
+        for low, high, box in pieces[1:]:
+            if low <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], high)
+                merged[-1][2] += box
+            else:
+                merged.append([low, high, box])
+        for low, high, box in merged:
+            run = (high - low) * scale
+            if run > run_limit + 1e-9:
+                faults.append((box.to_dtype(DBU), run))
+    return faults
 
 
 def _box(box):

@@ -52,7 +52,7 @@ The committed CDL, LEF, Liberty and Verilog must equal the rebuilt ones (signoff
 
 The generator draws with klayout.db (the KLayout module of the venv) and takes the layer numbers from the kit's own layer table (sg13g2.lyp) and every rule value from the kit's rule table (drc_rules in sg13g2_tech_default.json), both read at run time. ihp-gdsfactory is installed and imports, but the import takes about 27 s on this machine, so the generator does not import it for its layer map. Devices use the kit's device names sg13_lv_nmos and sg13_lv_pmos.
 
-Neighbouring fingers of unequal width share a diffusion run. Where a contacted gap is taller than a finger beside it, the gap is widened by 0.03 um on that side, so that the step of the Activ keeps the kit's Gat.d (0.07 um) from the gate. Across a gap without contacts the wider finger's Activ stops Gat.d past the narrower gate (Row cells, in the reference manual). A cell of equal fingers is drawn as before: with this generator every layer of aoi21_x1, oai21_x1, carry_direct_x1, fa_slice and fa_slice_m is the same as at 1f1f2c3. tests/test_fingers.py draws two test cells (tests/cases/fingers) with unequal widths in both orders, on nmos and pmos, across contacted and plain gaps, from a finger at the kit's least width beside the widest of the row or beside one 10 nm wider, and checks every Activ step against Gat.d and every gate's diffusion against Act.c. `make fingers` passed `signoff run --only drc,lvs` on all 12 drawn cells.
+Neighbouring fingers of unequal width share a diffusion run. Where a contacted gap is taller than a finger beside it, the gap is widened by 0.03 um on that side, so that the step of the Activ keeps the kit's Gat.d (0.07 um) from the gate. Across a gap without contacts the wider finger's Activ stops Gat.d past the narrower gate (Row cells, in the reference manual). A cell of equal fingers is drawn as before: with this generator every layer of oai21_x1, carry_direct_x1, fa_slice and fa_slice_m is the same as at 1f1f2c3. aoi21_x1 takes another net order, because the drawing's own M1.e check counts a parallel run over the steps of a wire (design review N8). tests/test_fingers.py draws two test cells (tests/cases/fingers) with unequal widths in both orders, on nmos and pmos, across contacted and plain gaps, from a finger at the kit's least width beside the widest of the row or beside one 10 nm wider, and checks every Activ step against Gat.d and every gate's diffusion against Act.c. `make fingers` passed `signoff run --only drc,lvs` on all 12 drawn cells.
 
 fa_slice and fa_slice_m are stretched from a kept skeleton, never routed for a sizing (Sizing loop, in the reference manual). cells/fa_slice/sizing.json names its finger plan (`one_finger`, one finger a group) and the side of the 0.30 um dogbone width on which each group's fingers lie (every group over it). The skeleton of a plan is routed once with every finger at the widest of its bounds and every gap as wide as any width inside the bounds needs, and kept under build/skeletons/KEY, where KEY hashes the topology, the pitch, the plan and its bounds, the template's geometry, the kit's rules and the generator's source. A sizing is drawn from it by setting each finger's Activ and contacts to its width from the rail side, so no wire moves. `python -m fastcarrysizer.skeleton` routes or reads the skeleton of a sizing and prints its width and routing time. sizings without a plan (the row cells, slice_end, tests/cases/sizings) are routed as before.
 
