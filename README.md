@@ -60,17 +60,19 @@ tests/cases/sizings holds four sizings of fa_slice at the corners of the loop's 
 
 ## Row cells
 
-The figures below are from the CI run of commit f9ce5aa on a clean clone, 2026-12-20 (`bash .ci/run` with an empty HOME on 8 cores): areas and wiring capacitances from signoff 1.6c (build/signoff/fastcarry/report.json). The kit's areas are from its typical Liberty file.
+The figures below are from the CI run of commit f9ce5aa on a clean clone, 2026-12-20 (`bash .ci/run` with an empty HOME on 8 cores): areas and wiring capacitances from signoff 1.6c (build/signoff/fastcarry/report.json). aoi21_x1 was routed again since (design review N8), and its wiring is from the 2-core CI run of 8467ffb on a clean clone, 2026-12-24, where the other two cells gave the same figures. The kit's areas are from its typical Liberty file.
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|
-| aoi21_x1 | 2.40 x 3.78 | 9.072 | 2.85 | sg13g2_a21oi_1 | 9.072 |
+| aoi21_x1 | 2.40 x 3.78 | 9.072 | 2.43 | sg13g2_a21oi_1 | 9.072 |
 | oai21_x1 | 2.40 x 3.78 | 9.072 | 2.34 | sg13g2_o21ai_1 | 9.072 |
 | carry_direct_x1 | 6.72 x 3.78 | 25.402 | 9.25 | none (the kit-cell reference carry comes with the column bench) | |
 
 Abutment: the same run judged 69 side-by-side junctions in 11 rows, every pair of the built row cells, sg13g2_a21oi_1, sg13g2_o21ai_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, without sampling (the kit cells are the ones named by `abuts` in signoff/fastcarry.toml). Above and below, signoff places each cell against itself and a sample of the others.
 
-The Kit comparison page of the reference manual sets each cell beside its kit cell from both Liberty files at tt and ss. At an input slew of 96.6 ps and a load of 23.4 fF, the worst delay at tt is 211.9 ps for aoi21_x1 against 219.6 ps for sg13g2_a21oi_1, and 210.5 ps for oai21_x1 against 256.0 ps for sg13g2_o21ai_1. Our cells spend 10.5 and 10.2 fJ of internal energy against the kit's 9.2 and 9.7 fJ, with about the same input capacitance.
+The Kit comparison page of the reference manual sets each cell beside its kit cell from both Liberty files at tt and ss. The page as written from the Liberty of 8467ffb gives, at an input slew of 96.6 ps and a load of 23.4 fF, a worst delay at tt of 211.3 ps for aoi21_x1 against 219.6 ps for sg13g2_a21oi_1, and 210.6 ps for oai21_x1 against 256.0 ps for sg13g2_o21ai_1. Our cells spend 10.35 and 10.23 fJ of internal energy against the kit's 9.24 and 9.73 fJ, with about the same input capacitance.
+
+signoff's DRC runs the kit's KLayout deck, which measures M1.e (0.22 um beside a line over 0.3 um wide, for a parallel run over 1 um) one pair of facing edges at a time. The drawing's own check counts the run along the whole stretch of one neighbour, over the steps of either line (Row cells, in the reference manual), and tests/test_wide_spacing.py runs it on every built cell and on the routed block.
 
 ## Slices
 
@@ -148,23 +150,25 @@ block/adder_rows registers its inputs and outputs in sg13g2_dfrbp_1 and places f
 
 ## CI time
 
-.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets. Every run below is on a clean clone. The first three ran on one host: 9cf1ed3 on 8 cores alone on an otherwise idle machine, and 1f1f2c3 and f313b99 side by side under `taskset -c 2,3` and `taskset -c 0,1` (`WORKERS` is then 2), the rest of the machine idle. The last two ran side by side on another host in the same way, 1f1f2c3 under `taskset -c 2,3` and e6da112 under `taskset -c 0,1`, while cores 4 to 7 ran the characterisation pair below. f313b99 adds to 9cf1ed3 the loop's report, its tests and documents, and no change to a drawn cell, a bench or a check. 1f1f2c3 runs pytest before the sign-off run and the later commits after it, so the rows are stages, not lines of the log in one order.
+.ci/run prints the time on every line of `make test`, from which these stages are taken. 1f1f2c3 is the reference named by the plan's budgets. Every run below is on a clean clone. The first three ran on one host: 9cf1ed3 on 8 cores alone on an otherwise idle machine, and 1f1f2c3 and f313b99 side by side under `taskset -c 2,3` and `taskset -c 0,1` (`WORKERS` is then 2), the rest of the machine idle. The next two ran side by side on another host in the same way, 1f1f2c3 under `taskset -c 2,3` and e6da112 under `taskset -c 0,1`, while cores 4 to 7 ran the characterisation pair below. The last two ran the same way on the host of 2026-12-24, 1f1f2c3 under `taskset -c 2,3` and 8467ffb under `taskset -c 0,1`, while cores 4 to 7 ran timing pairs of the drawing for their first 20 minutes. f313b99 adds to 9cf1ed3 the loop's report, its tests and documents, and no change to a drawn cell, a bench or a check. 1f1f2c3 runs pytest before the sign-off run and the later commits after it, so the rows are stages, not lines of the log in one order.
 
-| Stage | 9cf1ed3, 8 cores | 1f1f2c3, 2 cores | f313b99, 2 cores | 1f1f2c3, 2 cores, second host | e6da112, 2 cores, second host |
-|---|---|---|---|---|---|
-| packages and venv | 39 s | 36 s | 41 s | 22 s | 30 s |
-| cells (draw and views) | 92 s | 153 s | 91 s | 136 s | 74 s |
-| extraction and characterisation | 412 s | 1501 s | 1373 s | 1182 s | 1228 s |
-| routed block | 99 s | 99 s | 104 s | 80 s | 90 s |
-| blocks at 4.80 um, drawn and checked | 38 s | 61 s | 59 s | 83 s | 48 s |
-| corner sizings and the gat_a case, routed and checked | 153 s | none | 223 s | none | 311 s |
-| reach cases, stretched and checked | 64 s | none | 136 s | none | 122 s |
-| signoff run | 835 s | 893 s | 948 s | 947 s | 940 s |
-| pytest | 322 s | 453 s | 537 s | 409 s | 460 s |
-| whole run | 34 min 11 s | 53 min 16 s | 58 min 32 s | 47 min 40 s | 55 min 4 s |
+| Stage | 9cf1ed3, 8 cores | 1f1f2c3, 2 cores | f313b99, 2 cores | 1f1f2c3, 2 cores, second host | e6da112, 2 cores, second host | 1f1f2c3, 2 cores, 2026-12-24 | 8467ffb, 2 cores, 2026-12-24 |
+|---|---|---|---|---|---|---|---|
+| packages and venv | 39 s | 36 s | 41 s | 22 s | 30 s | 30 s | 33 s |
+| cells (draw and views) | 92 s | 153 s | 91 s | 136 s | 74 s | 176 s | 109 s |
+| extraction and characterisation | 412 s | 1501 s | 1373 s | 1182 s | 1228 s | 1118 s | 1143 s |
+| routed block | 99 s | 99 s | 104 s | 80 s | 90 s | 88 s | 86 s |
+| blocks at 4.80 um, drawn and checked | 38 s | 61 s | 59 s | 83 s | 48 s | 92 s | 44 s |
+| corner sizings and the gat_a case, routed and checked | 153 s | none | 223 s | none | 311 s | none | 292 s |
+| reach cases, stretched and checked | 64 s | none | 136 s | none | 122 s | none | 115 s |
+| signoff run | 835 s | 893 s | 948 s | 947 s | 940 s | 990 s | 939 s |
+| pytest | 322 s | 453 s | 537 s | 409 s | 460 s | 378 s | 578 s |
+| whole run | 34 min 11 s | 53 min 16 s | 58 min 32 s | 47 min 40 s | 55 min 4 s | 47 min 53 s | 55 min 39 s |
 
-pytest passed 962 tests in the 8-core run, 965 in the 2-core run of f313b99 and 986 in that of e6da112, and 555 with one expected failure in each run of 1f1f2c3. Every run ended SIGNOFF OPEN. signoff's faults check caught all four planted faults in the runs of 9cf1ed3, f313b99 and e6da112, and both of the two that 1f1f2c3 plants in its run beside e6da112.
+pytest passed 962 tests in the 8-core run, 965 in the 2-core run of f313b99, 986 in that of e6da112 and 1017 in that of 8467ffb, and 555 with one expected failure in each run of 1f1f2c3. Every run ended SIGNOFF OPEN. signoff's faults check caught all four planted faults in the runs of 9cf1ed3, f313b99, e6da112 and 8467ffb, and both of the two that 1f1f2c3 plants in its runs beside e6da112 and 8467ffb.
 
-The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. f313b99, which added the reach cases (136 s on 2 cores), the gat_a case and the skeleton and reach tests, took 1.099 times as long as 1f1f2c3 beside it, or 55 min 37 s on that host. e6da112 took 1.155 times as long as 1f1f2c3 beside it, or 58 min 27 s on the slower host, past the 54 minutes and inside the 60, and it stands on the pending list (`fastcarry-plan:ci_time_goal`).
+The plan's budget is set on the slower host, where 1f1f2c3 took 50 min 36 s on 2 cores. f313b99, which added the reach cases (136 s on 2 cores), the gat_a case and the skeleton and reach tests, took 1.099 times as long as 1f1f2c3 beside it, or 55 min 37 s on that host. e6da112 took 1.155 times as long as 1f1f2c3 beside it, or 58 min 27 s on the slower host, past the 54 minutes and inside the 60, and it stands on the pending list (`fastcarry-plan:ci_time_goal`). 8467ffb took 1.162 times as long as 1f1f2c3 beside it, or 58 min 48 s on the slower host.
 
 e6da112 chooses the characteriser's side states for each table at the four corners of the grid (Characterisation, in the reference manual). It runs 148 sweeps of 49 points where a428c56 ran 132, and its corner runs have four points instead of two. Characterising the six cells took 2371 core-seconds against 2083 for a428c56 (median of two paired runs of each on four workers pinned to cores 4 to 7, from the same extracted netlists), 288 core-seconds more. The plain-deck test of the CI to CO tables at ss takes 30 core-seconds (median of three runs on one core). The change adds about 320 core-seconds, or about 160 s of a 2-core run, and it was not paid back in the same change. The largest stage is still extraction and characterisation, and the three corner sizings that cannot be drawn still spend most of their stage in joinings that fail. Hosts differ by up to a factor of two: on 8 cores 9cf1ed3 took 34 min 11 s, the previous landing's host took 33 min 17 s for 0bc316a, and an earlier session's final run took 18 min 37 s.
+
+8467ffb counts the M1.e run over the whole stretch of one neighbour (design review N8). The check itself took 0.03 s in its four calls while the three row cells were drawn (cProfile, one run). aoi21_x1 now routes at its second net order, and drawing it took 3.5 core-seconds against 2.6 for 706be13 (median of seven paired runs on one core, with the machine loaded by another build). The new tests add about 1 core-second. Beside 706be13 on cores 0 and 1, the whole pytest stage took 474 s and 928 core-seconds against 504 s and 983 (one paired run each, on the builds of the two commits), so its 578 s in the 2-core run above is that host's spread, not the change. The change adds about 2 core-seconds in all, which was not paid back.
